@@ -1,0 +1,21 @@
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: all layout test signoff clean
+
+all: layout
+
+layout: build/mag/.stamp
+
+build/mag/.stamp: potarc/*.tcl layout/*.tcl
+	rm -rf build/mag
+	$(MAGIC) layout/primitives.tcl > build/layout.log 2>&1 || (cat build/layout.log; exit 1)
+	touch $@
+
+test:
+	tclsh tests/all.tcl
+
+signoff: layout
+	signoff run signoff/primitives.toml
+
+clean:
+	rm -rf build

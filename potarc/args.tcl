@@ -1,0 +1,103 @@
+# Argument parsing shared by the generators. Every bad value is refused
+# with an error that names the argument, never clamped.
+
+namespace eval potarc::args {}
+
+# spec: list of {name kind default}, kind one of real, count, kind, bool,
+# ratio, box, word; a default of "" makes the argument required
+proc potarc::args::parse {proc spec arglist} {
+    if {[llength $arglist] % 2} {
+        error "potarc: $proc: arguments must come in -name value pairs, got '$arglist'"
+    }
+    set known {}
+    set values {}
+    foreach item $spec {
+        lassign $item name kind default
+        dict set known $name $kind
+        if {$default ne ""} {dict set values $name $default}
+    }
+    foreach {flag value} $arglist {
+        set name [string range $flag 1 end]
+        if {[string index $flag 0] ne "-" || ![dict exists $known $name]} {
+            error "potarc: $proc: unknown argument '$flag'"
+        }
+        dict set values $name [value $proc $name [dict get $known $name] $value]
+    }
+    foreach item $spec {
+        set name [lindex $item 0]
+        if {![dict exists $values $name]} {
+            error "potarc: $proc: argument -$name is missing"
+        }
+    }
+    return $values
+}
+
+proc potarc::args::value {proc name kind value} {
+    set say "potarc: $proc: argument -$name"
+    switch -- $kind {
+        real {
+            if {![string is double -strict $value]} {error "$say: '$value' is not a number"}
+            return $value
+        }
+        count {
+            if {![string is entier -strict $value]} {error "$say: '$value' is not a whole number"}
+            if {$value < 1} {error "$say: $value must be 1 or more"}
+            return $value
+        }
+        bool {
+            if {![string is boolean -strict $value]} {error "$say: '$value' is not a boolean"}
+            return [expr {$value ? 1 : 0}]
+        }
+        kind {
+            if {$value ni {nmos pmos}} {
+                error "$say: unknown device type '$value', expected nmos or pmos"
+            }
+            return $value
+        }
+        ratio {
+            if {![regexp {^([0-9]+):([0-9]+)$} $value -> a b] || $a == 0 || $b == 0} {
+                error "$say: '$value' is not a ratio of two whole numbers such as 1:4"
+            }
+            return [list [scan $a %d] [scan $b %d]]
+        }
+        box {
+            if {[llength $value] != 4} {error "$say: '$value' is not a box {llx lly urx ury}"}
+            foreach v $value {
+                if {![string is double -strict $v]} {error "$say: '$v' in '$value' is not a number"}
+            }
+            lassign $value x1 y1 x2 y2
+            if {$x2 <= $x1 || $y2 <= $y1} {error "$say: box '$value' is empty"}
+            return $value
+        }
+        path {
+            if {$value eq ""} {error "$say: the folder name is empty"}
+            return $value
+        }
+        word {
+            if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $value]} {error "$say: '$value' is not a cell name"}
+            return $value
+        }
+    }
+    error "potarc: $proc: argument -$name has an unknown kind '$kind'"
+}
+
+# Width and length against the kit's limits for the device
+proc potarc::args::device_size {proc kind w l {wname w} {lname l}} {
+    set wmin $potarc::rule::wmin
+    set lmin [dict get $potarc::rule::lmin $kind]
+    set lmax $potarc::rule::lmax
+    if {$w < $wmin - 1e-9} {
+        error "potarc: $proc: argument -$wname: $w um is below the kit's minimum width $wmin um for sg13_hv_$kind"
+    }
+    if {$l < $lmin - 1e-9} {
+        error "potarc: $proc: argument -$lname: $l um is below the kit's minimum length $lmin um for sg13_hv_$kind"
+    }
+    if {$l > $lmax + 1e-9} {
+        error "potarc: $proc: argument -$lname: $l um is above the $lmax um that the kit's models cover; stack devices instead"
+    }
+    foreach name [list $wname $lname] v [list $w $l] {
+        if {abs([potarc::snap $v] - $v) > 1e-9} {
+            error "potarc: $proc: argument -$name: $v um is off the 5 nm grid"
+        }
+    }
+}

@@ -1,0 +1,154 @@
+# Common-centroid unit orders: placement and check
+
+namespace eval potarc::centroid {}
+
+# Spread count units of one device over a row of length slots, evenly
+proc potarc::centroid::spread {count length} {
+    set slots {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend slots [expr {int(floor(($i + 0.5) * $length / double($count)))}]
+    }
+    return $slots
+}
+
+# Fill one row from a dict device -> count, the rarest device first so
+# that it lands nearest the evenly spread positions
+proc potarc::centroid::fill {counts} {
+    set length 0
+    dict for {device count} $counts {incr length $count}
+    set row [lrepeat $length ""]
+    set order [lsort -stride 2 -index 1 -integer $counts]
+    foreach {device count} $order {
+        foreach slot [spread $count $length] {
+            set free {}
+            for {set i 0} {$i < $length} {incr i} {
+                if {[lindex $row $i] eq ""} {lappend free [list [expr {abs($i - $slot)}] $i]}
+            }
+            set pick [lindex [lsort -real -index 0 $free] 0 1]
+            lset row $pick $device
+        }
+    }
+    return $row
+}
+
+# A palindrome from a dict device -> count; at most one odd count
+proc potarc::centroid::palindrome {counts} {
+    set half {}
+    set middle {}
+    dict for {device count} $counts {
+        if {$count == 0} continue
+        if {$count % 2} {
+            if {$middle ne ""} {return ""}
+            set middle $device
+        }
+        if {$count / 2} {dict set half $device [expr {$count / 2}]}
+    }
+    set left [expr {[dict size $half] ? [fill $half] : {}}]
+    set row [lreverse $left]
+    if {$middle ne ""} {lappend row $middle}
+    return [concat $row $left]
+}
+
+# Order units of devices (dict device -> units) in rows so that every
+# device has its centroid at the array centre. Row r and row R-1-r are
+# point images of each other; a middle row must be its own mirror image.
+# Returns a list of rows, or "" when no such order exists.
+proc potarc::centroid::order {units rows} {
+    set total 0
+    dict for {device count} $units {incr total $count}
+    if {$rows < 1 || $total % $rows} {return ""}
+    set length [expr {$total / $rows}]
+    set pairs [expr {$rows / 2}]
+
+    if {$rows % 2 == 0} {
+        set middle {}
+    } else {
+        set middle [middle_counts $units $pairs $length]
+        if {$middle eq "none"} {return ""}
+    }
+    set perPair {}
+    dict for {device count} $units {
+        set rest [expr {$count - ([dict exists $middle $device] ? [dict get $middle $device] : 0)}]
+        if {$pairs == 0} continue
+        if {$rest % (2 * $pairs)} {return ""}
+        if {$rest} {dict set perPair $device [expr {$rest / (2 * $pairs)}]}
+    }
+
+    set result [lrepeat $rows {}]
+    if {$rows % 2} {
+        lset result $pairs [palindrome $middle]
+    }
+    if {$pairs} {
+        set top [fill $perPair]
+        for {set r 0} {$r < $pairs} {incr r} {
+            set row [expr {$r % 2 ? [lreverse $top] : $top}]
+            lset result $r $row
+            lset result [expr {$rows - 1 - $r}] [lreverse $row]
+        }
+    }
+    return $result
+}
+
+# Units of each device in the middle row of an odd row count: each
+# leaves a multiple of 2*pairs for the pair rows, they fill one row,
+# and at most one is odd so that the row can be a palindrome
+proc potarc::centroid::middle_counts {units pairs length {chosen {}}} {
+    set left [dict keys $units]
+    set done [dict keys $chosen]
+    set next ""
+    foreach device $left {
+        if {$device ni $done} {set next $device; break}
+    }
+    if {$next eq ""} {
+        set sum 0
+        set odd 0
+        dict for {device m} $chosen {
+            incr sum $m
+            if {$m % 2} {incr odd}
+        }
+        if {$sum == $length && $odd <= 1} {return $chosen}
+        return none
+    }
+    set count [dict get $units $next]
+    set step [expr {$pairs ? 2 * $pairs : $count + 1}]
+    for {set m [expr {$pairs ? $count % $step : $count}]} {$m <= min($count, $length)} {incr m $step} {
+        set try [middle_counts $units $pairs $length [dict merge $chosen [dict create $next $m]]]
+        if {$try ne "none"} {return $try}
+    }
+    return none
+}
+
+# Check an order: rows of equal length, only the named devices, each
+# device's centroid at the array centre. Returns "" when the order is
+# common centroid, else the reason.
+proc potarc::centroid::check {order devices} {
+    if {[llength $order] == 0} {return "empty order"}
+    set length [llength [lindex $order 0]]
+    if {$length == 0} {return "empty row"}
+    set sums {}
+    foreach device $devices {dict set sums $device {0 0 0}}
+    set y 0
+    foreach row $order {
+        if {[llength $row] != $length} {return "row [expr {$y + 1}] has [llength $row] units, not $length"}
+        set x 0
+        foreach unit $row {
+            if {![dict exists $sums $unit]} {return "unknown unit '$unit' in row [expr {$y + 1}]"}
+            lassign [dict get $sums $unit] n sx sy
+            dict set sums $unit [list [incr n] [expr {$sx + $x}] [expr {$sy + $y}]]
+            incr x
+        }
+        incr y
+    }
+    set cx [expr {($length - 1) / 2.0}]
+    set cy [expr {([llength $order] - 1) / 2.0}]
+    dict for {device sum} $sums {
+        lassign $sum n sx sy
+        if {$n == 0} {return "device $device has no unit"}
+        set dx [expr {$sx / double($n) - $cx}]
+        set dy [expr {$sy / double($n) - $cy}]
+        if {abs($dx) > 1e-9 || abs($dy) > 1e-9} {
+            return [format "device %s centroid is off the centre by (%.3g, %.3g) units" $device $dx $dy]
+        }
+    }
+    return ""
+}

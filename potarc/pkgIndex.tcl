@@ -1,0 +1,1 @@
+package ifneeded potarc 0.1 [list source [file join $dir potarc.tcl]]

@@ -1,0 +1,46 @@
+# Layout rules of IHP SG13G2 used by the generators, in um
+
+namespace eval potarc::rule {
+    # device limits, from the kit's Magic generators and models
+    variable wmin   0.15
+    variable lmin   [dict create nmos 0.45 pmos 0.40]
+    variable lmax   10.0
+
+    # active, gate and contact
+    variable cont        0.16
+    variable cont_space  0.18
+    variable act_cont    0.07
+    variable gate_cont   0.11
+    variable gate_dogbone 0.14
+    variable poly_ext    0.18
+    variable poly_space  0.18
+    variable series_space 0.25
+    variable poly_cont   0.07
+    variable act_space   0.21
+    variable act_poly    0.07
+
+    # metal and vias
+    variable m1_w      0.16
+    variable m1_space  0.18
+    variable m1_end    0.05
+    variable via1      0.20
+    variable m_enc     0.05
+    variable m2_w      0.20
+    variable m2_space  0.21
+    variable via2      0.20
+
+    # wells and taps
+    variable nwell_pdiff 0.62
+    variable nwell_ndiff 0.62
+    variable tap_w       0.32
+    variable hole_ptap   0.60
+    variable nwell_tap   0.62
+    variable nwell_space 0.62
+}
+
+proc potarc::snap {value} {
+    # the layout grid is 5 nm
+    set v [format %.3f [expr {round($value / 0.005) * 0.005}]]
+    if {$v == 0} {set v 0.000}
+    return $v
+}
