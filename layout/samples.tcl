@@ -86,6 +86,6 @@ mirror_sample mirror_n_min ring_ptap -type nmos -w 0.15 -l 0.45 -ratio 1:1
 mirror_sample mirror_n_ref ring_ptap -type nmos -w 1.0 -l 2.0 -fingers 2 -rows 2 -ratio 1:4
 mirror_sample mirror_p_stack ring_ntap -type pmos -w 0.5 -l 4.0 -fingers 2 -rows 2 -ratio 1:4 -stack 2
 inverter_sample inv_min -w 0.15 -l 0.45
-inverter_sample inv_ring -w 1.0 -wp 2.0 -l 0.5 -ls 2.0 -fingers 2 -cap 6.0
+inverter_sample inv_ring -w 0.5 -wp 1.0 -l 0.5 -ls 2.0 -fingers 2 -cap 6.0
 ring_sample ptap_min ring_ptap nmos
 ring_sample ntap_min ring_ntap pmos -fill 1

@@ -1,0 +1,113 @@
+Design review
+=============
+
+This table holds every case found against the plan of the ring oscillator, with its fix (or the reason there is none) and the bench or test that covers it. Rows 1 to 18 are the findings of Design review of the architecture, in the same order, and row 19 comes from a later review of the plan. The figures in rows 1 to 18 were worked by hand from the kit's models unless a row says they were simulated.
+
+The primitives built so far (inv_starved, mirror_cc, ring_ptap and ring_ntap) are covered by the primitives configuration. Its sample cells go through DRC, LVS and extraction, and its own bench rows hold the mirror ratio within 2 % and the starved inverter's slewing current within 10 % of its starving current.
+
+Where a cover is "with the ring's benches", it comes with the oscillator's testbenches on the schematic, which are not built yet. The architecture, section Verification, describes each bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The NMOS source follower that was to set VRING runs out of headroom. Its body sits at VSS, so at VRING = 2.0 V its threshold is about 0.4 V higher, and its gate needs about 3.1 V at tt and 3.4 V at slow_cold. A cascoded source on a 3.0 V supply only reaches 2.7 V to 2.85 V, so VRING follows VDD (about -21 %/V at tt and -49 %/V at slow_cold) and drifts by +10 % and -16 % at slow_cold.
+     - Blocks line_sensitivity, drift_low and drift_high.
+     - Superseded by the ring on VDD, which has no VRING rail. The first fix, a flipped voltage follower, failed in its turn (row 11).
+     - Line and drift benches at all three corners, with the ring's benches (not built yet).
+   * - 2
+     - A linear 5-bit trim cannot span the corner spread. The spread to cover was estimated at 1.65 (R·C 1.494, temperature 1.06, MOS 1.03, supply 1.01), while a linear binary trim whose largest step is 2 % reaches at most 1.62, and the planned 1.9 % step reached 1.59.
+     - Blocks trim_range_low or trim_range_high in both oscillators.
+     - The trim mirror is binary-weighted on its input and its output, which gives a range of 1.72 at a largest nominal step of 1.78 %. That covers the spread of 1.42 simulated for the ring on VDD, and coverage is checked directly at every corner (row 15). A second output that lowered VRING was tried first and gave only 1.55. The relaxation oscillator keeps a two-output trim, because there the two terms multiply exactly (the architecture, section The relaxation oscillator).
+     - Trim bench at slow_cold and fast_hot from -40 °C to 125 °C, with the ring's benches (not built yet). Coverage test of the sizing script, with the sizing script (not built yet).
+   * - 3
+     - The step at code 0 is larger than the unit current over the base current. Trip voltages rise with IS, so f goes as IS to a power g of about 1.07 at tt and 1.10 at fast_hot. A 1.9 % unit then gives a step of 2.04 % at tt and 2.10 % at fast_hot.
+     - Blocks trim_step.
+     - The sizing script takes g from simulation at each point and sizes the step where it is largest. The exploratory runs gave g between 0.9 and 1.0, but the extracted design decides.
+     - trim_step at fast_hot on the trim bench, with the ring's benches (not built yet). Sizing script test against a case with a known g, with the sizing script (not built yet).
+   * - 4
+     - A starving mirror cut to half width cannot fail supply_current. With the output device halved, calibration ends at code 31 near 6 MHz and about 15 µA. With the input device halved it ends at code 0, still well below 40 µA. A planted fault judged on supply_current alone would never be caught.
+     - The faults check fails.
+     - The fault halves the trim mirror's input device. Coverage catches it through trim_range_low at fast_hot, and our own mirror ratio row (IS at code 0 over IN + IP, against the sizing script's ratio) catches the current. A fault that is not caught on the schematic first is listed as a miss (the architecture, section Planted faults).
+     - The planted fault on the trim mirror's input device, judged by trim_range_low and the mirror ratio row, with the oscillator's sign-off configuration and its trim bench (not built yet).
+   * - 5
+     - The supply budget left branches out. With the trim output, a 1:1 PMOS reference and crowbar current counted, the total came to about 34 µA at tt and 39 µA at slow_cold, not the 20 µA claimed.
+     - Margin on supply_current.
+     - The starving references carry IS/4, and crowbar current and every branch are in the budget, now 29 µA at tt against 40 µA (the architecture, section Budgets at the typical corner, 10 MHz). Of that, 22.3 µA was simulated at 10.6 MHz with ideal summing.
+     - Current bench at every corner, with the ring's benches (not built yet).
+   * - 6
+     - EN low was not a defined state. The start-up branch stayed on and fought the EN switch while the loop sat at zero current. VRING collapsed, both level-shifter inputs fell, and the cross-coupled latch kept OUT high if EN fell while OUT was high.
+     - Breaks the port table's promise that OUT is low with EN low.
+     - Superseded by the ring on VDD. There is no start-up branch and no level shifter. EN opens both replica branches, and a NOR with the inverted EN drives OUT in the single VDD domain. See also row 19.
+     - Disabled bench (EN falls while OUT is high, then OUT and the supply current are measured with EN low), with the ring's benches (not built yet).
+   * - 7
+     - The calibration and trim benches looked at the wrong codes. A binary search stops on the lower bracketing code, so with f(15) = 9.91 MHz and f(16) = 10.06 MHz it returns 15 although 16 is nearer, and code_error is 1. The short trim form ran codes up to 16 only, so fmax_mhz was f(16), about 0.82 of f(31), and a correct design failed trim_range_high at slow_cold.
+     - Blocks calibration and trim_range_high on a correct design.
+     - The search ends by measuring the code on the other side of 10.0 MHz and keeps the nearer one, with the exhaustive sweep's tie rule (the lower code). The short form adds codes 30 and 31.
+     - calcheck row at tt and slow_cold, and a test of the search on a tabulated frequency curve with 10.0 MHz in the upper half of a step, both with the calibration bench (not built yet).
+   * - 8
+     - The line budget did not add up. 15 mV of VRING at 55 %/V plus 1 % of IS over 0.6 V already makes 3.05 %/V, over the limit, where 1.5 %/V was claimed.
+     - Margin on line_sensitivity.
+     - Superseded by the ring on VDD, which has no rail to share out. The line budget is now 1.5 %/V, taken from the exploratory runs (within 1.5 %/V with ideal summing) plus the summing mirrors' own term.
+     - Line bench at all three corners, with the ring's benches (not built yet).
+   * - 9
+     - CI would not finish in 60 minutes on two cores. About 730 transients of 10 µs or more would leave under 10 s for each.
+     - Blocks the CI time limit.
+     - Each bench steps the code inside one transient, calcheck is one stepped transient, the supply current comes from the calibration run, and the FFT cross-check runs once per bench. One extracted transient is timed before the bench list is settled, and the short forms are cut by codes and temperatures, never by dropping a row.
+     - Total time of each CI run against 60 minutes, with the ring's benches (not built yet). The timed extracted transient comes with the oscillator layout (not built yet).
+   * - 10
+     - The relaxation oscillator's comparator delay is too large to leave uncompensated. At a few µA it takes about 8 ns at fast and cold and 13 ns at slow and hot. That is a tenth of the 100 ns period, and it moves the frequency by 5 % across corners, which uses up the trim window.
+     - Blocks the relaxation oscillator's trim_range rows.
+     - The delay is compensated, either by a replica delay stage that lowers the threshold or by a higher comparator bias near the threshold, and the trim has two outputs.
+     - Trim and drift benches of the relaxation oscillator, with the relaxation oscillator (not built yet).
+   * - 11
+     - The flipped voltage follower cannot regulate VRING. At tt and 3.3 V its pass gate must sit near 2.55 V to hold VRING at 2.0 V, but that gate is the drain of a PMOS sense device whose source is at 2.0 V. The sense device enters triode, the pass device turns into a diode, and VRING settles near VDD - VSG. The follower only works with 0.3 V to 0.65 V between VDD and VRING, and the design needs 0.4 V to 2.0 V.
+     - Blocks line_sensitivity (-43 to -57 %/V), drift_low (about -20 %) and trim_range_high at fast_hot.
+     - The ring runs on VDD, and its current is the sum of two supply-referenced replica branches, (VDD - VGS(M2N))/R1N + (VDD - VSG(M2P))/R1P, which cancels the supply and both thresholds to first order. With ideal summing this moved by 0.6 % or less over temperature and 1.5 %/V or less over supply at every corner. The same cell on an unregulated lower rail gave +27 %/V, so there is no lower rail (the architecture, section Resilient bias cell).
+     - Line and drift benches at all three corners, with the ring's benches (not built yet).
+   * - 12
+     - With EN low, the rail's pass device turned fully on. VRING was grounded, the sense drain and the well diode held the pass gate near 0.7 V, and the pass device drove 0.5 mA to 1 mA into the pull-down.
+     - Breaks the disabled state.
+     - Superseded by the ring on VDD, which has no rail. EN opens a switch in each replica branch and pulls the mirror gates to their off rails.
+     - Disabled bench, with the ring's benches (not built yet).
+   * - 13
+     - The rail's loop had about 3° of phase margin. The pass-gate pole near 0.5 MHz and the VRING pole near 2 MHz were both far below a unity-gain frequency of 35 MHz to 50 MHz, which is also where the ring's charging pulses fall. A 1 µA stage would take 4.6 µs to slew 2.3 pF to 2.0 V.
+     - Breaks the promised 45° margin and the start-up budget.
+     - Superseded by the ring on VDD, which has no loop. Each replica branch has one operating point and needs no start-up circuit.
+     - Start-up bench at all three corners, with the ring's benches (not built yet).
+   * - 14
+     - The trim step had no room for mismatch. With a one-sided trim at 1.95 % per code, the smallest unit carries about 27 nA with a current sigma near 4 %. The step at code 0 then fails in about 35 % of dies, and the carry from 15 to 16 has a sigma near 22 %, which fails another 8 %. The Monte Carlo bench ran at one code only, so nothing measured this.
+     - trim_step on silicon.
+     - A two-sided binary-weighted trim, with output units added and input units taken away as the code rises, reaches 1.72 at a largest nominal step of 1.78 %. The unit sizes come from the mismatch study, and the largest step over 40 seeds is a row of our own.
+     - Our own Monte Carlo trim-step row (the trim bench's short form on each of 40 seeds), with the Monte Carlo bench (not built yet). Mismatch sizing of the units, with the sizing script (not built yet).
+   * - 15
+     - The coverage product treats correlated terms as independent. The exploratory runs' own terms (R·C 1.494, temperature 1.046, MOS 1.018, supply 1.008) multiply to 1.60, above the 1.547 range at fast_hot, yet the simulated spread at code 0 is 1.50 and direct coverage passes by 5.4 %. Sizing to the product would need a 2.16 % step, which fails trim_step.
+     - trim_step, or a fallback that is not needed.
+     - Coverage is checked directly at every corner, temperature and supply from the simulated table, and the product is kept only as a hand cross-check (the architecture, section Sizing script).
+     - Sizing script test with correlated corner data, with the sizing script (not built yet).
+   * - 16
+     - The trim step's margin for mismatch was overstated. At tt with a unit sigma of 2 %, the step from 15 to 16 is 1.75 % nominal, and its sigma is √62 × 2 % × 0.87 % = 0.137 %, more than half of the 0.25 % margin. 3.2 % of seeds go over 2 % at that step and 0.5 % at the step from 7 to 8, so a 40-seed row fails in about 78 % of seed sets.
+     - Our own Monte Carlo trim-step row, and trim_step on silicon.
+     - The trim units are sized for a unit sigma of 1.1 % or less, as series stacks of long narrow devices in strong inversion with about 27 µm² of gate each. mirror_cc takes a stack count for this.
+     - Our own Monte Carlo trim-step row, with the Monte Carlo bench (not built yet), and the unit sizing, with the sizing script (not built yet). The stacked unit itself is drawn now and covered by the mirror_p_stack sample in the primitives configuration.
+   * - 17
+     - Start-up misses 5 µs at slow_cold. Weak-inversion units of about 100 µm² each put about 23,000 µm² of gate on the trim array's gate, which EN holds at VSS. Raising it by 0.15 V takes about 16 pC from 3.5 µA, or 4.6 µs, and settling adds about 1 µs, so start-up takes 5.6 µs at slow_cold and 4 µs at tt.
+     - Blocks startup at slow_cold, and misses the 2 µs budget and the area row.
+     - Stacked units cut the gate charge to about 3 pC, or about 2 µs. Start-up is budgeted from the gate charge, and a precharge pulse on the rising edge of EN is added if it is still over 2 µs (the architecture, section Resilient bias cell).
+     - Start-up bench at all three corners, with the ring's benches (not built yet).
+   * - 18
+     - The N replica's current density would be set by trim matching. If M2N were the trim mirror's input array, its units would run at an inversion coefficient near 0.1 against about 13 for the ring's switching NMOS. VGS would then be 0.54 V instead of about 0.75 V, the sum's supply slope would fall by 1.6 %/V, and the line sensitivity would come to about -2.3 %/V against the 3 %/V limit.
+     - Margin on line_sensitivity.
+     - M2N is a device of its own at the switching density. Its current is copied and folded into the trim input, which adds about 2 µA to the budget.
+     - Line bench at all three corners, with the ring's benches (not built yet).
+   * - 19
+     - With EN low, the output stage's input can float to mid-supply and draw crowbar current. When EN falls, the bias gates go to their off rails and no starving device conducts. EN holds one ring node low, and the other four float on about 50 fF each. If out_stage takes its input from one of those four, leakage can pull it to mid-supply within tens of milliseconds. The first squaring inverter then conducts continuously while OUT stays low, and the disabled bench, which measures within microseconds of EN falling, still passes.
+     - Breaks the port table's promise of leakage only with EN low (the architecture, section The ring oscillator).
+     - Either the node that EN holds low is the one that drives out_stage, or the first squaring inverter is gated by EN. The disabled bench also measures idd_off_na with each floating node forced to mid-supply in turn. Nothing has been simulated for this row yet, because the ring and its output stage are not drawn.
+     - Disabled bench (not built yet), with the ring schematic (starved_ring and out_stage, listed in signoff/pending).

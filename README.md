@@ -1,0 +1,53 @@
+# Potarc
+
+Potarc is a Tcl package of Magic layout generators for the 3.3 V devices of IHP SG13G2: the sg13_hv_nmos and sg13_hv_pmos transistors, rppd resistors and cap_cmim capacitors. Each generator is a proc that draws one cell and writes it to its own .mag file. We are building a trimmable 10 MHz ring oscillator from these cells, a current-starved ring on VDD with supply-referenced bias and a 5-bit trim code.
+
+## Getting started
+
+On a fresh machine, run these two commands from the top of the checkout:
+
+```
+bash .ci/run
+make test
+```
+
+`bash .ci/run` installs what it uses, builds every layout and netlist from source, runs the tests and runs `signoff` on each configuration. `make test` runs only the tcltest suite (`tclsh tests/all.tcl`).
+
+## Sign-off
+
+The project needs `signoff`, a tool installed on the machine that is not part of this repository. It builds nothing itself and judges what the Makefile builds (`make signoff` builds the layouts and runs it on the primitives configuration). A run is signed off only if its last line is `SIGNOFF PASS`. Nothing else is signed off, including a run that ends in SIGNOFF OPEN.
+
+What is not met or not built yet is listed in signoff/pending, one row per item. CI prints this list at the end of every run.
+
+The limits under signoff/*.limits.toml are locked copies and are never edited here. When the locked files change, copy them again from the top of the checkout:
+
+```
+rsync -rl --exclude pending ../shared/lock/ .
+```
+
+## Repository
+
+| folder | contents |
+|---|---|
+| potarc/ | the Tcl package, with the primitives inv_starved, mirror_cc, ring_ptap and ring_ntap and their shared helpers |
+| layout/ | scripts that draw sample instances of every primitive into build/mag |
+| xschem/primitives/ | hand-written SPICE schematics of the samples, which LVS compares against |
+| benches/ | ngspice decks for the bench rows |
+| signoff/ | one configuration per design, the locked limits and signoff/pending |
+| tests/ | the tcltest suite |
+| doc/ | design notes and the design review table |
+
+Everything the Makefile builds goes into build/, which is not tracked.
+
+## Tools
+
+These are used from the machine and are not installed by the repository:
+
+| tool | use |
+|---|---|
+| Magic | layout, started with the kit's magicrc (`$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc`) |
+| ngspice | every bench |
+| tclsh with tcltest | the test suite |
+| signoff | DRC, LVS, extraction and the bench rows |
+
+PDK_ROOT must point at the folder that holds the ihp-sg13g2 kit.
