@@ -1,18 +1,25 @@
 Mirror ratio of the 1:4 NMOS reference mirror
 
-* the input carries IS/4 of the ring, the output is held at the input's voltage
+* the input carries IS/4 of the ring; one output is held at the input's
+* voltage, which gives the drawn ratio, and one at mid-supply
 .param iin=2.25u
 VDD vdd 0 {vdd}
+
 Iin vdd in {iin}
 XDUT in out 0 mirror_n_ref
 Eforce force 0 in 0 1
 Vout force out 0
 
+Iin2 vdd in2 {iin}
+XMID in2 out2 0 mirror_n_ref
+Emid mid 0 vdd 0 0.5
+Vmid mid out2 0
+
 .control
 op
 let ratio = i(vout) / 2.25e-6
 let ratio_err_pct = (ratio / 4 - 1) * 100
-print ratio
-print ratio_err_pct
+let ratio_mid_err_pct = (i(vmid) / 2.25e-6 / 4 - 1) * 100
+print ratio ratio_err_pct ratio_mid_err_pct
 .endc
 .end

@@ -1,17 +1,15 @@
 Design review
 =============
 
-This table holds every case found against the plan of the ring oscillator, with its fix (or the reason there is none) and the bench or test that covers it. Rows 1 to 18 are the findings of Design review of the architecture, in the same order, and row 19 comes from a later review of the plan. The figures in rows 1 to 18 were worked by hand from the kit's models unless a row says they were simulated.
+This table holds every case found against the plan of the ring oscillator, with its fix (or the reason there is none) and the bench or test that covers it. Rows 1 to 18 are findings 1 to 18 of *Design review of the architecture*, and row 19 comes from a second review of the plan, filed as an issue. The figures in rows 1 to 18 were worked out from the kit's model files without simulation, unless a row says they were simulated.
 
-The primitives built so far (inv_starved, mirror_cc, ring_ptap and ring_ntap) are covered by the primitives configuration. Its sample cells go through DRC, LVS and extraction, and its own bench rows hold the mirror ratio within 2 % and the starved inverter's slewing current within 10 % of its starving current.
-
-Where a cover is "with the ring's benches", it comes with the oscillator's testbenches on the schematic, which are not built yet. The architecture, section Verification, describes each bench.
+The primitives built so far (inv_starved, mirror_cc, ring_ptap and ring_ntap) are covered by the primitives configuration. Its sample cells are judged by DRC, LVS and extraction, and its own bench rows require the mirror ratio to be within 2 % and the starved inverter's slewing current within 10 % of its starving current.
 
 .. list-table::
    :header-rows: 1
    :widths: 4 34 14 28 20
 
-   * - #
+   * - No.
      - Failing case
      - Severity
      - Fix, or reason for none
@@ -54,13 +52,13 @@ Where a cover is "with the ring's benches", it comes with the oscillator's testb
    * - 8
      - The line budget did not add up. 15 mV of VRING at 55 %/V plus 1 % of IS over 0.6 V already makes 3.05 %/V, over the limit, where 1.5 %/V was claimed.
      - Margin on line_sensitivity.
-     - Superseded by the ring on VDD, which has no rail to share out. The line budget is now 1.5 %/V, taken from the exploratory runs (within 1.5 %/V with ideal summing) plus the summing mirrors' own term.
+     - Superseded by the ring on VDD, which has no rail to share out. The target is now 1.5 %/V against the 3 %/V limit. The exploratory runs stayed within 1.5 %/V with ideal summing, and the summing mirrors add a term of their own, which the line bench measures.
      - Line bench at all three corners, with the ring's benches (not built yet).
    * - 9
      - CI would not finish in 60 minutes on two cores. About 730 transients of 10 µs or more would leave under 10 s for each.
      - Blocks the CI time limit.
      - Each bench steps the code inside one transient, calcheck is one stepped transient, the supply current comes from the calibration run, and the FFT cross-check runs once per bench. One extracted transient is timed before the bench list is settled, and the short forms are cut by codes and temperatures, never by dropping a row.
-     - Total time of each CI run against 60 minutes, with the ring's benches (not built yet). The timed extracted transient comes with the oscillator layout (not built yet).
+     - The run time that CI prints at the end of every run, against 60 minutes, which counts once the ring's benches are in it (not built yet). The timed extracted transient comes with the oscillator layout (not built yet).
    * - 10
      - The relaxation oscillator's comparator delay is too large to leave uncompensated. At a few µA it takes about 8 ns at fast and cold and 13 ns at slow and hot. That is a tenth of the 100 ns period, and it moves the frequency by 5 % across corners, which uses up the trim window.
      - Blocks the relaxation oscillator's trim_range rows.
@@ -95,10 +93,10 @@ Where a cover is "with the ring's benches", it comes with the oscillator's testb
      - The trim step's margin for mismatch was overstated. At tt with a unit sigma of 2 %, the step from 15 to 16 is 1.75 % nominal, and its sigma is √62 × 2 % × 0.87 % = 0.137 %, more than half of the 0.25 % margin. 3.2 % of seeds go over 2 % at that step and 0.5 % at the step from 7 to 8, so a 40-seed row fails in about 78 % of seed sets.
      - Our own Monte Carlo trim-step row, and trim_step on silicon.
      - The trim units are sized for a unit sigma of 1.1 % or less, as series stacks of long narrow devices in strong inversion with about 27 µm² of gate each. mirror_cc takes a stack count for this.
-     - Our own Monte Carlo trim-step row, with the Monte Carlo bench (not built yet), and the unit sizing, with the sizing script (not built yet). The stacked unit itself is drawn now and covered by the mirror_p_stack sample in the primitives configuration.
+     - Our own Monte Carlo trim-step row, with the Monte Carlo bench (not built yet), and the unit sizing, with the sizing script (not built yet). The stack count of mirror_cc is drawn now and covered by the mirror_p_stack sample (LVS and the mirror_p_ratio row of the primitives configuration).
    * - 17
      - Start-up misses 5 µs at slow_cold. Weak-inversion units of about 100 µm² each put about 23,000 µm² of gate on the trim array's gate, which EN holds at VSS. Raising it by 0.15 V takes about 16 pC from 3.5 µA, or 4.6 µs, and settling adds about 1 µs, so start-up takes 5.6 µs at slow_cold and 4 µs at tt.
-     - Blocks startup at slow_cold, and misses the 2 µs budget and the area row.
+     - Blocks startup at slow_cold, and strains the 2 µs budget and the area row.
      - Stacked units cut the gate charge to about 3 pC, or about 2 µs. Start-up is budgeted from the gate charge, and a precharge pulse on the rising edge of EN is added if it is still over 2 µs (the architecture, section Resilient bias cell).
      - Start-up bench at all three corners, with the ring's benches (not built yet).
    * - 18

@@ -41,13 +41,14 @@ Everything the Makefile builds goes into build/, which is not tracked.
 
 ## Tools
 
-These are used from the machine and are not installed by the repository:
+These are used from the machine. Where Magic, ngspice, Netgen or KLayout is missing, `.ci/run` installs it from Debian's packages. The kit and `signoff` must already be on the machine.
 
 | tool | use |
 |---|---|
 | Magic | layout, started with the kit's magicrc (`$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc`) |
 | ngspice | every bench |
 | tclsh with tcltest | the test suite |
+| Netgen and KLayout | LVS and DRC, run by signoff |
 | signoff | DRC, LVS, extraction and the bench rows |
 
 PDK_ROOT must point at the folder that holds the ihp-sg13g2 kit.
