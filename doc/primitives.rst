@@ -1,0 +1,259 @@
+Layout primitives
+=================
+
+Every primitive is a proc of the ``potarc`` package that Magic loads in batch
+mode with the kit's magicrc. A proc checks its arguments first, builds the cell
+as a list of rectangles in plain Tcl, and then paints that list into a fresh
+cell and writes it to ``DIR/NAME.mag``. Devices are painted (poly over
+``hvndiff`` or ``hvpdiff`` gives an ``sg13_hv_nmos`` or ``sg13_hv_pmos``), so a
+cell holds no subcell and one proc writes exactly one .mag file. Because the
+checks run before any Magic command, the tests load the package in plain
+``tclsh``.
+
+A bad argument is refused with an error that names it, for example::
+
+    potarc: mirror_cc: argument -w: 0.14 um is below the kit's minimum width 0.15 um for sg13_hv_nmos
+
+Nothing is clamped. Widths and lengths must lie on the 5 nm grid. The kit's
+minimum width is 0.15 um for both devices, and the minimum length is 0.45 um
+for sg13_hv_nmos and 0.40 um for sg13_hv_pmos. Lengths above 10 um are refused
+because the models stop there, and a longer device is drawn as a stack.
+
+Arguments common to every proc:
+
+=========  ========  ===========================================
+argument   default   meaning
+=========  ========  ===========================================
+-name      required  cell name, also the .mag file name
+-dir       build     folder the .mag file is written to
+=========  ========  ===========================================
+
+Device strips
+-------------
+
+Every transistor row is one diffusion strip with contacted columns and gates.
+Gates that follow each other without a contact are in series and sit 0.25 um
+apart (Gat.b1, unrelated 3.3 V gates over Activ). A strip narrower than
+0.30 um cannot hold a contact, so its contact columns get a dogbone of
+0.30 um and the gates move 0.03 um further away from them.
+
+inv_starved
+-----------
+
+A current-starved inverter. The NMOS strip holds the starving device (gate VBN)
+and the switch (gate IN) in series, and the PMOS strip above it holds VBP and
+IN in the same columns, so each IN gate is one poly line across both strips.
+Each finger is one starving device and one switch on each side, and
+neighbouring fingers share OUT or the rail. The rails carry body ties (a
+substrate tap on VSS and an n-well tap on VDD), so the cell needs no guard ring
+to be correct. The node capacitor goes into the room left at the right, over
+which the rails run.
+
+=========  ========  ===========================================
+argument   default   meaning
+=========  ========  ===========================================
+-w         required  NMOS finger width (um)
+-wp        -w        PMOS finger width (um)
+-l         required  switch length (um), both flavours
+-ls        -l        starving device length (um), both flavours
+-fingers   1         fingers on each side
+-rows      1         rows, alternately flipped to share rails
+-cap       0         width of the room for the node capacitor (um)
+=========  ========  ===========================================
+
+Both flavours share each gate column, so -l and -ls are held to the NMOS
+minimum of 0.45 um.
+
+=====  ========  ===============================================
+port   layer     meaning
+=====  ========  ===============================================
+IN     metal2    switch gates
+OUT    metal2    joined drains of the switches
+VBN    metal2    NMOS starving gates
+VBP    metal2    PMOS starving gates
+VDD    metal1    rail and n-well tie
+VSS    metal1    rail and substrate tie
+=====  ========  ===============================================
+
+mirror_cc
+---------
+
+A common-centroid mirror whose input units (A) are diode-connected and whose
+output units (B) share the gate. The ratio a:b is drawn as a·m input units and
+b·m output units, where m is the smallest share from 1 to 8 whose units can be
+ordered so that both devices have their centroid at the centre of the array.
+Rows r and R-1-r are point images of each other, and a middle row is a
+palindrome. The order is computed by ``potarc::centroid::order`` and judged by
+``potarc::centroid::check``, which the tests also run on the drawn layout.
+Each row ends in a dummy gate at both ends, tied to the rail and shorted. With
+an even number of fingers the units of a row share their sources in one strip,
+and with an odd number each unit is a strip of its own.
+
+=========  ========  ===========================================
+argument   default   meaning
+=========  ========  ===========================================
+-type      required  nmos or pmos
+-w         required  finger width (um)
+-l         required  length of each device in a stack (um)
+-ratio     required  input to output current, such as 1:4
+-fingers   1         fingers in each unit
+-stack     1         devices in series in each finger
+-rows      1         rows of units
+-units     smallest  units a share, refused if it cannot be placed
+=========  ========  ===========================================
+
+=====  ========  ===============================================
+port   layer     meaning
+=====  ========  ===============================================
+IN     metal2    input drain and the common gate
+OUT    metal2    output drain
+VSS    metal1    source rail (nmos)
+VDD    metal1    source rail (pmos)
+=====  ========  ===============================================
+
+For more than one row the buses are joined by metal3 straps at the right and the
+rails by a metal1 strap at the left. The NMOS body is the substrate and the PMOS
+array sits in one n-well, so both need a guard ring or a tie nearby.
+
+ring_ptap and ring_ntap
+-----------------------
+
+A tap ring of the given width around a box. The ring's contacts stop short of
+the corners, because cut rows that meet there would be closer than Cnt.b allows.
+
+=========  ========  ===========================================
+argument   default   meaning
+=========  ========  ===========================================
+-box       required  inner box {llx lly urx ury} (um)
+-width     0.32      ring width (um)
+-net       VSS/VDD   label of the ring
+-fill      0         ring_ntap only, n-well over the whole box
+=========  ========  ===========================================
+
+The width must be at least 0.32 um, because a 0.30 um ring failed TGO.f
+(ThickGateOx at least 0.86 um wide) in the kit's deck. A substrate ring
+needs an inside of 0.60 um each way, or the pSD hole is smaller than pSD.l
+allows. An n-well ring without -fill needs an inside of 1.86 um each way,
+twice the n-well's 0.62 um overlap of the tap plus the 0.62 um n-well space.
+
+Samples
+-------
+
+``layout/primitives.tcl`` writes every sample into build/mag, and each is
+listed in the primitives configuration with a hand-written schematic in
+xschem/primitives.
+
+==============  =========  ===================================================
+sample          proc       instance
+==============  =========  ===================================================
+mirror_n_min    mirror_cc  nmos, 0.15/0.45 um, 1:1, one row, in a substrate ring
+mirror_n_ref    mirror_cc  nmos, 1.0/2.0 um, 2 fingers, 1:4, two rows, in a substrate ring
+mirror_p_stack  mirror_cc  pmos, 0.5/4.0 um, 2 fingers, stack 2, 1:4, two rows, in a filled n-well ring
+inv_min         inv_starved  0.15/0.45 um on both sides, one finger, inside both rings
+inv_ring        inv_starved  NMOS 0.5 um, PMOS 1.0 um, switch 0.5 um, starving 2.0 um, 2 fingers, 6 um of room, inside both rings
+ptap_min        ring_ptap  0.32 um ring around one small NMOS
+ntap_min        ring_ntap  0.32 um filled ring around one small PMOS
+==============  =========  ===================================================
+
+mirror_n_ref is the ring's reference mirror, with the reference diode at IS/4
+and the output at IS. inv_ring is the ring's stage at a starving current of
+9 uA. Both sizes are provisional until the sizing script sets them.
+
+Bench rows
+----------
+
+The primitives configuration has rows of our own, judged on the extracted
+samples at tt, slow_cold and fast_hot.
+
+==================  =======================================================  ========
+row                 figure                                                   limit
+==================  =======================================================  ========
+mirror_n_ratio      output over input current of mirror_n_ref against 4      ±2 %
+mirror_p_ratio      the same for mirror_p_stack                              ±2 %
+inv_slew_rise       60 fF · dV/dt of inv_ring's rising edge against the
+                    PMOS starving current                                    ±10 %
+inv_slew_fall       the same for the falling edge and the NMOS current       ±10 %
+==================  =======================================================  ========
+
+The mirror benches hold the output at the input's voltage, which measures the
+drawn ratio. They also print the ratio with the output at mid-supply, as the
+stretch rows mirror_n_ratio_mid and mirror_p_ratio_mid, because that is where
+channel-length modulation shows. The inverter bench sets VBN and VBP from
+diodes of the starving devices' fingers at 9 uA, measures the starving currents
+with OUT held at mid-supply, and times the output over 0.6 V around mid-supply
+with 60 fF on it.
+
+Results
+~~~~~~~
+
+From ``signoff sim signoff/primitives.toml`` for the benches mirror_n,
+mirror_p and inv at commit f33cf98:
+
+=============================  ==========  ==========  ==========
+figure                         tt          slow_cold   fast_hot
+=============================  ==========  ==========  ==========
+mirror_n ratio                 4.000       4.000       4.000
+mirror_n ratio at mid-supply   +6.15 %     +5.43 %     +6.43 %
+mirror_p ratio                 4.000       4.000       4.000
+mirror_p ratio at mid-supply   +0.07 %     +0.04 %     +0.10 %
+PMOS starving current          9.00 uA     9.00 uA     9.01 uA
+NMOS starving current          9.15 uA     9.12 uA     9.17 uA
+rising edge, 0.6 V             4.32 ns     4.25 ns     4.36 ns
+falling edge, 0.6 V            4.20 ns     4.21 ns     4.20 ns
+inv_slew_rise                  -7.40 %     -5.90 %     -8.37 %
+inv_slew_fall                  -6.50 %     -6.22 %     -6.62 %
+=============================  ==========  ==========  ==========
+
+The NMOS reference mirror at L = 2 um gains about 6 % with its output at
+mid-supply, so the ring's starving devices need longer channels or a cascode
+before they can be fed from it. The sizing script decides that. The stacked
+PMOS units (8 um of channel in each finger) stay within 0.1 %.
+
+Hand calculations
+~~~~~~~~~~~~~~~~~
+
+Mirror ratio. For 1:4 in two rows, one share does not place (five units do not
+split into two equal rows), so m = 2 and the order is ``B B A B B`` in both
+rows. With two fingers a unit, the input has 4 gates and the output 16, so the
+drawn ratio is 16/4 = 4 and the output carries 4 × 2.25 uA = 9.0 uA. The bench
+reads 4.000. A unit too many or too few on one side would read 3.5 or 4.5, and
+a lost row 2 or 8. The same count for mirror_p_stack (4 stacks against 16)
+gives 4 as well.
+
+Slewing current. Each starving device copies its bias diode at the same finger
+size, so its current is close to the 9.0 uA bias. The bench reads 9.00 uA for
+PMOS and 9.15 uA for NMOS at tt, where the NMOS excess is its drain sitting
+higher than the diode's. A 0.6 V window on 60 fF at 9.0 uA takes
+
+    t = C · ΔV / I = 60 fF × 0.6 V / 9.0 uA = 4.00 ns
+
+against 4.32 ns for the rising edge at tt. The difference is the node's own
+capacitance, 60 fF × (4.32 / 4.00 - 1) = 4.8 fF, from the drain junctions of
+the four switches, the series node of each finger and the OUT wiring. It
+makes C·dV/dt read 7.4 % low, inside the 10 % of the row. A stage of twice the
+width, which we drew first (1.0 um NMOS, 2.0 um PMOS), read -13.5 % and
+-11.7 % at tt, so the ring's stage was narrowed to the sample above.
+
+Crossings
+~~~~~~~~~
+
+Outside CI, ``benches/crossings_primitives.sh`` runs the three benches at the
+crossings of the ranges: fast_hot at 3.0 V and slow_cold at 3.6 V through
+signoff, and the inverter bench on its tt extraction with sf and fs against
+bcs and wcs passives, ss hot and ff cold. No crossing fails a row. From the run
+at commit f33cf98 with the script added:
+
+==========================  =============  =============  ====================
+crossing                    inv_slew_rise  inv_slew_fall  mirror_n ratio at mid
+==========================  =============  =============  ====================
+fast_hot at 3.0 V           -7.26 %        -6.46 %        +5.13 %
+slow_cold at 3.6 V          -7.44 %        -6.51 %        +7.36 %
+sf, bcs, -40 C, 3.0 V       -6.96 %        -6.32 %
+fs, wcs, 125 C, 3.0 V       -6.37 %        -6.39 %
+ss, bcs, 125 C, 3.0 V       -6.08 %        -6.04 %
+ff, wcs, -40 C, 3.6 V       -8.59 %        -6.74 %
+==========================  =============  =============  ====================
+
+Both mirror ratios read 4.000 at every crossing, and mirror_p at mid-supply
+stays within 0.1 %. The worst inverter case is ff at -40 C and 3.6 V, still
+1.4 % inside the row.

@@ -1,0 +1,91 @@
+# potarc::inv_starved and its check proc potarc::check::inv_starved
+#
+# Both flavours share each gate column, so the NMOS minimum length binds
+# -l and -ls; -w is the NMOS width and -wp the PMOS width.
+
+source [file join [file dirname [info script]] helpers.tcl]
+
+set legal {-name i -w 1.0 -l 1.0}
+
+# 1. widths and lengths against the kit's limits
+
+test inv_starved-1.1 {-wp and -ls default to -w and -l} -body {
+    set p [accepted inv_starved {-name i -w 0.5 -l 0.6}]
+    list [dict get $p wp] [dict get $p ls]
+} -result {0.5 0.6}
+test inv_starved-1.2 {-w 0.15 is accepted} -body {
+    dict get [accepted inv_starved [with -w 0.15]] w
+} -result 0.15
+test inv_starved-1.3 {-w 0.145 is refused} -body {
+    refused inv_starved [with -w 0.145]
+} -match glob -result {potarc: inv_starved: argument -w: 0.145 um is below *sg13_hv_nmos}
+test inv_starved-1.4 {-wp 0.15 is accepted} -body {
+    dict get [accepted inv_starved [with -wp 0.15]] wp
+} -result 0.15
+test inv_starved-1.5 {-wp 0.145 is refused} -body {
+    refused inv_starved [with -wp 0.145]
+} -match glob -result {potarc: inv_starved: argument -wp: 0.145 um is below *sg13_hv_pmos}
+foreach flag {-l -ls} {
+    test inv_starved-1.6$flag "$flag 0.45 is accepted" -body {
+        dict get [accepted inv_starved [with $flag 0.45]] [string range $flag 1 end]
+    } -result 0.45
+    test inv_starved-1.7$flag "$flag 0.445 is refused" -body {
+        refused inv_starved [with $flag 0.445]
+    } -match glob -result "potarc: inv_starved: argument $flag: 0.445 um is below *sg13_hv_nmos"
+    test inv_starved-1.8$flag "$flag 0.40, legal for pmos only, is refused" -body {
+        refused inv_starved [with $flag 0.40]
+    } -match glob -result "potarc: inv_starved: argument $flag: 0.40 um is below *sg13_hv_nmos"
+    test inv_starved-1.9$flag "$flag 10.0 is accepted" -body {
+        dict get [accepted inv_starved [with $flag 10.0]] [string range $flag 1 end]
+    } -result 10.0
+    test inv_starved-1.10$flag "$flag 10.005 is refused" -body {
+        refused inv_starved [with $flag 10.005]
+    } -match glob -result "potarc: inv_starved: argument $flag: 10.005 um is above *"
+}
+foreach {flag value} {-w 0.152 -wp 0.152 -l 0.452 -ls 0.452} {
+    test inv_starved-1.11$flag "$flag off the 5 nm grid is refused" -body {
+        refused inv_starved [with $flag $value]
+    } -result "potarc: inv_starved: argument $flag: $value um is off the 5 nm grid"
+}
+
+# 2. counts
+
+foreach flag {fingers rows} {
+    test inv_starved-2.1.$flag "-$flag 1 is accepted" -body {
+        dict get [accepted inv_starved [with -$flag 1]] $flag
+    } -result 1
+    foreach value {0 -1} {
+        test inv_starved-2.2.$flag.$value "-$flag $value is refused" -body {
+            refused inv_starved [with -$flag $value]
+        } -result "potarc: inv_starved: argument -$flag: $value must be 1 or more"
+    }
+    test inv_starved-2.3.$flag "-$flag 1.5 is refused" -body {
+        refused inv_starved [with -$flag 1.5]
+    } -result "potarc: inv_starved: argument -$flag: '1.5' is not a whole number"
+}
+test inv_starved-2.4 {a negative -cap is refused} -body {
+    refused inv_starved [with -cap -1.0]
+} -match glob -result {potarc: inv_starved: argument -cap: *}
+
+# 3. missing, non-numeric and unknown arguments
+
+foreach flag {-name -w -l} {
+    test inv_starved-3.1$flag "a missing $flag is refused" -body {
+        refused inv_starved [without $flag]
+    } -result "potarc: inv_starved: argument $flag is missing"
+}
+foreach flag {-w -l -wp -ls} {
+    foreach value {abc 1.0.0 {}} {
+        test inv_starved-3.2$flag.[list $value] "$flag '$value' is refused" -body {
+            refused inv_starved [with $flag $value]
+        } -result "potarc: inv_starved: argument $flag: '$value' is not a number"
+    }
+}
+test inv_starved-3.3 {an odd argument count is refused} -body {
+    refused inv_starved [linsert $legal end -ls]
+} -match glob -result {potarc: inv_starved: arguments must come in -name value pairs*}
+test inv_starved-3.4 {an unknown flag (-stack is a mirror flag) is refused} -body {
+    refused inv_starved [with -stack 2]
+} -result {potarc: inv_starved: unknown argument '-stack'}
+
+cleanupTests
