@@ -24,9 +24,10 @@ test centroid-1.2 {A A B B is not} -body {
 test centroid-1.3 {a correct two-row order passes with its rows in either order} -body {
     list [check {{A B B} {B B A}}] [check {{B B A} {A B B}}]
 } -result {{} {}}
+# A is centred in x but sits in one row
 test centroid-1.4 {a wrong two-row order fails with its rows in either order} -body {
-    list [check {{A B B} {B A B}}] [check {{B A B} {A B B}}]
-} -match glob -result {{device A centroid is off*} {device A centroid is off*}}
+    list [check {{A B A} {B B B}}] [check {{B B B} {A B A}}]
+} -match glob -result {{device A centroid is off the centre by (0, -0.5)*} {device A centroid is off the centre by (0, 0.5)*}}
 test centroid-1.5 {rows of unequal length fail} -body {
     check {{A B} {A}}
 } -result {row 2 has 1 units, not 2}
