@@ -107,5 +107,5 @@ The primitives built so far (inv_starved, mirror_cc, ring_ptap and ring_ntap) ar
    * - 19
      - With EN low, the output stage's input can float to mid-supply and draw crowbar current. When EN falls, the bias gates go to their off rails and no starving device conducts. EN holds one ring node low, and the other four float on about 50 fF each. If out_stage takes its input from one of those four, leakage can pull it to mid-supply within tens of milliseconds. The first squaring inverter then conducts continuously while OUT stays low, and the disabled bench, which measures within microseconds of EN falling, still passes.
      - Breaks the port table's promise of leakage only with EN low (the architecture, section The ring oscillator).
-     - Either the node that EN holds low is the one that drives out_stage, or the first squaring inverter is gated by EN. The disabled bench also measures idd_off_na with each floating node forced to mid-supply in turn. The case holds. The ring and out_stage are not drawn yet, so ``benches/study_en_low.sh`` builds five inv_ring stages from their schematic with the starving gates at their off rails and node 1 held low. At tt the other nodes settle at 1.69 V to 2.76 V, and a 0.5/2 um and 1/2 um inverter on node 3 draws 4.8 uA. At ss, -40 C and 3.0 V the nodes sit at 1.34 V to 1.82 V and the inverter on node 2 draws 2.9 uA. At ff, 125 C and 3.6 V junction leakage pulls every node to VDD, and the inverter draws 22 pA (run at commit a0d7e9b).
+     - Either the node that EN holds low is the one that drives out_stage, or the first squaring inverter is gated by EN. The disabled bench also measures idd_off_na with each floating node forced to mid-supply in turn. The case holds. The ring and out_stage are not drawn yet, so ``benches/study_en_low.sh`` builds five inv_ring stages from their schematic with the starving gates at their off rails and node 1 held low. At tt the other nodes settle at 1.69 V to 2.76 V, and a 0.5/2 um and 1/2 um inverter on node 3 draws 4.8 uA. At ss, -40 C and 3.0 V the nodes sit at 1.34 V to 1.82 V and the inverter on node 2 draws 2.9 uA. At ff, 125 C and 3.6 V junction leakage pulls every node to VDD, and the inverter draws 22 pA (run at commit 5324e24).
      - Disabled bench (not built yet), with the ring schematic (starved_ring and out_stage, listed in signoff/pending).

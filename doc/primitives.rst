@@ -240,8 +240,8 @@ Crossings
 Outside CI, ``benches/crossings_primitives.sh`` runs the three benches at the
 crossings of the ranges: fast_hot at 3.0 V and slow_cold at 3.6 V through
 signoff, and the inverter bench on its tt extraction with sf and fs against
-bcs and wcs passives, ss hot and ff cold. No crossing fails a row. From the run
-at commit f33cf98 with the script added:
+bcs and wcs passives, ss hot and ff cold. No crossing fails a row. From its run at
+commit a480696:
 
 ==========================  =============  =============  ====================
 crossing                    inv_slew_rise  inv_slew_fall  mirror_n ratio at mid
