@@ -8,6 +8,7 @@ layout: build/mag/.stamp
 
 build/mag/.stamp: potarc/*.tcl layout/*.tcl
 	rm -rf build/mag
+	mkdir -p build
 	$(MAGIC) layout/primitives.tcl > build/layout.log 2>&1 || (cat build/layout.log; exit 1)
 	touch $@
 

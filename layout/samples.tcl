@@ -40,9 +40,13 @@ proc inverter_sample {name args} {
     lassign [lrange [lsearch -inline -index 0 $labels VDD] 2 end] dx1 dy1 dx2 dy2
     set yc [expr {($dy1 + $dy2) / 2.0}]
     set xo [expr {[lindex $outer 0] - 0.15}]
-    potarc::geo::via1 d [expr {$dx1 + 0.15}] $yc
-    potarc::geo::via1 d $xo $yc
-    potarc::geo::rect d metal2 $xo [expr {$yc - 0.155}] [expr {$dx1 + 0.15}] [expr {$yc + 0.155}]
+    # on metal3, above the gate straps of a cell with several rows
+    foreach x [list [expr {$dx1 + 0.15}] $xo] {
+        potarc::geo::via1 d $x $yc
+        potarc::geo::via2 d $x $yc
+        potarc::geo::rect d metal2 [expr {$x - 0.20}] [expr {$yc - 0.20}] [expr {$x + 0.20}] [expr {$yc + 0.20}]
+    }
+    potarc::geo::rect d metal3 $xo [expr {$yc - 0.15}] [expr {$dx1 + 0.15}] [expr {$yc + 0.15}]
     finish $name $d
 }
 
@@ -89,3 +93,5 @@ inverter_sample inv_min -w 0.15 -l 0.45
 inverter_sample inv_ring -w 0.5 -wp 1.0 -l 0.5 -ls 2.0 -fingers 2 -cap 6.0
 ring_sample ptap_min ring_ptap nmos
 ring_sample ntap_min ring_ntap pmos -fill 1
+mirror_sample mirror_p_rows3 ring_ntap -type pmos -w 0.8 -l 1.0 -fingers 3 -rows 3 -ratio 1:2
+inverter_sample inv_rows2 -w 0.5 -wp 1.0 -l 0.5 -ls 2.0 -fingers 2 -rows 2 -cap 6.0

@@ -16,11 +16,14 @@ proc potarc::args::parse {proc spec arglist} {
         dict set known $name $kind
         if {$default ne ""} {dict set values $name $default}
     }
+    set given {}
     foreach {flag value} $arglist {
         set name [string range $flag 1 end]
         if {[string index $flag 0] ne "-" || ![dict exists $known $name]} {
             error "potarc: $proc: unknown argument '$flag'"
         }
+        if {$name in $given} {error "potarc: $proc: argument $flag is given twice"}
+        lappend given $name
         dict set values $name [value $proc $name [dict get $known $name] $value]
     }
     foreach item $spec {
@@ -32,15 +35,29 @@ proc potarc::args::parse {proc spec arglist} {
     return $values
 }
 
+# A plain decimal number of sensible size: no NaN, Inf, hex or blanks
+proc potarc::args::decimal {value} {
+    if {![regexp {^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$} $value]} {return 0}
+    return [expr {abs($value) < 1e6}]
+}
+
+# A length on the 5 nm grid
+proc potarc::args::on_grid {proc name value} {
+    if {abs([potarc::snap $value] - $value) > 1e-9} {
+        error "potarc: $proc: argument -$name: $value um is off the 5 nm grid"
+    }
+}
+
 proc potarc::args::value {proc name kind value} {
     set say "potarc: $proc: argument -$name"
     switch -- $kind {
         real {
-            if {![string is double -strict $value]} {error "$say: '$value' is not a number"}
+            if {![decimal $value]} {error "$say: '$value' is not a number"}
             return $value
         }
         count {
-            if {![string is entier -strict $value]} {error "$say: '$value' is not a whole number"}
+            if {![regexp {^[-+]?[0-9]+$} $value]} {error "$say: '$value' is not a whole number"}
+            set value [scan $value %d]
             if {$value < 1} {error "$say: $value must be 1 or more"}
             return $value
         }
@@ -63,7 +80,7 @@ proc potarc::args::value {proc name kind value} {
         box {
             if {[llength $value] != 4} {error "$say: '$value' is not a box {llx lly urx ury}"}
             foreach v $value {
-                if {![string is double -strict $v]} {error "$say: '$v' in '$value' is not a number"}
+                if {![decimal $v]} {error "$say: '$v' in '$value' is not a number"}
             }
             lassign $value x1 y1 x2 y2
             if {$x2 <= $x1 || $y2 <= $y1} {error "$say: box '$value' is empty"}
@@ -96,8 +113,6 @@ proc potarc::args::device_size {proc kind w l {wname w} {lname l}} {
         error "potarc: $proc: argument -$lname: $l um is above the $lmax um that the kit's models cover; stack devices instead"
     }
     foreach name [list $wname $lname] v [list $w $l] {
-        if {abs([potarc::snap $v] - $v) > 1e-9} {
-            error "potarc: $proc: argument -$name: $v um is off the 5 nm grid"
-        }
+        on_grid $proc $name $v
     }
 }

@@ -51,8 +51,9 @@ proc potarc::centroid::palindrome {counts} {
 
 # Order units of devices (dict device -> units) in rows so that every
 # device has its centroid at the array centre. Row r and row R-1-r are
-# point images of each other; a middle row must be its own mirror image.
-# Returns a list of rows, or "" when no such order exists.
+# point images of each other, so each pair is centred whatever it holds;
+# a middle row must be its own mirror image. Returns a list of rows, or
+# "" when no order of that kind exists.
 proc potarc::centroid::order {units rows} {
     set total 0
     dict for {device count} $units {incr total $count}
@@ -63,15 +64,16 @@ proc potarc::centroid::order {units rows} {
     if {$rows % 2 == 0} {
         set middle {}
     } else {
-        set middle [middle_counts $units $pairs $length]
+        set middle [middle_counts $units $length]
         if {$middle eq "none"} {return ""}
     }
-    set perPair {}
+
+    # each pair takes half of what the middle row leaves, in both its rows
+    set half {}
     dict for {device count} $units {
         set rest [expr {$count - ([dict exists $middle $device] ? [dict get $middle $device] : 0)}]
-        if {$pairs == 0} continue
-        if {$rest % (2 * $pairs)} {return ""}
-        if {$rest} {dict set perPair $device [expr {$rest / (2 * $pairs)}]}
+        if {$rest % 2} {return ""}
+        if {$rest} {dict set half $device [expr {$rest / 2}]}
     }
 
     set result [lrepeat $rows {}]
@@ -79,9 +81,9 @@ proc potarc::centroid::order {units rows} {
         lset result $pairs [palindrome $middle]
     }
     if {$pairs} {
-        set top [fill $perPair]
+        set sequence [fill $half]
         for {set r 0} {$r < $pairs} {incr r} {
-            set row [expr {$r % 2 ? [lreverse $top] : $top}]
+            set row [lrange $sequence [expr {$r * $length}] [expr {($r + 1) * $length - 1}]]
             lset result $r $row
             lset result [expr {$rows - 1 - $r}] [lreverse $row]
         }
@@ -90,14 +92,12 @@ proc potarc::centroid::order {units rows} {
 }
 
 # Units of each device in the middle row of an odd row count: each
-# leaves a multiple of 2*pairs for the pair rows, they fill one row,
-# and at most one is odd so that the row can be a palindrome
-proc potarc::centroid::middle_counts {units pairs length {chosen {}}} {
-    set left [dict keys $units]
-    set done [dict keys $chosen]
+# leaves an even number for the pairs, they fill one row, and at most
+# one is odd so that the row can be a palindrome
+proc potarc::centroid::middle_counts {units length {chosen {}}} {
     set next ""
-    foreach device $left {
-        if {$device ni $done} {set next $device; break}
+    foreach device [dict keys $units] {
+        if {![dict exists $chosen $device]} {set next $device; break}
     }
     if {$next eq ""} {
         set sum 0
@@ -110,9 +110,8 @@ proc potarc::centroid::middle_counts {units pairs length {chosen {}}} {
         return none
     }
     set count [dict get $units $next]
-    set step [expr {$pairs ? 2 * $pairs : $count + 1}]
-    for {set m [expr {$pairs ? $count % $step : $count}]} {$m <= min($count, $length)} {incr m $step} {
-        set try [middle_counts $units $pairs $length [dict merge $chosen [dict create $next $m]]]
+    for {set m [expr {$count % 2}]} {$m <= min($count, $length)} {incr m 2} {
+        set try [middle_counts $units $length [dict merge $chosen [dict create $next $m]]]
         if {$try ne "none"} {return $try}
     }
     return none

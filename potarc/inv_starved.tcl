@@ -15,6 +15,7 @@ proc potarc::check::inv_starved {arglist} {
     potarc::args::device_size inv_starved nmos $w $ls w ls
     potarc::args::device_size inv_starved pmos $wp $l wp l
     if {$cap < 0} {error "potarc: inv_starved: argument -cap: $cap um must not be negative"}
+    potarc::args::on_grid inv_starved cap $cap
     return $p
 }
 
@@ -67,7 +68,7 @@ proc potarc::inv_starved_row {p} {
     }
 
     # rails with their body ties
-    set xl -2.40
+    set xl -3.00
     set xr [expr {$xend + $cap + 2.00}]
     set vss {-1.28 -0.96}
     set vdd [list [expr {$ptop + 0.96}] [expr {$ptop + 1.28}]]

@@ -20,7 +20,8 @@ proc potarc::check::mirror_cc {arglist} {
     }
     if {$order eq ""} {
         set how [expr {$given ? "with -units $m" : "with up to 8 units a share"}]
-        error "potarc: mirror_cc: argument -ratio: $a:$b cannot be placed in common centroid in [dict get $p rows] rows $how"
+        set rows [dict get $p rows]
+        error "potarc: mirror_cc: argument -ratio: $a:$b cannot be placed in common centroid in $rows [expr {$rows == 1 ? "row" : "rows"}] $how"
     }
     dict set p units $m
     dict set p order $order

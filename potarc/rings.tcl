@@ -1,6 +1,7 @@
 # Guard rings: a tap ring of the given width around a box
 
 proc potarc::check::ring {proc arglist} {
+    if {$proc ni {ring_ptap ring_ntap}} {error "potarc: unknown ring '$proc'"}
     set net [expr {$proc eq "ring_ptap" ? "VSS" : "VDD"}]
     set p [potarc::args::parse $proc [list \
         {name word ""} {box box ""} {width real 0.32} [list net word $net] \
@@ -9,16 +10,12 @@ proc potarc::check::ring {proc arglist} {
     if {$width < $potarc::rule::tap_w - 1e-9} {
         error "potarc: $proc: argument -width: $width um is below the $potarc::rule::tap_w um that holds a contact row"
     }
-    if {abs([potarc::snap $width] - $width) > 1e-9} {
-        error "potarc: $proc: argument -width: $width um is off the 5 nm grid"
-    }
+    potarc::args::on_grid $proc width $width
     foreach v [dict get $p box] {
-        if {abs([potarc::snap $v] - $v) > 1e-9} {
-            error "potarc: $proc: argument -box: $v um is off the 5 nm grid"
-        }
+        potarc::args::on_grid $proc box $v
     }
     lassign [dict get $p box] x1 y1 x2 y2
-    set inside [expr {2 * $potarc::rule::nwell_tap + $potarc::rule::nwell_space}]
+    set inside [format %g [expr {2 * $potarc::rule::nwell_tap + $potarc::rule::nwell_space}]]
     if {$proc eq "ring_ntap" && ![dict get $p fill] && min($x2 - $x1, $y2 - $y1) < $inside - 1e-9} {
         error "potarc: $proc: argument -box: an n-well ring without -fill needs an inside of at least $inside um each way"
     }

@@ -81,7 +81,7 @@ test centroid-2.3 {an order built for 1:4 in 2 rows at 2 units a share} -body {
     list [llength $order] [check $order]
 } -result {2 {}}
 # A at (0,0), (1,1), (0,2), (1,3) has its centroid at the centre
-test centroid-2.4 {A 2 B 2 in 4 rows has an order} -constraints knownMiss -body {
+test centroid-2.4 {A 2 B 2 in 4 rows has an order} -body {
     set order [potarc::centroid::order {A 2 B 2} 4]
     list [llength $order] [check $order]
 } -result {4 {}}

@@ -9,7 +9,8 @@ set potarc_dir [file join [file dirname [file normalize [info script]]] .. potar
 if {$potarc_dir ni $auto_path} {set auto_path [linsert $auto_path 0 $potarc_dir]}
 package require potarc
 
-# tests of known product bugs (tests/misses.txt) run only on request:
+# a test of a known product bug carries knownMiss and is listed in
+# tests/misses.txt; such tests run only on request:
 # tclsh tests/all.tcl -constraints knownMiss
 testConstraint knownMiss [expr {"knownMiss" in [configure -constraints]}]
 

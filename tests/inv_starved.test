@@ -66,6 +66,9 @@ foreach flag {fingers rows} {
 test inv_starved-2.4 {a negative -cap is refused} -body {
     refused inv_starved [with -cap -1.0]
 } -match glob -result {potarc: inv_starved: argument -cap: *}
+test inv_starved-2.5 {-cap off the grid is refused, on it accepted} -body {
+    list [refused inv_starved [with -cap 6.002]] [dict get [accepted inv_starved [with -cap 6.005]] cap]
+} -result {{potarc: inv_starved: argument -cap: 6.002 um is off the 5 nm grid} 6.005}
 
 # 3. missing, non-numeric and unknown arguments
 

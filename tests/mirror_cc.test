@@ -87,12 +87,18 @@ test mirror_cc-3.3 {an odd argument count is refused} -body {
 test mirror_cc-3.4 {an unknown flag is refused} -body {
     refused mirror_cc [with -width 1.0]
 } -result {potarc: mirror_cc: unknown argument '-width'}
-test mirror_cc-3.5 {-w NaN is refused naming -w} -constraints knownMiss -body {
+test mirror_cc-3.5 {-w NaN is refused naming -w} -body {
     refused mirror_cc [with -w NaN]
 } -match glob -result {potarc: mirror_cc: argument -w: *}
-test mirror_cc-3.6 {-w Inf is refused naming -w} -constraints knownMiss -body {
+test mirror_cc-3.6 {-w Inf is refused naming -w} -body {
     refused mirror_cc [with -w Inf]
 } -match glob -result {potarc: mirror_cc: argument -w: *}
+test mirror_cc-3.7 {a hexadecimal or padded count is refused} -body {
+    list [refused mirror_cc [with -fingers 0x2]] [refused mirror_cc [with -rows " 1"]]
+} -result {{potarc: mirror_cc: argument -fingers: '0x2' is not a whole number} {potarc: mirror_cc: argument -rows: ' 1' is not a whole number}}
+test mirror_cc-3.8 {a flag given twice is refused} -body {
+    refused mirror_cc [concat $legal -w 0.5]
+} -result {potarc: mirror_cc: argument -w is given twice}
 
 # 4. device type
 
@@ -119,8 +125,8 @@ test mirror_cc-5.3 {-ratio 1:4 -rows 2 -units 1 is refused} -body {
 test mirror_cc-5.4 {-ratio 1:1 -rows 1 -units 1 is refused} -body {
     refused mirror_cc [with -ratio 1:1 -rows 1 -units 1]
 } -match glob -result {potarc: mirror_cc: argument -ratio: 1:1 cannot be placed in common centroid*}
-# {A B} {B A} {A B} {B A} is common centroid
-test mirror_cc-5.5 {-ratio 1:1 -rows 4 -units 2 is accepted} -constraints knownMiss -body {
+# {A} {B} {B} {A} is common centroid
+test mirror_cc-5.5 {-ratio 1:1 -rows 4 -units 2 is accepted} -body {
     dict get [accepted mirror_cc [with -ratio 1:1 -rows 4 -units 2]] units
 } -result 2
 

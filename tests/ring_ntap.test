@@ -39,7 +39,7 @@ foreach {way box} {x {1.0 1.0 2.855 2.86} y {1.0 1.0 2.86 2.855}} {
 test ring_ntap-1.8 {with -fill 1 a small box is accepted} -body {
     dict get [accepted ring_ntap [with -box {0 0 0.3 0.3} -fill 1]] fill
 } -result 1
-test ring_ntap-1.9 {the inside error states 1.86 um} -constraints knownMiss -body {
+test ring_ntap-1.9 {the inside error states 1.86 um} -body {
     refused ring_ntap [with -box {0 0 1.0 1.0}]
 } -match glob -result {*needs an inside of at least 1.86 um each way}
 

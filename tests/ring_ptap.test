@@ -33,7 +33,7 @@ foreach {way box} {x {1.0 1.0 1.595 1.6} y {1.0 1.0 1.6 1.595}} {
         refused ring_ptap [with -box $box]
     } -match glob -result {potarc: ring_ptap: argument -box: a substrate ring needs an inside of at least 0.60 um*}
 }
-test ring_ptap-1.8 {a box of Inf is refused naming -box} -constraints knownMiss -body {
+test ring_ptap-1.8 {a box of Inf is refused naming -box} -body {
     refused ring_ptap [with -box {0 0 Inf 2}]
 } -match glob -result {potarc: ring_ptap: argument -box: *}
 
@@ -73,5 +73,10 @@ test ring_ptap-3.3 {an odd argument count is refused} -body {
 test ring_ptap-3.4 {an unknown flag is refused} -body {
     refused ring_ptap [with -w 0.32]
 } -result {potarc: ring_ptap: unknown argument '-w'}
+
+test ring_ptap-9.1 {the ring check refuses a ring it does not know} -body {
+    catch {potarc::check::ring ring_xtap {-name r -box {0 0 1 1}}} message
+    set message
+} -result {potarc: unknown ring 'ring_xtap'}
 
 cleanupTests
