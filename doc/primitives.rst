@@ -143,17 +143,19 @@ Samples
 listed in the primitives configuration with a hand-written schematic in
 xschem/primitives.
 
-==============  =========  ===================================================
-sample          proc       instance
-==============  =========  ===================================================
-mirror_n_min    mirror_cc  nmos, 0.15/0.45 um, 1:1, one row, in a substrate ring
-mirror_n_ref    mirror_cc  nmos, 1.0/2.0 um, 2 fingers, 1:4, two rows, in a substrate ring
-mirror_p_stack  mirror_cc  pmos, 0.5/4.0 um, 2 fingers, stack 2, 1:4, two rows, in a filled n-well ring
+==============  ===========  ===================================================
+sample          proc         instance
+==============  ===========  ===================================================
+mirror_n_min    mirror_cc    nmos, 0.15/0.45 um, 1:1, one row, in a substrate ring
+mirror_n_ref    mirror_cc    nmos, 1.0/2.0 um, 2 fingers, 1:4, two rows, in a substrate ring
+mirror_p_stack  mirror_cc    pmos, 0.5/4.0 um, 2 fingers, stack 2, 1:4, two rows, in a filled n-well ring
+mirror_p_rows3  mirror_cc    pmos, 0.8/1.0 um, 3 fingers (one strip a unit), 1:2, three rows, in a filled n-well ring
 inv_min         inv_starved  0.15/0.45 um on both sides, one finger, inside both rings
 inv_ring        inv_starved  NMOS 0.5 um, PMOS 1.0 um, switch 0.5 um, starving 2.0 um, 2 fingers, 6 um of room, inside both rings
-ptap_min        ring_ptap  0.32 um ring around one small NMOS
-ntap_min        ring_ntap  0.32 um filled ring around one small PMOS
-==============  =========  ===================================================
+inv_rows2       inv_starved  the inv_ring stage in two rows that share the VDD rail, inside both rings
+ptap_min        ring_ptap    0.32 um ring around one small NMOS
+ntap_min        ring_ntap    0.32 um filled ring around one small PMOS
+==============  ===========  ===================================================
 
 mirror_n_ref is the ring's reference mirror, with the reference diode at IS/4
 and the output at IS. inv_ring is the ring's stage at a starving current of
@@ -187,7 +189,7 @@ Results
 ~~~~~~~
 
 From ``signoff sim signoff/primitives.toml`` for the benches mirror_n,
-mirror_p and inv at commit f33cf98:
+mirror_p and inv at commit 85f84ee:
 
 =============================  ==========  ==========  ==========
 figure                         tt          slow_cold   fast_hot
@@ -241,7 +243,7 @@ Outside CI, ``benches/crossings_primitives.sh`` runs the three benches at the
 crossings of the ranges: fast_hot at 3.0 V and slow_cold at 3.6 V through
 signoff, and the inverter bench on its tt extraction with sf and fs against
 bcs and wcs passives, ss hot and ff cold. No crossing fails a row. From its run at
-commit a480696:
+commit 85f84ee:
 
 ==========================  =============  =============  ====================
 crossing                    inv_slew_rise  inv_slew_fall  mirror_n ratio at mid
