@@ -132,34 +132,39 @@ proc potarc::geo::narrow {w} {
     return [expr {$w < 2 * $potarc::rule::act_cont + $potarc::rule::cont - 1e-9}]
 }
 
-# A via1 stack at the centre of a metal1 column, with its metal pads
+# A square of half-width h around a centre
+proc potarc::geo::square {drawVar layer xc yc h} {
+    upvar 1 $drawVar draw
+    rect draw $layer [expr {$xc - $h}] [expr {$yc - $h}] [expr {$xc + $h}] [expr {$yc + $h}]
+}
+
+# A via1 with its metal pads, 5 nm wider than the enclosure so that a
+# lone pad meets the Metal1 minimum area
 proc potarc::geo::via1 {drawVar xc yc} {
     upvar 1 $drawVar draw
     set h [expr {$potarc::rule::via1 / 2.0}]
-    set e [expr {$h + $potarc::rule::m_enc + 0.005}]
-    rect draw via1 [expr {$xc - $h}] [expr {$yc - $h}] [expr {$xc + $h}] [expr {$yc + $h}]
-    rect draw metal1 [expr {$xc - $e}] [expr {$yc - $e}] [expr {$xc + $e}] [expr {$yc + $e}]
-    rect draw metal2 [expr {$xc - $e}] [expr {$yc - $e}] [expr {$xc + $e}] [expr {$yc + $e}]
+    square draw via1 $xc $yc $h
+    foreach layer {metal1 metal2} {
+        square draw $layer $xc $yc [expr {$h + $potarc::rule::m_enc + 0.005}]
+    }
 }
 
 proc potarc::geo::via2 {drawVar xc yc} {
     upvar 1 $drawVar draw
     set h [expr {$potarc::rule::via2 / 2.0}]
-    set e [expr {$h + $potarc::rule::m_enc}]
-    rect draw via2 [expr {$xc - $h}] [expr {$yc - $h}] [expr {$xc + $h}] [expr {$yc + $h}]
-    rect draw metal2 [expr {$xc - $e}] [expr {$yc - $e}] [expr {$xc + $e}] [expr {$yc + $e}]
-    rect draw metal3 [expr {$xc - $e}] [expr {$yc - $e}] [expr {$xc + $e}] [expr {$yc + $e}]
+    square draw via2 $xc $yc $h
+    foreach layer {metal2 metal3} {
+        square draw $layer $xc $yc [expr {$h + $potarc::rule::m_enc}]
+    }
 }
 
 # A poly contact with its poly and metal1 pads
 proc potarc::geo::polycont {drawVar xc yc} {
     upvar 1 $drawVar draw
     set h [expr {$potarc::rule::cont / 2.0}]
-    set p [expr {$h + $potarc::rule::poly_cont}]
-    set m [expr {$h + $potarc::rule::m1_end}]
-    rect draw pc [expr {$xc - $h}] [expr {$yc - $h}] [expr {$xc + $h}] [expr {$yc + $h}]
-    rect draw poly [expr {$xc - $p}] [expr {$yc - $p}] [expr {$xc + $p}] [expr {$yc + $p}]
-    rect draw metal1 [expr {$xc - $m}] [expr {$yc - $m}] [expr {$xc + $m}] [expr {$yc + $m}]
+    square draw pc $xc $yc $h
+    square draw poly $xc $yc [expr {$h + $potarc::rule::poly_cont}]
+    square draw metal1 $xc $yc [expr {$h + $potarc::rule::m1_end}]
 }
 
 # A tap strip: tap diffusion with a row of contacts under metal1
