@@ -1,7 +1,4 @@
-# Run every tests/*.test with tcltest in this one interpreter:
-#   tclsh tests/all.tcl ?tcltest options, e.g. -verbose bpe -match mirror*?
-# The last line is "N passed, N failed". Exits 1 when a test failed, when
-# no test ran, or when a test file could not be sourced.
+# Every tests/*.test in one interpreter, ending on "N passed, N failed"
 
 package require tcltest 2.5
 
