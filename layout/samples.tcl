@@ -75,7 +75,6 @@ proc ring_sample {name ringproc kind args} {
     top $name
     place ${name}_ring ring 0 0
     set d $core
-    lassign [lindex [dict get $d shapes] 0] layer x1
     potarc::geo::rect d metal1 0.07 [lindex $box 1] 0.23 0.10
     potarc::geo::label d [dict get $p net] metal1 0.07 [lindex $box 1] 0.23 [expr {[lindex $box 1] + 0.30}]
     if {$kind eq "pmos"} {

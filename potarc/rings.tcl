@@ -8,7 +8,7 @@ proc potarc::check::ring {proc arglist} {
         {fill bool 0} {dir path build}] $arglist]
     set width [dict get $p width]
     if {$width < $potarc::rule::tap_w - 1e-9} {
-        error "potarc: $proc: argument -width: $width um is below the $potarc::rule::tap_w um that holds a contact row"
+        error "potarc: $proc: argument -width: $width um is below the $potarc::rule::tap_w um that an HV tap ring needs (TGO.f)"
     }
     potarc::args::on_grid $proc width $width
     foreach v [dict get $p box] {
