@@ -5,21 +5,23 @@ Mirror ratio of the 1:4 NMOS reference mirror
 .param iin=2.25u
 VDD vdd 0 {vdd}
 
-Iin vdd in {iin}
+Iin vdd inp {iin}
+Vsense inp in 0
 XDUT in out 0 mirror_n_ref
 Eforce force 0 in 0 1
 Vout force out 0
 
-Iin2 vdd in2 {iin}
+Iin2 vdd inp2 {iin}
+Vsense2 inp2 in2 0
 XMID in2 out2 0 mirror_n_ref
 Emid mid 0 vdd 0 0.5
 Vmid mid out2 0
 
 .control
 op
-let ratio = i(vout) / 2.25e-6
+let ratio = i(vout) / i(vsense)
 let ratio_err_pct = (ratio / 4 - 1) * 100
-let ratio_mid_err_pct = (i(vmid) / 2.25e-6 / 4 - 1) * 100
+let ratio_mid_err_pct = (i(vmid) / i(vsense2) / 4 - 1) * 100
 print ratio ratio_err_pct ratio_mid_err_pct
 .endc
 .end
