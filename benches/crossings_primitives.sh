@@ -6,10 +6,11 @@ out=build/crossings
 rm -rf $out
 mkdir -p $out
 
-# supply crossings through signoff's own corners
+# supply crossings through signoff's own corners, the mirrors with mismatch
 for bench in inv mirror_n mirror_p; do
-    signoff sim signoff/primitives.toml $bench --corner fast_hot --at vdd=3.0 | grep "^$bench"
-    signoff sim signoff/primitives.toml $bench --corner slow_cold --at vdd=3.6 | grep "^$bench"
+    samples=$([ $bench = inv ] && echo 0 || echo 40)
+    signoff sim signoff/primitives.toml $bench --corner fast_hot --at vdd=3.0 --samples $samples | grep "^$bench"
+    signoff sim signoff/primitives.toml $bench --corner slow_cold --at vdd=3.6 --samples $samples | grep "^$bench"
 done
 
 # process crossings: the tt deck with sf and fs transistors against bcs and wcs passives

@@ -88,6 +88,7 @@ proc ring_sample {name ringproc kind args} {
 mirror_sample mirror_n_min ring_ptap -type nmos -w 0.15 -l 0.45 -ratio 1:1
 mirror_sample mirror_n_ref ring_ptap -type nmos -w 1.0 -l 2.0 -fingers 2 -rows 2 -ratio 1:4
 mirror_sample mirror_p_stack ring_ntap -type pmos -w 0.5 -l 4.0 -fingers 2 -rows 2 -ratio 1:4 -stack 2
+mirror_sample mirror_n_trim ring_ptap -type nmos -w 0.5 -l 9.0 -fingers 1 -rows 4 -ratio 1:4 -stack 6
 inverter_sample inv_min -w 0.15 -l 0.45
 inverter_sample inv_ring -w 0.5 -wp 1.0 -l 0.5 -ls 2.0 -fingers 2 -cap 6.0
 ring_sample ptap_min ring_ptap nmos

@@ -75,7 +75,12 @@ proc potarc::args::value {proc name kind value} {
             if {![regexp {^([0-9]+):([0-9]+)$} $value -> a b] || $a == 0 || $b == 0} {
                 error "$say: '$value' is not a ratio of two whole numbers such as 1:4"
             }
-            return [list [scan $a %d] [scan $b %d]]
+            set a [scan $a %d]
+            set b [scan $b %d]
+            if {max($a, $b) > $potarc::rule::ratio_max} {
+                error "$say: $value has a side above $potarc::rule::ratio_max"
+            }
+            return [list $a $b]
         }
         box {
             if {[llength $value] != 4} {error "$say: '$value' is not a box {llx lly urx ury}"}
@@ -98,6 +103,13 @@ proc potarc::args::value {proc name kind value} {
     error "potarc: $proc: argument -$name has an unknown kind '$kind'"
 }
 
+# A cell's device count against the bound, naming the arguments that set it
+proc potarc::args::device_count {proc count names} {
+    if {$count > $potarc::rule::devices_max} {
+        error "potarc: $proc: arguments [join $names {, }] give $count devices, more than the $potarc::rule::devices_max a cell may hold"
+    }
+}
+
 # Width and length against the kit's limits for the device
 proc potarc::args::device_size {proc kind w l {wname w} {lname l}} {
     set wmin $potarc::rule::wmin
@@ -108,6 +120,9 @@ proc potarc::args::device_size {proc kind w l {wname w} {lname l}} {
     }
     if {$l < $lmin - 1e-9} {
         error "potarc: $proc: argument -$lname: $l um is below the kit's minimum length $lmin um for sg13_hv_$kind"
+    }
+    if {$w > $potarc::rule::wmax + 1e-9} {
+        error "potarc: $proc: argument -$wname: $w um is above the $potarc::rule::wmax um a finger may have; use more fingers instead"
     }
     if {$l > $lmax + 1e-9} {
         error "potarc: $proc: argument -$lname: $l um is above the $lmax um that the kit's models cover; stack devices instead"

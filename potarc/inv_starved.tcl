@@ -15,6 +15,10 @@ proc potarc::check::inv_starved {arglist} {
     potarc::args::device_size inv_starved nmos $w $ls w ls
     potarc::args::device_size inv_starved pmos $wp $l wp l
     if {$cap < 0} {error "potarc: inv_starved: argument -cap: $cap um must not be negative"}
+    if {$cap > $potarc::rule::cap_max + 1e-9} {
+        error "potarc: inv_starved: argument -cap: $cap um is above the $potarc::rule::cap_max um of room a stage may have"
+    }
+    potarc::args::device_count inv_starved [expr {4 * $fingers * $rows}] {-fingers -rows}
     potarc::args::on_grid inv_starved cap $cap
     return $p
 }

@@ -23,6 +23,10 @@ proc potarc::check::mirror_cc {arglist} {
         set rows [dict get $p rows]
         error "potarc: mirror_cc: argument -ratio: $a:$b cannot be placed in common centroid in $rows [expr {$rows == 1 ? "row" : "rows"}] $how"
     }
+    dict with p {
+        potarc::args::device_count mirror_cc [expr {($a + $b) * $m * $fingers * $stack}] \
+            {-ratio -units -fingers -stack}
+    }
     dict set p units $m
     dict set p order $order
     return $p

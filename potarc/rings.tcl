@@ -10,11 +10,17 @@ proc potarc::check::ring {proc arglist} {
     if {$width < $potarc::rule::tap_w - 1e-9} {
         error "potarc: $proc: argument -width: $width um is below the $potarc::rule::tap_w um that an HV tap ring needs (TGO.f)"
     }
+    if {$width > $potarc::rule::ring_wmax + 1e-9} {
+        error "potarc: $proc: argument -width: $width um is above the $potarc::rule::ring_wmax um a guard ring may have"
+    }
     potarc::args::on_grid $proc width $width
     foreach v [dict get $p box] {
         potarc::args::on_grid $proc box $v
     }
     lassign [dict get $p box] x1 y1 x2 y2
+    if {max($x2 - $x1, $y2 - $y1) > $potarc::rule::side_max + 1e-9} {
+        error "potarc: $proc: argument -box: a side above $potarc::rule::side_max um is more than a guard ring may enclose"
+    }
     set inside [format %g [expr {2 * $potarc::rule::nwell_tap + $potarc::rule::nwell_space}]]
     if {$proc eq "ring_ntap" && ![dict get $p fill] && min($x2 - $x1, $y2 - $y1) < $inside - 1e-9} {
         error "potarc: $proc: argument -box: an n-well ring without -fill needs an inside of at least $inside um each way"

@@ -6,6 +6,15 @@ namespace eval potarc::rule {
     variable lmin   [dict create nmos 0.45 pmos 0.40]
     variable lmax   10.0
 
+    # sizes and counts past which a cell is surely a typing error; Magic
+    # grinds for minutes on such an array before anything fails
+    variable wmax        10.0
+    variable ring_wmax    5.0
+    variable side_max  1000.0
+    variable cap_max    100.0
+    variable ratio_max     64
+    variable devices_max 4096
+
     # active, gate and contact
     variable cont        0.16
     variable cont_space  0.18

@@ -9,11 +9,6 @@ set potarc_dir [file join [file dirname [file normalize [info script]]] .. potar
 if {$potarc_dir ni $auto_path} {set auto_path [linsert $auto_path 0 $potarc_dir]}
 package require potarc
 
-# a test of a known product bug carries knownMiss and is listed in
-# tests/misses.txt; such tests run only on request:
-# tclsh tests/all.tcl -constraints knownMiss
-testConstraint knownMiss [expr {"knownMiss" in [configure -constraints]}]
-
 # the check proc of each generator
 set checker {
     mirror_cc   potarc::check::mirror_cc
@@ -47,4 +42,10 @@ proc refused {gen arglist} {
         return "the check proc said '$checkSays' but the public proc said '$publicSays'"
     }
     return $checkSays
+}
+
+# A legal call of a public proc, which must fail outside Magic
+proc refused_draw {gen args} {
+    if {![catch {potarc::$gen {*}$args} said]} {return "drawn outside Magic"}
+    return $said
 }

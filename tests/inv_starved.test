@@ -91,4 +91,29 @@ test inv_starved-3.4 {an unknown flag (-stack is a mirror flag) is refused} -bod
     refused inv_starved [with -stack 2]
 } -result {potarc: inv_starved: unknown argument '-stack'}
 
+# 4. upper bounds
+
+foreach flag {-w -wp} {
+    test inv_starved-4.1$flag "$flag 10.0 is accepted" -body {
+        dict get [accepted inv_starved [with $flag 10.0]] [string range $flag 1 end]
+    } -result 10.0
+    test inv_starved-4.2$flag "$flag 10.005 is refused" -body {
+        refused inv_starved [with $flag 10.005]
+    } -result "potarc: inv_starved: argument $flag: 10.005 um is above the 10.0 um a finger may have; use more fingers instead"
+}
+test inv_starved-4.3 {-cap 100.0 is accepted} -body {
+    dict get [accepted inv_starved [with -cap 100.0]] cap
+} -result 100.0
+test inv_starved-4.4 {-cap 100.005 is refused} -body {
+    refused inv_starved [with -cap 100.005]
+} -result {potarc: inv_starved: argument -cap: 100.005 um is above the 100.0 um of room a stage may have}
+test inv_starved-4.5 {1024 fingers in one row, 4096 devices, are accepted} -body {
+    dict get [accepted inv_starved [with -fingers 1024]] fingers
+} -result 1024
+foreach {n args} {1 {-fingers 1025} 2 {-fingers 5 -rows 205}} {
+    test inv_starved-4.6.$n "4100 devices ($args) are refused" -body {
+        refused inv_starved [with {*}$args]
+    } -result {potarc: inv_starved: arguments -fingers, -rows give 4100 devices, more than the 4096 a cell may hold}
+}
+
 cleanupTests

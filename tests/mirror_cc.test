@@ -234,4 +234,37 @@ test mirror_cc-6.3 {the drawer follows an order it is given, and the check sees 
     list $drawn [expr {[potarc::centroid::check $drawn {A B}] ne ""}]
 } -result {{{A B B B B} {B B A B B}} 1}
 
+# 7. upper bounds
+
+foreach type {nmos pmos} {
+    test mirror_cc-7.1.$type "$type -w 10.0 is accepted" -body {
+        dict get [accepted mirror_cc [with -type $type -w 10.0]] w
+    } -result 10.0
+    test mirror_cc-7.2.$type "$type -w 10.005 is refused" -body {
+        refused mirror_cc [with -type $type -w 10.005]
+    } -result {potarc: mirror_cc: argument -w: 10.005 um is above the 10.0 um a finger may have; use more fingers instead}
+}
+foreach {n value} {1 64:1 2 1:64} {
+    test mirror_cc-7.3.$n "-ratio $value is accepted" -body {
+        dict get [accepted mirror_cc [with -ratio $value -units 1]] ratio
+    } -result [split $value :]
+}
+foreach {n value} {1 65:1 2 1:65 3 99999999999999999999:1} {
+    test mirror_cc-7.4.$n "-ratio $value is refused" -body {
+        refused mirror_cc [with -ratio $value]
+    } -result "potarc: mirror_cc: argument -ratio: $value has a side above 64"
+}
+# 1:1 in one row places as A B B A, two units a share, so 4 * fingers * stack devices
+test mirror_cc-7.5 {4096 devices are accepted} -body {
+    dict get [accepted mirror_cc [with -fingers 512 -stack 2]] fingers
+} -result 512
+foreach {n args} {1 {-fingers 513 -stack 2} 2 {-fingers 2 -stack 513}} {
+    test mirror_cc-7.6.$n "4104 devices ($args) are refused" -body {
+        refused mirror_cc [with {*}$args]
+    } -result {potarc: mirror_cc: arguments -ratio, -units, -fingers, -stack give 4104 devices, more than the 4096 a cell may hold}
+}
+test mirror_cc-7.7 {a huge -fingers is refused by the count, not drawn} -body {
+    refused mirror_cc [with -fingers 99999999999999999999]
+} -match glob -result {potarc: mirror_cc: arguments -ratio, -units, -fingers, -stack give * devices, more than the 4096 a cell may hold}
+
 cleanupTests

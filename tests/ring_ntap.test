@@ -80,4 +80,23 @@ test ring_ntap-3.4 {an unknown flag is refused} -body {
     refused ring_ntap [with -w 0.32]
 } -result {potarc: ring_ntap: unknown argument '-w'}
 
+# 4. upper bounds
+
+test ring_ntap-4.1 {-width 5.0 is accepted} -body {
+    dict get [accepted ring_ntap [with -width 5.0]] width
+} -result 5.0
+test ring_ntap-4.2 {-width 5.005 is refused} -body {
+    refused ring_ntap [with -width 5.005]
+} -result {potarc: ring_ntap: argument -width: 5.005 um is above the 5.0 um a guard ring may have}
+foreach {way box} {x {0 0 1000.0 2.0} y {0 0 2.0 1000.0}} {
+    test ring_ntap-4.3.$way "a box 1000 um long in $way is accepted" -body {
+        dict get [accepted ring_ntap [with -box $box]] box
+    } -result $box
+}
+foreach {way box} {x {-0.005 0 1000.0 2.0} y {0 -0.005 2.0 1000.0}} {
+    test ring_ntap-4.4.$way "a box 1000.005 um long in $way is refused" -body {
+        refused ring_ntap [with -box $box]
+    } -result {potarc: ring_ntap: argument -box: a side above 1000.0 um is more than a guard ring may enclose}
+}
+
 cleanupTests

@@ -79,4 +79,23 @@ test ring_ptap-9.1 {the ring check refuses a ring it does not know} -body {
     set message
 } -result {potarc: unknown ring 'ring_xtap'}
 
+# 4. upper bounds
+
+test ring_ptap-4.1 {-width 5.0 is accepted} -body {
+    dict get [accepted ring_ptap [with -width 5.0]] width
+} -result 5.0
+test ring_ptap-4.2 {-width 5.005 is refused} -body {
+    refused ring_ptap [with -width 5.005]
+} -result {potarc: ring_ptap: argument -width: 5.005 um is above the 5.0 um a guard ring may have}
+foreach {way box} {x {0 0 1000.0 2.0} y {0 0 2.0 1000.0}} {
+    test ring_ptap-4.3.$way "a box 1000 um long in $way is accepted" -body {
+        dict get [accepted ring_ptap [with -box $box]] box
+    } -result $box
+}
+foreach {way box} {x {-0.005 0 1000.0 2.0} y {0 -0.005 2.0 1000.0}} {
+    test ring_ptap-4.4.$way "a box 1000.005 um long in $way is refused" -body {
+        refused ring_ptap [with -box $box]
+    } -result {potarc: ring_ptap: argument -box: a side above 1000.0 um is more than a guard ring may enclose}
+}
+
 cleanupTests

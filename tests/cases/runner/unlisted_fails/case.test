@@ -1,0 +1,7 @@
+# a failing test that is not listed
+package require tcltest 2.5
+namespace import -force ::tcltest::*
+
+test fixture-1.2 {one and one make three} -body {expr {1 + 1}} -result 3
+
+cleanupTests
