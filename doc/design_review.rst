@@ -109,3 +109,40 @@ The primitives built so far (inv_starved, mirror_cc, ring_ptap and ring_ntap) ar
      - Breaks the port table's promise of leakage only with EN low (the architecture, section The ring oscillator).
      - Either the node that EN holds low is the one that drives out_stage, or the first squaring inverter is gated by EN. The disabled bench also measures idd_off_na with each floating node forced to mid-supply in turn. The case holds. The ring and out_stage are not drawn yet, so ``benches/study_en_low.sh`` builds five inv_ring stages from their schematic with the starving gates at their off rails and node 1 held low. At tt the other nodes settle at 1.69 V to 2.76 V, and a 0.5/2 um and 1/2 um inverter on node 3 draws 4.8 uA. At ss, -40 C and 3.0 V the nodes sit at 1.34 V to 1.82 V and the inverter on node 2 draws 2.9 uA. At ff, 125 C and 3.6 V junction leakage pulls every node to VDD, and the inverter draws 22 pA (run at commit 5324e24).
      - Disabled bench (not built yet), with the ring schematic (starved_ring and out_stage, listed in signoff/pending).
+
+Review of the first primitives
+------------------------------
+
+These cases were found against the built primitives, their tests and their
+sign-off configuration, after Primitives I had landed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - P1
+     - The mirror ratio rows could not fail. With the output held at the input's voltage, no mismatch and no wire resistance, mirror_n_ratio and mirror_p_ratio read 2e-9 % and 1e-7 %, and a wrong drawn ratio is already an LVS error. With 300 mismatch seeds the ratio error of mirror_n_ref has a sigma of 3.03 % and that of mirror_p_stack 0.56 %.
+     - A weak check. Nothing judged matching, which sets the trim step.
+     - Every measured mirror has a mismatch row (40 fixed seeds at each corner, mean ± 3 sigma within 2 %). mirror_p_stack and the new mirror_n_trim, whose units are stacks of six 0.5/9 um devices as the trim units will be, hold it as binding rows, worst at slow_cold with -1.84 % and -1.73 %. mirror_n_ref keeps it as a stretch row at about ±9 %, because its error is common to every code and the calibration removes it. The sigmas agree with a hand calculation from the kit's mismatch parameters within 11 % (doc/primitives.rst, section Hand calculations).
+     - mirror_p_mismatch and mirror_trim_mismatch of the primitives configuration, run in CI (commit ed77636).
+   * - P2
+     - A listed miss did not run. The test helpers ran a test marked knownMiss only on request, so CI would have skipped every listed miss and its state could not be seen.
+     - A known bug could go unreported, and a mended one would stay listed.
+     - tests/all.tcl reads tests/misses.txt and runs every listed test in every run. A listed test that fails is printed as a miss with its case and does not fail the suite. One that passes, is skipped or matches no test fails the suite, and so does a list that is missing or garbled.
+     - tests/runner.test, on the case folders in tests/cases/runner.
+   * - P3
+     - No upper bound on -w, -width or -ratio, nor on the number of devices. A mistyped array was accepted and Magic worked on it for minutes.
+     - A stalled build.
+     - A finger is at most 10 um wide, a guard ring at most 5 um wide around at most 1000 um, a ratio at most 64 on either side, the node capacitor's room at most 100 um, and a cell holds at most 4096 devices. Each error names its argument.
+     - Tests at each bound and just past it, in the test file of each generator.
+   * - P4
+     - Outside Magic, potarc::write_cell created the folder and deleted the old .mag before the load failed.
+     - An earlier layout was lost by a call that could not draw.
+     - write_cell refuses before it touches the folder when Magic is not loaded.
+     - tests/write_cell.test.
+

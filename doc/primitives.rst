@@ -19,6 +19,17 @@ minimum width is 0.15 um for both devices, and the minimum length is 0.45 um
 for sg13_hv_nmos and 0.40 um for sg13_hv_pmos. Lengths above 10 um are refused
 because the models stop there, and a longer device is drawn as a stack.
 
+Sizes and counts also have upper bounds, because Magic works for minutes on a
+mistyped array before anything fails. A finger may be at most 10 um wide (more
+fingers are drawn instead), a ratio may have at most 64 units on either side,
+and a cell may hold at most 4096 devices, not counting dummies. The error for
+the device count names every argument that sets it::
+
+    potarc: mirror_cc: arguments -ratio, -units, -fingers, -stack give 4104 devices, more than the 4096 a cell may hold
+
+The procs draw only inside Magic. Called from plain ``tclsh``, a generator
+refuses before it creates the folder or deletes the old .mag file.
+
 Arguments common to every proc:
 
 =========  ========  ===========================================
@@ -149,6 +160,7 @@ sample          proc         instance
 mirror_n_min    mirror_cc    nmos, 0.15/0.45 um, 1:1, one row, in a substrate ring
 mirror_n_ref    mirror_cc    nmos, 1.0/2.0 um, 2 fingers, 1:4, two rows, in a substrate ring
 mirror_p_stack  mirror_cc    pmos, 0.5/4.0 um, 2 fingers, stack 2, 1:4, two rows, in a filled n-well ring
+mirror_n_trim   mirror_cc    nmos, 0.5/9.0 um, stack 6, 1:4, four rows, in a substrate ring
 mirror_p_rows3  mirror_cc    pmos, 0.8/1.0 um, 3 fingers (one strip a unit), 1:2, three rows, in a filled n-well ring
 inv_min         inv_starved  0.15/0.45 um on both sides, one finger, inside both rings
 inv_ring        inv_starved  NMOS 0.5 um, PMOS 1.0 um, switch 0.5 um, starving 2.0 um, 2 fingers, 6 um of room, inside both rings
@@ -158,8 +170,11 @@ ntap_min        ring_ntap    0.32 um filled ring around one small PMOS
 ==============  ===========  ===================================================
 
 mirror_n_ref is the ring's reference mirror, with the reference diode at IS/4
-and the output at IS. inv_ring is the ring's stage at a starving current of
-9 uA. Both sizes are provisional until the sizing script sets them.
+and the output at IS. mirror_n_trim is drawn from units of the kind the trim
+mirror needs (design review, row 16): each unit is a stack of six 0.5/9 um
+devices, 27 um² of gate, run at 30 nA. inv_ring is the ring's stage at a
+starving current of 9 uA. All three sizes are provisional until the sizing
+script sets them.
 
 Bench rows
 ----------
@@ -167,20 +182,36 @@ Bench rows
 The primitives configuration has rows of our own, judged on the extracted
 samples at tt, slow_cold and fast_hot.
 
-==================  =======================================================  ========
-row                 figure                                                   limit
-==================  =======================================================  ========
-mirror_n_ratio      output over input current of mirror_n_ref against 4      ±2 %
-mirror_p_ratio      the same for mirror_p_stack                              ±2 %
-inv_slew_rise       60 fF · dV/dt of inv_ring's rising edge against the
-                    PMOS starving current                                    ±10 %
-inv_slew_fall       the same for the falling edge and the NMOS current       ±10 %
-==================  =======================================================  ========
+=====================  =======================================================  ========
+row                    figure                                                   limit
+=====================  =======================================================  ========
+mirror_n_ratio         output over input current of mirror_n_ref against 4      ±2 %
+mirror_p_ratio         the same for mirror_p_stack                              ±2 %
+mirror_trim_ratio      the same for mirror_n_trim                               ±2 %
+mirror_p_mismatch      mirror_p_ratio's error over 40 mismatch seeds, mean
+                       ± 3 sigma, at each corner                                ±2 %
+mirror_trim_mismatch   the same for mirror_n_trim                               ±2 %
+inv_slew_rise          60 fF · dV/dt of inv_ring's rising edge against the
+                       PMOS starving current                                    ±10 %
+inv_slew_fall          the same for the falling edge and the NMOS current       ±10 %
+=====================  =======================================================  ========
 
 The mirror benches hold the output at the input's voltage, which measures the
-drawn ratio. They also print the ratio with the output at mid-supply, as the
-stretch rows mirror_n_ratio_mid and mirror_p_ratio_mid, because that is where
-channel-length modulation shows. The inverter bench sets VBN and VBP from
+drawn ratio. Without mismatch that ratio is exact, so the three ratio rows only
+confirm the drawing at each corner, and the mismatch rows are the ones that can
+fail. The seeds are fixed, so a run repeats. The benches also print the ratio
+with the output at mid-supply, as the stretch rows mirror_n_ratio_mid,
+mirror_p_ratio_mid and mirror_trim_ratio_mid, because that is where
+channel-length modulation shows.
+
+mirror_n_ref has its mismatch row too, but as the stretch row
+mirror_n_mismatch, because at its size it cannot hold it. Its 1/2 um devices
+sit in moderate inversion (gm/ID of 11 /V), and their 4.95 mV of threshold
+sigma gives a ratio sigma near 3 %, about 9 % at three sigma. Holding 2 % would
+take about twenty times the gate area. In the ring this mirror sets the
+starving current of every stage, so its error moves the frequency of all codes
+together, and the 5-bit calibration takes it out. Only the trim units set the
+size of a step, and those are what mirror_n_trim and mirror_p_stack stand for. The inverter bench sets VBN and VBP from
 diodes of the starving devices' fingers at 9 uA, measures the starving currents
 with OUT held at mid-supply, and times the output over 0.6 V around mid-supply
 with 60 fF on it.
@@ -211,6 +242,29 @@ mid-supply, so the ring's starving devices need longer channels or a cascode
 before they can be fed from it. The sizing script decides that. The stacked
 PMOS units (8 um of channel in each finger) stay within 0.1 %.
 
+Mismatch
+~~~~~~~~
+
+From ``signoff run signoff/primitives.toml`` at commit ed77636, 40 seeds at
+each corner. Each cell gives the lowest and highest of mean ± 3 sigma, which
+the row holds within ±2 %. The nominal mirror_trim_ratio reads 4.000 at every
+corner, and mirror_trim_ratio_mid +0.33 %, +0.27 % and +0.36 %.
+
+==========================  ================  ================  ================
+row                         tt                slow_cold         fast_hot
+==========================  ================  ================  ================
+mirror_trim_mismatch        -1.58 / +1.58 %   -1.73 / +1.71 %   -1.36 / +1.35 %
+mirror_p_mismatch           -1.63 / +1.59 %   -1.84 / +1.77 %   -1.40 / +1.39 %
+mirror_n_mismatch, stretch  -7.97 / +8.63 %   -9.10 / +9.84 %   -6.49 / +7.03 %
+==========================  ================  ================  ================
+
+The sigmas at tt are 0.527 % for mirror_n_trim, 0.536 % for mirror_p_stack and
+2.77 % for mirror_n_ref. Both binding rows are worst at slow_cold, where gm/ID
+is highest, and mirror_p_stack keeps 0.16 % of margin there. With four input
+units against sixteen, the ratio sigma is √(1/4 + 1/16) = 0.559 of a unit's,
+so the units of mirror_n_trim have a sigma of 0.94 % at tt and 1.03 % at
+slow_cold, within the 1.1 % that the trim step needs.
+
 Hand calculations
 ~~~~~~~~~~~~~~~~~
 
@@ -221,6 +275,33 @@ drawn ratio is 16/4 = 4 and the output carries 4 × 2.25 uA = 9.0 uA. The bench
 reads 4.000. A unit too many or too few on one side would read 3.5 or 4.5, and
 a lost row 2 or 8. The same count for mirror_p_stack (4 stacks against 16)
 gives 4 as well.
+
+Mismatch. The kit's mismatch library gives each sg13_hv_nmos a threshold sigma
+of 7 mV/√(W·L) and a mobility sigma of 0.5 %/√(W·L) (W and L in um), and each
+sg13_hv_pmos 4.5 mV and 0.4 %. Width and length each move by 3 nm, whatever
+the size. A unit's current sigma is then
+
+    σI/I = √( (gm/ID · σVT)² + σµ² + (3 nm / W)² + (3 nm / L)² )
+
+and a stack of n devices counts as one device of n times the area, with the
+width and length terms divided by √n. ``benches/study_mirror_gm.sh`` gives
+gm/ID from a 1 % step of each input current on the schematics at tt (run at
+commit 0c6918f).
+
+==============  ======  =========  ======  ======  ======  ======  =========  =========
+sample          gm/ID   σVT        VT      µ       W       L       unit       ratio
+==============  ======  =========  ======  ======  ======  ======  =========  =========
+mirror_n_ref    11.06   4.95 mV    5.47 %  0.35 %  0.30 %  0.15 %  5.50 %     3.07 %
+mirror_n_trim   6.76    1.35 mV    0.91 %  0.10 %  0.24 %  0.01 %  0.95 %     0.53 %
+mirror_p_stack  3.84    2.25 mV    0.86 %  0.20 %  0.42 %  0.05 %  0.98 %     0.55 %
+==============  ======  =========  ======  ======  ======  ======  =========  =========
+
+The ratio sigma is 0.559 of the unit's. For mirror_n_ref the hand value of
+3.07 % compares with 2.77 % from the 40 seeds of the run above and 3.03 % from
+300 seeds in the review of the first primitives. For mirror_n_trim it is
+0.53 % against 0.527 %, and for mirror_p_stack 0.55 % against 0.536 %. Note
+that the threshold term alone sets mirror_n_ref, while the 3 nm width term is a
+quarter of the trim unit's sigma, because its devices are only 0.5 um wide.
 
 Slewing current. Each starving device copies its bias diode at the same finger
 size, so its current is close to the 9.0 uA bias. The bench reads 9.00 uA for
@@ -241,7 +322,7 @@ Crossings
 
 Outside CI, ``benches/crossings_primitives.sh`` runs the three benches at the
 crossings of the ranges: fast_hot at 3.0 V and slow_cold at 3.6 V through
-signoff, and the inverter bench on its tt extraction with sf and fs against
+signoff, the mirrors with 40 mismatch seeds, and the inverter bench on its tt extraction with sf and fs against
 bcs and wcs passives, ss hot and ff cold. No crossing fails a row. From its run at
 commit 85f84ee:
 
@@ -259,3 +340,10 @@ ff, wcs, -40 C, 3.6 V       -8.59 %        -6.74 %
 Both mirror ratios read 4.000 at every crossing, and mirror_p at mid-supply
 stays within 0.1 %. The worst inverter case is ff at -40 C and 3.6 V, still
 1.4 % inside the row.
+
+The mismatch rows at the supply crossings, from the run at commit ed77636,
+repeat the corners' figures, because the ratio benches hold the output at the
+input's voltage and the supply does not enter. mirror_n_trim reads
+-1.73 / +1.71 % at slow_cold and 3.6 V and -1.36 / +1.35 % at fast_hot and
+3.0 V, and mirror_p_stack -1.84 / +1.77 % and -1.40 / +1.39 %. The sf and fs
+crossings do not apply to a mirror of one flavour.

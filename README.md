@@ -13,6 +13,8 @@ make test
 
 `bash .ci/run` installs what it uses, builds every layout and netlist from source, runs the tests and runs `signoff` on each configuration. `make test` runs only the tcltest suite (`tclsh tests/all.tcl`).
 
+A test of a known product bug is listed in tests/misses.txt with its reason. It runs in every run and is printed as a miss, with what it returned against what was expected, without failing the suite. A listed test that starts to pass fails the suite until its line is dropped.
+
 ## Sign-off
 
 The project needs `signoff`, a tool installed on the machine that is not part of this repository. It builds nothing itself and judges what the Makefile builds (`make signoff` builds the layouts and runs it on the primitives configuration). A run is signed off only if its last line is `SIGNOFF PASS`. Nothing else is signed off, including a run that ends in SIGNOFF OPEN.
@@ -34,7 +36,7 @@ rsync -rl --exclude pending ../shared/lock/ .
 | xschem/primitives/ | hand-written SPICE schematics of the samples, which LVS compares against |
 | benches/ | ngspice decks for the bench rows |
 | signoff/ | one configuration per design, the locked limits and signoff/pending |
-| tests/ | the tcltest suite |
+| tests/ | the tcltest suite, its list of known misses (misses.txt) and the inputs of its own tests (cases/) |
 | doc/ | design notes and the design review table |
 
 Everything the Makefile builds goes into build/, which is not tracked.
