@@ -128,7 +128,7 @@ sign-off configuration, after Primitives I had landed.
    * - P1
      - The mirror ratio rows could not fail. With the output held at the input's voltage, no mismatch and no wire resistance, mirror_n_ratio and mirror_p_ratio read 2e-9 % and 1e-7 %, and a wrong drawn ratio is already an LVS error. With 300 mismatch seeds the ratio error of mirror_n_ref has a sigma of 3.03 % and that of mirror_p_stack 0.56 %.
      - A weak check. Nothing judged matching, which sets the trim step.
-     - Every measured mirror has a mismatch row (40 fixed seeds at each corner, mean ± 3 sigma within 2 %). mirror_p_stack and the new mirror_n_trim, whose units are stacks of six 0.5/9 um devices as the trim units will be, hold it as binding rows, worst at slow_cold with -1.84 % and -1.73 %. mirror_n_ref keeps it as a stretch row at about ±9 %, because its error is common to every code and the calibration removes it. The sigmas agree with a hand calculation from the kit's mismatch parameters within 11 % (doc/primitives.rst, section Hand calculations).
+     - Every measured mirror has a mismatch row (40 fixed seeds at each corner, mean ± 3 sigma within 2 %). mirror_p_stack and the new mirror_n_trim, whose units are stacks of six 0.5/9 um devices as the trim units will be, hold it as binding rows, worst at slow_cold with -1.84 % and -1.73 %. mirror_n_ref keeps it as a stretch row at about ±9 %, because its error is common to every code and the calibration removes it. The sigmas agree with a hand calculation from the kit's mismatch parameters within 11 % (Layout primitives, section Hand calculations).
      - mirror_p_mismatch and mirror_trim_mismatch of the primitives configuration, run in CI (commit ed77636).
    * - P2
      - A listed miss did not run. The test helpers ran a test marked knownMiss only on request, so CI would have skipped every listed miss and its state could not be seen.

@@ -11,7 +11,7 @@ foreach part {rules geom args centroid mirror_cc inv_starved rings} {
 
 # Paint a shape list into a fresh cell and write it to dir/name.mag
 proc potarc::write_cell {name dir draw} {
-    # refuse before the old cell is deleted, which tclsh would otherwise do
+    # outside Magic, refuse before the folder or the old cell is touched
     if {[info commands ::magic::load] eq ""} {
         error "potarc: $name: Magic is not loaded, so the cell cannot be drawn; $dir is left as it was"
     }

@@ -6,8 +6,7 @@ namespace eval potarc::rule {
     variable lmin   [dict create nmos 0.45 pmos 0.40]
     variable lmax   10.0
 
-    # sizes and counts past which a cell is surely a typing error; Magic
-    # grinds for minutes on such an array before anything fails
+    # upper bounds, because Magic grinds for minutes on a mistyped array
     variable wmax        10.0
     variable ring_wmax    5.0
     variable side_max  1000.0
