@@ -285,7 +285,7 @@ the size. A unit's current sigma is then
 
 and a stack of n devices counts as one device of n times the area, with the
 width and length terms divided by √n. ``benches/study_mirror_gm.sh`` gives
-gm/ID from a 1 % step of each input current on the schematics at tt (run at
+gm/ID (in 1/V) from a 1 % step of each input current on the schematics at tt (run at
 commit 0c6918f).
 
 ==============  ======  =========  ======  ======  ======  ======  =========  =========
