@@ -12,8 +12,11 @@ proc potarc::check::mirror_cc {arglist} {
     # the smallest share of units that places in common centroid
     set given [dict exists $arglist -units]
     set tries [expr {$given ? [list [dict get $p units]] : {1 2 3 4 5 6 7 8}}]
+    set perUnit [expr {($a + $b) * [dict get $p fingers] * [dict get $p stack]}]
     set order ""
     foreach m $tries {
+        # count first, because the order search grinds on a huge share
+        potarc::args::device_count mirror_cc [expr {$perUnit * $m}] {-ratio -units -fingers -stack}
         set order [potarc::centroid::order [dict create A [expr {$a * $m}] B [expr {$b * $m}]] \
                        [dict get $p rows]]
         if {$order ne ""} break
@@ -22,10 +25,6 @@ proc potarc::check::mirror_cc {arglist} {
         set how [expr {$given ? "with -units $m" : "with up to 8 units a share"}]
         set rows [dict get $p rows]
         error "potarc: mirror_cc: argument -ratio: $a:$b cannot be placed in common centroid in $rows [expr {$rows == 1 ? "row" : "rows"}] $how"
-    }
-    dict with p {
-        potarc::args::device_count mirror_cc [expr {($a + $b) * $m * $fingers * $stack}] \
-            {-ratio -units -fingers -stack}
     }
     dict set p units $m
     dict set p order $order

@@ -263,6 +263,12 @@ foreach {n args} {1 {-fingers 513 -stack 2} 2 {-fingers 2 -stack 513}} {
         refused mirror_cc [with {*}$args]
     } -result {potarc: mirror_cc: arguments -ratio, -units, -fingers, -stack give 4104 devices, more than the 4096 a cell may hold}
 }
+test mirror_cc-7.8 {-units 2049 of 1:1, 4098 devices, is refused} -body {
+    refused mirror_cc [with -units 2049]
+} -result {potarc: mirror_cc: arguments -ratio, -units, -fingers, -stack give 4098 devices, more than the 4096 a cell may hold}
+test mirror_cc-7.9 {a huge -units is refused before the order search} -body {
+    refused mirror_cc [with -units 2000000]
+} -result {potarc: mirror_cc: arguments -ratio, -units, -fingers, -stack give 4000000 devices, more than the 4096 a cell may hold}
 test mirror_cc-7.7 {a huge -fingers is refused by the count, not drawn} -body {
     refused mirror_cc [with -fingers 99999999999999999999]
 } -match glob -result {potarc: mirror_cc: arguments -ratio, -units, -fingers, -stack give * devices, more than the 4096 a cell may hold}
