@@ -46,7 +46,9 @@ proc relabel {draw {keep {}}} {
 }
 
 # a failed sample must fail the build, which Magic's batch mode would not
-if {[catch {source [file join [file dirname [info script]] samples.tcl]} message]} {
+set here [file dirname [info script]]
+set parts [concat [list [file join $here samples.tcl]] [lsort [glob -nocomplain [file join $here samples_*.tcl]]]]
+if {[catch {foreach part $parts {source $part}} message]} {
     puts stderr "layout: $message"
     exit 1
 }
