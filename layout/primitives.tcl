@@ -4,6 +4,7 @@ lappend auto_path [file join [pwd] potarc]
 package require potarc
 
 set dir build/mag
+set samples {}
 file mkdir $dir
 magic::path search [concat $dir [magic::path search]]
 
@@ -24,6 +25,7 @@ proc finish {name draw} {
     potarc::geo::paint $draw
     magic::select clear
     magic::save [file join $::dir $name.mag]
+    lappend ::samples $name
 }
 
 proc bbox {draw} {potarc::geo::bbox $draw}
@@ -48,7 +50,16 @@ proc relabel {draw {keep {}}} {
 # a failed sample must fail the build, which Magic's batch mode would not
 set here [file dirname [info script]]
 set parts [concat [list [file join $here samples.tcl]] [lsort [glob -nocomplain [file join $here samples_*.tcl]]]]
-if {[catch {foreach part $parts {source $part}} message]} {
+# GDS of every sample, for the pictures and for the resistor marks
+proc write_gds {} {
+    file mkdir build/gds
+    foreach name $::samples {
+        magic::load $name
+        magic::gds write [file join build gds $name.gds]
+    }
+}
+
+if {[catch {foreach part $parts {source $part}; write_gds} message]} {
     puts stderr "layout: $message"
     exit 1
 }

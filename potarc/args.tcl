@@ -4,7 +4,7 @@
 namespace eval potarc::args {}
 
 # spec: list of {name kind default}, kind one of real, count, kind, bool,
-# ratio, box, word; a default of "" makes the argument required
+# ratio, box, word, resistor, connect or ohms; a default of "" makes the argument required
 proc potarc::args::parse {proc spec arglist} {
     if {[llength $arglist] % 2} {
         error "potarc: $proc: arguments must come in -name value pairs, got '$arglist'"
@@ -90,6 +90,26 @@ proc potarc::args::value {proc name kind value} {
             lassign $value x1 y1 x2 y2
             if {$x2 <= $x1 || $y2 <= $y1} {error "$say: box '$value' is empty"}
             return $value
+        }
+        resistor {
+            if {$value ni {rppd rhigh}} {
+                error "$say: unknown resistor '$value', expected rppd or rhigh"
+            }
+            return $value
+        }
+        connect {
+            if {$value ni {series parallel}} {
+                error "$say: '$value' is neither series nor parallel"
+            }
+            return $value
+        }
+        ohms {
+            if {![regexp {^([0-9]*[.]?[0-9]+)([kM]?)$} $value -> number suffix] || ![decimal $number]} {
+                error "$say: '$value' is not a resistance such as 390, 25k or 1.25M"
+            }
+            set ohms [expr {$number * [dict get {"" 1.0 k 1e3 M 1e6} $suffix]}]
+            if {$ohms <= 0} {error "$say: $value must be above 0 ohm"}
+            return $ohms
         }
         path {
             if {$value eq ""} {error "$say: the folder name is empty"}

@@ -46,6 +46,26 @@ namespace eval potarc::rule {
     variable nwell_space 0.62
 }
 
+# Poly resistors: rppd and rhigh, from the kit's DRC deck and models
+namespace eval potarc::rule {
+    variable res_wmin  0.50
+    variable res_lmin  0.50
+    variable res_wmax 10.0
+    variable res_lmax 200.0
+    variable res_segments_max 256
+    variable res_groups_max 8
+
+    # the contact row sits exactly 0.20 um from the body (Rppd.c, Rhi.d)
+    variable res_cont_gap 0.20
+    variable res_space    0.50
+
+    # sheet resistance at tt, width offset and end resistance of each
+    # contacted head: R = rsh * l / (w + dw) + 2 * rend / w
+    variable res_model [dict create \
+        rppd  [dict create rsh 260.0  dw  0.012 rend 35.0 layer pres] \
+        rhigh [dict create rsh 1360.0 dw -0.080 rend 80.0 layer xres]]
+}
+
 proc potarc::snap {value} {
     # the layout grid is 5 nm
     set v [format %.3f [expr {round($value / 0.005) * 0.005}]]
