@@ -22,21 +22,20 @@ proc potarc::check::res_array {arglist} {
     if {$groups > $potarc::rule::res_groups_max} {
         error "$say -groups: $groups is more than the $potarc::rule::res_groups_max groups an array may have"
     }
-    potarc::args::device_count res_array [expr {$segments * $groups + 2}] {-segments -groups}
 
     # length from the value, or the value from the length
     set hasL [dict exists $arglist -l]
     set hasValue [dict exists $arglist -value]
     if {$hasL == $hasValue} {error "potarc: res_array: give exactly one of -l and -value"}
     if {$hasValue} {
-        set l [potarc::snap [segment_length $type $w $segments $connect $value]]
+        set l [segment_length $type $w $segments $connect $value]
         set lo [potarc::res_value $type $w $potarc::rule::res_lmin $segments $connect]
         set hi [potarc::res_value $type $w $potarc::rule::res_lmax $segments $connect]
         if {$l < $potarc::rule::res_lmin - 1e-9 || $l > $potarc::rule::res_lmax + 1e-9} {
             error [format "%s -value: %s ohm cannot be reached by %d %s segments %s um wide in %s, which span %.4g to %.4g ohm" \
                        $say [dict get $arglist -value] $segments $type $w $connect $lo $hi]
         }
-        dict set p l $l
+        dict set p l [potarc::snap $l]
     } else {
         if {$l < $potarc::rule::res_lmin - 1e-9} {
             error "$say -l: $l um is below the kit's minimum length $potarc::rule::res_lmin um for $type"
