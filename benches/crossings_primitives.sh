@@ -30,3 +30,20 @@ for cross in "sf bcs -40 3.0" "fs wcs 125 3.0" "ss bcs 125 3.0" "ff wcs -40 3.6"
     (cd $run && PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1) || { echo "crossing $cross failed"; exit 1; }
     echo "inv $cross: $(grep -E '^slew_err_(rise|fall)_pct' $run/run.log | tr -s ' ' | paste -sd ' ')"
 done
+
+# passive crossings: wcs resistors hot and bcs cold, the other way round
+# from the corners, on the tt deck of each passive bench
+for bench in res; do
+    signoff sim signoff/primitives.toml $bench --corner tt --samples 0 > /dev/null
+    for cross in "wcs 125" "bcs -40"; do
+        set -- $cross
+        run=$out/${bench}_$1_$2
+        mkdir -p $run
+        cp build/signoff/primitives.sim.$bench/spec/$bench/tt/cells.spice $run/
+        sed -e "s/res_typ/res_$1/; s/cap_typ/cap_$1/" -e "s/^\.temp .*/.temp $2/" \
+            build/signoff/primitives.sim.$bench/spec/$bench/tt/run.sp > $run/run.sp
+        cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" $run/
+        (cd $run && PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1) || { echo "crossing $bench $cross failed"; exit 1; }
+        echo "$bench $cross: $(grep -E '_(err|mismatch)_pct =' $run/run.log | tr -s ' ' | paste -sd ' ')"
+    done
+done
