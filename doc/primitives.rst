@@ -147,6 +147,69 @@ needs an inside of 0.60 um each way, or the pSD hole is smaller than pSD.l
 allows. An n-well ring without -fill needs an inside of 1.86 um each way,
 twice the n-well's 0.62 um overlap of the tap plus the 0.62 um n-well space.
 
+res_array
+---------
+
+A row of equal poly resistor segments with one dummy segment at each end. Each
+segment is a body of ``pres`` (rppd) or ``xres`` (rhigh) between two poly
+heads, and each head holds a row of contacts exactly 0.20 um from the body
+(Rppd.c). The segments are split into groups A, B and so on, each with the
+same number of segments, in a common-centroid order from
+``potarc::centroid::order`` (two groups of eight read ``A B A B A B A B B A B
+A B A B A``). The segments of a group are joined in series, top and bottom
+heads in turn, or all in parallel. Neighbours are joined on Metal1 at their
+heads, and every other link runs on a Metal2 track above or below the row,
+packed so that the fewest tracks are used. The group ends leave on Metal2 at
+the left. Each dummy is shorted head to head on Metal1 and tied to VSS, so LVS
+drops it.
+
+The length of a segment can be given, or computed from the value a group must
+have. We use the kit's model for it: a segment has
+
+    R = rsh · l / (w + dw) + 2 · rend / w
+
+with rsh = 260 ohm/sq, dw = +0.012 um and rend = 35 ohm·um for rppd, and
+rsh = 1360 ohm/sq, dw = -0.080 um and rend = 80 ohm·um for rhigh, at tt and
+27 C. The computed length is rounded to the 5 nm grid, which moves the value by
+less than 0.01 % for R1N. A value that needs a segment shorter than 0.5 um or
+longer than 200 um is refused, and the error gives the range the segments can
+reach::
+
+    potarc: res_array: argument -value: 393 ohm cannot be reached by 1 rppd segment 0.5 um wide in series, which span 393.9 to 1.017e+05 ohm
+
+=========  ========  ===========================================
+argument   default   meaning
+=========  ========  ===========================================
+-type      rppd      rppd, or rhigh where its -2300 ppm/K is wanted
+-w         required  segment width (um), 0.5 to 10
+-l                   segment length (um), 0.5 to 200
+-value               value of each group (ohm, such as 390, 25k or 1.25M)
+-segments  required  segments in each group, at most 256
+-groups    1         groups, at most 8
+-connect   series    series or parallel
+=========  ========  ===========================================
+
+Exactly one of -l and -value must be given. A group count whose segments
+cannot be placed in common centroid in one row (two groups of three segments,
+for example) is refused.
+
+=====  ========  ===============================================
+port   layer     meaning
+=====  ========  ===============================================
+A1     metal2    first end of group A (its bottom head in series)
+A2     metal2    other end of group A
+B1 ..  metal2    the same for the other groups
+VSS    metal1    dummies, to be tied to the substrate ring
+=====  ========  ===============================================
+
+Magic writes rppd and rhigh bodies without EXTBlock (111/0), and rhigh without
+nSD (7/0), and its GDS of an rhigh cannot be told from an rppd. The GDS step
+``layout/gds_marks.py`` therefore adds EXTBlock over the resistor poly, grown by
+0.18 um (Rppd.d, Rhi.e) and with gaps under 0.31 um closed (EXTB.b), and for a
+cell whose .mag paints ``xpolyres`` an nSD equal to its pSD (Rhi.b). The
+resistor samples are judged from these GDS files rather than from their .mag.
+Magic reads the marks back as ``pres`` or ``xres`` when signoff extracts them.
+
 Samples
 -------
 

@@ -32,8 +32,9 @@ proc potarc::check::res_array {arglist} {
         set lo [potarc::res_value $type $w $potarc::rule::res_lmin $segments $connect]
         set hi [potarc::res_value $type $w $potarc::rule::res_lmax $segments $connect]
         if {$l < $potarc::rule::res_lmin - 1e-9 || $l > $potarc::rule::res_lmax + 1e-9} {
-            error [format "%s -value: %s ohm cannot be reached by %d %s segments %s um wide in %s, which span %.4g to %.4g ohm" \
-                       $say [dict get $arglist -value] $segments $type $w $connect $lo $hi]
+            set noun [expr {$segments == 1 ? "segment" : "segments"}]
+            error [format "%s -value: %s ohm cannot be reached by %d %s %s %s um wide in %s, which span %.4g to %.4g ohm" \
+                       $say [dict get $arglist -value] $segments $type $noun $w $connect $lo $hi]
         }
         dict set p l [potarc::snap $l]
     } else {

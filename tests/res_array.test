@@ -130,7 +130,7 @@ test res_array-3.9 {the value of a 0.5 um segment is reached} -body {
 } -result 1
 test res_array-3.10 {a value just below what a 0.5 um segment gives is refused} -body {
     refused res_array [dict remove [with -value 393 -segments 1] -l]
-} -match glob -result {potarc: res_array: argument -value: 393 ohm cannot be reached by 1 rppd segments 0.5 um wide in series, which span 393.9 to *}
+} -match glob -result {potarc: res_array: argument -value: 393 ohm cannot be reached by 1 rppd segment 0.5 um wide in series, which span 393.9 to *}
 test res_array-3.11 {a value just above what 200 um segments give is refused} -body {
     set top [potarc::res_value rppd 0.5 200.0 4 series]
     refused res_array [dict remove [with -value [format %.0f [expr {$top + 100}]]] -l]
