@@ -5,7 +5,7 @@ namespace eval potarc {
     namespace eval check {}
 }
 
-foreach part {rules geom args centroid mirror_cc inv_starved rings} {
+foreach part {rules geom args centroid mirror_cc inv_starved rings pair_id} {
     source [file join $potarc::home $part.tcl]
 }
 

@@ -1,0 +1,26 @@
+# Differential pair samples, each in a guard ring that ties the body
+
+proc pair_sample {name ringproc args} {
+    set p [potarc::pair_id -name ${name}_core -dir $::dir {*}$args]
+    set core [potarc::pair_id_shapes $p]
+    set box [around $core 1.2]
+    set ring [potarc::$ringproc -name ${name}_ring -dir $::dir -box $box \
+                  {*}[expr {$ringproc eq "ring_ntap" ? "-fill 1" : ""}]]
+
+    top $name
+    place ${name}_core core 0 0
+    place ${name}_ring ring 0 0
+    set d [relabel $core]
+
+    # the body is a port of the sample only, labelled on the ring's lower side
+    lassign $box x1 y1
+    set x2 [expr {$x1 + 0.60}]
+    set y0 [expr {$y1 - [dict get $ring width]}]
+    potarc::geo::rect d metal1 $x1 $y0 $x2 $y1
+    potarc::geo::label d [dict get $ring net] metal1 $x1 $y0 $x2 $y1
+    finish $name $d
+}
+
+pair_sample pair_min ring_ptap -type nmos -w 0.15 -l 0.45
+pair_sample pair_comp ring_ntap -type pmos -w 2.0 -l 1.0 -fingers 2 -rows 2
+pair_sample pair_rows3 ring_ptap -type nmos -w 0.5 -l 0.5 -fingers 3 -rows 3

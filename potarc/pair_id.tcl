@@ -1,0 +1,190 @@
+# Interdigitated differential pair: devices A and B on a common source S
+
+proc potarc::check::pair_id {arglist} {
+    set p [potarc::args::parse pair_id {
+        {name word ""} {type kind ""} {w real ""} {l real ""}
+        {fingers count 1} {rows count 1} {units count 0} {dir path build}
+    } $arglist]
+    potarc::args::device_size pair_id [dict get $p type] [dict get $p w] [dict get $p l]
+    set rows [dict get $p rows]
+
+    # the smallest share that places in common centroid
+    set given [dict exists $arglist -units]
+    set tries [expr {$given ? [list [dict get $p units]] : {1 2 3 4 5 6 7 8}}]
+    set order ""
+    foreach m $tries {
+        # count first, because the order search grinds on a huge share
+        potarc::args::device_count pair_id [expr {2 * $m * [dict get $p fingers]}] {-units -fingers}
+        set order [potarc::centroid::order [dict create A $m B $m] $rows]
+        if {$order ne ""} break
+    }
+    set where "in $rows [expr {$rows == 1 ? "row" : "rows"}]"
+    if {$order eq "" && $given} {
+        error "potarc: pair_id: argument -units: $m [expr {$m == 1 ? "unit" : "units"}] a device cannot be placed in common centroid $where"
+    }
+    if {$order eq ""} {
+        error "potarc: pair_id: argument -rows: the pair cannot be placed in common centroid $where with up to 8 units a device"
+    }
+
+    set reason [potarc::centroid::check $order {A B}]
+    if {$reason ne ""} {
+        error "potarc: pair_id: argument -rows: the order built $where is not common centroid: $reason"
+    }
+    dict set p units $m
+    dict set p order $order
+    return $p
+}
+
+proc potarc::pair_id_shapes {p} {
+    dict with p {}
+    set d [potarc::geo::new]
+    set dummy [list [list g DUMMY $l]]
+
+    # levels of a row, from the strip at y = 0
+    set ya [expr {$w + 0.51}]
+    set yb -0.51
+    set yda [expr {$w + 1.05}]
+    set ydb [expr {$w + 1.65}]
+    set ys -1.05
+    set pitch [expr {$w + 3.40}]
+    set pcx -0.60
+
+    set rowIndex 0
+    foreach row $order {
+        set r [potarc::geo::new]
+
+        # islands of one row: shared sources when the fingers are even
+        set islands {}
+        if {$fingers % 2 == 0} {
+            set seq [concat {{c S}} $dummy {{c S}}]
+            foreach unit $row {
+                lappend seq {*}[potarc::mirror_unit D$unit G$unit $l $fingers 1]
+            }
+            lappend seq {*}$dummy {c S}
+            lappend islands $seq
+        } else {
+            lappend islands [concat {{c S}} $dummy {{c S}}]
+            foreach unit $row {
+                lappend islands [concat {{c S}} [potarc::mirror_unit D$unit G$unit $l $fingers 1]]
+            }
+            lappend islands [concat {{c S}} $dummy {{c S}}]
+        }
+
+        set x 0.0
+        set columns {}
+        set gates {}
+        foreach seq $islands {
+            set info [potarc::geo::strip r $type $x 0.0 $w $seq]
+            lappend columns {*}[dict get $info contacts]
+            lappend gates {*}[dict get $info gates]
+            set x [expr {[dict get $info xend] + $potarc::rule::act_space + 0.20}]
+        }
+        set xend [expr {$x - $potarc::rule::act_space - 0.20}]
+        set xgb [expr {$xend + 0.60}]
+        set xs [expr {$xend + 1.30}]
+        set xda [expr {$xend + 2.00}]
+        set xdb [expr {$xend + 2.70}]
+
+        # sources down to the S bus, drains up to theirs
+        foreach column $columns {
+            lassign $column net x1 x2
+            set xc [expr {($x1 + $x2) / 2.0}]
+            switch -- $net {
+                S {
+                    potarc::geo::rect r metal1 $x1 $ys $x2 0.10
+                    potarc::geo::via1 r $xc $ys
+                }
+                DA - DB {
+                    set bus [expr {$net eq "DA" ? $yda : $ydb}]
+                    potarc::geo::rect r metal1 $x1 [expr {$w - 0.10}] $x2 $bus
+                    potarc::geo::via1 r $xc $bus
+                }
+            }
+        }
+
+        # A gates up to their bar, B gates down to theirs
+        set lastA [expr {$pcx + 0.15}]
+        set firstB [expr {$xgb - 0.15}]
+        foreach gate $gates {
+            lassign $gate net x1 x2
+            switch -- $net {
+                GA {
+                    potarc::geo::rect r poly $x1 $w $x2 [expr {$ya + 0.15}]
+                    set lastA [expr {max($lastA, $x2)}]
+                }
+                GB {
+                    potarc::geo::rect r poly $x1 [expr {$yb - 0.15}] $x2 0.0
+                    set firstB [expr {min($firstB, $x1)}]
+                }
+            }
+        }
+        potarc::geo::rect r poly [expr {$pcx - 0.15}] [expr {$ya - 0.15}] $lastA [expr {$ya + 0.15}]
+        potarc::geo::rect r poly $firstB [expr {$yb - 0.15}] [expr {$xgb + 0.15}] [expr {$yb + 0.15}]
+        # gate pads are widened to the Metal2 minimum area (M2.d)
+        foreach {xc yc} [list $pcx $ya $xgb $yb] {
+            potarc::geo::polycont r $xc $yc
+            potarc::geo::via1 r $xc $yc
+            potarc::geo::rect r metal2 [expr {$xc - 0.25}] [expr {$yc - 0.15}] [expr {$xc + 0.25}] [expr {$yc + 0.15}]
+        }
+
+        # The left dummy takes its contact below the strip and the right
+        # one above, clear of the bars, and each is strapped across both
+        # of its S columns.
+        set dummies [lsearch -all -inline -index 0 $gates DUMMY]
+        foreach gate [list [lindex $dummies 0] [lindex $dummies end]] yc [list $yb $ya] {
+            lassign $gate net x1 x2
+            set xc [expr {($x1 + $x2) / 2.0}]
+            set sx1 [lindex [lmap c $columns {if {[lindex $c 2] < $x1} {lindex $c 1} else continue}] end]
+            set sx2 [lindex [lmap c $columns {if {[lindex $c 1] > $x2} {lindex $c 2} else continue}] 0]
+            if {$yc > 0} {
+                potarc::geo::rect r poly $x1 $w $x2 $yc
+                foreach cx [list $sx1 [expr {$sx2 - $potarc::rule::cont}]] {
+                    potarc::geo::rect r metal1 $cx [expr {$w - 0.10}] [expr {$cx + $potarc::rule::cont}] [expr {$yc + 0.13}]
+                }
+            } else {
+                potarc::geo::rect r poly $x1 $yc $x2 0.0
+            }
+            potarc::geo::polycont r $xc $yc
+            potarc::geo::rect r metal1 $sx1 [expr {$yc - 0.13}] $sx2 [expr {$yc + 0.13}]
+        }
+
+        # buses run right to the row straps
+        potarc::geo::rect r metal2 0.0 [expr {$ys - 0.15}] [expr {$xs + 0.15}] [expr {$ys + 0.15}]
+        potarc::geo::rect r metal2 0.0 [expr {$yda - 0.15}] [expr {$xda + 0.15}] [expr {$yda + 0.15}]
+        potarc::geo::rect r metal2 0.0 [expr {$ydb - 0.15}] [expr {$xdb + 0.15}] [expr {$ydb + 0.15}]
+        set ends [list GA $pcx $ya GB $xgb $yb S $xs $ys DA $xda $yda DB $xdb $ydb]
+        if {[llength $order] > 1} {
+            foreach {net xc yc} $ends {potarc::geo::via2 r $xc $yc}
+        }
+        if {$rowIndex == 0} {
+            foreach {net xc yc} $ends {
+                potarc::geo::label r $net metal2 [expr {$xc - 0.15}] [expr {$yc - 0.15}] [expr {$xc + 0.15}] [expr {$yc + 0.15}]
+            }
+        }
+        potarc::geo::merge d [potarc::geo::place $r 0.0 [expr {$rowIndex * $pitch}]]
+        incr rowIndex
+    }
+
+    # straps joining the rows
+    if {$rowIndex > 1} {
+        set top [expr {($rowIndex - 1) * $pitch}]
+        foreach {net xc yc} $ends {
+            potarc::geo::rect d metal3 [expr {$xc - 0.15}] [expr {$yc - 0.15}] [expr {$xc + 0.15}] [expr {$top + $yc + 0.15}]
+        }
+    }
+
+    # one n-well over every row, so that no gap between rows is left
+    if {$type eq "pmos"} {
+        set e $potarc::rule::nwell_pdiff
+        set ey [expr {$e + [potarc::geo::overhang $w]}]
+        set top [expr {($rowIndex - 1) * $pitch}]
+        potarc::geo::rect d nwell [expr {-$e}] [expr {-$ey}] [expr {$xend + $e}] [expr {$top + $w + $ey}]
+    }
+    return $d
+}
+
+proc potarc::pair_id {args} {
+    set p [potarc::check::pair_id $args]
+    potarc::write_cell [dict get $p name] [dict get $p dir] [potarc::pair_id_shapes $p]
+    return $p
+}
