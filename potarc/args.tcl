@@ -57,7 +57,8 @@ proc potarc::args::value {proc name kind value} {
         }
         count {
             if {![regexp {^[-+]?[0-9]+$} $value]} {error "$say: '$value' is not a whole number"}
-            set value [scan $value %d]
+            # %lld keeps a huge count exact in the error, where %d saturates at 2^63 - 1
+            set value [scan $value %lld]
             if {$value < 1} {error "$say: $value must be 1 or more"}
             return $value
         }
