@@ -152,7 +152,7 @@ proc potarc::pair_id_shapes {p} {
         potarc::geo::rect r metal2 0.0 [expr {$ys - 0.15}] [expr {$xs + 0.15}] [expr {$ys + 0.15}]
         potarc::geo::rect r metal2 0.0 [expr {$yda - 0.15}] [expr {$xda + 0.15}] [expr {$yda + 0.15}]
         potarc::geo::rect r metal2 0.0 [expr {$ydb - 0.15}] [expr {$xdb + 0.15}] [expr {$ydb + 0.15}]
-        set ends [list GA $pcx $ya GB $xgb $yb S $xs $ys DA $xda $yda DB $xdb $ydb]
+        set ends [list DA $xda $yda DB $xdb $ydb GA $pcx $ya GB $xgb $yb S $xs $ys]
         if {[llength $order] > 1} {
             foreach {net xc yc} $ends {potarc::geo::via2 r $xc $yc}
         }

@@ -12,6 +12,7 @@ package require potarc
 # the check proc of each generator
 set checker {
     mirror_cc   potarc::check::mirror_cc
+    pair_id     potarc::check::pair_id
     inv_starved potarc::check::inv_starved
     ring_ptap   {potarc::check::ring ring_ptap}
     ring_ntap   {potarc::check::ring ring_ntap}
