@@ -24,3 +24,4 @@ proc pair_sample {name ringproc args} {
 pair_sample pair_min ring_ptap -type nmos -w 0.15 -l 0.45
 pair_sample pair_comp ring_ntap -type pmos -w 2.0 -l 1.0 -fingers 2 -rows 2
 pair_sample pair_rows3 ring_ptap -type nmos -w 0.5 -l 0.5 -fingers 3 -rows 3
+pair_sample pair_p_min ring_ntap -type pmos -w 0.15 -l 0.40 -fingers 2

@@ -120,6 +120,7 @@ proc potarc::pair_id_shapes {p} {
         }
         potarc::geo::rect r poly [expr {$pcx - 0.15}] [expr {$ya - 0.15}] $lastA [expr {$ya + 0.15}]
         potarc::geo::rect r poly $firstB [expr {$yb - 0.15}] [expr {$xgb + 0.15}] [expr {$yb + 0.15}]
+
         # gate pads are widened to the Metal2 minimum area (M2.d)
         foreach {xc yc} [list $pcx $ya $xgb $yb] {
             potarc::geo::polycont r $xc $yc
@@ -134,8 +135,13 @@ proc potarc::pair_id_shapes {p} {
         foreach gate [list [lindex $dummies 0] [lindex $dummies end]] yc [list $yb $ya] {
             lassign $gate net x1 x2
             set xc [expr {($x1 + $x2) / 2.0}]
-            set sx1 [lindex [lmap c $columns {if {[lindex $c 2] < $x1} {lindex $c 1} else continue}] end]
-            set sx2 [lindex [lmap c $columns {if {[lindex $c 1] > $x2} {lindex $c 2} else continue}] 0]
+            set sx1 ""
+            set sx2 ""
+            foreach column $columns {
+                lassign $column net cx1 cx2
+                if {$cx2 < $x1} {set sx1 $cx1}
+                if {$cx1 > $x2 && $sx2 eq ""} {set sx2 $cx2}
+            }
             if {$yc > 0} {
                 potarc::geo::rect r poly $x1 $w $x2 $yc
                 foreach cx [list $sx1 [expr {$sx2 - $potarc::rule::cont}]] {
