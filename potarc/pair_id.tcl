@@ -49,9 +49,18 @@ proc potarc::pair_id_shapes {p} {
     set pitch [expr {$w + 3.40}]
     set pcx -0.60
 
+    set spans {}
     set rowIndex 0
     foreach row $order {
         set r [potarc::geo::new]
+
+        # Odd rows swap the sides of A and B, so that an even number of
+        # rows loads both halves with the same wiring.
+        if {$rowIndex % 2} {
+            set level [dict create GA $yb GB $ya DA $ydb DB $yda S $ys]
+        } else {
+            set level [dict create GA $ya GB $yb DA $yda DB $ydb S $ys]
+        }
 
         # islands of one row: shared sources when the fingers are even
         set islands {}
@@ -95,44 +104,45 @@ proc potarc::pair_id_shapes {p} {
                     potarc::geo::via1 r $xc $ys
                 }
                 DA - DB {
-                    set bus [expr {$net eq "DA" ? $yda : $ydb}]
+                    set bus [dict get $level $net]
                     potarc::geo::rect r metal1 $x1 [expr {$w - 0.10}] $x2 $bus
                     potarc::geo::via1 r $xc $bus
                 }
             }
         }
 
-        # A gates up to their bar, B gates down to theirs
+        # gates to their bars, GA leaving at the left and GB at the right
         set lastA [expr {$pcx + 0.15}]
         set firstB [expr {$xgb - 0.15}]
         foreach gate $gates {
             lassign $gate net x1 x2
-            switch -- $net {
-                GA {
-                    potarc::geo::rect r poly $x1 $w $x2 [expr {$ya + 0.15}]
-                    set lastA [expr {max($lastA, $x2)}]
-                }
-                GB {
-                    potarc::geo::rect r poly $x1 [expr {$yb - 0.15}] $x2 0.0
-                    set firstB [expr {min($firstB, $x1)}]
-                }
+            if {$net eq "DUMMY"} continue
+            set yc [dict get $level $net]
+            if {$yc > 0} {
+                potarc::geo::rect r poly $x1 $w $x2 [expr {$yc + 0.15}]
+            } else {
+                potarc::geo::rect r poly $x1 [expr {$yc - 0.15}] $x2 0.0
             }
+            if {$net eq "GA"} {set lastA [expr {max($lastA, $x2)}]}
+            if {$net eq "GB"} {set firstB [expr {min($firstB, $x1)}]}
         }
-        potarc::geo::rect r poly [expr {$pcx - 0.15}] [expr {$ya - 0.15}] $lastA [expr {$ya + 0.15}]
-        potarc::geo::rect r poly $firstB [expr {$yb - 0.15}] [expr {$xgb + 0.15}] [expr {$yb + 0.15}]
+        set yga [dict get $level GA]
+        set ygb [dict get $level GB]
+        potarc::geo::rect r poly [expr {$pcx - 0.15}] [expr {$yga - 0.15}] $lastA [expr {$yga + 0.15}]
+        potarc::geo::rect r poly $firstB [expr {$ygb - 0.15}] [expr {$xgb + 0.15}] [expr {$ygb + 0.15}]
 
         # gate pads are widened to the Metal2 minimum area (M2.d)
-        foreach {xc yc} [list $pcx $ya $xgb $yb] {
+        foreach {xc yc} [list $pcx $yga $xgb $ygb] {
             potarc::geo::polycont r $xc $yc
             potarc::geo::via1 r $xc $yc
             potarc::geo::rect r metal2 [expr {$xc - 0.25}] [expr {$yc - 0.15}] [expr {$xc + 0.25}] [expr {$yc + 0.15}]
         }
 
-        # The left dummy takes its contact below the strip and the right
-        # one above, clear of the bars, and each is strapped across both
-        # of its S columns.
+        # The GA bar passes the left dummy and the GB bar the right one, so
+        # each dummy takes its contact on the other side and is strapped
+        # across both of its S columns.
         set dummies [lsearch -all -inline -index 0 $gates DUMMY]
-        foreach gate [list [lindex $dummies 0] [lindex $dummies end]] yc [list $yb $ya] {
+        foreach gate [list [lindex $dummies 0] [lindex $dummies end]] yc [list $ygb $yga] {
             lassign $gate net x1 x2
             set xc [expr {($x1 + $x2) / 2.0}]
             set sx1 ""
@@ -155,15 +165,19 @@ proc potarc::pair_id_shapes {p} {
         }
 
         # buses run right to the row straps
-        potarc::geo::rect r metal2 0.0 [expr {$ys - 0.15}] [expr {$xs + 0.15}] [expr {$ys + 0.15}]
-        potarc::geo::rect r metal2 0.0 [expr {$yda - 0.15}] [expr {$xda + 0.15}] [expr {$yda + 0.15}]
-        potarc::geo::rect r metal2 0.0 [expr {$ydb - 0.15}] [expr {$xdb + 0.15}] [expr {$ydb + 0.15}]
-        set ends [list DA $xda $yda DB $xdb $ydb GA $pcx $ya GB $xgb $yb S $xs $ys]
-        if {[llength $order] > 1} {
-            foreach {net xc yc} $ends {potarc::geo::via2 r $xc $yc}
+        set ends [list DA $xda DB $xdb GA $pcx GB $xgb S $xs]
+        foreach net {S DA DB} {
+            set yc [dict get $level $net]
+            potarc::geo::rect r metal2 0.0 [expr {$yc - 0.15}] [expr {[dict get $ends $net] + 0.15}] [expr {$yc + 0.15}]
+        }
+        foreach {net xc} $ends {
+            set yc [dict get $level $net]
+            dict lappend spans $net [expr {$rowIndex * $pitch + $yc}]
+            if {[llength $order] > 1} {potarc::geo::via2 r $xc $yc}
         }
         if {$rowIndex == 0} {
-            foreach {net xc yc} $ends {
+            foreach {net xc} $ends {
+                set yc [dict get $level $net]
                 potarc::geo::label r $net metal2 [expr {$xc - 0.15}] [expr {$yc - 0.15}] [expr {$xc + 0.15}] [expr {$yc + 0.15}]
             }
         }
@@ -173,9 +187,11 @@ proc potarc::pair_id_shapes {p} {
 
     # straps joining the rows
     if {$rowIndex > 1} {
-        set top [expr {($rowIndex - 1) * $pitch}]
-        foreach {net xc yc} $ends {
-            potarc::geo::rect d metal3 [expr {$xc - 0.15}] [expr {$yc - 0.15}] [expr {$xc + 0.15}] [expr {$top + $yc + 0.15}]
+        foreach {net xc} $ends {
+            set heights [dict get $spans $net]
+            set y1 [expr {[tcl::mathfunc::min {*}$heights] - 0.15}]
+            set y2 [expr {[tcl::mathfunc::max {*}$heights] + 0.15}]
+            potarc::geo::rect d metal3 [expr {$xc - 0.15}] $y1 [expr {$xc + 0.15}] $y2
         }
     }
 

@@ -399,6 +399,77 @@ test pair_id-7.4 {a row with no A unit still has its GA contact and straps} -bod
     list [lindex [dict get $p order] 1] [drawn_pair_order $p]
 } -result {{B B B B} {{A A B A} {B B B B} {A B A A}}}
 
+# For each row, the side of the strip that the GA and GB contacts sit on
+# and the drain whose bus is the lower one. A contact belongs to the
+# nearest strip, and a drain column starts inside its own.
+proc row_sides {draw} {
+    set shapes [dict get $draw shapes]
+    set nets [conductor_nets $shapes]
+    set names {}
+    foreach label [dict get $draw labels] {
+        lassign $label name layer
+        dict set names [net_under $nets $layer [lrange $label 2 5]] $name
+    }
+
+    # strips are the diffusion that a gate crosses
+    set bands {}
+    set polys [lsearch -all -inline -index 0 $shapes poly]
+    foreach strip [lsearch -all -inline -regexp -index 0 $shapes {^hv[np]diff$}] {
+        lassign $strip layer sx1 sy1 sx2 sy2
+        foreach poly $polys {
+            lassign $poly layer px1 py1 px2 py2
+            if {$px1 > $sx1 && $px2 < $sx2 && $py1 < $sy1 && $py2 > $sy2} {
+                if {[list $sy1 $sy2] ni $bands} {lappend bands [list $sy1 $sy2]}
+                break
+            }
+        }
+    }
+    set bands [lsort -real -index 0 $bands]
+
+    set sides {}
+    set tops {}
+    foreach item $nets {
+        lassign $item shape n
+        lassign $shape layer x1 y1 x2 y2
+        if {![dict exists $names $n]} continue
+        set name [dict get $names $n]
+        for {set r 0} {$r < [llength $bands]} {incr r} {
+            lassign [lindex $bands $r] b1 b2
+            if {$layer eq "metal1" && $name in {DA DB} && $y1 >= $b1 && $y1 <= $b2} {
+                set key $r,$name
+                if {![dict exists $tops $key] || [dict get $tops $key] < $y2} {dict set tops $key $y2}
+            }
+        }
+        if {$layer eq "pc" && $name in {GA GB}} {
+            set yc [expr {($y1 + $y2) / 2.0}]
+            set best 0
+            set distance Inf
+            for {set r 0} {$r < [llength $bands]} {incr r} {
+                lassign [lindex $bands $r] b1 b2
+                set gap [expr {$yc > $b2 ? $yc - $b2 : $b1 - $yc}]
+                if {$gap < $distance} {set distance $gap; set best $r}
+            }
+            dict set sides $best,$name [expr {$yc > [lindex $bands $best 1] ? "up" : "down"}]
+        }
+    }
+    set result {}
+    for {set r 0} {$r < [llength $bands]} {incr r} {
+        foreach name {DA DB} {
+            if {![dict exists $tops $r,$name]} {dict set tops $r,$name Inf}
+        }
+        set lower [expr {[dict get $tops $r,DA] < [dict get $tops $r,DB] ? "DA" : "DB"}]
+        lappend result [list GA [dict get $sides $r,GA] GB [dict get $sides $r,GB] lower $lower]
+    }
+    return $result
+}
+test pair_id-7.7 {rows swap the sides of A and B in turn} -body {
+    set p [accepted pair_id [with -type pmos -w 2.0 -fingers 2 -rows 4 -units 4]]
+    list [dict get $p order] [row_sides [potarc::pair_id_shapes $p]]
+} -result {{{B A} {B A} {A B} {A B}} {{GA up GB down lower DA} {GA down GB up lower DB} {GA up GB down lower DA} {GA down GB up lower DB}}}
+test pair_id-7.8 {a narrow pmos pair in two rows swaps them too} -body {
+    row_sides [potarc::pair_id_shapes [accepted pair_id [with -type pmos -w 0.15 -l 0.40 -rows 2]]]
+} -result {{GA up GB down lower DA} {GA down GB up lower DB}}
+
 # shortfall of the n-well over the PMOS strips against 0.62 um, in nm
 proc well_short {draw} {
     set wells [lsearch -all -inline -index 0 [dict get $draw shapes] nwell]
