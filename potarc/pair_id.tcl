@@ -46,17 +46,28 @@ proc potarc::pair_id_shapes {p} {
     set yda [expr {$w + 1.05}]
     set ydb [expr {$w + 1.65}]
     set ys -1.05
-    set pitch [expr {$w + 3.40}]
+    set reach [expr {$ydb + 0.15}]
+    set below [expr {0.15 - $ys}]
     set pcx -0.60
+    set xda -1.30
+    set xsl -2.00
 
     set spans {}
     set rowIndex 0
+    set dy 0.0
+    set ylo Inf
+    set yhi -Inf
     foreach row $order {
         set r [potarc::geo::new]
 
-        # Odd rows swap the sides of A and B, so that an even number of
-        # rows loads both halves with the same wiring.
-        if {$rowIndex % 2} {
+        # Odd rows are mirrored about their strip and swap the sides of A
+        # and B. Neighbouring rows then face each other DA against DB or S
+        # against S, and an even number of rows loads both halves alike.
+        set flip [expr {$rowIndex % 2}]
+        if {$rowIndex > 0} {
+            set dy [expr {$dy + ($flip ? 2 * $reach : 2 * $below) + 0.40}]
+        }
+        if {$flip} {
             set level [dict create GA $yb GB $ya DA $ydb DB $yda S $ys]
         } else {
             set level [dict create GA $ya GB $yb DA $yda DB $ydb S $ys]
@@ -90,9 +101,8 @@ proc potarc::pair_id_shapes {p} {
         }
         set xend [expr {$x - $potarc::rule::act_space - 0.20}]
         set xgb [expr {$xend + 0.60}]
-        set xs [expr {$xend + 1.30}]
-        set xda [expr {$xend + 2.00}]
-        set xdb [expr {$xend + 2.70}]
+        set xdb [expr {$xend + 1.30}]
+        set xs [expr {$xend + 2.00}]
 
         # sources down to the S bus, drains up to theirs
         foreach column $columns {
@@ -164,30 +174,33 @@ proc potarc::pair_id_shapes {p} {
             potarc::geo::rect r metal1 $sx1 [expr {$yc - 0.13}] $sx2 [expr {$yc + 0.13}]
         }
 
-        # buses run right to the row straps
-        set ends [list DA $xda DB $xdb GA $pcx GB $xgb S $xs]
-        foreach net {S DA DB} {
+        # A is strapped at the left and B at the right, and S at both ends,
+        # so that each half's bus crosses the same straps.
+        set straps [list DA $xda DB $xdb GA $pcx GB $xgb S $xs S $xsl]
+        set buses [list S [list [expr {$xsl - 0.15}] [expr {$xs + 0.15}]] \
+                       DA [list [expr {$xda - 0.15}] $xend] DB [list 0.0 [expr {$xdb + 0.15}]]]
+        dict for {net span} $buses {
             set yc [dict get $level $net]
-            potarc::geo::rect r metal2 0.0 [expr {$yc - 0.15}] [expr {[dict get $ends $net] + 0.15}] [expr {$yc + 0.15}]
+            lassign $span x1 x2
+            potarc::geo::rect r metal2 $x1 [expr {$yc - 0.15}] $x2 [expr {$yc + 0.15}]
         }
-        foreach {net xc} $ends {
+        foreach {net xc} $straps {
             set yc [dict get $level $net]
-            dict lappend spans $net [expr {$rowIndex * $pitch + $yc}]
+            dict lappend spans $net [expr {$flip ? $dy - $yc : $dy + $yc}]
             if {[llength $order] > 1} {potarc::geo::via2 r $xc $yc}
-        }
-        if {$rowIndex == 0} {
-            foreach {net xc} $ends {
-                set yc [dict get $level $net]
+            if {$rowIndex == 0 && $xc != $xsl} {
                 potarc::geo::label r $net metal2 [expr {$xc - 0.15}] [expr {$yc - 0.15}] [expr {$xc + 0.15}] [expr {$yc + 0.15}]
             }
         }
-        potarc::geo::merge d [potarc::geo::place $r 0.0 [expr {$rowIndex * $pitch}]]
+        potarc::geo::merge d [potarc::geo::place $r 0.0 $dy $flip]
+        set ylo [expr {min($ylo, $flip ? $dy - $w : $dy)}]
+        set yhi [expr {max($yhi, $flip ? $dy : $dy + $w)}]
         incr rowIndex
     }
 
     # straps joining the rows
     if {$rowIndex > 1} {
-        foreach {net xc} $ends {
+        foreach {net xc} $straps {
             set heights [dict get $spans $net]
             set y1 [expr {[tcl::mathfunc::min {*}$heights] - 0.15}]
             set y2 [expr {[tcl::mathfunc::max {*}$heights] + 0.15}]
@@ -199,8 +212,7 @@ proc potarc::pair_id_shapes {p} {
     if {$type eq "pmos"} {
         set e $potarc::rule::nwell_pdiff
         set ey [expr {$e + [potarc::geo::overhang $w]}]
-        set top [expr {($rowIndex - 1) * $pitch}]
-        potarc::geo::rect d nwell [expr {-$e}] [expr {-$ey}] [expr {$xend + $e}] [expr {$top + $w + $ey}]
+        potarc::geo::rect d nwell [expr {-$e}] [expr {$ylo - $ey}] [expr {$xend + $e}] [expr {$yhi + $ey}]
     }
     return $d
 }

@@ -399,9 +399,9 @@ test pair_id-7.4 {a row with no A unit still has its GA contact and straps} -bod
     list [lindex [dict get $p order] 1] [drawn_pair_order $p]
 } -result {{B B B B} {{A A B A} {B B B B} {A B A A}}}
 
-# For each row, the side of the strip that the GA and GB contacts sit on
-# and the drain whose bus is the lower one. A contact belongs to the
-# nearest strip, and a drain column starts inside its own.
+# For each row, the drain whose bus is nearer the strip, and the side of
+# the strip, drains or source, that the GA and GB contacts sit on. A
+# contact belongs to the nearest strip, and a drain column crosses its own.
 proc row_sides {draw} {
     set shapes [dict get $draw shapes]
     set nets [conductor_nets $shapes]
@@ -426,18 +426,24 @@ proc row_sides {draw} {
     }
     set bands [lsort -real -index 0 $bands]
 
+    # how far each drain reaches from its strip, and in which direction
+    set reach {}
     set sides {}
-    set tops {}
     foreach item $nets {
         lassign $item shape n
         lassign $shape layer x1 y1 x2 y2
         if {![dict exists $names $n]} continue
         set name [dict get $names $n]
-        for {set r 0} {$r < [llength $bands]} {incr r} {
-            lassign [lindex $bands $r] b1 b2
-            if {$layer eq "metal1" && $name in {DA DB} && $y1 >= $b1 && $y1 <= $b2} {
-                set key $r,$name
-                if {![dict exists $tops $key] || [dict get $tops $key] < $y2} {dict set tops $key $y2}
+        if {$layer eq "metal1" && $name in {DA DB}} {
+            for {set r 0} {$r < [llength $bands]} {incr r} {
+                lassign [lindex $bands $r] b1 b2
+                if {$y2 < $b1 || $y1 > $b2} continue
+                set up [expr {$y2 - $b2}]
+                set down [expr {$b1 - $y1}]
+                set far [expr {max($up, $down)}]
+                if {![dict exists $reach $r,$name] || [lindex [dict get $reach $r,$name] 0] < $far} {
+                    dict set reach $r,$name [list $far [expr {$up > $down ? "up" : "down"}]]
+                }
             }
         }
         if {$layer eq "pc" && $name in {GA GB}} {
@@ -452,23 +458,49 @@ proc row_sides {draw} {
             dict set sides $best,$name [expr {$yc > [lindex $bands $best 1] ? "up" : "down"}]
         }
     }
+
     set result {}
     for {set r 0} {$r < [llength $bands]} {incr r} {
-        foreach name {DA DB} {
-            if {![dict exists $tops $r,$name]} {dict set tops $r,$name Inf}
+        lassign [dict get $reach $r,DA] da drains
+        lassign [dict get $reach $r,DB] db
+        set row [list near [expr {$da < $db ? "DA" : "DB"}]]
+        foreach gate {GA GB} {
+            lappend row $gate [expr {[dict get $sides $r,$gate] eq $drains ? "drains" : "source"}]
         }
-        set lower [expr {[dict get $tops $r,DA] < [dict get $tops $r,DB] ? "DA" : "DB"}]
-        lappend result [list GA [dict get $sides $r,GA] GB [dict get $sides $r,GB] lower $lower]
+        lappend result $row
     }
     return $result
 }
 test pair_id-7.7 {rows swap the sides of A and B in turn} -body {
     set p [accepted pair_id [with -type pmos -w 2.0 -fingers 2 -rows 4 -units 4]]
     list [dict get $p order] [row_sides [potarc::pair_id_shapes $p]]
-} -result {{{B A} {B A} {A B} {A B}} {{GA up GB down lower DA} {GA down GB up lower DB} {GA up GB down lower DA} {GA down GB up lower DB}}}
+} -result {{{B A} {B A} {A B} {A B}} {{near DA GA drains GB source} {near DB GA source GB drains} {near DA GA drains GB source} {near DB GA source GB drains}}}
 test pair_id-7.8 {a narrow pmos pair in two rows swaps them too} -body {
-    row_sides [potarc::pair_id_shapes [accepted pair_id [with -type pmos -w 0.15 -l 0.40 -rows 2]]]
-} -result {{GA up GB down lower DA} {GA down GB up lower DB}}
+    row_sides [potarc::pair_id_shapes [accepted pair_id [with -type pmos -w 0.15 -l 0.40 -rows 2 -units 4]]]
+} -result {{near DA GA drains GB source} {near DB GA source GB drains}}
+
+# Neighbouring rows face each other with their drain buses or their
+# S buses: list, bottom up, the net of every metal2 bus
+proc bus_stack {draw} {
+    set shapes [dict get $draw shapes]
+    set nets [conductor_nets $shapes]
+    set names {}
+    foreach label [dict get $draw labels] {
+        lassign $label name layer
+        dict set names [net_under $nets $layer [lrange $label 2 5]] $name
+    }
+    set buses {}
+    foreach item $nets {
+        lassign $item shape n
+        lassign $shape layer x1 y1 x2 y2
+        if {$layer ne "metal2" || $x2 - $x1 < 2.0} continue
+        lappend buses [list $y1 [dict get $names $n]]
+    }
+    lmap bus [lsort -real -index 0 $buses] {lindex $bus 1}
+}
+test pair_id-7.9 {rows face each other DA against DB and S against S} -body {
+    bus_stack [potarc::pair_id_shapes [accepted pair_id [with -rows 4 -units 4]]]
+} -result {S DA DB DA DB S S DA DB DA DB S}
 
 # shortfall of the n-well over the PMOS strips against 0.62 um, in nm
 proc well_short {draw} {
