@@ -40,7 +40,7 @@ proc potarc::pair_id_shapes {p} {
     set d [potarc::geo::new]
     set dummy [list [list g DUMMY $l]]
 
-    # levels of a row, from the strip at y = 0
+    # levels of a row, from the lower edge of its strip at y = 0
     set ya [expr {$w + 0.51}]
     set yb -0.51
     set yda [expr {$w + 1.05}]
@@ -50,7 +50,7 @@ proc potarc::pair_id_shapes {p} {
     set below [expr {0.15 - $ys}]
     set pcx -0.60
     set xda -1.30
-    set xsl -2.00
+    set xsleft -2.00
 
     set spans {}
     set rowIndex 0
@@ -176,8 +176,8 @@ proc potarc::pair_id_shapes {p} {
 
         # A is strapped at the left and B at the right, and S at both ends,
         # so that each half's bus crosses the same straps.
-        set straps [list DA $xda DB $xdb GA $pcx GB $xgb S $xs S $xsl]
-        set buses [list S [list [expr {$xsl - 0.15}] [expr {$xs + 0.15}]] \
+        set straps [list DA $xda DB $xdb GA $pcx GB $xgb S $xs S $xsleft]
+        set buses [list S [list [expr {$xsleft - 0.15}] [expr {$xs + 0.15}]] \
                        DA [list [expr {$xda - 0.15}] $xend] DB [list 0.0 [expr {$xdb + 0.15}]]]
         dict for {net span} $buses {
             set yc [dict get $level $net]
@@ -188,7 +188,7 @@ proc potarc::pair_id_shapes {p} {
             set yc [dict get $level $net]
             dict lappend spans $net [expr {$flip ? $dy - $yc : $dy + $yc}]
             if {[llength $order] > 1} {potarc::geo::via2 r $xc $yc}
-            if {$rowIndex == 0 && $xc != $xsl} {
+            if {$rowIndex == 0 && $xc != $xsleft} {
                 potarc::geo::label r $net metal2 [expr {$xc - 0.15}] [expr {$yc - 0.15}] [expr {$xc + 0.15}] [expr {$yc + 0.15}]
             }
         }
