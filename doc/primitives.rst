@@ -126,6 +126,61 @@ For more than one row the buses are joined by metal3 straps at the right and the
 rails by a metal1 strap at the left. The NMOS body is the substrate and the PMOS
 array sits in one n-well, so both need a guard ring or a tie nearby.
 
+pair_id
+-------
+
+An interdigitated differential pair of two equal devices, A and B, on a common
+source S. Each device has m units of -fingers fingers, where m is the smallest
+share from 1 to 8 that ``potarc::centroid::order`` can place in the rows asked
+for, and ``potarc::centroid::check`` judges the order. One row is drawn
+``A B B A``, two rows ``B A`` over ``A B``, and three rows need six units a
+device. The rows are built like the mirror's. With an even number of fingers
+the units share their sources in one strip, with an odd number each unit is a
+strip of its own, and each row ends in a dummy at both ends whose gate, source
+and drain are all on S, so LVS drops it.
+
+The A gates meet in a poly bar that leaves at the left (GA), and the B gates
+meet in a bar on the other side of the strip that leaves at the right (GB).
+Each dummy takes its poly contact on the side that the neighbouring bar leaves
+free and is strapped to the S columns beside it. Drains rise to two Metal2
+buses and sources fall to the S bus. DA and GA are strapped on Metal3 at the
+left, DB and GB at the right, and S at both ends, so that the two drain buses
+cross the same straps. Odd rows are mirrored and swap the sides of A and B, so
+neighbouring rows face DA against DB or S against S, and an even number of
+rows loads both halves alike. PMOS rows sit in one n-well, 0.62 um over every
+strip.
+
+=========  ========  ===========================================
+argument   default   meaning
+=========  ========  ===========================================
+-type      required  nmos or pmos
+-w         required  finger width (um)
+-l         required  length (um)
+-fingers   1         fingers in each unit
+-rows      1         rows of units
+-units     smallest  units a device, refused if it cannot be placed
+=========  ========  ===========================================
+
+=====  ========  ===============================================
+port   layer     meaning
+=====  ========  ===============================================
+DA     metal2    drain of A
+DB     metal2    drain of B
+GA     metal2    gate of A
+GB     metal2    gate of B
+S      metal2    common source (the tail)
+=====  ========  ===============================================
+
+The body is not a port of the cell. The samples tie it through their guard
+ring, whose net is a port of the sample only.
+
+pair_comp, the comparator's input pair, loads both halves alike in its
+extracted wiring: 5.74 fF on each drain, 4.70 and 4.71 fF on the gates, and
+0.72 and 0.70 fF from each gate to its own drain (``signoff extract`` at commit
+72ced18). A single row cannot be balanced this way, because the A bar lies
+between the strip and the drain buses. In pair_min GA couples 0.21 fF to DA
+against 0.03 fF from GB to DB.
+
 ring_ptap and ring_ntap
 -----------------------
 
@@ -230,6 +285,15 @@ inv_ring        inv_starved  NMOS 0.5 um, PMOS 1.0 um, switch 0.5 um, starving 2
 inv_rows2       inv_starved  the inv_ring stage in two rows that share the VDD rail, inside both rings
 ptap_min        ring_ptap    0.32 um ring around one small NMOS
 ntap_min        ring_ntap    0.32 um filled ring around one small PMOS
+pair_min        pair_id      nmos, 0.15/0.45 um, one finger, one row, in a substrate ring
+pair_comp       pair_id      pmos, 2.0/1.0 um, 2 fingers, two rows, in a filled n-well ring
+pair_rows3      pair_id      nmos, 0.5/0.5 um, 3 fingers (one strip a unit), three rows, in a substrate ring
+pair_p_min      pair_id      pmos, 0.15/0.40 um, 2 fingers, one row, in a filled n-well ring
+res_min         res_array    one 0.5/0.5 um rppd segment, in a substrate ring
+res_r1n         res_array    R1N, 48 rppd segments of 0.5/51.005 um in series (1.25 Mohm)
+res_halves      res_array    two interleaved groups of 24 such segments (625 kohm each)
+res_par         res_array    four 1.0/2.0 um rppd segments in parallel
+res_rhigh       res_array    one 0.5/0.5 um rhigh segment, in a substrate ring
 ==============  ===========  ===================================================
 
 mirror_n_ref is the ring's reference mirror, with the reference diode at IS/4
