@@ -31,19 +31,19 @@ rsync -rl --exclude pending ../shared/lock/ .
 
 | folder | contents |
 |---|---|
-| potarc/ | the Tcl package, with the primitives inv_starved, mirror_cc, ring_ptap and ring_ntap and their shared helpers |
-| layout/ | scripts that draw sample instances of every primitive into build/mag |
+| potarc/ | the Tcl package, with the primitives inv_starved, mirror_cc, pair_id, res_array, cap_array, ring_ptap and ring_ntap and their shared helpers |
+| layout/ | scripts that draw sample instances of every primitive into build/mag and build/gds, add the resistor marks to the GDS (gds_marks.py) and render the pictures of the primitives document (pictures.py) |
 | xschem/primitives/ | hand-written SPICE schematics of the samples, which LVS compares against |
 | benches/ | ngspice decks for the bench rows |
 | signoff/ | one configuration per design, the locked limits and signoff/pending |
-| tests/ | the tcltest suite, its list of known misses (misses.txt) and the inputs of its own tests (cases/) |
-| doc/ | design notes and the design review table |
+| tests/ | the tcltest suite, its list of known misses (misses.txt), the inputs of its own tests (cases/) and the planted faults that signoff applies to a copy (faults/) |
+| doc/ | design notes, the design review table and the sample pictures (pictures/, written by `make pictures`) |
 
 Everything the Makefile builds goes into build/, which is not tracked.
 
 ## Tools
 
-These are used from the machine. Where Magic, ngspice, Netgen or KLayout is missing, `.ci/run` installs it from Debian's packages. The kit and `signoff` must already be on the machine.
+These are used from the machine. Where Magic, ngspice, Netgen or KLayout is missing, `.ci/run` installs it from Debian's packages, and KLayout's Python module from PyPI with pip. The kit and `signoff` must already be on the machine.
 
 | tool | use |
 |---|---|
@@ -51,6 +51,7 @@ These are used from the machine. Where Magic, ngspice, Netgen or KLayout is miss
 | ngspice | every bench |
 | tclsh with tcltest | the test suite |
 | Netgen and KLayout | LVS and DRC, run by signoff |
+| Python 3 with KLayout's module | the resistor marks in the GDS, and the pictures |
 | signoff | DRC, LVS, extraction and the bench rows |
 
 PDK_ROOT must point at the folder that holds the ihp-sg13g2 kit.
