@@ -5,7 +5,7 @@ namespace eval potarc {
     namespace eval check {}
 }
 
-foreach part {rules geom args centroid mirror_cc inv_starved rings} {
+foreach part {rules geom args centroid mirror_cc inv_starved rings cap_array} {
     source [file join $potarc::home $part.tcl]
 }
 

@@ -13,6 +13,8 @@ namespace eval potarc::rule {
     variable cap_max    100.0
     variable ratio_max     64
     variable devices_max 4096
+    variable cap_units_max 256
+    variable cap_groups_max 26
 
     # active, gate and contact
     variable cont        0.16
@@ -36,6 +38,25 @@ namespace eval potarc::rule {
     variable m2_w      0.20
     variable m2_space  0.21
     variable via2      0.20
+
+    # MIM capacitor (MIM.a, MIM.f, MIM.g, MIM.b, MIM.c) and its contact
+    variable mim_w        1.14
+    variable mim_area     1.30
+    variable mim_area_max 5625.0
+    variable mim_space    0.60
+    variable mim_m5       0.60
+    variable mimcc_w      1.14
+    variable mimcc_via5   1.17
+
+    # top vias and metals
+    variable via5      0.62
+    variable via5_tm1  0.32
+    variable via6      1.90
+    variable tm1_w     1.64
+    variable tm1_space 1.64
+    variable tm1_mim   0.60
+    variable tm2_w     2.00
+    variable tm2_space 2.00
 
     # wells and taps
     variable nwell_pdiff 0.62
