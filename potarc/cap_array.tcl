@@ -127,7 +127,9 @@ proc potarc::cap::tie {drawVar axis edge sign centre} {
         potarc::geo::rect draw $layer {*}$box
         set via $box
     }
-    return [lmap v $via {potarc::snap $v}]
+    lassign $via x1 y1 x2 y2
+    return [lmap v [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
+                        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]] {potarc::snap $v}]
 }
 
 proc potarc::cap_array_shapes {p} {

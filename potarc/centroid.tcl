@@ -95,6 +95,19 @@ proc potarc::centroid::order {units rows} {
 # leaves an even number for the pairs, they fill one row, and at most
 # one is odd so that the row can be a palindrome
 proc potarc::centroid::middle_counts {units length {chosen {}}} {
+    # give up on a choice that overfills the row or leaves too few units
+    # to fill it, or the search grinds through every share of many devices
+    set sum 0
+    set rest 0
+    dict for {device count} $units {
+        if {[dict exists $chosen $device]} {
+            incr sum [dict get $chosen $device]
+        } else {
+            incr rest [expr {min($count, $length)}]
+        }
+    }
+    if {$sum > $length || $sum + $rest < $length} {return none}
+
     set next ""
     foreach device [dict keys $units] {
         if {![dict exists $chosen $device]} {set next $device; break}

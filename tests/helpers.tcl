@@ -15,6 +15,7 @@ set checker {
     inv_starved potarc::check::inv_starved
     ring_ptap   {potarc::check::ring ring_ptap}
     ring_ntap   {potarc::check::ring ring_ntap}
+    cap_array   potarc::check::cap_array
 }
 
 # Each test file sets ::legal to a legal argument list of its generator;
