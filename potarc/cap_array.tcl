@@ -81,8 +81,8 @@ proc potarc::cap::up {value} {
     return [potarc::snap [expr {ceil($value / 0.005 - 1e-6) * 0.005}]]
 }
 
-# TopMetal1 of a unit past its MIM, negative when inside: the pad of an
-# active unit, the contact of a dummy, which covers its MIM
+# How far TopMetal1 reaches past a MIM of this side, negative when it
+# stays inside: the pad of an active unit and the cover of a dummy
 proc potarc::cap::reach {side} {
     set pad [expr {($potarc::rule::via6 - $side) / 2.0}]
     set cover [expr {max(0.0, ($potarc::rule::tm1_w - $side) / 2.0)}]
@@ -223,24 +223,26 @@ proc potarc::cap_array_shapes {p} {
     # several groups: straps run out to a TopMetal1 bus for each group,
     # the groups taking turns at the top and the bottom. Every bus spans
     # all columns, so that the groups see the same wiring.
-    set xfirst [lindex [dict get $centres 0 0] 0]
-    set xlast [lindex [dict get $centres [expr {$columns - 1}] 0] 0]
-    set step [expr {$potarc::rule::tm2_w + $potarc::rule::tm1_space}]
-    set first [expr {$reach + $potarc::rule::tm1_space + $ht}]
-    foreach group [expr {[llength $names] > 1 ? $names : {}}] {
-        set index [lsearch $names $group]
-        set top [expr {$index % 2 == 0}]
-        set level [expr {$index / 2}]
-        set yb [expr {$top ? $y1 + $first + $level * $step : -$first - $level * $step}]
-        set bx1 [expr {$xfirst - $ht}]
-        potarc::geo::rect d metal6 $bx1 [expr {$yb - $ht}] [expr {$xlast + $ht}] [expr {$yb + $ht}]
-        potarc::geo::label d $group metal6 $bx1 [expr {$yb - $ht}] [expr {$bx1 + 2 * $ht}] [expr {$yb + $ht}]
-        foreach strap [dict get $straps $group] {
-            lassign $strap xc ylow yhigh
-            potarc::geo::square d via6 $xc $yb $hp
-            set ya [expr {$top ? $ylow : $yb}]
-            set yz [expr {$top ? $yb : $yhigh}]
-            potarc::geo::rect d metal7 [expr {$xc - $ht}] [expr {$ya - $ht}] [expr {$xc + $ht}] [expr {$yz + $ht}]
+    if {[llength $names] > 1} {
+        set xfirst [lindex [dict get $centres 0 0] 0]
+        set xlast [lindex [dict get $centres [expr {$columns - 1}] 0] 0]
+        set step [expr {$potarc::rule::tm2_w + $potarc::rule::tm1_space}]
+        set first [expr {$reach + $potarc::rule::tm1_space + $ht}]
+        foreach group $names {
+            set index [lsearch $names $group]
+            set top [expr {$index % 2 == 0}]
+            set level [expr {$index / 2}]
+            set yb [expr {$top ? $y1 + $first + $level * $step : -$first - $level * $step}]
+            set bx1 [expr {$xfirst - $ht}]
+            potarc::geo::rect d metal6 $bx1 [expr {$yb - $ht}] [expr {$xlast + $ht}] [expr {$yb + $ht}]
+            potarc::geo::label d $group metal6 $bx1 [expr {$yb - $ht}] [expr {$bx1 + 2 * $ht}] [expr {$yb + $ht}]
+            foreach strap [dict get $straps $group] {
+                lassign $strap xc ylow yhigh
+                potarc::geo::square d via6 $xc $yb $hp
+                set ya [expr {$top ? $ylow : $yb}]
+                set yz [expr {$top ? $yb : $yhigh}]
+                potarc::geo::rect d metal7 [expr {$xc - $ht}] [expr {$ya - $ht}] [expr {$xc + $ht}] [expr {$yz + $ht}]
+            }
         }
     }
 
