@@ -5,7 +5,7 @@ namespace eval potarc {
     namespace eval check {}
 }
 
-foreach part {rules geom args centroid mirror_cc inv_starved rings pair_id res_array} {
+foreach part {rules geom args centroid mirror_cc inv_starved rings pair_id res_array cap_array} {
     source [file join $potarc::home $part.tcl]
 }
 

@@ -17,6 +17,7 @@ set checker {
     ring_ptap   {potarc::check::ring ring_ptap}
     ring_ntap   {potarc::check::ring ring_ntap}
     res_array   potarc::check::res_array
+    cap_array   potarc::check::cap_array
 }
 
 # Each test file sets ::legal to a legal argument list of its generator;
