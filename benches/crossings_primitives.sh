@@ -33,7 +33,7 @@ done
 
 # passive crossings: wcs resistors hot and bcs cold, the other way round
 # from the corners, on the tt deck of each passive bench
-for bench in res; do
+for bench in res cap; do
     signoff sim signoff/primitives.toml $bench --corner tt --samples 0 > /dev/null
     for cross in "wcs 125" "bcs -40"; do
         set -- $cross
