@@ -5,8 +5,10 @@ Every primitive is a proc of the ``potarc`` package that Magic loads in batch
 mode with the kit's magicrc. A proc checks its arguments first, builds the cell
 as a list of rectangles in plain Tcl, and then paints that list into a fresh
 cell and writes it to ``DIR/NAME.mag``. Devices are painted (poly over
-``hvndiff`` or ``hvpdiff`` gives an ``sg13_hv_nmos`` or ``sg13_hv_pmos``), so a
-cell holds no subcell and one proc writes exactly one .mag file. Because the
+``hvndiff`` or ``hvpdiff`` gives an ``sg13_hv_nmos`` or ``sg13_hv_pmos``,
+``pres`` or ``xres`` between poly heads an rppd or rhigh, and ``mimcap`` under
+``mimcc`` a cap_cmim), so a cell holds no subcell and one proc writes exactly
+one .mag file. Because the
 checks run before any Magic command, the tests load the package in plain
 ``tclsh``.
 
@@ -265,6 +267,57 @@ cell whose .mag paints ``xpolyres`` an nSD equal to its pSD (Rhi.b). The
 resistor samples are judged from these GDS files rather than from their .mag.
 Magic reads the marks back as ``pres`` or ``xres`` when signoff extracts them.
 
+cap_array
+---------
+
+An array of identical cap_cmim units inside one ring of dummy units. The
+bottom plates share one Metal5 sheet (BOT). Each active unit is contacted by a
+1.9 um TopMetal1 pad at its centre with a TopVia2 on it, and TopMetal2 straps
+join the units of a column. The groups get whole columns in a common-centroid
+order from ``potarc::centroid::order`` for one row, which every row repeats, so
+two groups of two columns are ``A B B A``. The order is checked with
+``potarc::centroid::check`` before anything is drawn. With one group a
+TopMetal2 bar over the lowest active row joins the straps and carries TOP.
+With several groups each strap runs out over the dummy ring to a TopMetal1
+bus, the groups taking turns above and below, and every bus spans all columns
+so that the groups see the same wiring. Each dummy is contacted over its whole
+MIM and tied to the sheet by a TopMetal1 stub and a via5 at its outer edge, so
+LVS drops it as shorted. We paint the MIM layers ourselves and never use the
+kit's generator, whose ``guard 1`` would turn the unit into a cap_rfcmim.
+
+We keep the pads small because Magic extracts fringe from every TopMetal1 edge
+over a MIM to the Metal5 below it, as if the top plate were not in between. A
+pad over the whole plate, as the kit's generator draws it, puts cap_node 6.4 %
+above the model instead of 2.8 %, and a strap out to the cell edge adds 3.4 %.
+That is why a single group has its port inside the array, on TopMetal2 over
+the active units.
+
+A unit must be at least 1.14 um each way (MIM.a), 1.30 um² (MIM.f) and at most
+5625 um² (MIM.g). An array holds at most 256 active units and 26 groups, and
+spans at most 1000 um.
+
+=========  ========  ===========================================
+argument   default   meaning
+=========  ========  ===========================================
+-w         required  unit width (um)
+-l         required  unit length (um)
+-rows      1         active rows
+-columns   1         active columns
+-groups    1         groups, each of whole columns
+=========  ========  ===========================================
+
+=========  ========  ===============================================
+port       layer     meaning
+=========  ========  ===============================================
+TOP        metal7    top plates, one group
+A, B, ...  metal6    top plates of each group, on its bus
+BOT        metal6    bottom plates and dummies, on a dummy's via5
+=========  ========  ===============================================
+
+The dummy ring costs area. cap_node holds one 25 um² unit in 506 um², so the
+ring's five node capacitors should come from one array with five groups, which
+share one ring, rather than from five arrays.
+
 Samples
 -------
 
@@ -294,7 +347,86 @@ res_r1n         res_array    R1N, 48 rppd segments of 0.5/51.005 um in series (1
 res_halves      res_array    two interleaved groups of 24 such segments (625 kohm each)
 res_par         res_array    four 1.0/2.0 um rppd segments in parallel
 res_rhigh       res_array    one 0.5/0.5 um rhigh segment, in a substrate ring
+cap_min         cap_array    one 1.14 x 1.145 um unit, the smallest legal one
+cap_node        cap_array    one 5 x 5 um unit, the ring's node capacitor
+cap_1p          cap_array    4 x 4 units of 6.4 x 6.4 um, groups A and B of 0.5 pF in A B B A
 ==============  ===========  ===================================================
+
+Every sample is drawn below from its GDS in build/gds. The pictures in
+doc/pictures are written by ``layout/pictures.py`` (``make pictures``) with
+KLayout's Python module and the kit's layer properties, and are committed so
+that this page can be read without a build. They were last written at commit
+d68073d.
+
+.. list-table::
+   :widths: 50 50
+
+   * - .. figure:: pictures/mirror_n_min.png
+
+          mirror_n_min
+     - .. figure:: pictures/mirror_n_ref.png
+
+          mirror_n_ref
+   * - .. figure:: pictures/mirror_p_stack.png
+
+          mirror_p_stack
+     - .. figure:: pictures/mirror_n_trim.png
+
+          mirror_n_trim
+   * - .. figure:: pictures/mirror_p_rows3.png
+
+          mirror_p_rows3
+     - .. figure:: pictures/inv_min.png
+
+          inv_min
+   * - .. figure:: pictures/inv_ring.png
+
+          inv_ring
+     - .. figure:: pictures/inv_rows2.png
+
+          inv_rows2
+   * - .. figure:: pictures/ptap_min.png
+
+          ptap_min
+     - .. figure:: pictures/ntap_min.png
+
+          ntap_min
+   * - .. figure:: pictures/pair_min.png
+
+          pair_min
+     - .. figure:: pictures/pair_comp.png
+
+          pair_comp
+   * - .. figure:: pictures/pair_rows3.png
+
+          pair_rows3
+     - .. figure:: pictures/pair_p_min.png
+
+          pair_p_min
+   * - .. figure:: pictures/res_min.png
+
+          res_min
+     - .. figure:: pictures/res_r1n.png
+
+          res_r1n
+   * - .. figure:: pictures/res_halves.png
+
+          res_halves
+     - .. figure:: pictures/res_par.png
+
+          res_par
+   * - .. figure:: pictures/res_rhigh.png
+
+          res_rhigh
+     - .. figure:: pictures/cap_min.png
+
+          cap_min
+   * - .. figure:: pictures/cap_node.png
+
+          cap_node
+     - .. figure:: pictures/cap_1p.png
+
+          cap_1p
 
 mirror_n_ref is the ring's reference mirror, with the reference diode at IS/4
 and the output at IS. mirror_n_trim is drawn from units of the kind the trim
@@ -321,6 +453,15 @@ mirror_trim_mismatch   the same for mirror_n_trim                               
 inv_slew_rise          60 fF · dV/dt of inv_ring's rising edge against the
                        PMOS starving current                                    ±10 %
 inv_slew_fall          the same for the falling edge and the NMOS current       ±10 %
+res_r1n_value          res_r1n against its expected value at the corner         ±1 %
+res_par_value          the same for res_par                                     ±1 %
+res_min_value          the same for res_min                                     ±1 %
+res_rhigh_value        the same for res_rhigh                                   ±1 %
+res_halves_match       half A of res_halves over half B, over 40 mismatch
+                       seeds, mean ± 3 sigma, at each corner                    ±0.5 %
+cap_node_value         cap_node against its expected value at the corner        ±5 %
+cap_1p_a_value         group A of cap_1p against its expected value             ±5 %
+cap_1p_b_value         group B of cap_1p against its expected value             ±5 %
 =====================  =======================================================  ========
 
 The mirror benches hold the output at the input's voltage, which measures the
@@ -368,6 +509,56 @@ The NMOS reference mirror at L = 2 um gains about 6 % with its output at
 mid-supply, so the ring's starving devices need longer channels or a cascode
 before they can be fed from it. The sizing script decides that. The stacked
 PMOS units (8 um of channel in each finger) stay within 0.1 %.
+
+Resistors and capacitors
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The resistor bench forces 1 V across each group with its far end on an ammeter
+to ground. A resistor has no supply, so each res row says so in its reason.
+The expected value is the one the array was sized for, with the corner's sheet
+resistance (``rsh_rppd`` or ``rsh_rhigh`` of the kit's resistor library, read
+in the deck) and the model's temperature coefficients applied. For rppd the
+body moves by 170 ppm/K and 0.4 ppm/K², and the contact ends by -950 ppm/K.
+For rhigh both move by -2300 ppm/K and 2.1 ppm/K². The capacitor bench ramps
+each top plate from 0 V to vdd in 1 us with everything else grounded and
+divides the charge by the voltage. It expects the area at the corner's density
+(``cap_carea`` of the kit's capacitor library: 1.5 fF/um² at tt, 1.65 at
+slow_cold and 1.35 at fast_hot) plus the perimeter at 40 aF/um. We read the
+specification's 1.5 fF/um² as the typical density and scale it with the
+corner, because the kit moves it by ±10 % over cornerCAP, which the ±5 % row
+could not absorb. So the rows judge the drawing and its wiring, and the
+spread of the process is left to the blocks that use the arrays.
+
+From ``signoff run signoff/primitives.toml`` at commit d68073d:
+
+====================  ================  ================  ================
+figure                tt                slow_cold         fast_hot
+====================  ================  ================  ================
+res_r1n               1.24997 MΩ        1.36160 MΩ        1.14796 MΩ
+res_r1n_value         +0.0002 %         +0.0002 %         +0.0002 %
+res_par_value         +0.017 %          +0.017 %          +0.017 %
+res_min_value         +0.061 %          +0.063 %          +0.062 %
+res_rhigh_value       +0.110 %          +0.119 %          +0.098 %
+res_halves_match      -0.35 / +0.35 %   -0.35 / +0.35 %   -0.35 / +0.35 %
+cap_node              39.39 fF          43.13 fF          35.65 fF
+cap_node_value        +2.84 %           +2.56 %           +3.19 %
+cap_1p group A        515.7 fF          564.7 fF          466.7 fF
+cap_1p_a_value        +3.19 %           +2.88 %           +3.58 %
+cap_1p group B        512.7 fF          561.8 fF          463.7 fF
+cap_1p_b_value        +2.60 %           +2.35 %           +2.93 %
+====================  ================  ================  ================
+
+The resistor rows can only fail on a drawing error, such as a lost segment, a
+wrong length or a series link on the wrong head, because the extraction has
+no wire resistance (parasitics "c"). One segment too few in R1N would read
+-2.1 %. The sigma of res_halves_match is 0.117 % at every corner, and its mean
++0.004 %, because the kit's resistor mismatch does not depend on the corner.
+
+The capacitor rows read 2.3 % to 3.6 % high, which is the TopMetal wiring over
+the plates. Group A, which holds the outer columns, carries 2.9 fF more wiring
+than group B, so the two timing capacitors differ by 0.6 % by design. cap_min
+has no row. Its 2.1 fF unit gains 1.3 fF of wiring and reads +62 %, so the
+smallest unit is not for a value that matters.
 
 Mismatch
 ~~~~~~~~
@@ -444,10 +635,40 @@ makes C·dV/dt read 7.4 % low, inside the 10 % of the row. A stage of twice the
 width, which we drew first (1.0 um NMOS, 2.0 um PMOS), read -13.5 % and
 -11.7 % at tt, so the ring's stage was narrowed to the sample above.
 
+Resistor value. A segment of R1N has 51.005 / 0.512 = 99.62 squares, so
+260 ohm × 99.62 = 25.90 kohm, plus 2 × 35 / 0.5 = 140 ohm of contact ends. 48
+of them give 48 × 26.04 kohm = 1.24997 Mohm, as the bench reads at tt. At
+slow_cold the sheet resistance is 286 ohm/sq, 1.1 times, and at -40 C the body
+moves by 1 - 170e-6 × 67 + 0.4e-6 × 67² = 0.9904, so the bodies come to
+1.24325 Mohm × 1.1 × 0.9904 = 1.35445 Mohm. The ends rise by 950e-6 × 67 to
+7.15 kohm, and the total of 1.36160 Mohm is what the bench reads. A factor of 2
+in the squares, a lost end term or a temperature slope of the wrong sign would
+each be visible at once.
+
+Resistor matching. The kit's rppd mismatch (resistors_mod_mismatch.lib) gives
+the sheet resistance a relative sigma of 1.5 % and the width and length an
+absolute sigma of 0.01 um each. Taking each as a Pelgrom term over the other
+dimension, a 0.512 × 51.005 um segment has
+
+    σR/R = √( (1.5 % / √(W·L))² + (0.01 / (W·√L))² + (0.01 / (L·√W))² )
+         = √( 0.294² + 0.274² + 0.027² ) % = 0.402 %
+
+A half of 24 segments has 0.402 / √24 = 0.082 %, and the ratio of two halves
+√2 times that, 0.116 %. The 40 seeds of the run above give 0.117 %. Note that
+the width term is nearly as large as the sheet term, because the segments are
+only 0.5 um wide.
+
+Capacitance. cap_node's model gives 25 um² × 1.5 fF/um² + 20 um × 40 aF/um =
+38.30 fF at tt. The extracted netlist adds 0.877 fF from TOP to BOT and 0.211 fF
+from TOP to the substrate, which is grounded in the bench, so the total is
+39.39 fF, +2.84 %, as the bench reads. At fast_hot the area term is 25 × 1.35 =
+33.75 fF, the model's 3.6 ppm/K adds 0.04 % at 125 C, and with the same
+perimeter and wiring the total is 35.65 fF.
+
 Crossings
 ~~~~~~~~~
 
-Outside CI, ``benches/crossings_primitives.sh`` runs the three benches at the
+Outside CI, ``benches/crossings_primitives.sh`` runs the shortest benches at the
 crossings of the ranges: fast_hot at 3.0 V and slow_cold at 3.6 V through
 signoff, the mirrors with 40 mismatch seeds, and the inverter bench on its tt extraction with sf and fs against
 bcs and wcs passives, ss hot and ff cold. No crossing fails a row. From its run at
@@ -474,3 +695,23 @@ input's voltage and the supply does not enter. mirror_n_trim reads
 -1.73 / +1.71 % at slow_cold and 3.6 V and -1.36 / +1.35 % at fast_hot and
 3.0 V, and mirror_p_stack -1.84 / +1.77 % and -1.40 / +1.39 %. The sf and fs
 crossings do not apply to a mirror of one flavour.
+
+The passive benches cross the other way round from the corners, wcs
+resistors and capacitors at 125 C and bcs at -40 C, on their tt extraction.
+From the run at commit 3313f0c, res_r1n_value reads +0.0002 % at both,
+res_rhigh_value +0.119 % and +0.098 %, cap_node_value +2.62 % and +3.13 %,
+and the two groups of cap_1p +2.94 % and +2.41 % (wcs, 125 C) and +3.52 % and
++2.87 % (bcs, -40 C). No crossing fails a row.
+
+Planted fault
+-------------
+
+The primitives configuration has one fault of its own, guard_spacing_ptap.
+signoff applies ``tests/faults/guard_spacing_ptap.patch`` to a copy of the
+project, rebuilds the layouts, and requires drc to fail on ptap_min. The patch
+moves the right side of that sample's substrate ring to 0.15 um from the
+transistor's diffusion. Applied by hand to a clone and judged with ``signoff
+run --only drc``, it fails the kit's deck twice, on Act.b (Activ space
+0.21 um) and pSD.d (pSD space 0.18 um to unrelated N+ Activ), and signoff's
+faults check catches it in the run at commit d68073d. The oscillator's own
+guard-ring faults come with its layout.
