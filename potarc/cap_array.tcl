@@ -20,10 +20,10 @@ proc potarc::check::cap_array {arglist} {
     set area [expr {$w * $l}]
     set shown [format %.6g $area]
     if {$area < $potarc::rule::mim_area - 1e-9} {
-        error "potarc: cap_array: arguments -w, -l give a unit of $shown um², below the $potarc::rule::mim_area um² of MIM.f"
+        error "potarc: cap_array: arguments -w, -l give a unit of $shown um2, below the $potarc::rule::mim_area um2 of MIM.f"
     }
     if {$area > $potarc::rule::mim_area_max + 1e-9} {
-        error "potarc: cap_array: arguments -w, -l give a unit of $shown um², above the [format %g $potarc::rule::mim_area_max] um² of MIM.g; use more units instead"
+        error "potarc: cap_array: arguments -w, -l give a unit of $shown um2, above the [format %g $potarc::rule::mim_area_max] um2 of MIM.g; use more units instead"
     }
 
     # counts, before the order search

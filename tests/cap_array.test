@@ -17,22 +17,22 @@ foreach flag {-w -l} {
         refused cap_array [with $flag 5.002]
     } -result "potarc: cap_array: argument $flag: 5.002 um is off the 5 nm grid"
 }
-test cap_array-1.4 {1.14 x 1.14 um, 1.2996 um², is refused} -body {
+test cap_array-1.4 {1.14 x 1.14 um, 1.2996 um2, is refused} -body {
     refused cap_array [with -w 1.14 -l 1.14]
-} -result {potarc: cap_array: arguments -w, -l give a unit of 1.2996 um², below the 1.30 um² of MIM.f}
+} -result {potarc: cap_array: arguments -w, -l give a unit of 1.2996 um2, below the 1.30 um2 of MIM.f}
 foreach {n w l} {1 1.14 1.145 2 1.145 1.14} {
-    test cap_array-1.5.$n "$w x $l um, 1.3053 um², is accepted" -body {
+    test cap_array-1.5.$n "$w x $l um, 1.3053 um2, is accepted" -body {
         set p [accepted cap_array [with -w $w -l $l]]
         list [dict get $p w] [dict get $p l]
     } -result [list $w $l]
 }
-test cap_array-1.6 {75 x 75 um, 5625 um², is accepted} -body {
+test cap_array-1.6 {75 x 75 um, 5625 um2, is accepted} -body {
     dict get [accepted cap_array [with -w 75 -l 75]] w
 } -result 75
 foreach {n w l} {1 75.005 75 2 75 75.005} {
     test cap_array-1.7.$n "$w x $l um is refused" -body {
         refused cap_array [with -w $w -l $l]
-    } -result {potarc: cap_array: arguments -w, -l give a unit of 5625.38 um², above the 5625 um² of MIM.g; use more units instead}
+    } -result {potarc: cap_array: arguments -w, -l give a unit of 5625.38 um2, above the 5625 um2 of MIM.g; use more units instead}
 }
 
 # 2. counts

@@ -11,7 +11,8 @@ file mkdir $work
 test pictures-1.1 {a GDS is rendered to a 640 x 480 PNG of its name} -body {
     set gds [file join $work rppd.gds]
     exec python3 $probe make rppd $gds
-    exec python3 $script $work $gds
+    # Qt may warn about timers on stderr in a bare environment
+    exec python3 $script $work $gds 2>@1
     set f [open [file join $work rppd.png] rb]
     binary scan [read $f 24] a8x4a4IuIu magic chunk width height
     close $f
