@@ -1,10 +1,11 @@
 # Sample instances: the smallest legal one of each primitive and the one
 # the ring oscillator will use
 
-# Mirror inside a guard ring, its rail strapped to the ring
-proc mirror_sample {name ringproc args} {
-    set p [potarc::mirror_cc -name ${name}_core -dir $::dir {*}$args]
-    set core [potarc::mirror_cc_shapes $p]
+# A core cell inside a guard ring (a filled one for n-well), placed in a
+# fresh top cell; returns the core's parameters, shapes, ring box and ring
+proc ringed {name proc ringproc arglist} {
+    set p [potarc::$proc -name ${name}_core -dir $::dir {*}$arglist]
+    set core [potarc::${proc}_shapes $p]
     set box [around $core 1.2]
     set ring [potarc::$ringproc -name ${name}_ring -dir $::dir -box $box \
                   {*}[expr {$ringproc eq "ring_ntap" ? "-fill 1" : ""}]]
@@ -12,6 +13,12 @@ proc mirror_sample {name ringproc args} {
     top $name
     place ${name}_core core 0 0
     place ${name}_ring ring 0 0
+    return [list $p $core $box $ring]
+}
+
+# Mirror inside a guard ring, its rail strapped to the ring
+proc mirror_sample {name ringproc args} {
+    lassign [ringed $name mirror_cc $ringproc $args] p core box
     set d [relabel $core]
     set rail [lsearch -inline -index 0 [dict get $core labels] [expr {[dict get $p type] eq "nmos" ? "VSS" : "VDD"}]]
     lassign [lrange $rail 2 end] x1 y1 x2 y2

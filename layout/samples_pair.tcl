@@ -1,15 +1,7 @@
 # Differential pair samples, each in a guard ring that ties the body
 
 proc pair_sample {name ringproc args} {
-    set p [potarc::pair_id -name ${name}_core -dir $::dir {*}$args]
-    set core [potarc::pair_id_shapes $p]
-    set box [around $core 1.2]
-    set ring [potarc::$ringproc -name ${name}_ring -dir $::dir -box $box \
-                  {*}[expr {$ringproc eq "ring_ntap" ? "-fill 1" : ""}]]
-
-    top $name
-    place ${name}_core core 0 0
-    place ${name}_ring ring 0 0
+    lassign [ringed $name pair_id $ringproc $args] p core box ring
     set d [relabel $core]
 
     # the body is a port of the sample only, labelled on the ring's lower side

@@ -2,14 +2,7 @@
 # and bodies are tied to
 
 proc res_sample {name args} {
-    set p [potarc::res_array -name ${name}_core -dir $::dir {*}$args]
-    set core [potarc::res_array_shapes $p]
-    set box [around $core 1.2]
-    potarc::ring_ptap -name ${name}_ring -dir $::dir -box $box
-
-    top $name
-    place ${name}_core core 0 0
-    place ${name}_ring ring 0 0
+    lassign [ringed $name res_array ring_ptap $args] p core box
     set d [relabel $core]
     lassign [lrange [lsearch -inline -index 0 [dict get $core labels] VSS] 2 end] x1 y1 x2 y2
     potarc::geo::rect d metal1 [lindex $box 0] $y1 $x2 $y2

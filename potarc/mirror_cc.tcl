@@ -42,12 +42,49 @@ proc potarc::mirror_unit {net gate l fingers stack} {
     return $seq
 }
 
+# One row of units with a dummy at each end, in strips from x = 0:
+# shared sources when the fingers are even, else a strip a unit. The
+# gate of a unit is its name after G, unless gate names one for all.
+# Returns the contact and gate columns and the end of the last strip.
+proc potarc::unit_row {drawVar type w l fingers stack row {gate ""}} {
+    upvar 1 $drawVar r
+
+    # a dummy is one gate, so that it is shorted whatever the stack
+    set dummy [list [list g DUMMY $l]]
+    set islands {}
+    if {$fingers % 2 == 0} {
+        set seq [concat {{c S}} $dummy {{c S}}]
+        foreach unit $row {
+            set g [expr {$gate eq "" ? "G$unit" : $gate}]
+            lappend seq {*}[potarc::mirror_unit D$unit $g $l $fingers $stack]
+        }
+        lappend seq {*}$dummy {c S}
+        lappend islands $seq
+    } else {
+        lappend islands [concat {{c S}} $dummy {{c S}}]
+        foreach unit $row {
+            set g [expr {$gate eq "" ? "G$unit" : $gate}]
+            lappend islands [concat {{c S}} [potarc::mirror_unit D$unit $g $l $fingers $stack]]
+        }
+        lappend islands [concat {{c S}} $dummy {{c S}}]
+    }
+
+    set x 0.0
+    set columns {}
+    set gates {}
+    foreach seq $islands {
+        set info [potarc::geo::strip r $type $x 0.0 $w $seq]
+        lappend columns {*}[dict get $info contacts]
+        lappend gates {*}[dict get $info gates]
+        set x [expr {[dict get $info xend] + $potarc::rule::act_space + 0.20}]
+    }
+    return [list $columns $gates [expr {$x - $potarc::rule::act_space - 0.20}]]
+}
+
 proc potarc::mirror_cc_shapes {p} {
     dict with p {}
     set d [potarc::geo::new]
     set rail [expr {$type eq "nmos" ? "VSS" : "VDD"}]
-    # a dummy is one gate, so that it is shorted whatever the stack
-    set dummy [list [list g DUMMY $l]]
 
     # islands of one row: shared sources when the fingers are even
     set islands_of {}
@@ -66,32 +103,7 @@ proc potarc::mirror_cc_shapes {p} {
     set xmax 0
     foreach row $order {
         set r [potarc::geo::new]
-        set islands {}
-        if {$fingers % 2 == 0} {
-            set seq [concat {{c S}} $dummy {{c S}}]
-            foreach unit $row {
-                lappend seq {*}[potarc::mirror_unit D$unit G $l $fingers $stack]
-            }
-            lappend seq {*}$dummy {c S}
-            lappend islands $seq
-        } else {
-            lappend islands [concat {{c S}} $dummy {{c S}}]
-            foreach unit $row {
-                lappend islands [concat {{c S}} [potarc::mirror_unit D$unit G $l $fingers $stack]]
-            }
-            lappend islands [concat {{c S}} $dummy {{c S}}]
-        }
-
-        set x 0.0
-        set columns {}
-        set gates {}
-        foreach seq $islands {
-            set info [potarc::geo::strip r $type $x 0.0 $w $seq]
-            lappend columns {*}[dict get $info contacts]
-            lappend gates {*}[dict get $info gates]
-            set x [expr {[dict get $info xend] + $potarc::rule::act_space + 0.20}]
-        }
-        set xend [expr {$x - $potarc::rule::act_space - 0.20}]
+        lassign [potarc::unit_row r $type $w $l $fingers $stack $row G] columns gates xend
 
         # sources down to the rail, drains up to their bus
         set xl -1.40

@@ -38,7 +38,6 @@ proc potarc::check::pair_id {arglist} {
 proc potarc::pair_id_shapes {p} {
     dict with p {}
     set d [potarc::geo::new]
-    set dummy [list [list g DUMMY $l]]
 
     # levels of a row, from the lower edge of its strip at y = 0
     set ya [expr {$w + 0.51}]
@@ -73,33 +72,7 @@ proc potarc::pair_id_shapes {p} {
             set level [dict create GA $ya GB $yb DA $yda DB $ydb S $ys]
         }
 
-        # islands of one row: shared sources when the fingers are even
-        set islands {}
-        if {$fingers % 2 == 0} {
-            set seq [concat {{c S}} $dummy {{c S}}]
-            foreach unit $row {
-                lappend seq {*}[potarc::mirror_unit D$unit G$unit $l $fingers 1]
-            }
-            lappend seq {*}$dummy {c S}
-            lappend islands $seq
-        } else {
-            lappend islands [concat {{c S}} $dummy {{c S}}]
-            foreach unit $row {
-                lappend islands [concat {{c S}} [potarc::mirror_unit D$unit G$unit $l $fingers 1]]
-            }
-            lappend islands [concat {{c S}} $dummy {{c S}}]
-        }
-
-        set x 0.0
-        set columns {}
-        set gates {}
-        foreach seq $islands {
-            set info [potarc::geo::strip r $type $x 0.0 $w $seq]
-            lappend columns {*}[dict get $info contacts]
-            lappend gates {*}[dict get $info gates]
-            set x [expr {[dict get $info xend] + $potarc::rule::act_space + 0.20}]
-        }
-        set xend [expr {$x - $potarc::rule::act_space - 0.20}]
+        lassign [potarc::unit_row r $type $w $l $fingers 1 $row] columns gates xend
         set xgb [expr {$xend + 0.60}]
         set xdb [expr {$xend + 1.30}]
         set xs [expr {$xend + 2.00}]
