@@ -210,7 +210,8 @@ res_array
 A row of equal poly resistor segments with one dummy segment at each end. Each
 segment is a body of ``pres`` (rppd) or ``xres`` (rhigh) between two poly
 heads, and each head holds a row of contacts exactly 0.20 um from the body
-(Rppd.c). The segments are split into groups A, B and so on, each with the
+(Rppd.c). They are square contacts, not the contact bars that the kit's
+generator draws unless it is given ``bar 0``, so CntB.h1 does not arise. The segments are split into groups A, B and so on, each with the
 same number of segments, in a common-centroid order from
 ``potarc::centroid::order`` (two groups of eight read ``A B A B A B A B B A B
 A B A B A``). The segments of a group are joined in series, top and bottom
