@@ -182,4 +182,74 @@ test res_array-5.5 {the same spans in the other order} -body {
     potarc::res_tracks {{2 8} {0 5} {9 10}} 0.6
 } -result {0 1 0}
 
+# 6. the drawn cell, traced through its heads and wiring
+
+# For each resistor body, left to right, the group whose chain from its
+# port 1 to its port 2 runs through it, or DUMMY where both heads are on
+# VSS; a body that no chain reaches reads ?
+proc drawn_res_order {arglist} {
+    set p [accepted res_array $arglist]
+    set d [potarc::res_array_shapes $p]
+    set shapes [dict get $d shapes]
+    set nets [conductor_nets $shapes]
+    set names {}
+    foreach label [dict get $d labels] {
+        lassign $label name layer x1 y1 x2 y2
+        dict set names $name [net_under $nets $layer [list $x1 $y1 $x2 $y2]]
+    }
+    set layer [dict get $potarc::rule::res_model [dict get $p type] layer]
+    set bodies [lsort -real -index 1 [lsearch -all -inline -index 0 $shapes $layer]]
+    set ends {}
+    foreach body $bodies {
+        lassign $body - x1 y1 x2 y2
+        lappend ends [list [net_under $nets poly [list $x1 [expr {$y1 - 0.01}] $x2 $y1]] \
+                          [net_under $nets poly [list $x1 $y2 $x2 [expr {$y2 + 0.01}]]]]
+    }
+    set drawn [lrepeat [llength $bodies] ?]
+    for {set i 0} {$i < [llength $ends]} {incr i} {
+        lassign [lindex $ends $i] a b
+        if {$a eq [dict get $names VSS] && $b eq [dict get $names VSS]} {lset drawn $i DUMMY}
+    }
+    foreach group [lsort -unique [dict get $p order]] {
+        set here [dict get $names ${group}1]
+        set last [dict get $names ${group}2]
+        if {[dict get $p connect] eq "parallel"} {
+            for {set i 0} {$i < [llength $ends]} {incr i} {
+                if {[lsort [lindex $ends $i]] eq [lsort [list $here $last]]} {lset drawn $i $group}
+            }
+            continue
+        }
+        while {$here ne $last} {
+            set step -1
+            for {set i 0} {$i < [llength $ends]} {incr i} {
+                if {[lindex $drawn $i] eq "?" && $here in [lindex $ends $i]} {set step $i; break}
+            }
+            if {$step < 0} {return "the chain of $group breaks"}
+            lset drawn $step $group
+            lassign [lindex $ends $step] a b
+            set here [expr {$a eq $here ? $b : $a}]
+        }
+    }
+    return $drawn
+}
+
+foreach {n arglist} {
+    1 {-groups 2 -segments 4}
+    2 {-groups 3 -segments 2}
+    3 {-groups 2 -segments 4 -connect parallel}
+    4 {-groups 1 -segments 5}
+    5 {-groups 4 -segments 2 -type rhigh}
+} {
+    test res_array-6.1.$n "the drawn order of $arglist is the computed one, with a dummy at each end" -body {
+        set drawn [drawn_res_order [with {*}$arglist]]
+        set order [dict get [accepted res_array [with {*}$arglist]] order]
+        expr {$drawn eq [concat DUMMY $order DUMMY] ? "same" : "drawn $drawn, computed $order"}
+    } -result same
+    test res_array-6.2.$n "the drawn order of $arglist is common centroid" -body {
+        set drawn [drawn_res_order [with {*}$arglist]]
+        set groups [lsort -unique [dict get [accepted res_array [with {*}$arglist]] order]]
+        potarc::centroid::check [list [lrange $drawn 1 end-1]] $groups
+    } -result {}
+}
+
 cleanupTests
