@@ -29,6 +29,12 @@ the device count names every argument that sets it::
 
     potarc: mirror_cc: arguments -ratio, -units, -fingers, -stack give 4104 devices, more than the 4096 a cell may hold
 
+No cell may be wider or taller than 1000 um either. Each check proc builds the
+shape list and measures it, so the bound is exact, and the error names every
+argument that sets the size::
+
+    potarc: pair_id: arguments -w, -l, -fingers, -rows, -units give a cell 1000.96 um wide, more than the 1000 um a cell may span
+
 The procs draw only inside Magic. Called from plain ``tclsh``, a generator
 refuses before it creates the folder or deletes the old .mag file.
 

@@ -105,11 +105,16 @@ proc potarc::args::value {proc name kind value} {
             return $value
         }
         ohms {
-            if {![regexp {^([0-9]*[.]?[0-9]+)([kM]?)$} $value -> number suffix] || ![decimal $number]} {
-                error "$say: '$value' is not a resistance such as 390, 25k or 1.25M"
+            set pattern {^([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?([kM]?)$}
+            if {![regexp $pattern $value -> mantissa exponent suffix]
+                || [catch {expr {double([string cat $mantissa $exponent])}} number]} {
+                error "$say: '$value' is not a resistance such as 390, 25k, 1.25M or 1.25e6"
             }
             set ohms [expr {$number * [dict get {"" 1.0 k 1e3 M 1e6} $suffix]}]
             if {$ohms <= 0} {error "$say: $value must be above 0 ohm"}
+            if {$ohms > $potarc::rule::res_value_max} {
+                error "$say: $value is above the [format %g $potarc::rule::res_value_max] ohm an array may have"
+            }
             return $ohms
         }
         path {
@@ -128,6 +133,18 @@ proc potarc::args::value {proc name kind value} {
 proc potarc::args::device_count {proc count names} {
     if {$count > $potarc::rule::devices_max} {
         error "potarc: $proc: arguments [join $names {, }] give $count devices, more than the $potarc::rule::devices_max a cell may hold"
+    }
+}
+
+# A drawn cell's width and height against the bound, naming the
+# arguments that set them
+proc potarc::args::span {proc draw names} {
+    lassign [potarc::geo::bbox $draw] x1 y1 x2 y2
+    set side $potarc::rule::side_max
+    foreach size [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]] way {wide tall} {
+        if {$size > $side + 1e-9} {
+            error "potarc: $proc: arguments [join $names {, }] give a cell [format %.6g $size] um $way, more than the [format %g $side] um a cell may span"
+        }
     }
 }
 

@@ -20,6 +20,7 @@ proc potarc::check::inv_starved {arglist} {
     }
     potarc::args::device_count inv_starved [expr {4 * $fingers * $rows}] {-fingers -rows}
     potarc::args::on_grid inv_starved cap $cap
+    potarc::args::span inv_starved [potarc::inv_starved_shapes $p] {-w -wp -l -ls -fingers -rows -cap}
     return $p
 }
 

@@ -28,6 +28,7 @@ proc potarc::check::mirror_cc {arglist} {
     }
     dict set p units $m
     dict set p order $order
+    potarc::args::span mirror_cc [potarc::mirror_cc_shapes $p] {-w -l -ratio -fingers -stack -rows -units}
     return $p
 }
 

@@ -32,6 +32,7 @@ proc potarc::check::pair_id {arglist} {
     }
     dict set p units $m
     dict set p order $order
+    potarc::args::span pair_id [potarc::pair_id_shapes $p] {-w -l -fingers -rows -units}
     return $p
 }
 

@@ -56,6 +56,7 @@ proc potarc::check::res_array {arglist} {
         error "potarc: res_array: arguments -segments and -groups: $groups groups of $segments segments cannot be placed in common centroid in one row"
     }
     dict set p order [lindex $order 0]
+    potarc::args::span res_array [potarc::res_array_shapes $p] {-w -l -value -segments -groups}
     return $p
 }
 

@@ -75,6 +75,8 @@ namespace eval potarc::rule {
     variable res_lmax 200.0
     variable res_segments_max 256
     variable res_groups_max 8
+    variable res_value_max 1e9
+    variable res_span_max 1000.0
 
     # the contact row sits exactly 0.20 um from the body (Rppd.c, Rhi.d)
     variable res_cont_gap 0.20

@@ -107,9 +107,21 @@ test inv_starved-4.3 {-cap 100.0 is accepted} -body {
 test inv_starved-4.4 {-cap 100.005 is refused} -body {
     refused inv_starved [with -cap 100.005]
 } -result {potarc: inv_starved: argument -cap: 100.005 um is above the 100.0 um of room a stage may have}
-test inv_starved-4.5 {1024 fingers in one row, 4096 devices, are accepted} -body {
-    dict get [accepted inv_starved [with -fingers 1024]] fingers
-} -result 1024
+test inv_starved-4.5 {64 fingers in 16 rows, 4096 devices, are accepted} -body {
+    dict get [accepted inv_starved [with -w 0.5 -l 0.5 -fingers 64 -rows 16]] fingers
+} -result 64
+test inv_starved-4.7 {377 fingers, 998.05 um wide, are accepted} -body {
+    dict get [accepted inv_starved [with -fingers 377]] fingers
+} -result 377
+test inv_starved-4.8 {378 fingers, 1000.68 um wide, are refused} -body {
+    refused inv_starved [with -fingers 378]
+} -result {potarc: inv_starved: arguments -w, -wp, -l, -ls, -fingers, -rows, -cap give a cell 1000.68 um wide, more than the 1000 um a cell may span}
+test inv_starved-4.9 {183 rows, 1003.78 um tall, are refused} -body {
+    refused inv_starved [with -rows 183]
+} -result {potarc: inv_starved: arguments -w, -wp, -l, -ls, -fingers, -rows, -cap give a cell 1003.78 um tall, more than the 1000 um a cell may span}
+test inv_starved-4.10 {182 rows are accepted} -body {
+    dict get [accepted inv_starved [with -rows 182]] rows
+} -result 182
 foreach {n args} {1 {-fingers 1025} 2 {-fingers 5 -rows 205}} {
     test inv_starved-4.6.$n "4100 devices ($args) are refused" -body {
         refused inv_starved [with {*}$args]

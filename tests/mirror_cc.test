@@ -255,9 +255,15 @@ foreach {n value} {1 65:1 2 1:65 3 99999999999999999999:1} {
     } -result "potarc: mirror_cc: argument -ratio: $value has a side above 64"
 }
 # 1:1 in one row places as A B B A, two units a share, so 4 * fingers * stack devices
-test mirror_cc-7.5 {4096 devices are accepted} -body {
-    dict get [accepted mirror_cc [with -fingers 512 -stack 2]] fingers
-} -result 512
+test mirror_cc-7.5 {4096 devices in eight rows are accepted} -body {
+    dict get [accepted mirror_cc [with -fingers 16 -stack 16 -rows 8 -units 8]] fingers
+} -result 16
+test mirror_cc-7.9 {180 fingers, 999.81 um wide, are accepted} -body {
+    dict get [accepted mirror_cc [with -fingers 180]] fingers
+} -result 180
+test mirror_cc-7.10 {181 fingers, 1008.88 um wide, are refused} -body {
+    refused mirror_cc [with -fingers 181]
+} -result {potarc: mirror_cc: arguments -w, -l, -ratio, -fingers, -stack, -rows, -units give a cell 1008.88 um wide, more than the 1000 um a cell may span}
 foreach {n args} {1 {-fingers 513 -stack 2} 2 {-fingers 2 -stack 513}} {
     test mirror_cc-7.6.$n "4104 devices ($args) are refused" -body {
         refused mirror_cc [with {*}$args]

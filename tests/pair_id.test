@@ -182,16 +182,22 @@ test pair_id-5.8 {a row of one device only fails} -body {
 # 6. upper bounds of the device count
 
 # one row places 2 units a device, so 4 devices a finger
-test pair_id-6.1 {1024 fingers, 4096 devices, are accepted} -body {
-    dict get [accepted pair_id [with -fingers 1024]] fingers
-} -result 1024
+test pair_id-6.1 {256 fingers in eight rows, 4096 devices, are accepted} -body {
+    dict get [accepted pair_id [with -fingers 256 -rows 8 -units 8]] fingers
+} -result 256
 test pair_id-6.2 {1025 fingers, 4100 devices, are refused} -body {
     refused pair_id [with -fingers 1025]
 } -result {potarc: pair_id: arguments -units, -fingers give 4100 devices, more than the 4096 a cell may hold}
-test pair_id-6.3 {-units 2 -fingers 1024 is accepted, -units 2049 is refused} -body {
-    list [dict get [accepted pair_id [with -units 2 -fingers 1024]] units] \
+test pair_id-6.3 {-units 8 -fingers 256 is accepted, -units 2049 is refused} -body {
+    list [dict get [accepted pair_id [with -units 8 -fingers 256 -rows 8]] units] \
         [refused pair_id [with -units 2049]]
-} -result {2 {potarc: pair_id: arguments -units, -fingers give 4098 devices, more than the 4096 a cell may hold}}
+} -result {8 {potarc: pair_id: arguments -units, -fingers give 4098 devices, more than the 4096 a cell may hold}}
+test pair_id-6.6 {179 fingers, 998.99 um wide, are accepted} -body {
+    dict get [accepted pair_id [with -fingers 179]] fingers
+} -result 179
+test pair_id-6.7 {180 fingers, 1000.96 um wide, are refused} -body {
+    refused pair_id [with -fingers 180]
+} -result {potarc: pair_id: arguments -w, -l, -fingers, -rows, -units give a cell 1000.96 um wide, more than the 1000 um a cell may span}
 test pair_id-6.4 {a huge -units is refused before the order search} -body {
     refused pair_id [with -units 2000000]
 } -result {potarc: pair_id: arguments -units, -fingers give 4000000 devices, more than the 4096 a cell may hold}

@@ -74,6 +74,12 @@ test res_array-2.3 {-segments 256 is accepted} -body {
 test res_array-2.4 {-segments 257 is refused} -body {
     refused res_array [with -segments 257]
 } -result {potarc: res_array: argument -segments: 257 is more than the 256 segments a group may have}
+test res_array-2.11 {197 segments of 4.5 um, 995.85 um wide, are accepted} -body {
+    dict get [accepted res_array [with -w 4.5 -segments 197]] segments
+} -result 197
+test res_array-2.12 {198 segments of 4.5 um, 1000.85 um wide, are refused} -body {
+    refused res_array [with -w 4.5 -segments 198]
+} -result {potarc: res_array: arguments -w, -l, -value, -segments, -groups give a cell 1000.85 um wide, more than the 1000 um a cell may span}
 test res_array-2.5 {-groups 8 is accepted} -body {
     dict get [accepted res_array [with -groups 8 -segments 2]] groups
 } -result 8
@@ -111,17 +117,26 @@ test res_array-3.4 {1.25M in 48 segments gives 51.005 um within 0.01 % of the va
 test res_array-3.5 {a parallel value sets the length of every segment} -body {
     expr {[dict get [accepted res_array [dict remove [with -value 145.958 -w 1.0 -connect parallel] -l]] l] == 2.0}
 } -result 1
-foreach {value result} {390 390.0 25k 25000.0 1.25M 1250000.0} {
+foreach {value result} {390 390.0 25k 25000.0 1.25M 1250000.0 1250000 1250000.0 1.25e6 1250000.0 2.5E2k 250000.0 1. 1.0 .5k 500.0} {
     test res_array-3.6.$value "-value $value is read as $result ohm" -body {
         set p [potarc::args::parse res_array {{value ohms 0}} [list -value $value]]
         dict get $p value
     } -result $result
 }
-foreach value {1.25G abc 1..2k -5k k {}} {
+foreach value {1.25G abc 1..2k -5k k {} 1e 0x10 1.25m NaN} {
     test res_array-3.7.[string map {. p - m} $value]x "a garbled -value '$value' is refused" -body {
         refused res_array [dict remove [with -value $value] -l]
-    } -result "potarc: res_array: argument -value: '$value' is not a resistance such as 390, 25k or 1.25M"
+    } -result "potarc: res_array: argument -value: '$value' is not a resistance such as 390, 25k, 1.25M or 1.25e6"
 }
+test res_array-3.7.1 {-value 1e9 is within the bound} -body {
+    potarc::args::value res_array value ohms 1e9
+} -result 1000000000.0
+test res_array-3.7.2 {-value just above 1e9 is refused} -body {
+    refused res_array [dict remove [with -value 1.000001e9] -l]
+} -result {potarc: res_array: argument -value: 1.000001e9 is above the 1e+09 ohm an array may have}
+test res_array-3.7.3 {-value 1e999, too large for a double, is refused} -body {
+    refused res_array [dict remove [with -value 1e999] -l]
+} -result {potarc: res_array: argument -value: 1e999 is above the 1e+09 ohm an array may have}
 test res_array-3.8 {-value 0 is refused} -body {
     refused res_array [dict remove [with -value 0] -l]
 } -result {potarc: res_array: argument -value: 0 must be above 0 ohm}
