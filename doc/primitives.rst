@@ -285,9 +285,9 @@ order from ``potarc::centroid::order`` for one row, which every row repeats, so
 two groups of two columns are ``A B B A``. The order is checked with
 ``potarc::centroid::check`` before anything is drawn. With one group a
 TopMetal2 bar over the lowest active row joins the straps and carries TOP.
-With several groups each strap runs out over the dummy ring to a TopMetal1
-bus, the groups taking turns above and below, and every bus spans all columns
-so that the groups see the same wiring. Each dummy is contacted over its whole
+With two groups each strap runs out over the dummy ring to a TopMetal1 bus, A
+above and B below, and both buses span all columns so that the two groups see
+nearly the same wiring. Each dummy is contacted over its whole
 MIM and tied to the sheet by a TopMetal1 stub and a via5 at its outer edge, so
 LVS drops it as shorted. We paint the MIM layers ourselves and never use the
 kit's generator, whose ``guard 1`` would turn the unit into a cap_rfcmim.
@@ -300,8 +300,11 @@ That is why a single group has its port inside the array, on TopMetal2 over
 the active units.
 
 A unit must be at least 1.14 um each way (MIM.a), 1.30 um² (MIM.f) and at most
-5625 um² (MIM.g). An array holds at most 256 active units and 26 groups, and
-spans at most 1000 um.
+5625 um² (MIM.g). An array holds at most 256 active units and two groups, and
+spans at most 1000 um. A third group's straps would cross the other buses.
+Drawn that way in the review of these primitives (Design review, row Q1),
+five groups of 25 um² came out with 11 to 16 fF of wiring each, 29 % to 40 %
+above the model, and 6 fF of coupling between groups.
 
 =========  ========  ===========================================
 argument   default   meaning
@@ -317,13 +320,14 @@ argument   default   meaning
 port       layer     meaning
 =========  ========  ===============================================
 TOP        metal7    top plates, one group
-A, B, ...  metal6    top plates of each group, on its bus
+A, B       metal6    top plates of each of two groups, on its bus
 BOT        metal6    bottom plates and dummies, on a dummy's via5
 =========  ========  ===============================================
 
 The dummy ring costs area. cap_node holds one 25 um² unit in 506 um², so the
-ring's five node capacitors should come from one array with five groups, which
-share one ring, rather than from five arrays.
+ring's five node capacitors take about 2500 um² as five arrays. A shared ring
+would save little, because the wiring between the groups needs room of its
+own.
 
 Samples
 -------

@@ -32,7 +32,7 @@ proc potarc::check::cap_array {arglist} {
         error "potarc: cap_array: arguments -rows, -columns give $units units, more than the $potarc::rule::cap_units_max a cap array may hold"
     }
     if {$groups > $potarc::rule::cap_groups_max} {
-        error "potarc: cap_array: argument -groups: $groups is above the $potarc::rule::cap_groups_max groups a cap array may have"
+        error "potarc: cap_array: argument -groups: $groups is above the $potarc::rule::cap_groups_max groups a cap array may have, because more would cross each other's wiring; draw separate arrays"
     }
     if {$columns % $groups} {
         error "potarc: cap_array: argument -groups: $columns [expr {$columns == 1 ? "column" : "columns"}] cannot be shared evenly among $groups groups"

@@ -14,7 +14,8 @@ namespace eval potarc::rule {
     variable ratio_max     64
     variable devices_max 4096
     variable cap_units_max 256
-    variable cap_groups_max 26
+    # a third group's straps would cross the other buses (Design review, row Q1)
+    variable cap_groups_max 2
 
     # active, gate and contact
     variable cont        0.16

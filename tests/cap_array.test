@@ -74,13 +74,13 @@ test cap_array-3.2 {two groups of two columns are A B B A in every row} -body {
     list [dict get $p names] [lsort -unique [dict get $p order]] \
         [potarc::centroid::check [dict get $p order] {A B}]
 } -result {{A B} {{A B B A}} {}}
-test cap_array-3.3 {three groups of two columns are common centroid} -body {
-    set p [accepted cap_array [with -rows 2 -columns 6 -groups 3]]
-    potarc::centroid::check [dict get $p order] {A B C}
+test cap_array-3.3 {two groups of four columns are common centroid} -body {
+    set p [accepted cap_array [with -rows 2 -columns 8 -groups 2]]
+    potarc::centroid::check [dict get $p order] {A B}
 } -result {}
-test cap_array-3.4 {4 columns among 3 groups are refused} -body {
-    refused cap_array [with -columns 4 -groups 3]
-} -result {potarc: cap_array: argument -groups: 4 columns cannot be shared evenly among 3 groups}
+test cap_array-3.4 {5 columns among 2 groups are refused} -body {
+    refused cap_array [with -columns 5 -groups 2]
+} -result {potarc: cap_array: argument -groups: 5 columns cannot be shared evenly among 2 groups}
 test cap_array-3.5 {more groups than columns are refused} -body {
     refused cap_array [with -groups 2]
 } -result {potarc: cap_array: argument -groups: 1 column cannot be shared evenly among 2 groups}
@@ -90,13 +90,13 @@ foreach {n columns share} {1 2 {1 column} 2 6 {3 columns}} {
         refused cap_array [with -columns $columns -groups 2]
     } -result "potarc: cap_array: argument -groups: 2 groups of $share each cannot be placed in common centroid by columns"
 }
-test cap_array-3.7 {26 groups are accepted} -body {
-    set p [accepted cap_array [with -columns 52 -groups 26]]
+test cap_array-3.7 {2 groups are accepted} -body {
+    set p [accepted cap_array [with -columns 4 -groups 2]]
     list [lindex [dict get $p names] end] [potarc::centroid::check [dict get $p order] [dict get $p names]]
-} -result {Z {}}
-test cap_array-3.8 {27 groups are refused} -body {
-    refused cap_array [with -columns 54 -groups 27]
-} -result {potarc: cap_array: argument -groups: 27 is above the 26 groups a cap array may have}
+} -result {B {}}
+test cap_array-3.8 {3 groups are refused} -body {
+    refused cap_array [with -columns 6 -groups 3]
+} -result {potarc: cap_array: argument -groups: 3 is above the 2 groups a cap array may have, because more would cross each other's wiring; draw separate arrays}
 
 # 4. missing, garbled and unknown arguments
 
@@ -266,11 +266,11 @@ test cap_array-7.1 {the 1 pF pair: dummies on BOT, groups drawn in their order} 
     lassign [inner $plates] ring active
     list $problems $ring [expr {$active eq [dict get $p order]}] [potarc::centroid::check $active {A B}]
 } -result {{} BOT 1 {}}
-test cap_array-7.2 {three groups of small units, two rows} -body {
-    set p [accepted cap_array [with -w 1.14 -l 1.145 -rows 2 -columns 6 -groups 3]]
+test cap_array-7.2 {two groups of small units, two rows} -body {
+    set p [accepted cap_array [with -w 1.14 -l 1.145 -rows 2 -columns 8 -groups 2]]
     lassign [drawn_plates $p] plates problems
     lassign [inner $plates] ring active
-    list $problems $ring [expr {$active eq [dict get $p order]}] [potarc::centroid::check $active {A B C}]
+    list $problems $ring [expr {$active eq [dict get $p order]}] [potarc::centroid::check $active {A B}]
 } -result {{} BOT 1 {}}
 test cap_array-7.3 {one group in three columns is one TOP net} -body {
     set p [accepted cap_array [with -rows 2 -columns 3]]
