@@ -100,9 +100,13 @@ mirror_cc
 A common-centroid mirror whose input units (A) are diode-connected and whose
 output units (B) share the gate. The ratio a:b is drawn as a·m input units and
 b·m output units, where m is the smallest share from 1 to 8 whose units can be
-ordered so that both devices have their centroid at the centre of the array.
-Rows r and R-1-r are point images of each other, and a middle row is a
-palindrome. The order is computed by ``potarc::centroid::order`` and judged by
+ordered so that both devices have their centroid at the centre of the array
+and every row holds both devices. Where no share up to 8 (or up to the device
+bound) mixes every row, the smallest share that places at all is taken. Rows r
+and R-1-r are point images of each other, and a middle row is a palindrome
+that holds each device as near its own proportion as the row allows, so that
+the centroids also meet where rows are not evenly spaced. A 1:2 mirror in three
+rows is therefore ``B A B`` in each row, three units a share. The order is computed by ``potarc::centroid::order`` and judged by
 ``potarc::centroid::check``, which the tests also run on the drawn layout.
 Each row ends in a dummy gate at both ends, tied to the rail and shorted. With
 an even number of fingers the units of a row share their sources in one strip,
@@ -138,11 +142,14 @@ pair_id
 -------
 
 An interdigitated differential pair of two equal devices, A and B, on a common
-source S. Each device has m units of -fingers fingers, where m is the smallest
-share from 1 to 8 that ``potarc::centroid::order`` can place in the rows asked
-for, and ``potarc::centroid::check`` judges the order. One row is drawn
-``A B B A``, two rows ``B A`` over ``A B``, and three rows need six units a
-device. The rows are built like the mirror's. With an even number of fingers
+source S. Each device has m units of -fingers fingers, where m is chosen as
+for the mirror: the smallest share from 1 to 8 that ``potarc::centroid::order``
+can place in the rows asked for with both devices in every row, and
+``potarc::centroid::check`` judges the order. One row is drawn ``A B B A``, two
+rows ``B A`` over ``A B``, three rows ``B A B A``, ``A B B A`` and ``A B A B``
+(six units a device), and four rows take four units a device, one of each in
+every row. The tests also compare the gate-area centroids of GA and GB in the
+drawn cell, because the pair's rows are not evenly spaced. The rows are built like the mirror's. With an even number of fingers
 the units share their sources in one strip, with an odd number each unit is a
 strip of its own, and each row ends in a dummy at both ends whose gate, source
 and drain are all on S, so LVS drops it.
@@ -343,7 +350,7 @@ mirror_n_min    mirror_cc    nmos, 0.15/0.45 um, 1:1, one row, in a substrate ri
 mirror_n_ref    mirror_cc    nmos, 1.0/2.0 um, 2 fingers, 1:4, two rows, in a substrate ring
 mirror_p_stack  mirror_cc    pmos, 0.5/4.0 um, 2 fingers, stack 2, 1:4, two rows, in a filled n-well ring
 mirror_n_trim   mirror_cc    nmos, 0.5/9.0 um, stack 6, 1:4, four rows, in a substrate ring
-mirror_p_rows3  mirror_cc    pmos, 0.8/1.0 um, 3 fingers (one strip a unit), 1:2, three rows, in a filled n-well ring
+mirror_p_rows3  mirror_cc    pmos, 0.8/1.0 um, 3 fingers (one strip a unit), 1:2, three rows of B A B, in a filled n-well ring
 inv_min         inv_starved  0.15/0.45 um on both sides, one finger, inside both rings
 inv_ring        inv_starved  NMOS 0.5 um, PMOS 1.0 um, switch 0.5 um, starving 2.0 um, 2 fingers, 6 um of room, inside both rings
 inv_rows2       inv_starved  the inv_ring stage in two rows that share the VDD rail, inside both rings

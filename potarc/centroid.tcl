@@ -122,12 +122,31 @@ proc potarc::centroid::middle_counts {units length {chosen {}}} {
         if {$sum == $length && $odd <= 1} {return $chosen}
         return none
     }
+    # the share nearest the device's own proportion first, so that the
+    # middle row holds the devices as the others do
     set count [dict get $units $next]
+    set total 0
+    dict for {device c} $units {incr total $c}
+    set target [expr {double($count) * $length / $total}]
+    set shares {}
     for {set m [expr {$count % 2}]} {$m <= min($count, $length)} {incr m 2} {
+        lappend shares [list $m [expr {abs($m - $target)}]]
+    }
+    foreach share [lsort -real -index 1 $shares] {
+        set m [lindex $share 0]
         set try [middle_counts $units $length [dict merge $chosen [dict create $next $m]]]
         if {$try ne "none"} {return $try}
     }
     return none
+}
+
+# 1 when every row of an order holds every device of the order
+proc potarc::centroid::mixed {order} {
+    set devices [lsort -unique [concat {*}$order]]
+    foreach row $order {
+        if {[llength [lsort -unique $row]] != [llength $devices]} {return 0}
+    }
+    return 1
 }
 
 # Check an order: rows of equal length, only the named devices, each

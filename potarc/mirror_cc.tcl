@@ -9,18 +9,24 @@ proc potarc::check::mirror_cc {arglist} {
     potarc::args::device_size mirror_cc [dict get $p type] [dict get $p w] [dict get $p l]
     lassign [dict get $p ratio] a b
 
-    # the smallest share of units that places in common centroid
+    # the smallest share of units that places in common centroid with
+    # both devices in every row, else the smallest that places at all
     set given [dict exists $arglist -units]
     set tries [expr {$given ? [list [dict get $p units]] : {1 2 3 4 5 6 7 8}}]
     set perUnit [expr {($a + $b) * [dict get $p fingers] * [dict get $p stack]}]
     set order ""
+    set first ""
     foreach m $tries {
         # count first, because the order search grinds on a huge share
+        if {$first ne "" && $perUnit * $m > $potarc::rule::devices_max} break
         potarc::args::device_count mirror_cc [expr {$perUnit * $m}] {-ratio -units -fingers -stack}
         set order [potarc::centroid::order [dict create A [expr {$a * $m}] B [expr {$b * $m}]] \
                        [dict get $p rows]]
-        if {$order ne ""} break
+        if {$order eq ""} continue
+        if {$first eq ""} {set first [list $m $order]}
+        if {[potarc::centroid::mixed $order]} break
     }
+    if {$first ne "" && ($order eq "" || ![potarc::centroid::mixed $order])} {lassign $first m order}
     if {$order eq ""} {
         set how [expr {$given ? "with -units $m" : "with up to 8 units a share"}]
         set rows [dict get $p rows]

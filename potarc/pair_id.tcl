@@ -8,16 +8,23 @@ proc potarc::check::pair_id {arglist} {
     potarc::args::device_size pair_id [dict get $p type] [dict get $p w] [dict get $p l]
     set rows [dict get $p rows]
 
-    # the smallest share that places in common centroid
+    # the smallest share that places in common centroid with both devices
+    # in every row, else the smallest that places at all
     set given [dict exists $arglist -units]
     set tries [expr {$given ? [list [dict get $p units]] : {1 2 3 4 5 6 7 8}}]
+    set perUnit [expr {2 * [dict get $p fingers]}]
     set order ""
+    set first ""
     foreach m $tries {
         # count first, because the order search grinds on a huge share
-        potarc::args::device_count pair_id [expr {2 * $m * [dict get $p fingers]}] {-units -fingers}
+        if {$first ne "" && $perUnit * $m > $potarc::rule::devices_max} break
+        potarc::args::device_count pair_id [expr {$perUnit * $m}] {-units -fingers}
         set order [potarc::centroid::order [dict create A $m B $m] $rows]
-        if {$order ne ""} break
+        if {$order eq ""} continue
+        if {$first eq ""} {set first [list $m $order]}
+        if {[potarc::centroid::mixed $order]} break
     }
+    if {$first ne "" && ($order eq "" || ![potarc::centroid::mixed $order])} {lassign $first m order}
     set where "in $rows [expr {$rows == 1 ? "row" : "rows"}]"
     if {$order eq "" && $given} {
         error "potarc: pair_id: argument -units: $m [expr {$m == 1 ? "unit" : "units"}] a device cannot be placed in common centroid $where"

@@ -279,4 +279,13 @@ test mirror_cc-7.7 {a huge -fingers is refused by the count, not drawn} -body {
     refused mirror_cc [with -fingers 99999999999999999999]
 } -match glob -result {potarc: mirror_cc: arguments -ratio, -units, -fingers, -stack give * devices, more than the 4096 a cell may hold}
 
+test mirror_cc-8.1 {1:2 in three rows takes three units a share, so that every row holds both} -body {
+    set p [accepted mirror_cc [with -ratio 1:2 -rows 3]]
+    list [dict get $p units] [dict get $p order] [potarc::centroid::mixed [dict get $p order]]
+} -result {3 {{B A B} {B A B} {B A B}} 1}
+test mirror_cc-8.2 {a share too large for the device bound falls back to the smallest that places} -body {
+    set p [accepted mirror_cc [with -ratio 1:2 -rows 3 -fingers 500]]
+    list [dict get $p units] [dict get $p order]
+} -result {1 {B A B}}
+
 cleanupTests

@@ -107,8 +107,9 @@ proc units_of {order} {
     list [llength [lsearch -all $all A]] [llength [lsearch -all $all B]]
 }
 
-# the smallest share is taken: 1 never places, 2 does in 1, 2 and 4 rows, 6 in 3
-foreach {rows units} {1 2 2 2 3 6 4 2 6 6 8 4} {
+# the smallest share with both devices in every row: 1 never places, 2
+# does in one and two rows, and 3, 4, 6 and 8 rows need a unit a row each
+foreach {rows units} {1 2 2 2 3 6 4 4 6 6 8 8} {
     test pair_id-4.1.$rows "$rows rows take $units units a device" -body {
         set p [accepted pair_id [with -rows $rows]]
         set order [dict get $p order]
@@ -129,6 +130,18 @@ foreach {n units rows} {1 1 1 2 3 1 3 1 2 4 4 3} {
         refused pair_id [with -units $units -rows $rows]
     } -result "potarc: pair_id: argument -units: $units [expr {$units == 1 ? "unit" : "units"}] a device cannot be placed in common centroid in $rows [expr {$rows == 1 ? "row" : "rows"}]"
 }
+foreach rows {1 2 3 4 6 8} {
+    test pair_id-4.7.$rows "every one of $rows rows holds both devices" -body {
+        potarc::centroid::mixed [dict get [accepted pair_id [with -rows $rows]] order]
+    } -result 1
+}
+test pair_id-4.8 {the middle of three rows holds A and B two each, as the others do} -body {
+    set order [dict get [accepted pair_id [with -rows 3]] order]
+    lmap row $order {units_of [list $row]}
+} -result {{2 2} {2 2} {2 2}}
+test pair_id-4.9 {a given share that cannot mix the rows is kept} -body {
+    dict get [accepted pair_id [with -units 2 -rows 4]] order
+} -result {B A A B}
 test pair_id-4.5 {a given share is kept when it places} -body {
     set p [accepted pair_id [with -units 4 -rows 2]]
     list [dict get $p units] [units_of [dict get $p order]] [potarc::centroid::check [dict get $p order] {A B}]
@@ -326,7 +339,8 @@ set samples {
     min   {-type nmos -w 0.15 -l 0.45}
     comp  {-type pmos -w 2.0 -l 1.0 -fingers 2 -rows 2}
     rows3 {-type nmos -w 0.5 -l 0.5 -fingers 3 -rows 3}
-    pmin  {-type pmos -w 0.15 -l 0.40 -fingers 2 -rows 4}
+    pmin  {-type pmos -w 0.15 -l 0.40 -fingers 2}
+    p4    {-type pmos -w 0.15 -l 0.40 -fingers 2 -rows 4}
 }
 foreach {sample args} $samples {
     test pair_id-7.1.$sample "the $sample pair is drawn in its order" -body {
@@ -336,7 +350,8 @@ foreach {sample args} $samples {
     } -result {1 {}}
 }
 foreach {sample counts} {min {A 2 B 2 dummy 2} comp {A 4 B 4 dummy 4}
-                         rows3 {A 18 B 18 dummy 6} pmin {A 4 B 4 dummy 8}} {
+                         rows3 {A 18 B 18 dummy 6} pmin {A 4 B 4 dummy 2}
+                         p4 {A 8 B 8 dummy 8}} {
     test pair_id-7.2.$sample "every device of the $sample pair is an A, a B or a shorted dummy" -body {
         kind_counts [accepted pair_id [concat {-name p} [dict get $samples $sample]]]
     } -result $counts
@@ -348,9 +363,51 @@ test pair_id-7.3 {the drawer follows an order it is given, and the check sees a 
     list $drawn [check $drawn]
 } -result {{{A A B B}} {device A centroid is off the centre by (-1, 0) units}}
 test pair_id-7.4 {a row with no A unit still has its GA contact and straps} -body {
-    set p [accepted pair_id [with -fingers 3 -rows 3]]
-    list [lindex [dict get $p order] 1] [drawn_pair_order $p]
-} -result {{B B B B} {{A A B A} {B B B B} {A B A A}}}
+    set p [accepted pair_id [with -fingers 3 -rows 4 -units 2]]
+    list [lindex [dict get $p order] 0] [drawn_pair_order $p]
+} -result {B {B A A B}}
+
+# Gate-area centroid of each gate net in the drawn cell, in um
+proc gate_centroids {draw} {
+    set shapes [dict get $draw shapes]
+    set nets [conductor_nets $shapes]
+    set names {}
+    foreach label [dict get $draw labels] {
+        lassign $label name layer
+        dict set names [net_under $nets $layer [lrange $label 2 5]] $name
+    }
+    set sums {}
+    foreach poly [lsearch -all -inline -index 0 $shapes poly] {
+        lassign $poly layer px1 py1 px2 py2
+        foreach strip [lsearch -all -inline -regexp -index 0 $shapes {^hv[np]diff$}] {
+            lassign $strip layer sx1 sy1 sx2 sy2
+            if {!($px1 > $sx1 && $px2 < $sx2 && $py1 < $sy1 && $py2 > $sy2)} continue
+            set gate [name_of $nets $names $poly]
+            set area [expr {($px2 - $px1) * ($sy2 - $sy1)}]
+            if {![dict exists $sums $gate]} {dict set sums $gate {0 0 0}}
+            lassign [dict get $sums $gate] a ax ay
+            dict set sums $gate [list [expr {$a + $area}] \
+                [expr {$ax + $area * ($px1 + $px2) / 2.0}] [expr {$ay + $area * ($sy1 + $sy2) / 2.0}]]
+        }
+    }
+    set result {}
+    foreach gate {GA GB} {
+        lassign [dict get $sums $gate] a ax ay
+        dict set result $gate [list [expr {$ax / $a}] [expr {$ay / $a}]]
+    }
+    return $result
+}
+
+# The check works on unit positions; the drawn rows need not be evenly
+# spaced, so the centroids are also compared where the gates lie
+foreach {sample args} $samples {
+    test pair_id-7.10.$sample "GA and GB of the $sample pair share their gate-area centroid" -body {
+        set c [gate_centroids [potarc::pair_id_shapes [accepted pair_id [concat {-name p} $args]]]]
+        lassign [dict get $c GA] ax ay
+        lassign [dict get $c GB] bx by
+        expr {abs($ax - $bx) < 0.005 && abs($ay - $by) < 0.005 ? "same" : "GA ($ax, $ay), GB ($bx, $by)"}
+    } -result same
+}
 
 # For each row, the drain whose bus is nearer the strip, and the side of
 # the strip, drains or source, that the GA and GB contacts sit on. A
