@@ -373,8 +373,8 @@ cap_1p          cap_array    4 x 4 units of 6.4 x 6.4 um, groups A and B of 0.5 
 Every sample is drawn below from its GDS in build/gds. The pictures in
 doc/pictures are written by ``layout/pictures.py`` (``make pictures``) with
 KLayout's Python module and the kit's layer properties, and are committed so
-that this page can be read without a build. They were last written at commit
-d68073d.
+that this page can be read without a build. They were last written from the
+layouts of commit 087f6c1.
 
 .. list-table::
    :widths: 50 50
