@@ -192,9 +192,14 @@ ring, whose net is a port of the sample only.
 pair_comp, the comparator's input pair, loads both halves alike in its
 extracted wiring: 5.74 fF on each drain, 4.70 and 4.71 fF on the gates, and
 0.72 and 0.70 fF from each gate to its own drain (``signoff extract`` at commit
-72ced18). A single row cannot be balanced this way, because the A bar lies
-between the strip and the drain buses. In pair_min GA couples 0.21 fF to DA
-against 0.03 fF from GB to DB.
+29d2dba). Note that 3.69 fF of each drain's 5.74 fF is coupling from DA to DB,
+because the two drain buses run side by side. In common mode that coupling
+carries no charge, but a differential step sees it twice, so each drain is
+loaded by about 9.4 fF of wiring. The comparator's delay must be sized with
+that figure. In pair_rows3 the drains carry 15.9 and 15.7 fF, of which 9.8 fF
+is coupling between them. A single row cannot balance its gates, because the
+A bar lies between the strip and the drain buses. In pair_min GA couples
+0.21 fF to DA against 0.03 fF from GB to DB.
 
 ring_ptap and ring_ntap
 -----------------------
