@@ -574,7 +574,13 @@ cap_1p_b_value        +2.60 %           +2.35 %           +2.93 %
 The resistor rows can only fail on a drawing error, such as a lost segment, a
 wrong length or a series link on the wrong head, because the extraction has
 no wire resistance (parasitics "c"). One segment too few in R1N would read
--2.1 %. The sigma of res_halves_match is 0.117 % at every corner, and its mean
+-2.1 %. We keep "c" on purpose. The kit's model already holds the heads and
+contacts in its end term (35 ohm·um a end for rppd), and Magic's "rc"
+extraction adds them again, which puts res_min 8 % and res_par 15 % high in
+the review of these primitives (Design review, row Q5). The Metal1 and Metal2
+links themselves are under 1 ohm. The halves row measures random mismatch
+only, because the kit's model has no gradient, so the interleave is held by
+the tests of the drawn order instead. The sigma of res_halves_match is 0.117 % at every corner, and its mean
 +0.004 %, because the kit's resistor mismatch does not depend on the corner.
 
 The capacitor rows read 2.3 % to 3.6 % high, which is the TopMetal wiring over

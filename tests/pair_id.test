@@ -146,7 +146,7 @@ test pair_id-4.5 {a given share is kept when it places} -body {
     set p [accepted pair_id [with -units 4 -rows 2]]
     list [dict get $p units] [units_of [dict get $p order]] [potarc::centroid::check [dict get $p order] {A B}]
 } -result {4 {4 4} {}}
-test pair_id-4.6 {every order the check proc returns is common centroid} -body {
+test pair_id-4.6 {every order the check proc returns has the rows and units asked for} -body {
     set bad {}
     set built 0
     foreach units {1 2 3 4 5 6 7 8 10 12} {
