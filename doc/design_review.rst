@@ -3,7 +3,7 @@ Design review
 
 This table holds every case found against the plan of the ring oscillator, with its fix (or the reason there is none) and the bench or test that covers it. Rows 1 to 18 are findings 1 to 18 of *Design review of the architecture*, and row 19 comes from a second review of the plan, filed as an issue. The figures in rows 1 to 18 were worked out from the kit's model files without simulation, unless a row says they were simulated.
 
-The primitives built so far (inv_starved, mirror_cc, ring_ptap and ring_ntap) are covered by the primitives configuration. Its sample cells are judged by DRC, LVS and extraction, and its own bench rows require the mirror ratio to be within 2 % and the starved inverter's slewing current within 10 % of its starving current.
+The primitives (inv_starved, mirror_cc, pair_id, res_array, cap_array, ring_ptap and ring_ntap) are covered by the primitives configuration. Its sample cells are judged by DRC, LVS and extraction. Its own bench rows require the mirror ratio to be within 2 %, the starved inverter's slewing current within 10 % of its starving current, each resistor array within 1 % of its expected value and two matched halves within 0.5 % of each other, and each capacitor array within 5 % of its expected capacitance.
 
 .. list-table::
    :header-rows: 1
@@ -146,3 +146,72 @@ sign-off configuration, after Primitives I had landed.
      - write_cell refuses before it touches the folder when Magic is not loaded.
      - tests/write_cell.test.
 
+
+Review of the second primitives
+-------------------------------
+
+These cases were found against pair_id, res_array and cap_array, their
+samples, benches and tests, after they were built. Rows Q1 to Q8 come from a
+review of the built primitives that ran its own extractions and planted
+changes in a scratch clone. Rows Q9 and Q10 were found while the primitives
+were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Q1
+     - cap_array with three or more groups ran each group's straps across the other groups' buses. Five groups of 25 um² (``-w 3.55 -l 3.55 -columns 10 -groups 5``) carried 11.2 to 15.6 fF of wiring each, 29 % to 40 % above the model, with about 6 fF between groups, and the document advised exactly that array for the ring's five node capacitors.
+     - Breaks the node budget (device and wiring capacitance under 12 fF) and couples ring nodes to each other.
+     - An array holds at most two groups, whose buses do not cross. The advice is withdrawn, and the node capacitors are five arrays (about 2500 um²). A routing with more groups is not built.
+     - cap_array-3.7 and 3.8 (two groups accepted, three refused).
+   * - Q2
+     - Nothing checked the order that res_array draws. Drawing the segments sorted (all of A, then all of B) passed every test, LVS and res_halves_match, because LVS merges series resistors and the kit's mismatch model has no gradient.
+     - Matched halves could lose their interleave unnoticed.
+     - The tests trace each group's chain from its port 1 to its port 2 through the drawn heads and wiring, and require the drawn order to equal the computed one and to be common centroid. Both planted changes, the sorted order and a series link on the wrong head, now fail them.
+     - res_array-6.1 and 6.2, on five parameter sets.
+   * - Q3
+     - Three rows of pair_id drew ``A A B A / B B B B / A B A A``, the middle row all B, and four rows at the smallest share gave one unit a row. The rows are not evenly spaced, so the gate-area centroids of GA and GB were 0.40 um apart in pair_rows3, although the unit-index check passed. mirror_cc shared the cause (mirror_p_rows3 was ``B / A / B``).
+     - Systematic offset from edge and well proximity, not simulated. pair_comp (two rows) was not affected.
+     - The middle row holds each device nearest its own proportion, and the share is the smallest one whose rows each hold every device, else the smallest that places. Three rows of the pair are now ``B A B A / A B B A / A B A B`` and mirror_p_rows3 is ``B A B`` in every row (three units a share). No benched mirror changed.
+     - pair_id-4.7, 4.8 and 7.10 (drawn gate-area centroids), mirror_cc-8.1 and 8.2.
+   * - Q4
+     - The pair's drain buses run side by side. In pair_comp 3.69 fF of each drain's 5.74 fF is coupling from DA to DB, which a differential step sees twice, about 9.4 fF a drain.
+     - The comparator's delay, the main period error of the relaxation oscillator, would be sized too small from 5.74 fF.
+     - The layout is kept and the document gives the coupling, so the comparator is sized with it. A layout with the S bus between the drains can follow if the delay bench asks for it.
+     - The relaxation oscillator's benches (relaxosc:benches, listed in signoff/pending).
+   * - Q5
+     - With signoff's "rc" extraction the resistor samples read res_par +15 %, res_min +8.2 % and res_rhigh +1.8 %, while the rows use "c" and cannot see contact or wire resistance.
+     - A low-value array could come out high with its row still green, if "rc" were right.
+     - None. The kit's model already holds the heads and contacts in its end term (35 ohm·um a end for rppd, 80 for rhigh), and "rc" counts them a second time. The Metal1 and Metal2 links are under 1 ohm. The document says so.
+     - res_min_value and res_par_value, where the end term is a third of the value.
+   * - Q6
+     - res_array, pair_id, mirror_cc and inv_starved had no bound on a cell's size. ``-w 10 -l 200 -segments 256 -groups 8`` drew a 21.5 mm row of 147,585 shapes, and pair_id ``-fingers 1024`` a 42.5 mm one.
+     - A stalled build and a cell no block can hold.
+     - Every generator builds the shape list in its check proc and refuses a cell over 1000 um in either direction, naming the arguments that set the size.
+     - A test at the bound and just past it in each test file (res_array-2.11 and 2.12, pair_id-6.6 and 6.7, mirror_cc-7.9 and 7.10, inv_starved-4.7 to 4.10).
+   * - Q7
+     - ``-value 1250000`` and ``-value 1.25e6`` were refused as "not a resistance", because the parser capped the numeral at 1e6.
+     - A misleading error for ordinary input.
+     - -value takes plain, exponent and suffixed forms up to 1 Gohm.
+     - res_array-3.6 and 3.7.
+   * - Q8
+     - Two pair_id tests named for the pair_p_min sample drew four rows instead of its one, and pair_id-4.6 claimed a centroid check that the check proc had already made.
+     - Tests that do not test what they say.
+     - The sample's own parameters are tested, a four-row case has its own name, and pair_id-4.6 says what it checks.
+     - pair_id-7.1, 7.2 and 4.6.
+   * - Q9
+     - Read literally, the capacitor row (area times 1.5 fF/um² plus the perimeter term, within 5 %) fails at slow_cold and fast_hot, because the kit moves the area density by ±10 % over cornerCAP.
+     - The row could not hold at two of its three corners.
+     - The 1.5 fF/um² is the typical density, and the bench scales it with the corner's ``cap_carea``. The rows judge the drawing and its wiring, and the process spread is left to the blocks that use the arrays. The document states the reading.
+     - cap_node_value, cap_1p_a_value and cap_1p_b_value.
+   * - Q10
+     - In cap_1p, group A holds the outer columns and carries 2.9 fF more wiring than group B, so the two timing capacitors differ by 0.6 %.
+     - The relaxation oscillator's two half periods differ by about 0.3 % each way. Its period, the sum, does not move.
+     - None in the layout, because both buses already span all columns. The relaxation oscillator's benches will show whether the duty cycle matters.
+     - cap_1p_a_value and cap_1p_b_value (+3.19 % and +2.60 % at tt).
