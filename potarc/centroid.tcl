@@ -140,6 +140,27 @@ proc potarc::centroid::middle_counts {units length {chosen {}}} {
     return none
 }
 
+# The share m, from the list tries, of a mirror or pair whose devices A
+# and B have a*m and b*m units: the smallest whose order has both devices
+# in every row, else the smallest that places at all. Each share's device
+# count (perUnit * m) is held to the bound before its order is searched,
+# and a share past the bound ends the search once one has placed.
+# Returns {m order}, with order "" and the last share tried when none places.
+proc potarc::centroid::share {proc tries ratio rows perUnit names} {
+    lassign $ratio a b
+    set first ""
+    foreach m $tries {
+        if {$first ne "" && $perUnit * $m > $potarc::rule::devices_max} break
+        potarc::args::device_count $proc [expr {$perUnit * $m}] $names
+        set order [order [dict create A [expr {$a * $m}] B [expr {$b * $m}]] $rows]
+        if {$order eq ""} continue
+        if {[mixed $order]} {return [list $m $order]}
+        if {$first eq ""} {set first [list $m $order]}
+    }
+    if {$first ne ""} {return $first}
+    return [list $m ""]
+}
+
 # 1 when every row of an order holds every device of the order
 proc potarc::centroid::mixed {order} {
     set devices [lsort -unique [concat {*}$order]]

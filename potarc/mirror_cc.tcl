@@ -14,19 +14,8 @@ proc potarc::check::mirror_cc {arglist} {
     set given [dict exists $arglist -units]
     set tries [expr {$given ? [list [dict get $p units]] : {1 2 3 4 5 6 7 8}}]
     set perUnit [expr {($a + $b) * [dict get $p fingers] * [dict get $p stack]}]
-    set order ""
-    set first ""
-    foreach m $tries {
-        # count first, because the order search grinds on a huge share
-        if {$first ne "" && $perUnit * $m > $potarc::rule::devices_max} break
-        potarc::args::device_count mirror_cc [expr {$perUnit * $m}] {-ratio -units -fingers -stack}
-        set order [potarc::centroid::order [dict create A [expr {$a * $m}] B [expr {$b * $m}]] \
-                       [dict get $p rows]]
-        if {$order eq ""} continue
-        if {$first eq ""} {set first [list $m $order]}
-        if {[potarc::centroid::mixed $order]} break
-    }
-    if {$first ne "" && ($order eq "" || ![potarc::centroid::mixed $order])} {lassign $first m order}
+    lassign [potarc::centroid::share mirror_cc $tries [list $a $b] [dict get $p rows] \
+                 $perUnit {-ratio -units -fingers -stack}] m order
     if {$order eq ""} {
         set how [expr {$given ? "with -units $m" : "with up to 8 units a share"}]
         set rows [dict get $p rows]
@@ -93,10 +82,6 @@ proc potarc::mirror_cc_shapes {p} {
     set d [potarc::geo::new]
     set rail [expr {$type eq "nmos" ? "VSS" : "VDD"}]
 
-    # islands of one row: shared sources when the fingers are even
-    set islands_of {}
-    set rowshapes {}
-    set y 0.0
     set ext $potarc::rule::poly_ext
     set barlo [expr {$w + 2 * $ext}]
     set barhi [expr {$barlo + 0.30}]

@@ -12,19 +12,8 @@ proc potarc::check::pair_id {arglist} {
     # in every row, else the smallest that places at all
     set given [dict exists $arglist -units]
     set tries [expr {$given ? [list [dict get $p units]] : {1 2 3 4 5 6 7 8}}]
-    set perUnit [expr {2 * [dict get $p fingers]}]
-    set order ""
-    set first ""
-    foreach m $tries {
-        # count first, because the order search grinds on a huge share
-        if {$first ne "" && $perUnit * $m > $potarc::rule::devices_max} break
-        potarc::args::device_count pair_id [expr {$perUnit * $m}] {-units -fingers}
-        set order [potarc::centroid::order [dict create A $m B $m] $rows]
-        if {$order eq ""} continue
-        if {$first eq ""} {set first [list $m $order]}
-        if {[potarc::centroid::mixed $order]} break
-    }
-    if {$first ne "" && ($order eq "" || ![potarc::centroid::mixed $order])} {lassign $first m order}
+    lassign [potarc::centroid::share pair_id $tries {1 1} $rows [expr {2 * [dict get $p fingers]}] \
+                 {-units -fingers}] m order
     set where "in $rows [expr {$rows == 1 ? "row" : "rows"}]"
     if {$order eq "" && $given} {
         error "potarc: pair_id: argument -units: $m [expr {$m == 1 ? "unit" : "units"}] a device cannot be placed in common centroid $where"

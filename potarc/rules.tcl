@@ -40,13 +40,11 @@ namespace eval potarc::rule {
     variable m2_space  0.21
     variable via2      0.20
 
-    # MIM capacitor (MIM.a, MIM.f, MIM.g, MIM.b, MIM.c) and its contact
+    # MIM capacitor (MIM.a, MIM.f, MIM.g, MIM.b) and its contact
     variable mim_w        1.14
     variable mim_area     1.30
     variable mim_area_max 5625.0
     variable mim_space    0.60
-    variable mim_m5       0.60
-    variable mimcc_w      1.14
     variable mimcc_via5   1.17
 
     # top vias and metals
@@ -77,7 +75,6 @@ namespace eval potarc::rule {
     variable res_segments_max 256
     variable res_groups_max 8
     variable res_value_max 1e9
-    variable res_span_max 1000.0
 
     # the contact row sits exactly 0.20 um from the body (Rppd.c, Rhi.d)
     variable res_cont_gap 0.20
