@@ -29,9 +29,9 @@ proc potarc::check::res_array {arglist} {
     if {$hasL == $hasValue} {error "potarc: res_array: give exactly one of -l and -value"}
     if {$hasValue} {
         set l [segment_length $type $w $segments $connect $value]
-        set lo [potarc::res_value $type $w $potarc::rule::res_lmin $segments $connect]
-        set hi [potarc::res_value $type $w $potarc::rule::res_lmax $segments $connect]
         if {$l < $potarc::rule::res_lmin - 1e-9 || $l > $potarc::rule::res_lmax + 1e-9} {
+            set lo [potarc::res_value $type $w $potarc::rule::res_lmin $segments $connect]
+            set hi [potarc::res_value $type $w $potarc::rule::res_lmax $segments $connect]
             set noun [expr {$segments == 1 ? "segment" : "segments"}]
             error [format "%s -value: %s ohm cannot be reached by %d %s %s %s um wide in %s, which span %.4g to %.4g ohm" \
                        $say [dict get $arglist -value] $segments $type $noun $w $connect $lo $hi]
@@ -146,12 +146,11 @@ proc potarc::res_array_shapes {p} {
         set x [expr {$x + $pitch}]
     }
     set xleft -1.20
-    set xright [expr {$x - $potarc::rule::res_space + 1.20}]
 
-    # wires: {side x1 x2 net}, a pad at each end that lies on a segment
+    # links between heads as {side a b} of segment indices, and group
+    # ends as {net side segment}
     set wires {}
     set ports {}
-    set index 0
     foreach group [lsort -unique $order] {
         set members [lsearch -all $row $group]
         if {$connect eq "series"} {
