@@ -739,8 +739,8 @@ The primitives configuration has one fault of its own, guard_spacing_ptap.
 signoff applies ``tests/faults/guard_spacing_ptap.patch`` to a copy of the
 project, rebuilds the layouts, and requires drc to fail on ptap_min. The patch
 moves the right side of that sample's substrate ring to 0.15 um from the
-transistor's diffusion. Applied by hand to a clone and judged with ``signoff
-run --only drc``, it fails the kit's deck twice, on Act.b (Activ space
+transistor's diffusion. Patched into a separate clone, outside signoff's
+faults check, and judged with ``signoff run --only drc``, it fails the kit's deck twice, on Act.b (Activ space
 0.21 um) and pSD.d (pSD space 0.18 um to unrelated N+ Activ), and signoff's
 faults check catches it in the run at commit d68073d. The oscillator's own
 guard-ring faults come with its layout.

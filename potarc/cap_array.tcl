@@ -220,9 +220,9 @@ proc potarc::cap_array_shapes {p} {
         potarc::geo::label d TOP metal7 [expr {$xa - $ht}] [expr {$ya - $ht}] [expr {$xa + $ht}] [expr {$ya + $ht}]
     }
 
-    # several groups: straps run out to a TopMetal1 bus for each group,
-    # the groups taking turns at the top and the bottom. Every bus spans
-    # all columns, so that the groups see the same wiring.
+    # two groups: straps run out to a TopMetal1 bus for each group, A at
+    # the top and B at the bottom. Both buses span all columns, so that
+    # the groups see nearly the same wiring.
     if {[llength $names] > 1} {
         set xfirst [lindex [dict get $centres 0 0] 0]
         set xlast [lindex [dict get $centres [expr {$columns - 1}] 0] 0]
