@@ -1,7 +1,7 @@
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON = python3
 
-.PHONY: all layout test signoff pictures clean
+.PHONY: all layout test signoff pictures clean sizing sizing-check study study-drift study-main
 
 all: layout
 
@@ -20,6 +20,32 @@ pictures: layout
 
 test:
 	tclsh tests/all.tcl
+
+# the ring's sizes, from the specification, the device facts and the study tables
+sizing:
+	tclsh potarc/sizing.tcl
+
+# CI: regenerate the parameter file and compare it with the committed one
+sizing-check:
+	rm -rf build/sizing
+	tclsh potarc/sizing.tcl build/sizing > build/sizing.log || (cat build/sizing.log; exit 1)
+	diff -u potarc/sizing/params.spice build/sizing/params.spice
+	diff -u potarc/sizing/params.tcl build/sizing/params.tcl
+
+# The sizing study: the drift candidates, the sizes they choose, then every
+# corner, temperature and supply at those sizes, one ngspice thread a run
+JOBS ?= 4
+REV := $(shell git rev-parse --short HEAD)
+study: study-drift sizing study-main sizing
+
+study-drift study-main: study-%:
+	rm -rf build/study/$*
+	mkdir -p build/study/$*
+	tclsh benches/study_sizing.tcl decks $* potarc/sizing/params.tcl build/study/$* > build/study/$*.list
+	PDK=ihp-sg13g2 OMP_NUM_THREADS=1 xargs -P $(JOBS) -I{} sh -c 'cd {} && ngspice -b run.sp > run.log 2>&1' < build/study/$*.list
+	tclsh benches/study_sizing.tcl table $* potarc/sizing/params.tcl build/study/$* $(REV) > build/study/$*.txt
+	rm -f potarc/sizing/$(if $(filter main,$*),study,drift).*.txt
+	mv build/study/$*.txt potarc/sizing/$(if $(filter main,$*),study,drift).$(REV).txt
 
 signoff: layout
 	signoff run signoff/primitives.toml

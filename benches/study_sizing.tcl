@@ -1,0 +1,319 @@
+#!/usr/bin/env tclsh
+# Sizing study of the ring at the sizing script's sizes: decks, then the table
+#   study_sizing.tcl decks main|drift PARAMS OUTDIR
+#   study_sizing.tcl table main|drift PARAMS OUTDIR REV
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. potarc potarc.tcl]
+source [file join $here .. potarc sizing.tcl]
+
+# corners of the study: MOS, resistor and capacitor models
+set corners {
+    ss {ss wcs wcs} tt {tt typ typ} ff {ff bcs bcs} sf {sf typ typ} fs {fs typ typ}
+}
+set codes {0 1 15 16 30 31}
+
+# Drift candidates: replica density and starving length. The replica's W/L
+# is scaled from the density-matched size, and the starving devices and
+# their references share one length.
+set candidates {}
+foreach density {0.25 0.5 1 2 4} {
+    foreach lstarve {1 2 4} {
+        lappend candidates [dict create density $density starve_l $lstarve]
+    }
+}
+
+proc read_params {path} {
+    namespace eval ::load {}
+    namespace eval ::load [list source $path]
+    return $::load::params
+}
+
+proc candidate_params {params candidate} {
+    set density [dict get $candidate density]
+    foreach side {n p} {
+        set wl [expr {[dict get $params m2${side}_wl] * $density}]
+        lassign [potarc::sizing::replica_size $wl [dict get $params sw_${side}_l] \
+            [dict get $params replica_wmin] [dict get $params copy_ratio]] w l
+        dict set params m2${side}_w $w
+        dict set params m2${side}_l $l
+        dict set params copy_${side}_w [format %.3f [expr {$w * [dict get $params copy_ratio]}]]
+    }
+    dict set params starve_l [dict get $candidate starve_l]
+    return $params
+}
+
+proc um {value} {return [format %.4gu $value]}
+
+# stack of count devices from top to bottom, gate g, widths w each
+proc stack {name type top gate bottom bulk w l count} {
+    set nodes [list $top]
+    for {set i 1} {$i < $count} {incr i} {lappend nodes ${name}_$i}
+    lappend nodes $bottom
+    set lines {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend lines "X${name}_$i [lindex $nodes $i] $gate [lindex $nodes $i+1] $bulk ${type}sh w=[um $w] l=[um $l]"
+    }
+    return $lines
+}
+
+proc netlist {p} {
+    set n {}
+    lappend n "* threshold shifts as series gate sources"
+    lappend n ".subckt nmossh d g s b w=1u l=1u"
+    lappend n "Vshift g gi {dvtn}"
+    lappend n "XM d gi s b sg13_hv_nmos w={w} l={l}"
+    lappend n ".ends"
+    lappend n ".subckt pmossh d g s b w=1u l=1u"
+    lappend n "Vshift gi g {dvtp}"
+    lappend n "XM d gi s b sg13_hv_pmos w={w} l={l}"
+    lappend n ".ends"
+    lappend n ""
+    lappend n "Vdd vdd 0 {vdd}"
+
+    lappend n "* replicas with their resistors, segment by segment"
+    set segments [dict get $p r1_segments]
+    foreach {name top bottom} {rn vdd cn rp cp 0} {
+        set nodes [list $top]
+        for {set i 1} {$i < $segments} {incr i} {lappend nodes ${name}_$i}
+        lappend nodes ${name}_end
+        for {set i 0} {$i < $segments} {incr i} {
+            lappend n "XR${name}_$i [lindex $nodes $i] [lindex $nodes $i+1] 0 rppd w=[um [dict get $p r1_w]] l=[um [dict get $p r1_seg_l]]"
+        }
+        lappend n "V${name} ${name}_end $bottom 0"
+    }
+    lappend n "XM2N cn cn 0 0 nmossh w=[um [dict get $p m2n_w]] l=[um [dict get $p m2n_l]]"
+    lappend n "XM2P cp cp vdd vdd pmossh w=[um [dict get $p m2p_w]] l=[um [dict get $p m2p_l]]"
+
+    lappend n "* copies summed into the trim input, N folded"
+    lappend n "XMCN fd cn 0 0 nmossh w=[um [dict get $p copy_n_w]] l=[um [dict get $p m2n_l]]"
+    lappend n "XMFD fd fd vdd vdd pmossh w=[um [dict get $p fold_w]] l=[um [dict get $p fold_l]]"
+    lappend n "XMFO x fd vdd vdd pmossh w=[um [dict get $p fold_w]] l=[um [dict get $p fold_l]]"
+    lappend n "XMCP x cp vdd vdd pmossh w=[um [dict get $p copy_p_w]] l=[um [dict get $p m2p_l]]"
+    lappend n "Vsx x xi 0"
+
+    lappend n "* trim mirror: bases and binary bits on both sides, drain switches"
+    set w [dict get $p trim_w]
+    set l [dict get $p trim_l]
+    set k [dict get $p trim_stack]
+    set kb [dict get $p trim_base_stack]
+    set base [dict get $p trim_base]
+    set wbase [expr {$w * $base * $kb / $k}]
+    lappend n {*}[stack tib nmos xi xi 0 0 $wbase $l $kb]
+    lappend n {*}[stack tob nmos to xi 0 0 $wbase $l $kb]
+    for {set bit 0} {$bit < 5} {incr bit} {
+        set wbit [expr {$w * (1 << $bit)}]
+        lappend n "XSI$bit xi nb$bit ti$bit 0 nmossh w=1u l=0.5u"
+        lappend n {*}[stack ti$bit nmos ti$bit xi 0 0 $wbit $l $k]
+        lappend n "XSO$bit to b$bit to$bit 0 nmossh w=1u l=0.5u"
+        lappend n {*}[stack to$bit nmos to$bit xi 0 0 $wbit $l $k]
+        lappend n "Vb$bit b$bit 0 0"
+        lappend n "Vnb$bit nb$bit 0 {vdd}"
+    }
+    lappend n "Vso vbp to 0"
+
+    lappend n "* references at a quarter of IS"
+    set ls [dict get $p starve_l]
+    lappend n "XMRP vbp vbp vdd vdd pmossh w=[um [dict get $p ref_p_w]] l=[um $ls]"
+    lappend n "XMRC vbn vbp vdd vdd pmossh w=[um [dict get $p ref_p_w]] l=[um $ls]"
+    lappend n "XMRN vbn vbn 0 0 nmossh w=[um [dict get $p ref_n_w]] l=[um $ls]"
+
+    lappend n "* ring"
+    set scale [dict get $p ref_scale]
+    lappend n ".subckt stage in out vdd vbp vbn"
+    lappend n "XSP sp vbp vdd vdd pmossh w=[um [expr {$scale * [dict get $p ref_p_w]}]] l=[um $ls]"
+    lappend n "XP out in sp vdd pmossh w=[um [dict get $p sw_p_w]] l=[um [dict get $p sw_p_l]]"
+    lappend n "XN out in sn 0 nmossh w=[um [dict get $p sw_n_w]] l=[um [dict get $p sw_n_l]]"
+    lappend n "XSN sn vbn 0 0 nmossh w=[um [expr {$scale * [dict get $p ref_n_w]}]] l=[um $ls]"
+    lappend n "XC out 0 cap_cmim w=[um [dict get $p cn_w]] l=[um [dict get $p cn_l]]"
+    lappend n ".ends"
+    set stages [dict get $p stages]
+    set ic {}
+    for {set i 1} {$i <= $stages} {incr i} {
+        set next [expr {$i % $stages + 1}]
+        lappend n "X$i n$i n$next vdr vbp vbn stage"
+        lappend ic "v(n$i)=[expr {$i % 2 ? 0 : 3}]"
+    }
+    lappend n "Vring vdd vdr 0"
+    lappend n ".ic [join $ic]"
+
+    lappend n "* unit stack alone at its current and 1 % above, for gm/ID"
+    lappend n "Iu1 vdd u1 [dict get $p iu]"
+    lappend n "Iu2 vdd u2 [expr {1.01 * [dict get $p iu]}]"
+    lappend n {*}[stack u1 nmos u1 u1 0 0 $w $l $k]
+    lappend n {*}[stack u2 nmos u2 u2 0 0 $w $l $k]
+    return [join $n \n]
+}
+
+proc ratio {code base} {
+    expr {double($base + $code) / ($base + 31 - $code)}
+}
+
+# Control block: the operating point, then one tran a code with the
+# step held to a two-thousandth of the period expected from the last code
+proc control {p codes meas vdd} {
+    set base [dict get $p trim_base]
+    set c {}
+    lappend c ".control"
+    lappend c "set num_threads=1"
+    lappend c "set freq_node = n1"
+    lappend c "set freq_vth = [expr {$vdd / 2.0}]"
+    lappend c "set freq_settle = 0.5u"
+    lappend c "op"
+    lappend c "let gm_id = ln(1.01)/(v(u2) - v(u1))"
+    lappend c "let vgs_n = v(cn)"
+    lappend c "let vsg_p = v(vdd) - v(cp)"
+    lappend c "let vgate = v(xi)"
+    lappend c "echo \"op gm_id \$&gm_id vgs_n \$&vgs_n vsg_p \$&vsg_p vgate \$&vgate\""
+    lappend c "save v(n1) i(vso) i(vsx) i(vdd) i(vring) i(vrn) i(vrp)"
+    lappend c "set f_est = 16e6"
+    set previous ""
+    foreach code $codes {
+        for {set bit 0} {$bit < 5} {incr bit} {
+            set on [expr {($code >> $bit) & 1}]
+            lappend c "alter vb$bit dc=[expr {$on ? $vdd : 0}]"
+            lappend c "alter vnb$bit dc=[expr {$on ? 0 : $vdd}]"
+        }
+        if {$previous ne ""} {
+            lappend c "let next = 1.05 * \$f_last * 1e6 * [expr {[ratio $code $base] / [ratio $previous $base]}]"
+            lappend c "set f_est = \$&next"
+            lappend c "let tstop = 0.5e-6 + 22/(0.8 * \$f_est)"
+        } else {
+            lappend c "let tstop = 4e-6"
+        }
+        lappend c "let tstep = 1/(2000 * \$f_est)"
+        lappend c "set tstep_s = \$&tstep"
+        lappend c "set tstop_s = \$&tstop"
+        lappend c "tran \$tstep_s \$tstop_s 0 \$tstep_s"
+        lappend c ".include $meas"
+        lappend c "meas tran is_avg avg i(vso) from=\$&freq_t1 to=\$&freq_t2"
+        lappend c "meas tran iin_avg avg i(vsx) from=\$&freq_t1 to=\$&freq_t2"
+        lappend c "meas tran idd_avg avg i(vdd) from=\$&freq_t1 to=\$&freq_t2"
+        lappend c "meas tran iring_avg avg i(vring) from=\$&freq_t1 to=\$&freq_t2"
+        lappend c "meas tran irn_avg avg i(vrn) from=\$&freq_t1 to=\$&freq_t2"
+        lappend c "meas tran irp_avg avg i(vrp) from=\$&freq_t1 to=\$&freq_t2"
+        lappend c "let is_ua = [dict get $p ref_scale] * is_avg * 1e6"
+        lappend c "let iin_ua = iin_avg * 1e6"
+        lappend c "let idd_ua = -idd_avg * 1e6"
+        lappend c "let iring_ua = iring_avg * 1e6"
+        lappend c "let ir_ua = (irn_avg + irp_avg) * 1e6"
+        lappend c "let step_ps = freq_step * 1e12"
+        lappend c "echo \"code $code f_mhz \$&freq_mhz is_ua \$&is_ua iin_ua \$&iin_ua ir_ua \$&ir_ua iring_ua \$&iring_ua idd_ua \$&idd_ua step_ps \$&step_ps\""
+        lappend c "set f_last = \$&freq_mhz"
+        lappend c "destroy all"
+        set previous $code
+    }
+    lappend c ".endc"
+    return [join $c \n]
+}
+
+# One run folder per point, each with its own .spiceinit at one thread
+proc write_run {dir p corner models temp vdd dvtn dvtp codes} {
+    global here env
+    file mkdir $dir
+    lassign $models mos res cap
+    set deck [list "sizing study: $corner $temp C $vdd V"]
+    lappend deck ".lib cornerMOShv.lib mos_$mos" ".lib cornerRES.lib res_$res" ".lib cornerCAP.lib cap_$cap"
+    lappend deck ".temp $temp" ".param vdd=$vdd dvtn=$dvtn dvtp=$dvtp"
+    lappend deck [netlist $p] [control $p $codes [file join $here freq_meas.inc] $vdd] ".end"
+    set channel [open [file join $dir run.sp] w]
+    puts $channel [join $deck \n]
+    close $channel
+    set init [open [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] r]
+    set text [read $init]
+    close $init
+    set channel [open [file join $dir .spiceinit] w]
+    puts $channel "$text\nset num_threads=1"
+    close $channel
+}
+
+# the points of a study, as {folder corner temp vdd dvtn dvtp candidate codes}
+proc points {kind params} {
+    global corners codes candidates
+    set list {}
+    if {$kind eq "main"} {
+        dict for {corner models} $corners {
+            foreach temp {-40 27 125} {
+                foreach vdd {3.0 3.3 3.6} {
+                    lappend list [list ${corner}_${temp}_$vdd $corner $temp $vdd 0 0 {} $codes]
+                }
+            }
+        }
+    } else {
+        set i 0
+        foreach candidate $candidates {
+            foreach {temp dvtn dvtp} {-40 0 0 27 0 0 125 0 0 27 0.05 0 27 0 0.05} {
+                lappend list [list c${i}_${temp}_${dvtn}_$dvtp tt $temp 3.3 $dvtn $dvtp $candidate 16]
+            }
+            incr i
+        }
+    }
+    return $list
+}
+
+lassign $argv action kind paramsfile outdir rev
+if {$kind ni {main drift}} {
+    puts stderr "study: kind must be main or drift"
+    exit 2
+}
+set params [read_params $paramsfile]
+
+if {$action eq "decks"} {
+    foreach point [points $kind $params] {
+        lassign $point folder corner temp vdd dvtn dvtp candidate codelist
+        set p $params
+        if {$candidate ne ""} {set p [candidate_params $params $candidate]}
+        write_run [file join $outdir $folder] $p $corner [dict get $corners $corner] $temp $vdd $dvtn $dvtp $codelist
+        puts [file join $outdir $folder]
+    }
+    exit 0
+}
+
+if {$action ne "table"} {
+    puts stderr "study: action must be decks or table"
+    exit 2
+}
+
+# Table: one row a point and code; a point without every figure stops it
+set keys {f_mhz is_ua iin_ua ir_ua iring_ua idd_ua step_ps}
+puts "# generated by benches/study_sizing.tcl ($kind study) at $rev; do not edit"
+set names [lsort [dict keys $params]]
+puts "# params [join [lmap name $names {list $name [dict get $params $name]}]]"
+if {$kind eq "main"} {
+    puts "# corner mos res cap temp vdd code [join $keys] gm_id vgs_n vsg_p vgate"
+} else {
+    puts "# density starve_l temp dvtn dvtp code [join $keys] gm_id vgs_n vsg_p vgate"
+}
+set failed 0
+foreach point [points $kind $params] {
+    lassign $point folder corner temp vdd dvtn dvtp candidate codelist
+    set log [file join $outdir $folder run.log]
+    if {[catch {open $log r} channel]} {
+        puts stderr "study: $folder: no log"
+        incr failed
+        continue
+    }
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^op gm_id (\S+) vgs_n (\S+) vsg_p (\S+) vgate (\S+)$} $text -> gm vgsn vsgp vgate]} {
+        puts stderr "study: $folder: no operating point"
+        incr failed
+        continue
+    }
+    foreach code $codelist {
+        set pattern "^code $code f_mhz (\\S+) is_ua (\\S+) iin_ua (\\S+) ir_ua (\\S+) iring_ua (\\S+) idd_ua (\\S+) step_ps (\\S+)\$"
+        if {![regexp -line $pattern $text -> {*}$keys]} {
+            puts stderr "study: $folder: code $code has no figures"
+            incr failed
+            continue
+        }
+        set values [lmap key $keys {format %.6g [set $key]}]
+        set op [lmap v [list $gm $vgsn $vsgp $vgate] {format %.5g $v}]
+        if {$kind eq "main"} {
+            puts "$corner [dict get $corners $corner] $temp $vdd $code [join $values] [join $op]"
+        } else {
+            puts "[dict get $candidate density] [dict get $candidate starve_l] $temp $dvtn $dvtp $code [join $values] [join $op]"
+        }
+    }
+}
+exit [expr {$failed > 0}]
