@@ -57,31 +57,33 @@ proc stack {name type top gate bottom bulk w l count} {
     return $lines
 }
 
+# devices with threshold shifts as series gate sources
+proc shifted {} {
+    join {
+        ".subckt nmossh d g s b w=1u l=1u"
+        "Vshift g gi {dvtn}"
+        "XM d gi s b sg13_hv_nmos w={w} l={l}"
+        ".ends"
+        ".subckt pmossh d g s b w=1u l=1u"
+        "Vshift gi g {dvtp}"
+        "XM d gi s b sg13_hv_pmos w={w} l={l}"
+        ".ends"
+    } \n
+}
+
 proc netlist {p} {
     set n {}
-    lappend n "* threshold shifts as series gate sources"
-    lappend n ".subckt nmossh d g s b w=1u l=1u"
-    lappend n "Vshift g gi {dvtn}"
-    lappend n "XM d gi s b sg13_hv_nmos w={w} l={l}"
-    lappend n ".ends"
-    lappend n ".subckt pmossh d g s b w=1u l=1u"
-    lappend n "Vshift gi g {dvtp}"
-    lappend n "XM d gi s b sg13_hv_pmos w={w} l={l}"
-    lappend n ".ends"
-    lappend n ""
+    lappend n [shifted]
     lappend n "Vdd vdd 0 {vdd}"
 
-    lappend n "* replicas with their resistors, segment by segment"
-    set segments [dict get $p r1_segments]
-    foreach {name top bottom} {rn vdd cn rp cp 0} {
-        set nodes [list $top]
-        for {set i 1} {$i < $segments} {incr i} {lappend nodes ${name}_$i}
-        lappend nodes ${name}_end
-        for {set i 0} {$i < $segments} {incr i} {
-            lappend n "XR${name}_$i [lindex $nodes $i] [lindex $nodes $i+1] 0 rppd w=[um [dict get $p r1_w]] l=[um [dict get $p r1_seg_l]]"
-        }
-        lappend n "V${name} ${name}_end $bottom 0"
-    }
+    # Each resistor is one rppd of the segments' total body, its value
+    # matched at tt: 96 segment instances would double the run time
+    set rl [potarc::check::segment_length rppd [dict get $p r1_w] 1 series [dict get $p r1_ohms]]
+    lappend n "* replicas with their resistors"
+    lappend n "XRRN vdd rn_end 0 rppd w=[um [dict get $p r1_w]] l=[um $rl]"
+    lappend n "Vrn rn_end cn 0"
+    lappend n "XRRP cp rp_end 0 rppd w=[um [dict get $p r1_w]] l=[um $rl]"
+    lappend n "Vrp rp_end 0 0"
     lappend n "XM2N cn cn 0 0 nmossh w=[um [dict get $p m2n_w]] l=[um [dict get $p m2n_l]]"
     lappend n "XM2P cp cp vdd vdd pmossh w=[um [dict get $p m2p_w]] l=[um [dict get $p m2p_l]]"
 
@@ -92,21 +94,23 @@ proc netlist {p} {
     lappend n "XMCP x cp vdd vdd pmossh w=[um [dict get $p copy_p_w]] l=[um [dict get $p m2p_l]]"
     lappend n "Vsx x xi 0"
 
+    # A stack of k devices is simulated as one device k times as long, at
+    # a tenth of the cost of the study; the units of a bit are one device
     lappend n "* trim mirror: bases and binary bits on both sides, drain switches"
     set w [dict get $p trim_w]
-    set l [dict get $p trim_l]
-    set k [dict get $p trim_stack]
-    set kb [dict get $p trim_base_stack]
+    set l [expr {[dict get $p trim_l] * [dict get $p trim_stack]}]
     set base [dict get $p trim_base]
-    set wbase [expr {$w * $base * $kb / $k}]
-    lappend n {*}[stack tib nmos xi xi 0 0 $wbase $l $kb]
-    lappend n {*}[stack tob nmos to xi 0 0 $wbase $l $kb]
+    set kb [dict get $p trim_base_stack]
+    set wbase [expr {$w * $base * $kb / [dict get $p trim_stack]}]
+    set lbase [expr {[dict get $p trim_l] * $kb}]
+    lappend n "XTIB xi xi 0 0 nmossh w=[um $wbase] l=[um $lbase]"
+    lappend n "XTOB to xi 0 0 nmossh w=[um $wbase] l=[um $lbase]"
     for {set bit 0} {$bit < 5} {incr bit} {
         set wbit [expr {$w * (1 << $bit)}]
         lappend n "XSI$bit xi nb$bit ti$bit 0 nmossh w=1u l=0.5u"
-        lappend n {*}[stack ti$bit nmos ti$bit xi 0 0 $wbit $l $k]
+        lappend n "XTI$bit ti$bit xi 0 0 nmossh w=[um $wbit] l=[um $l]"
         lappend n "XSO$bit to b$bit to$bit 0 nmossh w=1u l=0.5u"
-        lappend n {*}[stack to$bit nmos to$bit xi 0 0 $wbit $l $k]
+        lappend n "XTO$bit to$bit xi 0 0 nmossh w=[um $wbit] l=[um $l]"
         lappend n "Vb$bit b$bit 0 0"
         lappend n "Vnb$bit nb$bit 0 {vdd}"
     }
@@ -137,11 +141,19 @@ proc netlist {p} {
     lappend n "Vring vdd vdr 0"
     lappend n ".ic [join $ic]"
 
-    lappend n "* unit stack alone at its current and 1 % above, for gm/ID"
-    lappend n "Iu1 vdd u1 [dict get $p iu]"
-    lappend n "Iu2 vdd u2 [expr {1.01 * [dict get $p iu]}]"
+    return [join $n \n]
+}
+
+# The unit stack alone at its current and 1 % above, for gm/ID
+proc unit_netlist {p} {
+    set w [dict get $p trim_w]
+    set l [dict get $p trim_l]
+    set k [dict get $p trim_stack]
+    set n [list [shifted] "Vdd vdd 0 {vdd}" "Iu1 vdd u1 [dict get $p iu]" "Iu2 vdd u2 [expr {1.01 * [dict get $p iu]}]"]
     lappend n {*}[stack u1 nmos u1 u1 0 0 $w $l $k]
     lappend n {*}[stack u2 nmos u2 u2 0 0 $w $l $k]
+    lappend n ".control" "set num_threads=1" "op" "let gm_id = ln(1.01)/(v(u2) - v(u1))"
+    lappend n "let vgs = v(u1)" "echo \"unit gm_id \$&gm_id vgs \$&vgs\"" ".endc"
     return [join $n \n]
 }
 
@@ -158,15 +170,19 @@ proc control {p codes meas vdd} {
     lappend c "set num_threads=1"
     lappend c "set freq_node = n1"
     lappend c "set freq_vth = [expr {$vdd / 2.0}]"
-    lappend c "set freq_settle = 0.5u"
+    lappend c "set freq_settle = 0.3u"
     lappend c "op"
-    lappend c "let gm_id = ln(1.01)/(v(u2) - v(u1))"
     lappend c "let vgs_n = v(cn)"
     lappend c "let vsg_p = v(vdd) - v(cp)"
     lappend c "let vgate = v(xi)"
-    lappend c "echo \"op gm_id \$&gm_id vgs_n \$&vgs_n vsg_p \$&vsg_p vgate \$&vgate\""
+    lappend c "echo \"op vgs_n \$&vgs_n vsg_p \$&vsg_p vgate \$&vgate\""
+
+    # first estimate from IS/(N*CN*VSW) at the operating point, high by a third
+    set side [dict get $p cn_w]
+    set cn [expr {1.5e-15 * $side * $side + 4 * 40e-18 * $side + 10e-15}]
+    lappend c "let first = 1.35 * [dict get $p ref_scale] * i(vso) / ([dict get $p stages] * $cn * (2 * $vdd - vgs_n - vsg_p))"
     lappend c "save v(n1) i(vso) i(vsx) i(vdd) i(vring) i(vrn) i(vrp)"
-    lappend c "set f_est = 16e6"
+    lappend c "set f_est = \$&first"
     set previous ""
     foreach code $codes {
         for {set bit 0} {$bit < 5} {incr bit} {
@@ -177,9 +193,9 @@ proc control {p codes meas vdd} {
         if {$previous ne ""} {
             lappend c "let next = 1.05 * \$f_last * 1e6 * [expr {[ratio $code $base] / [ratio $previous $base]}]"
             lappend c "set f_est = \$&next"
-            lappend c "let tstop = 0.5e-6 + 22/(0.8 * \$f_est)"
+            lappend c "let tstop = 0.3e-6 + 22/(\$f_est/1.1)"
         } else {
-            lappend c "let tstop = 4e-6"
+            lappend c "let tstop = 0.3e-6 + 22/(\$f_est/1.6)"
         }
         lappend c "let tstep = 1/(2000 * \$f_est)"
         lappend c "set tstep_s = \$&tstep"
@@ -215,7 +231,11 @@ proc write_run {dir p corner models temp vdd dvtn dvtp codes} {
     set deck [list "sizing study: $corner $temp C $vdd V"]
     lappend deck ".lib cornerMOShv.lib mos_$mos" ".lib cornerRES.lib res_$res" ".lib cornerCAP.lib cap_$cap"
     lappend deck ".temp $temp" ".param vdd=$vdd dvtn=$dvtn dvtp=$dvtp"
-    lappend deck [netlist $p] [control $p $codes [file join $here freq_meas.inc] $vdd] ".end"
+    if {$codes eq "unit"} {
+        lappend deck [unit_netlist $p] ".end"
+    } else {
+        lappend deck [netlist $p] [control $p $codes [file join $here freq_meas.inc] $vdd] ".end"
+    }
     set channel [open [file join $dir run.sp] w]
     puts $channel [join $deck \n]
     close $channel
@@ -232,6 +252,7 @@ proc points {kind params} {
     global corners codes candidates
     set list {}
     if {$kind eq "main"} {
+        lappend list [list unit tt 27 3.3 0 0 {} unit]
         dict for {corner models} $corners {
             foreach temp {-40 27 125} {
                 foreach vdd {3.0 3.3 3.6} {
@@ -280,13 +301,26 @@ puts "# generated by benches/study_sizing.tcl ($kind study) at $rev; do not edit
 set names [lsort [dict keys $params]]
 puts "# params [join [lmap name $names {list $name [dict get $params $name]}]]"
 if {$kind eq "main"} {
-    puts "# corner mos res cap temp vdd code [join $keys] gm_id vgs_n vsg_p vgate"
+    set unit [file join $outdir unit run.log]
+    if {[catch {open $unit r} channel]} {
+        puts stderr "study: unit: no log"
+        exit 1
+    }
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^unit gm_id (\S+) vgs (\S+)$} $text -> gm vgs]} {
+        puts stderr "study: unit: no gm/ID"
+        exit 1
+    }
+    puts "# unit gm_id [format %.5g $gm] vgs [format %.5g $vgs]"
+    puts "# corner mos res cap temp vdd code [join $keys] vgs_n vsg_p vgate"
 } else {
-    puts "# density starve_l temp dvtn dvtp code [join $keys] gm_id vgs_n vsg_p vgate"
+    puts "# density starve_l temp dvtn dvtp code [join $keys] vgs_n vsg_p vgate"
 }
 set failed 0
 foreach point [points $kind $params] {
     lassign $point folder corner temp vdd dvtn dvtp candidate codelist
+    if {$codelist eq "unit"} continue
     set log [file join $outdir $folder run.log]
     if {[catch {open $log r} channel]} {
         puts stderr "study: $folder: no log"
@@ -295,7 +329,7 @@ foreach point [points $kind $params] {
     }
     set text [read $channel]
     close $channel
-    if {![regexp -line {^op gm_id (\S+) vgs_n (\S+) vsg_p (\S+) vgate (\S+)$} $text -> gm vgsn vsgp vgate]} {
+    if {![regexp -line {^op vgs_n (\S+) vsg_p (\S+) vgate (\S+)$} $text -> vgsn vsgp vgate]} {
         puts stderr "study: $folder: no operating point"
         incr failed
         continue
@@ -308,7 +342,7 @@ foreach point [points $kind $params] {
             continue
         }
         set values [lmap key $keys {format %.6g [set $key]}]
-        set op [lmap v [list $gm $vgsn $vsgp $vgate] {format %.5g $v}]
+        set op [lmap v [list $vgsn $vsgp $vgate] {format %.5g $v}]
         if {$kind eq "main"} {
             puts "$corner [dict get $corners $corner] $temp $vdd $code [join $values] [join $op]"
         } else {

@@ -5,6 +5,9 @@
 # params.tcl into OUTDIR (potarc/sizing when not given).
 
 namespace eval potarc::sizing {
+    namespace export read_facts read_table frequency_current sensitivity exponent \
+        trim_ratio trim_range step_pct units_switched step_sigma_pct largest_step \
+        step_ok worst coverage coverage_product unit_sigma mim_side
     variable home [file join [file dirname [file normalize [info script]]] sizing]
 
     # Keys of the two input files: kind and unit. A signed value is allowed
@@ -266,6 +269,7 @@ proc potarc::sizing::read_table {path} {
     set text [read $channel]
     close $channel
     set params ""
+    set unit ""
     set columns ""
     set rows {}
     set number 0
@@ -274,6 +278,10 @@ proc potarc::sizing::read_table {path} {
         if {[string trim $line] eq ""} continue
         if {[regexp {^# params (.*)$} $line -> list]} {
             set params [join $list]
+            continue
+        }
+        if {[regexp {^# unit (.*)$} $line -> list]} {
+            set unit $list
             continue
         }
         if {[regexp {^# (corner|density) } $line]} {
@@ -296,7 +304,7 @@ proc potarc::sizing::read_table {path} {
     if {$params eq "" || $columns eq "" || ![llength $rows]} {
         error "sizing: $where: the params line, the columns or the rows are missing"
     }
-    dict create params $params rows $rows
+    dict create params $params unit $unit rows $rows
 }
 
 # The one table of a kind in the folder, study.REV.txt or drift.REV.txt
@@ -563,8 +571,8 @@ proc potarc::sizing::run {dir} {
             if {$allowed eq "" || $s < $allowed} {set allowed $s}
         }
         say "unit sigma allowed: the least over codes of (step_max - $step_reserve % - step)/(3*g*sqrt(n/(A+code)^2 + n/(B+$top-code)^2)) = [fmt $allowed 3] %"
-        set ref [one $study corner tt temp 27 vdd $vdd_nom code 0]
-        set gm_id [dict get $ref gm_id]
+        if {![dict exists $study unit gm_id]} {error "sizing: the study table has no unit gm/ID line"}
+        set gm_id [dict get $study unit gm_id]
         set l_table [expr {$trim_l * $trim_stack}]
         set sigma_table [unit_sigma $gm_id $trim_w $l_table $trim_stack $avt_n $abeta_n $sigma_w_n]
         say "unit stack $trim_stack x $trim_w/$trim_l um at gm/ID [fmt $gm_id 3] /V (tt, 27 C): sigma = sqrt((gm/ID*AVT)^2 + Abeta^2)/sqrt(W*L) (+) sigma_W/(W*sqrt(k)) = [fmt $sigma_table 3] %"
