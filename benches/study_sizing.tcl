@@ -152,7 +152,8 @@ proc unit_netlist {p} {
     set n [list [shifted] "Vdd vdd 0 {vdd}" "Iu1 vdd u1 [dict get $p iu]" "Iu2 vdd u2 [expr {1.01 * [dict get $p iu]}]"]
     lappend n {*}[stack u1 nmos u1 u1 0 0 $w $l $k]
     lappend n {*}[stack u2 nmos u2 u2 0 0 $w $l $k]
-    lappend n ".control" "set num_threads=1" "op" "let gm_id = ln(1.01)/(v(u2) - v(u1))"
+    # a 1 % step moves the gate by about 1.3 mV, so the tolerances are tight
+    lappend n ".control" "set num_threads=1" "option reltol=1e-6 abstol=1e-15 vntol=1e-9" "op" "let gm_id = ln(1.01)/(v(u2) - v(u1))"
     lappend n "let vgs = v(u1)" "echo \"unit gm_id \$&gm_id vgs \$&vgs\"" ".endc"
     return [join $n \n]
 }

@@ -44,6 +44,7 @@ namespace eval potarc::sizing {
         ref_n_w 1.0  ref_p_w 1.0
         fold_w 2.0  fold_l 4.0
         trim_w 0.5  trim_stack 6  trim_base_stack 2  trim_l_step 0.5
+        stack_vt_factor 1.10
         cover_margin 3.0
         step_reserve 0.1
         center_band  1.0
@@ -232,10 +233,12 @@ proc potarc::sizing::coverage_product {terms range} {
     dict create product $product closes [expr {$product < $range}]
 }
 
-# Unit current sigma in % of a stack, from the kit's mismatch coefficients
-proc potarc::sizing::unit_sigma {gm_id w ltotal stack avt abeta sigma_w} {
+# Unit current sigma in % of a stack, from the kit's mismatch coefficients.
+# The threshold term is weighted by vt_factor, because the drain-end device
+# of a stack counts about three times as much as the source-end one.
+proc potarc::sizing::unit_sigma {gm_id w ltotal stack avt abeta sigma_w {vt_factor 1.0}} {
     set area [expr {$w * $ltotal}]
-    set vt [expr {$gm_id * $avt / sqrt($area)}]
+    set vt [expr {$vt_factor * $gm_id * $avt / sqrt($area)}]
     set beta [expr {$abeta / sqrt($area)}]
     set width [expr {$sigma_w / $w / sqrt($stack)}]
     expr {100.0 * sqrt($vt * $vt + $beta * $beta + $width * $width)}
@@ -574,14 +577,14 @@ proc potarc::sizing::run {dir} {
         if {![dict exists $study unit gm_id]} {error "sizing: the study table has no unit gm/ID line"}
         set gm_id [dict get $study unit gm_id]
         set l_table [expr {$trim_l * $trim_stack}]
-        set sigma_table [unit_sigma $gm_id $trim_w $l_table $trim_stack $avt_n $abeta_n $sigma_w_n]
-        say "unit stack $trim_stack x $trim_w/$trim_l um at gm/ID [fmt $gm_id 3] /V (tt, 27 C): sigma = sqrt((gm/ID*AVT)^2 + Abeta^2)/sqrt(W*L) (+) sigma_W/(W*sqrt(k)) = [fmt $sigma_table 3] %"
+        set sigma_table [unit_sigma $gm_id $trim_w $l_table $trim_stack $avt_n $abeta_n $sigma_w_n $stack_vt_factor]
+        say "unit stack $trim_stack x $trim_w/$trim_l um at gm/ID [fmt $gm_id 3] /V (tt, 27 C): sigma = sqrt(($stack_vt_factor*gm/ID*AVT)^2 + Abeta^2)/sqrt(W*L) (+) sigma_W/(W*sqrt(k)) = [fmt $sigma_table 3] %"
         if {$sigma_table > $allowed} {
             # strong inversion: gm/ID falls as 1/sqrt(L), so sigma as 1/L
             set lnew $trim_l
             while {$lnew < 40} {
                 set lnew [expr {$lnew + $trim_l_step}]
-                set s [unit_sigma [expr {$gm_id * sqrt($trim_l / $lnew)}] $trim_w [expr {$lnew * $trim_stack}] $trim_stack $avt_n $abeta_n $sigma_w_n]
+                set s [unit_sigma [expr {$gm_id * sqrt($trim_l / $lnew)}] $trim_w [expr {$lnew * $trim_stack}] $trim_stack $avt_n $abeta_n $sigma_w_n $stack_vt_factor]
                 if {$s <= $allowed} break
             }
             say "longer units: $trim_stack x $trim_w/$lnew um, predicted sigma [fmt $s 3] %"
@@ -616,6 +619,22 @@ proc potarc::sizing::run {dir} {
         sw_n_w $sw_n_w sw_n_l $sw_n_l sw_p_w $sw_p_w sw_p_l $sw_p_l \
         trim_base $base trim_w $trim_w trim_l $trim_l trim_stack $trim_stack \
         trim_base_stack $trim_base_stack iu [format %.4g $iu]]
+
+    # the study must have run at exactly these sizes
+    if {$study ne ""} {
+        set stale {}
+        dict for {name v} $params {
+            if {![dict exists $study params $name]} {
+                lappend stale "$name (not in the table)"
+            } elseif {[dict get $study params $name] ne $v} {
+                lappend stale "$name [dict get $study params $name] -> $v"
+            }
+        }
+        if {[llength $stale]} {
+            say "\nTHE STUDY TABLE RAN AT OTHER SIZES: [join $stale {, }]"
+            return -code error -errorcode {SIZING STALE} [list $params "sizing: the study table ran at other sizes ([join $stale {, }]); run make study-main"]
+        }
+    }
 
     if {$study ne ""} {
         say "\n== Coverage at every corner, temperature and supply (codes 0 and 31)"
@@ -687,16 +706,19 @@ proc potarc::sizing::run {dir} {
 
         say "\n== Supply current at 3.3 V and 10 MHz, with [fmt [expr {$out_allowance * 1e6}]] uA for the output stage"
         foreach {name corner temp} {tt tt 27 slow_cold ss -40 fast_hot ff 125} {
-            set rs [lsort -real -index 1 [lmap r [rows $study corner $corner temp $temp vdd $vdd_nom] {list $r [dict get $r f_mhz]}]]
-            set below [lindex [lsearch -all -inline -index 1 -real -exact $rs [lindex $rs 0 1]] 0 0]
-            set above ""
-            foreach pair $rs {
-                if {[lindex $pair 1] <= $frequency / 1e6} {set below [lindex $pair 0]} elseif {$above eq ""} {set above [lindex $pair 0]}
+            # the two studied codes around 10 MHz, or the nearest end
+            set sorted [lsort -real -index 1 [lmap r [rows $study corner $corner temp $temp vdd $vdd_nom] {list $r [dict get $r f_mhz]}]]
+            set below [lindex $sorted 0 0]
+            set above [lindex $sorted end 0]
+            foreach pair $sorted {
+                if {[lindex $pair 1] <= $frequency / 1e6} {set below [lindex $pair 0]}
             }
-            if {$above eq ""} {set above $below}
+            foreach pair [lreverse $sorted] {
+                if {[lindex $pair 1] >= $frequency / 1e6} {set above [lindex $pair 0]}
+            }
             set fa [dict get $below f_mhz]
             set fb [dict get $above f_mhz]
-            set t [expr {$fb == $fa ? 0.0 : ($frequency / 1e6 - $fa) / ($fb - $fa)}]
+            set t [expr {$fb == $fa ? 0.0 : max(0.0, min(1.0, ($frequency / 1e6 - $fa) / ($fb - $fa)))}]
             set idd [expr {[dict get $below idd_ua] + $t * ([dict get $above idd_ua] - [dict get $below idd_ua])}]
             set ring [expr {[dict get $below iring_ua] + $t * ([dict get $above iring_ua] - [dict get $below iring_ua])}]
             set total [expr {$idd + $out_allowance * 1e6}]
@@ -709,9 +731,17 @@ proc potarc::sizing::run {dir} {
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     source [file join [file dirname [file normalize [info script]]] potarc.tcl]
     set out [expr {[llength $argv] ? [lindex $argv 0] : $potarc::sizing::home}]
-    if {[catch {potarc::sizing::run $potarc::sizing::home} params]} {
-        puts stderr $params
+    set status [catch {potarc::sizing::run $potarc::sizing::home} result options]
+    if {$status && [dict get $options -errorcode] eq {SIZING STALE}} {
+        # write the new sizes, so that the study can run at them
+        lassign $result params message
+        potarc::sizing::write_params $out $params "spec.txt, devices.txt and the study tables"
+        puts stderr $message
         exit 1
     }
-    potarc::sizing::write_params $out $params "spec.txt, devices.txt and the study tables"
+    if {$status} {
+        puts stderr $result
+        exit 1
+    }
+    potarc::sizing::write_params $out $result "spec.txt, devices.txt and the study tables"
 }

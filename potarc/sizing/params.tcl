@@ -8,10 +8,10 @@ set params [dict create \
     fold_l 4.0 \
     fold_w 2.0 \
     iu 2.078e-08 \
-    m2n_l 1.964 \
+    m2n_l 3.927 \
     m2n_w 0.813 \
     m2n_wl 0.4138 \
-    m2p_l 1.019 \
+    m2p_l 2.038 \
     m2p_w 0.813 \
     m2p_wl 0.7975 \
     r1_ohms 1229370.0 \
