@@ -459,6 +459,19 @@ proc potarc::sizing::run {dir} {
     set r1 [expr {$vsw / $ir}]
     say "IN + IP = (2*VDD - VGS(M2N) - VSG(M2P))/R1, with VGS = VTRIP at the switching density: R1 = VSW/(IN + IP) = [fmt $vsw] V/[fmt [expr {$ir * 1e6}]] uA = [fmt [expr {$r1 / 1e6}]] MOhm"
     set scale_note "from the equation"
+
+    # The copy ratio and the replicas' density are set at the equation's R1,
+    # so that a later common scaling of R1 moves IS, IN and IP together
+    set in_eq [expr {($vdd_nom - $vtn_nom - $vov_trip) / $r1}]
+    set ip_eq [expr {($vdd_nom - $vtp_nom - $vov_trip) / $r1}]
+    set copy_ratio [expr {$is / $ref_scale / ($in_eq + $ip_eq)}]
+    if {$study eq "" && $drift ne ""} {
+        # before the main study, centre tt on the drift study's chosen candidate
+        lassign [choose_drift $drift $vtn_nom $vtp_nom] pick
+        set f16 [dict get [one $drift density [dict get $pick density] starve_l [dict get $pick starve_l] temp 27 dvtn 0 dvtp 0] f_mhz]
+        set r1 [expr {[dict get $drift params r1_ohms] * $f16 / ($frequency / 1e6)}]
+        set scale_note "scaled by f(16)/10 MHz = [fmt [expr {$f16 / ($frequency / 1e6)}]] from the drift study at tt"
+    }
     if {$study ne ""} {
         set r1_table [dict get $study params r1_ohms]
         set r1 $r1_table
@@ -497,8 +510,8 @@ proc potarc::sizing::run {dir} {
     set in [expr {($vdd_nom - $vgsn) / $r1}]
     set ip [expr {($vdd_nom - $vsgp) / $r1}]
     say "IN = (VDD - VGS)/R1 = [fmt [expr {$in * 1e6}]] uA, IP = (VDD - VSG)/R1 = [fmt [expr {$ip * 1e6}]] uA"
-    set m2n_wl [expr {$sw_n_w / $sw_n_l * $in / $is}]
-    set m2p_wl [expr {$sw_p_w / $sw_p_l * $ip / $is}]
+    set m2n_wl [expr {$sw_n_w / $sw_n_l * $in_eq / $is}]
+    set m2p_wl [expr {$sw_p_w / $sw_p_l * $ip_eq / $is}]
     say "M2N W/L = (W/L)sw,N * IN/IS = [fmt $m2n_wl], M2P W/L = (W/L)sw,P * IP/IS = [fmt $m2p_wl] (the switches' density at their trip points)"
 
     # drift choice
@@ -514,7 +527,6 @@ proc potarc::sizing::run {dir} {
         set starve_l [dict get $pick starve_l]
         say "chosen: density factor $density, starving L $starve_l um (least largest drift, [format %.2f [dict get $pick drift]] %)"
     }
-    set copy_ratio [expr {$is / $ref_scale / ($in + $ip)}]
     set m2n_wl [expr {$m2n_wl * $density}]
     set m2p_wl [expr {$m2p_wl * $density}]
     lassign [replica_size $m2n_wl $sw_n_l $replica_wmin $copy_ratio] m2n_w m2n_l
@@ -522,7 +534,7 @@ proc potarc::sizing::run {dir} {
     say "M2N $m2n_w/$m2n_l um, M2P $m2p_w/$m2p_l um: L is the switch's while W stays at least $replica_wmin um and the copy's W at least $replica_wmin um"
 
     say "\n== References and summing"
-    say "reference scaling IS/$ref_scale = [fmt [expr {$is / $ref_scale * 1e6}]] uA; copy ratio (IS/$ref_scale)/(IN + IP) = [fmt $copy_ratio], so the trim's mid-code ratio is 1"
+    say "reference scaling IS/$ref_scale = [fmt [expr {$is / $ref_scale * 1e6}]] uA; copy ratio (IS/$ref_scale)/(IN + IP) = [fmt $copy_ratio] at the equation's R1, so the trim's mid-code ratio is 1 there"
     set copy_n_w [format %.3f [expr {$m2n_w * $copy_ratio}]]
     set copy_p_w [format %.3f [expr {$m2p_w * $copy_ratio}]]
     say "N copy $copy_n_w/$m2n_l um into the fold $fold_w/$fold_l um, P copy $copy_p_w/$m2p_l um"

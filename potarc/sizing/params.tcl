@@ -4,18 +4,18 @@ set params [dict create \
     cn_w 4.420 \
     copy_n_w 0.500 \
     copy_p_w 0.500 \
-    copy_ratio 0.6153 \
+    copy_ratio 0.6154 \
     fold_l 4.0 \
     fold_w 2.0 \
-    iu 2.078e-08 \
+    iu 1.812e-08 \
     m2n_l 3.927 \
-    m2n_w 0.813 \
+    m2n_w 0.812 \
     m2n_wl 0.4138 \
     m2p_l 2.038 \
-    m2p_w 0.813 \
-    m2p_wl 0.7975 \
-    r1_ohms 1229370.0 \
-    r1_seg_l 50.16 \
+    m2p_w 0.812 \
+    m2p_wl 0.7974 \
+    r1_ohms 1409988.8 \
+    r1_seg_l 57.57 \
     r1_segments 48 \
     r1_w 0.5 \
     ref_n_w 1.0 \
