@@ -60,13 +60,13 @@ proc stack {name type top gate bottom bulk w l count} {
 # devices with threshold shifts as series gate sources
 proc shifted {} {
     join {
-        ".subckt nmossh d g s b w=1u l=1u"
+        ".subckt nmossh d g s b w=1u l=1u ng=1"
         "Vshift g gi {dvtn}"
-        "XM d gi s b sg13_hv_nmos w={w} l={l}"
+        "XM d gi s b sg13_hv_nmos w={w} l={l} ng={ng}"
         ".ends"
-        ".subckt pmossh d g s b w=1u l=1u"
+        ".subckt pmossh d g s b w=1u l=1u ng=1"
         "Vshift gi g {dvtp}"
-        "XM d gi s b sg13_hv_pmos w={w} l={l}"
+        "XM d gi s b sg13_hv_pmos w={w} l={l} ng={ng}"
         ".ends"
     } \n
 }
@@ -95,22 +95,21 @@ proc netlist {p} {
     lappend n "Vsx x xi 0"
 
     # A stack of k devices is simulated as one device k times as long, at
-    # a tenth of the cost of the study; the units of a bit are one device
+    # a tenth of the cost of the study. Every unit is one finger of the
+    # unit's width, so that narrow-width effects are the same everywhere.
     lappend n "* trim mirror: bases and binary bits on both sides, drain switches"
     set w [dict get $p trim_w]
     set l [expr {[dict get $p trim_l] * [dict get $p trim_stack]}]
-    set base [dict get $p trim_base]
-    set kb [dict get $p trim_base_stack]
-    set wbase [expr {$w * $base * $kb / [dict get $p trim_stack]}]
-    set lbase [expr {[dict get $p trim_l] * $kb}]
-    lappend n "XTIB xi xi 0 0 nmossh w=[um $wbase] l=[um $lbase]"
-    lappend n "XTOB to xi 0 0 nmossh w=[um $wbase] l=[um $lbase]"
+    set fingers [dict get $p trim_base_fingers]
+    set lbase [expr {[dict get $p trim_l] * [dict get $p trim_base_stack]}]
+    lappend n "XTIB xi xi 0 0 nmossh w=[um [expr {$w * $fingers}]] l=[um $lbase] ng=$fingers"
+    lappend n "XTOB to xi 0 0 nmossh w=[um [expr {$w * $fingers}]] l=[um $lbase] ng=$fingers"
     for {set bit 0} {$bit < 5} {incr bit} {
-        set wbit [expr {$w * (1 << $bit)}]
+        set units [expr {1 << $bit}]
         lappend n "XSI$bit xi nb$bit ti$bit 0 nmossh w=1u l=0.5u"
-        lappend n "XTI$bit ti$bit xi 0 0 nmossh w=[um $wbit] l=[um $l]"
+        lappend n "XTI$bit ti$bit xi 0 0 nmossh w=[um [expr {$w * $units}]] l=[um $l] ng=$units"
         lappend n "XSO$bit to b$bit to$bit 0 nmossh w=1u l=0.5u"
-        lappend n "XTO$bit to$bit xi 0 0 nmossh w=[um $wbit] l=[um $l]"
+        lappend n "XTO$bit to$bit xi 0 0 nmossh w=[um [expr {$w * $units}]] l=[um $l] ng=$units"
         lappend n "Vb$bit b$bit 0 0"
         lappend n "Vnb$bit nb$bit 0 {vdd}"
     }
@@ -125,10 +124,10 @@ proc netlist {p} {
     lappend n "* ring"
     set scale [dict get $p ref_scale]
     lappend n ".subckt stage in out vdd vbp vbn"
-    lappend n "XSP sp vbp vdd vdd pmossh w=[um [expr {$scale * [dict get $p ref_p_w]}]] l=[um $ls]"
+    lappend n "XSP sp vbp vdd vdd pmossh w=[um [expr {$scale * [dict get $p ref_p_w]}]] l=[um $ls] ng=$scale"
     lappend n "XP out in sp vdd pmossh w=[um [dict get $p sw_p_w]] l=[um [dict get $p sw_p_l]]"
     lappend n "XN out in sn 0 nmossh w=[um [dict get $p sw_n_w]] l=[um [dict get $p sw_n_l]]"
-    lappend n "XSN sn vbn 0 0 nmossh w=[um [expr {$scale * [dict get $p ref_n_w]}]] l=[um $ls]"
+    lappend n "XSN sn vbn 0 0 nmossh w=[um [expr {$scale * [dict get $p ref_n_w]}]] l=[um $ls] ng=$scale"
     lappend n "XC out 0 cap_cmim w=[um [dict get $p cn_w]] l=[um [dict get $p cn_l]]"
     lappend n ".ends"
     set stages [dict get $p stages]

@@ -43,7 +43,7 @@ namespace eval potarc::sizing {
         replica_wmin 0.5
         ref_n_w 1.0  ref_p_w 1.0
         fold_w 2.0  fold_l 4.0
-        trim_w 0.5  trim_stack 6  trim_base_stack 2  trim_l_step 0.5
+        trim_w 0.5  trim_stack 6  trim_base_stack 3  trim_l_step 0.5
         stack_vt_factor 1.10
         cover_margin 3.0
         step_reserve 0.1
@@ -556,7 +556,7 @@ proc potarc::sizing::run {dir} {
 
         # base from the centred coverage, predicted with g
         set best ""
-        for {set a 60} {$a <= 200} {incr a} {
+        for {set a 60} {$a <= 200} {incr a 2} {
             set pts {}
             foreach point [points $study] {
                 lassign $point corner temp vdd
@@ -570,9 +570,9 @@ proc potarc::sizing::run {dir} {
             if {[dict get [coverage $pts [expr {$frequency / 1e6}]] centred] >= $cover_margin} {set best $a}
         }
         if {$best eq ""} {
-            say "no base count from 60 to 200 leaves $cover_margin % of centred coverage margin"
+            say "no even base count from 60 to 200 leaves $cover_margin % of centred coverage margin"
         } else {
-            say "base A = B = $best: the largest count whose centred coverage margin stays at least $cover_margin %"
+            say "base A = B = $best: the largest even count whose centred coverage margin stays at least $cover_margin %"
             set base $best
         }
         set range [trim_range $base $code_bits]
@@ -614,10 +614,15 @@ proc potarc::sizing::run {dir} {
     say "unit current Iu = (IN + IP)*copy/(B + $top/2) = [fmt [expr {$iu * 1e9}]] nA"
     set ltotal [expr {$trim_l * $trim_stack}]
     set unit_area [expr {$trim_w * $ltotal}]
-    set base_w [expr {$trim_w * $base * $trim_base_stack / $trim_stack}]
-    set base_area [expr {$base_w * $trim_l * $trim_base_stack}]
+    # each base is fingers of the unit's width in a shorter stack
+    set base_fingers [expr {$base * $trim_base_stack / $trim_stack}]
+    if {$base * $trim_base_stack % $trim_stack} {
+        error "sizing: a base of $base units is not a whole number of fingers in a stack of $trim_base_stack"
+    }
+    set base_area [expr {$base_fingers * $trim_w * $trim_l * $trim_base_stack}]
     set gate_area [expr {2 * ($top * $unit_area + $base_area)}]
-    say "unit gate area W*k*L = $trim_w*$trim_stack*$trim_l = [fmt $unit_area] um2; each base a stack of $trim_base_stack, W [fmt $base_w] um, [fmt $base_area] um2"
+    say "unit gate area W*k*L = $trim_w*$trim_stack*$trim_l = [fmt $unit_area] um2"
+    say "each base: A*kb/k = $base_fingers fingers of $trim_w/$trim_l um in a stack of $trim_base_stack, [fmt $base_area] um2"
     say "trim gate area 2*($top units + base) = [fmt $gate_area] um2"
 
     set params [dict create \
@@ -630,7 +635,7 @@ proc potarc::sizing::run {dir} {
         ref_scale $ref_scale ref_n_w $ref_n_w ref_p_w $ref_p_w starve_l $starve_l \
         sw_n_w $sw_n_w sw_n_l $sw_n_l sw_p_w $sw_p_w sw_p_l $sw_p_l \
         trim_base $base trim_w $trim_w trim_l $trim_l trim_stack $trim_stack \
-        trim_base_stack $trim_base_stack iu [format %.4g $iu]]
+        trim_base_stack $trim_base_stack trim_base_fingers $base_fingers iu [format %.4g $iu]]
 
     # the study must have run at exactly these sizes
     if {$study ne ""} {

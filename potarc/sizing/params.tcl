@@ -29,7 +29,8 @@ set params [dict create \
     sw_p_l 0.5 \
     sw_p_w 2.0 \
     trim_base 100 \
-    trim_base_stack 2 \
+    trim_base_fingers 50 \
+    trim_base_stack 3 \
     trim_l 10.0 \
     trim_stack 6 \
     trim_w 0.5 \

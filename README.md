@@ -11,7 +11,9 @@ bash .ci/run
 make test
 ```
 
-`bash .ci/run` installs what it uses, builds every layout and netlist from source, runs the tests and runs `signoff` on each configuration. `make test` runs only the tcltest suite (`tclsh tests/all.tcl`).
+`bash .ci/run` installs what it uses, builds every layout and netlist from source, runs the tests, checks that the sizing script still writes the committed parameter file, and runs `signoff` on each configuration. `make test` runs only the tcltest suite (`tclsh tests/all.tcl`).
+
+The ring's sizes come from the sizing script (`make sizing`, see doc/sizing.rst), which writes potarc/sizing/params.spice and params.tcl from the specification, the kit's device facts and the committed tables of the sizing study. `make study` reruns the study (about an hour on eight cores, outside CI).
 
 A test of a known product bug is listed in tests/misses.txt with its reason. It runs in every run and is printed as a miss, with what it returned against what was expected, without failing the suite. A listed test that starts to pass fails the suite until its line is dropped.
 
@@ -31,10 +33,10 @@ rsync -rl --exclude pending ../shared/lock/ .
 
 | folder | contents |
 |---|---|
-| potarc/ | the Tcl package, with the primitives inv_starved, mirror_cc, pair_id, res_array, cap_array, ring_ptap and ring_ntap and their shared helpers |
+| potarc/ | the Tcl package, with the primitives inv_starved, mirror_cc, pair_id, res_array, cap_array, ring_ptap and ring_ntap and their shared helpers, and the sizing script (sizing.tcl) with its inputs, study tables and parameter files in potarc/sizing/ |
 | layout/ | scripts that draw sample instances of every primitive into build/mag and build/gds, add the resistor marks to the GDS (gds_marks.py) and render the pictures of the primitives document (pictures.py) |
 | xschem/primitives/ | hand-written SPICE schematics of the samples, which LVS compares against |
-| benches/ | ngspice decks for the bench rows |
+| benches/ | ngspice decks for the bench rows, the frequency measurement that every bench includes (freq_meas.inc) and the sizing study's generator (study_sizing.tcl) |
 | signoff/ | one configuration per design, the locked limits and signoff/pending |
 | tests/ | the tcltest suite, its list of known misses (misses.txt), the inputs of its own tests (cases/) and the planted faults that signoff applies to a copy (faults/) |
 | doc/ | design notes, the design review table and the sample pictures (pictures/, written by `make pictures`) |
