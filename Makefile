@@ -36,7 +36,10 @@ sizing-check:
 # corner, temperature and supply at those sizes, one ngspice thread a run
 JOBS ?= 4
 REV := $(shell git rev-parse --short HEAD)
-study: study-drift sizing study-main sizing
+study: study-drift
+	tclsh potarc/sizing.tcl -next > build/study/sizing-next.log
+	$(MAKE) study-main
+	tclsh potarc/sizing.tcl
 
 study-drift study-main: study-%:
 	rm -rf build/study/$*

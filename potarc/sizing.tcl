@@ -54,6 +54,9 @@ namespace eval potarc::sizing {
         eps_ox 3.9
     }
 
+    # what the last run found: coverage and the largest step at 3 sigma
+    variable verdict {}
+
     # Sizes before any study has run
     variable first {
         trim_base 100  trim_l 10.0  density 1  starve_l 2
@@ -420,6 +423,8 @@ proc potarc::sizing::run {dir} {
     variable device_keys
     variable choice
     variable first
+    variable verdict
+    set verdict [dict create]
 
     set spec [read_facts [file join $dir spec.txt] $spec_keys]
     set dev [read_facts [file join $dir devices.txt] $device_keys]
@@ -591,21 +596,35 @@ proc potarc::sizing::run {dir} {
         set l_table [expr {$trim_l * $trim_stack}]
         set sigma_table [unit_sigma $gm_id $trim_w $l_table $trim_stack $avt_n $abeta_n $sigma_w_n $stack_vt_factor]
         say "unit stack $trim_stack x $trim_w/$trim_l um at gm/ID [fmt $gm_id 3] /V (tt, 27 C): sigma = sqrt(($stack_vt_factor*gm/ID*AVT)^2 + Abeta^2)/sqrt(W*L) (+) sigma_W/(W*sqrt(k)) = [fmt $sigma_table 3] %"
-        if {$sigma_table > $allowed} {
-            # strong inversion: gm/ID falls as 1/sqrt(L), so sigma as 1/L
-            set lnew $trim_l
-            while {$lnew < 40} {
-                set lnew [expr {$lnew + $trim_l_step}]
-                set s [unit_sigma [expr {$gm_id * sqrt($trim_l / $lnew)}] $trim_w [expr {$lnew * $trim_stack}] $trim_stack $avt_n $abeta_n $sigma_w_n $stack_vt_factor]
-                if {$s <= $allowed} break
-            }
-            say "longer units: $trim_stack x $trim_w/$lnew um, predicted sigma [fmt $s 3] %"
-            set trim_l $lnew
-            set sigma $s
-        } else {
+        # Strong inversion: gm/ID goes as 1/sqrt(I*L), so sigma nearly as
+        # 1/L. The table's length is kept while it meets the allowed sigma
+        # without being more than 30 % better than needed.
+        set iu_table [dict get $study params iu]
+        set iu_next [expr {$iin / ($base + $top / 2.0)}]
+        set same [expr {abs($iu_next / $iu_table - 1.0) < 1e-3}]
+        if {$same && $sigma_table <= $allowed && $sigma_table >= 0.7 * $allowed} {
             set sigma $sigma_table
+        } else {
+            set sigma ""
+            for {set lnew 2.0} {$lnew <= 40.0} {set lnew [expr {$lnew + $trim_l_step}]} {
+                set gm [expr {$gm_id * sqrt($trim_l * $iu_table / ($lnew * $iu_next))}]
+                set s [unit_sigma $gm $trim_w [expr {$lnew * $trim_stack}] $trim_stack $avt_n $abeta_n $sigma_w_n $stack_vt_factor]
+                if {$s <= 0.95 * $allowed} {
+                    set sigma $s
+                    break
+                }
+            }
+            if {$sigma eq ""} {
+                say "NO UNIT LENGTH UP TO 40 UM MEETS THE ALLOWED SIGMA"
+                set lnew 40.0
+                set sigma $s
+            }
+            say "next unit: $trim_stack x $trim_w/[format %.1f $lnew] um, predicted sigma [fmt $sigma 3] % at [fmt [expr {$iu_next * 1e9}]] nA"
+            set trim_l [format %.1f $lnew]
         }
         lassign [largest_step $base $code_bits $g $sigma] code nominal spread worst_step
+        dict set verdict step $worst_step
+        dict set verdict step_ok [step_ok $worst_step $step_max]
         say "largest step: code $code to [expr {$code + 1}], [format %.3f $nominal] % nominal + 3*[format %.3f $spread] % = [format %.3f $worst_step] % (limit $step_max %, [expr {[step_ok $worst_step $step_max] ? "met" : "NOT MET"}])"
         set carry [expr {$top / 2}]
         say "  at the carry $carry to [expr {$carry + 1}]: sqrt([expr {2 * [units_switched $carry]}]) unit sigmas of a half step: [format %.3f [step_sigma_pct $carry $base $code_bits $g $sigma]] %"
@@ -667,6 +686,9 @@ proc potarc::sizing::run {dir} {
         say "smallest f(31) [format %.4f [dict get $cover f31]] MHz at [dict get $cover f31_at], margin [format %+.2f [dict get $cover margin_high]] %"
         say "common scale to centre the window k = 10 MHz/sqrt(f0*f31) = [format %.4f [dict get $cover scale]]; centred margin [format %+.2f [dict get $cover centred]] % a side"
         say [expr {[dict get $cover closes] ? "The trim window closes at every point." : "THE TRIM WINDOW DOES NOT CLOSE."}]
+        dict set verdict closes [dict get $cover closes]
+        dict set verdict margin_low [dict get $cover margin_low]
+        dict set verdict margin_high [dict get $cover margin_high]
 
         # product of terms, a cross-check only
         set rc [expr {($rppd_rsh_wcs / $rppd_rsh_bcs) * ($cmim_wcs / $cmim_bcs)}]
@@ -747,18 +769,27 @@ proc potarc::sizing::run {dir} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     source [file join [file dirname [file normalize [info script]]] potarc.tcl]
+
+    # -next writes the sizes for the next study run, even where the last
+    # table is stale or missing
+    set next [expr {[lindex $argv 0] eq "-next"}]
+    if {$next} {set argv [lrange $argv 1 end]}
     set out [expr {[llength $argv] ? [lindex $argv 0] : $potarc::sizing::home}]
+    set sources "spec.txt, devices.txt and the study tables"
+    if {!$next && [potarc::sizing::find_table $potarc::sizing::home study] eq ""} {
+        puts stderr "sizing: there is no study table in potarc/sizing; make study runs it"
+        exit 1
+    }
     set status [catch {potarc::sizing::run $potarc::sizing::home} result options]
     if {$status && [dict get $options -errorcode] eq {SIZING STALE}} {
-        # write the new sizes, so that the study can run at them
         lassign $result params message
-        potarc::sizing::write_params $out $params "spec.txt, devices.txt and the study tables"
+        potarc::sizing::write_params $out $params $sources
         puts stderr $message
-        exit 1
+        exit [expr {!$next}]
     }
     if {$status} {
         puts stderr $result
         exit 1
     }
-    potarc::sizing::write_params $out $result "spec.txt, devices.txt and the study tables"
+    potarc::sizing::write_params $out $result $sources
 }

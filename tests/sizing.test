@@ -245,4 +245,10 @@ test sizing-7.2 "the parameter files say that the script generated them" -body {
     }
 } -result {1 1}
 
+test sizing-7.3 "the committed study closes the window at every point with every step at most 2 % at three sigma" -body {
+    potarc::sizing::run $inputs
+    set v $potarc::sizing::verdict
+    list [dict get $v closes] [expr {[dict get $v margin_low] > 0}] [expr {[dict get $v margin_high] > 0}] [dict get $v step_ok]
+} -output * -match glob -result {1 1 1 1}
+
 cleanupTests
