@@ -13,11 +13,11 @@ set corners {
 }
 set codes {0 1 15 16 30 31}
 
-# Drift candidates: replica density and starving length. The replica's W/L
-# is scaled from the density-matched size, and the starving devices and
-# their references share one length.
+# Drift and line candidates: replica density and starving length. The
+# replica's W/L is scaled from the density-matched size, and the starving
+# devices and their references share one length.
 set candidates {}
-foreach density {0.25 0.5 1 2 4} {
+foreach density {0.5 1 1.5 2 3} {
     foreach lstarve {1 2 4} {
         lappend candidates [dict create density $density starve_l $lstarve]
     }
@@ -263,8 +263,8 @@ proc points {kind params} {
     } else {
         set i 0
         foreach candidate $candidates {
-            foreach {temp dvtn dvtp} {-40 0 0 27 0 0 125 0 0 27 0.05 0 27 0 0.05} {
-                lappend list [list c${i}_${temp}_${dvtn}_$dvtp tt $temp 3.3 $dvtn $dvtp $candidate 16]
+            foreach {temp vdd dvtn dvtp} {-40 3.3 0 0 27 3.3 0 0 125 3.3 0 0 27 3.0 0 0 27 3.6 0 0 27 3.3 0.05 0 27 3.3 0 0.05} {
+                lappend list [list c${i}_${temp}_${vdd}_${dvtn}_$dvtp tt $temp $vdd $dvtn $dvtp $candidate 16]
             }
             incr i
         }
@@ -315,7 +315,7 @@ if {$kind eq "main"} {
     puts "# unit gm_id [format %.5g $gm] vgs [format %.5g $vgs]"
     puts "# corner mos res cap temp vdd code [join $keys] vgs_n vsg_p vgate"
 } else {
-    puts "# density starve_l temp dvtn dvtp code [join $keys] vgs_n vsg_p vgate"
+    puts "# density starve_l temp vdd dvtn dvtp code [join $keys] vgs_n vsg_p vgate"
 }
 set failed 0
 foreach point [points $kind $params] {
@@ -346,7 +346,7 @@ foreach point [points $kind $params] {
         if {$kind eq "main"} {
             puts "$corner [dict get $corners $corner] $temp $vdd $code [join $values] [join $op]"
         } else {
-            puts "[dict get $candidate density] [dict get $candidate starve_l] $temp $dvtn $dvtp $code [join $values] [join $op]"
+            puts "[dict get $candidate density] [dict get $candidate starve_l] $temp $vdd $dvtn $dvtp $code [join $values] [join $op]"
         }
     }
 }

@@ -363,27 +363,33 @@ proc potarc::sizing::point_exponent {table corner temp vdd} {
     return $gs
 }
 
-# Drift choice: the candidate with the least largest drift from 27 C
-proc potarc::sizing::choose_drift {table vtn vtp} {
+# Drift and line choice: the candidate whose worse of drift over its
+# limit and line sensitivity over its limit is least
+proc potarc::sizing::choose_drift {table vtn vtp {drift_limit 8.0} {line_limit 3.0}} {
     set candidates {}
-    foreach row [rows $table temp 27 dvtn 0 dvtp 0] {
+    foreach row [rows $table temp 27 vdd 3.3 dvtn 0 dvtp 0] {
         set density [dict get $row density]
         set lstarve [dict get $row starve_l]
         set f27 [dict get $row f_mhz]
+        set at [list density $density starve_l $lstarve]
         set drifts {}
         foreach temp {-40 125} {
-            set r [one $table density $density starve_l $lstarve temp $temp dvtn 0 dvtp 0]
+            set r [one $table {*}$at temp $temp vdd 3.3 dvtn 0 dvtp 0]
             lappend drifts [expr {100.0 * ([dict get $r f_mhz] / $f27 - 1.0)}]
         }
-        set rn [one $table density $density starve_l $lstarve temp 27 dvtn 0.05 dvtp 0]
-        set rp [one $table density $density starve_l $lstarve temp 27 dvtn 0 dvtp 0.05]
-        lappend candidates [dict create density $density starve_l $lstarve \
-            cold [lindex $drifts 0] hot [lindex $drifts 1] \
-            drift [expr {max(abs([lindex $drifts 0]), abs([lindex $drifts 1]))}] \
+        set f30 [dict get [one $table {*}$at temp 27 vdd 3.0 dvtn 0 dvtp 0] f_mhz]
+        set f36 [dict get [one $table {*}$at temp 27 vdd 3.6 dvtn 0 dvtp 0] f_mhz]
+        set line [expr {100.0 * ($f36 - $f30) / 0.6 / $f27}]
+        set rn [one $table {*}$at temp 27 vdd 3.3 dvtn 0.05 dvtp 0]
+        set rp [one $table {*}$at temp 27 vdd 3.3 dvtn 0 dvtp 0.05]
+        set drift [expr {max(abs([lindex $drifts 0]), abs([lindex $drifts 1]))}]
+        lappend candidates [dict create density $density starve_l $lstarve f27 $f27 \
+            cold [lindex $drifts 0] hot [lindex $drifts 1] drift $drift line $line \
+            score [expr {max($drift / $drift_limit, abs($line) / $line_limit)}] \
             sn [sensitivity $f27 [dict get $rn f_mhz] $vtn [expr {$vtn + 0.05}]] \
             sp [sensitivity $f27 [dict get $rp f_mhz] $vtp [expr {$vtp + 0.05}]]]
     }
-    list [worst $candidates drift least] $candidates
+    list [worst $candidates score least] $candidates
 }
 
 # Output
@@ -473,7 +479,7 @@ proc potarc::sizing::run {dir} {
     if {$study eq "" && $drift ne ""} {
         # before the main study, centre tt on the drift study's chosen candidate
         lassign [choose_drift $drift $vtn_nom $vtp_nom] pick
-        set f16 [dict get [one $drift density [dict get $pick density] starve_l [dict get $pick starve_l] temp 27 dvtn 0 dvtp 0] f_mhz]
+        set f16 [dict get $pick f27]
         set r1 [expr {[dict get $drift params r1_ohms] * $f16 / ($frequency / 1e6)}]
         set scale_note "scaled by f(16)/10 MHz = [fmt [expr {$f16 / ($frequency / 1e6)}]] from the drift study at tt"
     }
@@ -524,13 +530,13 @@ proc potarc::sizing::run {dir} {
     set starve_l [dict get $first starve_l]
     if {$drift ne ""} {
         lassign [choose_drift $drift $vtn_nom $vtp_nom] pick candidates
-        say "drift study (tt, 3.3 V, code 16), candidates as density factor, starving L: drift at -40 and 125 C against 27 C, and S for NMOS and PMOS thresholds"
+        say "drift study (tt, code 16), candidates as density factor and starving L: drift at -40 and 125 C against 27 C, line from 3.0 to 3.6 V, S for NMOS and PMOS thresholds"
         foreach c $candidates {
-            say "  [dict get $c density] x, L [dict get $c starve_l] um: [format %+.2f [dict get $c cold]] % / [format %+.2f [dict get $c hot]] %, S(VTN) [format %+.3f [dict get $c sn]], S(VTP) [format %+.3f [dict get $c sp]]"
+            say "  [dict get $c density] x, L [dict get $c starve_l] um: [format %+.2f [dict get $c cold]] % / [format %+.2f [dict get $c hot]] %, line [format %+.2f [dict get $c line]] %/V, S(VTN) [format %+.3f [dict get $c sn]], S(VTP) [format %+.3f [dict get $c sp]]"
         }
         set density [dict get $pick density]
         set starve_l [dict get $pick starve_l]
-        say "chosen: density factor $density, starving L $starve_l um (least largest drift, [format %.2f [dict get $pick drift]] %)"
+        say "chosen: density factor $density, starving L $starve_l um (least of the larger of drift/8 % and line/(3 %/V): drift [format %.2f [dict get $pick drift]] %, line [format %+.2f [dict get $pick line]] %/V)"
     }
     set m2n_wl [expr {$m2n_wl * $density}]
     set m2p_wl [expr {$m2p_wl * $density}]
