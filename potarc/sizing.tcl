@@ -580,10 +580,15 @@ proc potarc::sizing::run {dir} {
             }
             if {[dict get [coverage $pts [expr {$frequency / 1e6}]] centred] >= $cover_margin} {set best $a}
         }
-        if {$best eq ""} {
+        # the table's base stays while its own centred margin is within 2 %
+        # above the aim, so that the study settles
+        set own [dict get $cover centred]
+        if {$own >= $cover_margin && $own <= $cover_margin + 2.0} {
+            say "base A = B = $base kept: its centred coverage margin [format %.2f $own] % is within 2 % above the aim of $cover_margin %"
+        } elseif {$best eq ""} {
             say "no even base count from 60 to 200 leaves $cover_margin % of centred coverage margin"
         } else {
-            say "base A = B = $best: the largest even count whose centred coverage margin stays at least $cover_margin %"
+            say "base A = B = $best: the largest even count whose centred coverage margin stays at least $cover_margin %, predicted with g"
             set base $best
         }
         set range [trim_range $base $code_bits]

@@ -176,6 +176,17 @@ test sizing-5.6 "nothing to pick from fails" -body {
     worst {} v greatest
 } -returnCodes error -result "sizing: nothing to pick the greatest v from"
 
+test sizing-5.7 "the drift choice takes the least worse of drift/8 % and line/(3 %/V), candidate first" -body {
+    # density 1: drift 1 %, line 0.83 %/V, score 0.278; density 2: drift 3 %, score 0.375
+    lassign [potarc::sizing::choose_drift [read_table [file join $cases drift_first.txt]] 0.578 0.667] pick
+    list [dict get $pick density] [format %.3f [dict get $pick score]] [format %.3f [dict get $pick line]]
+} -result {1 0.278 0.833}
+
+test sizing-5.8 "the drift choice, candidate last" -body {
+    lassign [potarc::sizing::choose_drift [read_table [file join $cases drift_last.txt]] 0.578 0.667] pick
+    dict get $pick density
+} -result 1
+
 # 6. input files
 
 test sizing-6.1 "the committed specification reads with every key and its source" -body {

@@ -7,15 +7,15 @@ set params [dict create \
     copy_ratio 0.6154 \
     fold_l 4.0 \
     fold_w 2.0 \
-    iu 1.388e-08 \
-    m2n_l 0.982 \
+    iu 1.435e-08 \
+    m2n_l 1.309 \
     m2n_w 0.812 \
     m2n_wl 0.4138 \
-    m2p_l 0.509 \
+    m2p_l 0.679 \
     m2p_w 0.812 \
     m2p_wl 0.7974 \
-    r1_ohms 1840451.2 \
-    r1_seg_l 75.23 \
+    r1_ohms 1780488.8 \
+    r1_seg_l 72.77 \
     r1_segments 48 \
     r1_w 0.5 \
     ref_n_w 1.0 \
@@ -23,7 +23,7 @@ set params [dict create \
     ref_scale 4 \
     replica_wmin 0.5 \
     stages 5 \
-    starve_l 2 \
+    starve_l 4 \
     sw_n_l 0.5 \
     sw_n_w 1.0 \
     sw_p_l 0.5 \
