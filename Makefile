@@ -1,7 +1,7 @@
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON = python3
 
-.PHONY: all layout test signoff pictures clean sizing sizing-check study study-drift study-main
+.PHONY: all layout test signoff pictures clean sizing sizing-check study study-drift study-main study-cross
 
 all: layout
 
@@ -33,7 +33,8 @@ sizing-check:
 	diff -u potarc/sizing/params.tcl build/sizing/params.tcl
 
 # The sizing study: the drift candidates, the sizes they choose, then every
-# corner, temperature and supply at those sizes, one ngspice thread a run
+# corner, temperature and supply at those sizes, one ngspice thread a run.
+# study-cross runs the crossings of passives against transistors once.
 JOBS ?= 4
 REV := $(shell git rev-parse --short HEAD)
 study: study-drift
@@ -41,14 +42,14 @@ study: study-drift
 	$(MAKE) study-main
 	tclsh potarc/sizing.tcl
 
-study-drift study-main: study-%:
+study-drift study-main study-cross: study-%:
 	rm -rf build/study/$*
 	mkdir -p build/study/$*
 	tclsh benches/study_sizing.tcl decks $* potarc/sizing/params.tcl build/study/$* > build/study/$*.list
 	PDK=ihp-sg13g2 OMP_NUM_THREADS=1 xargs -P $(JOBS) -I{} sh -c 'cd {} && ngspice -b run.sp > run.log 2>&1' < build/study/$*.list
 	tclsh benches/study_sizing.tcl table $* potarc/sizing/params.tcl build/study/$* $(REV) > build/study/$*.txt
-	rm -f potarc/sizing/$(if $(filter main,$*),study,drift).*.txt
-	mv build/study/$*.txt potarc/sizing/$(if $(filter main,$*),study,drift).$(REV).txt
+	rm -f potarc/sizing/$(subst main,study,$*).*.txt
+	mv build/study/$*.txt potarc/sizing/$(subst main,study,$*).$(REV).txt
 
 signoff: layout
 	signoff run signoff/primitives.toml

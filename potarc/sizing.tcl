@@ -744,6 +744,21 @@ proc potarc::sizing::run {dir} {
             say "$label: [format %+.2f [dict get $lo v]] at [dict get $lo at], [format %+.2f [dict get $hi v]] at [dict get $hi at]"
         }
 
+        set cross_file [find_table $dir cross]
+        if {$cross_file ne ""} {
+            set cross [read_table $cross_file]
+            set same [expr {[dict get $cross params] eq [dict get $study params]}]
+            say "\n== Crossings of passives against transistors at 3.0 V ([file tail $cross_file], [expr {$same ? "at these sizes" : "AT OTHER SIZES"}])"
+            foreach point [points $cross] {
+                lassign $point corner temp vdd
+                set f0 [dict get [one $cross corner $corner temp $temp vdd $vdd code 0] f_mhz]
+                set f31 [dict get [one $cross corner $corner temp $temp vdd $vdd code 31] f_mhz]
+                set row [lindex [rows $cross corner $corner temp $temp vdd $vdd code 0] 0]
+                say [format "  %-3s (%s %s %s) %4s C: f(0) %7.4f MHz, margin %+6.2f %%; f(31) %7.4f MHz, margin %+6.2f %%" \
+                    $corner [dict get $row mos] [dict get $row res] [dict get $row cap] $temp $f0 [expr {100.0 * ($frequency / 1e6 / $f0 - 1)}] $f31 [expr {100.0 * ($f31 / ($frequency / 1e6) - 1)}]]
+            }
+        }
+
         say "\n== Start-up from the trim array's gate charge"
         set cox [expr {$eps0 * $eps_ox / ($tox_n * 1e-6) * 1e-12}]
         set cold [one $study corner ss temp -40 vdd $vdd_min code 0]
