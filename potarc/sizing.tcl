@@ -523,7 +523,7 @@ proc potarc::sizing::run {dir} {
     say "IN = (VDD - VGS)/R1 = [fmt [expr {$in * 1e6}]] uA, IP = (VDD - VSG)/R1 = [fmt [expr {$ip * 1e6}]] uA"
     set m2n_wl [expr {$sw_n_w / $sw_n_l * $in_eq / $is}]
     set m2p_wl [expr {$sw_p_w / $sw_p_l * $ip_eq / $is}]
-    say "M2N W/L = (W/L)sw,N * IN/IS = [fmt $m2n_wl], M2P W/L = (W/L)sw,P * IP/IS = [fmt $m2p_wl] (the switches' density at their trip points)"
+    say "M2N W/L = (W/L)sw,N * IN/IS = [fmt $m2n_wl], M2P W/L = (W/L)sw,P * IP/IS = [fmt $m2p_wl], with IN and IP at the equation's R1 (the switches' density at their trip points)"
 
     # drift choice
     set density [dict get $first density]
@@ -555,8 +555,7 @@ proc potarc::sizing::run {dir} {
     set iin [expr {($in + $ip) * $copy_ratio}]
     set trim_l [dict get $first trim_l]
     if {$study ne ""} {set trim_l [dict get $study params trim_l]}
-    set range [trim_range $base $code_bits]
-    say "IS = (IN + IP)*copy*(A + code)/(B + $top - code), A = B = $base units: range (1 + $top/A)*(1 + $top/B) = [fmt $range 5]"
+    say "IS = $ref_scale*copy*(IN + IP)*(A + code)/(B + $top - code), A = B base units, one unit a code step on each side"
 
     set sigma ""
     set g 1.0
@@ -591,7 +590,6 @@ proc potarc::sizing::run {dir} {
             say "base A = B = $best: the largest even count whose centred coverage margin stays at least $cover_margin %, predicted with g"
             set base $best
         }
-        set range [trim_range $base $code_bits]
 
         # unit sigma the step allows, then the unit's length for it
         set allowed ""
@@ -640,6 +638,7 @@ proc potarc::sizing::run {dir} {
         set carry [expr {$top / 2}]
         say "  at the carry $carry to [expr {$carry + 1}]: sqrt([expr {2 * [units_switched $carry]}]) unit sigmas of a half step: [format %.3f [step_sigma_pct $carry $base $code_bits $g $sigma]] %"
     }
+    say "range (1 + $top/A)*(1 + $top/B) = [fmt [trim_range $base $code_bits] 5] at A = B = $base"
     set iu [expr {$iin / ($base + $top / 2.0)}]
     say "unit current Iu = (IN + IP)*copy/(B + $top/2) = [fmt [expr {$iu * 1e9}]] nA"
     set ltotal [expr {$trim_l * $trim_stack}]

@@ -7,7 +7,7 @@ set params [dict create \
     copy_ratio 0.6154 \
     fold_l 4.0 \
     fold_w 2.0 \
-    iu 1.08e-08 \
+    iu 1.094e-08 \
     m2n_l 1.309 \
     m2n_w 0.812 \
     m2n_wl 0.4138 \
@@ -28,8 +28,8 @@ set params [dict create \
     sw_n_w 1.0 \
     sw_p_l 0.5 \
     sw_p_w 2.0 \
-    trim_base 138 \
-    trim_base_fingers 69 \
+    trim_base 136 \
+    trim_base_fingers 68 \
     trim_base_stack 3 \
     trim_l 7.5 \
     trim_stack 6 \
