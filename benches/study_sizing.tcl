@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Sizing study of the ring at the sizing script's sizes: decks, then the table
-#   study_sizing.tcl decks main|drift PARAMS OUTDIR
-#   study_sizing.tcl table main|drift PARAMS OUTDIR REV
+#   study_sizing.tcl decks main|drift|cross PARAMS OUTDIR
+#   study_sizing.tcl table main|drift|cross PARAMS OUTDIR REV
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. potarc potarc.tcl]

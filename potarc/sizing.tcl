@@ -1,8 +1,5 @@
-# Sizing of the ring oscillator: the sizes the schematics use, from the
-# specification, the kit's device facts and the simulated sizing study.
-#   tclsh potarc/sizing.tcl ?OUTDIR?
-# prints every derived value with its equation and writes params.spice and
-# params.tcl into OUTDIR (potarc/sizing when not given).
+# Sizing of the ring oscillator, from the specification, the kit's facts and the study
+#   tclsh potarc/sizing.tcl ?-next? ?OUTDIR?
 
 namespace eval potarc::sizing {
     namespace export read_facts read_table frequency_current sensitivity exponent \
@@ -701,7 +698,7 @@ proc potarc::sizing::run {dir} {
         dict set verdict margin_high [dict get $cover margin_high]
 
         # product of terms, a cross-check only
-        set rc [expr {($rppd_rsh_wcs / $rppd_rsh_bcs) * ($cmim_wcs / $cmim_bcs)}]
+        set rc [expr {(double($rppd_rsh_wcs) / $rppd_rsh_bcs) * (double($cmim_wcs) / $cmim_bcs)}]
         set spread0 [expr {[dict get $cover f0] / [tcl::mathfunc::min {*}[lmap r [rows $study code 0] {dict get $r f_mhz}]]}]
         set tterm 1.0
         set vterm 1.0
