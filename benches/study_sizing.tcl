@@ -177,10 +177,12 @@ proc control {p codes meas vdd} {
     lappend c "let vgate = v(xi)"
     lappend c "echo \"op vgs_n \$&vgs_n vsg_p \$&vsg_p vgate \$&vgate\""
 
-    # first estimate from IS/(N*CN*VSW) at the operating point, high by a third
+    # First estimate from IS/(N*CN*VSW) at the operating point, taken 60 %
+    # high: the node carries less than the budget's 40 fF, and 35 % left the
+    # step too long by 0.04 % at ff and 125 C
     set side [dict get $p cn_w]
     set cn [expr {1.5e-15 * $side * $side + 4 * 40e-18 * $side + 10e-15}]
-    lappend c "let first = 1.35 * [dict get $p ref_scale] * i(vso) / ([dict get $p stages] * $cn * (2 * $vdd - vgs_n - vsg_p))"
+    lappend c "let first = 1.6 * [dict get $p ref_scale] * i(vso) / ([dict get $p stages] * $cn * (2 * $vdd - vgs_n - vsg_p))"
     lappend c "save v(n1) i(vso) i(vsx) i(vdd) i(vring) i(vrn) i(vrp)"
     lappend c "set f_est = \$&first"
     set previous ""
@@ -195,7 +197,7 @@ proc control {p codes meas vdd} {
             lappend c "set f_est = \$&next"
             lappend c "let tstop = 0.3e-6 + 22/(\$f_est/1.1)"
         } else {
-            lappend c "let tstop = 0.3e-6 + 22/(\$f_est/1.6)"
+            lappend c "let tstop = 0.3e-6 + 22/(\$f_est/1.9)"
         }
         lappend c "let tstep = 1/(2000 * \$f_est)"
         lappend c "set tstep_s = \$&tstep"

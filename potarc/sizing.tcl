@@ -310,6 +310,21 @@ proc potarc::sizing::read_table {path} {
     dict create params $params unit $unit rows $rows
 }
 
+# Every frequency of a table must come from time steps of at most a
+# two-thousandth of its period
+proc potarc::sizing::check_steps {table name} {
+    foreach row [dict get $table rows] {
+        # period in ps
+        set period [expr {1e6 / [dict get $row f_mhz]}]
+        if {[dict get $row step_ps] * 2000.0 > $period} {
+            set at [lmap key {corner density temp vdd code} {
+                expr {[dict exists $row $key] ? "$key [dict get $row $key]" : [continue]}
+            }]
+            error "sizing: $name: the step of [dict get $row step_ps] ps is longer than a two-thousandth of the period [format %.2f [expr {$period / 1000.0}]] ns ([join $at {, }])"
+        }
+    }
+}
+
 # The one table of a kind in the folder, study.REV.txt or drift.REV.txt
 proc potarc::sizing::find_table {dir kind} {
     set found [glob -nocomplain -directory $dir $kind.*.txt]
@@ -440,6 +455,9 @@ proc potarc::sizing::run {dir} {
     set study_file [find_table $dir study]
     set drift [expr {$drift_file eq "" ? "" : [read_table $drift_file]}]
     set study [expr {$study_file eq "" ? "" : [read_table $study_file]}]
+    foreach table [list $drift $study] file [list $drift_file $study_file] {
+        if {$table ne ""} {check_steps $table [file tail $file]}
+    }
 
     say "== Ring"
     set vsw [expr {2.0 * $vdd_nom - $vtn_nom - $vtp_nom - 2.0 * $vov_trip}]

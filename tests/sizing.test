@@ -229,6 +229,14 @@ test sizing-6.7 "a study table with a short row fails" -body {
     read_table [file join $cases study_short.txt]
 } -returnCodes error -result "sizing: study_short.txt:4: the row does not match the table's columns"
 
+test sizing-6.8 "a step longer than a two-thousandth of the period fails, naming the point" -body {
+    potarc::sizing::check_steps [read_table [file join $cases study_step.txt]] study_step.txt
+} -returnCodes error -result "sizing: study_step.txt: the step of 52.67 ps is longer than a two-thousandth of the period 105.29 ns (corner ff, temp 125, vdd 3.6, code 0)"
+
+test sizing-6.9 "steps of exactly and just below a two-thousandth of the period pass" -body {
+    potarc::sizing::check_steps [read_table [file join $cases study_step_ok.txt]] study_step_ok.txt
+} -result {}
+
 # 7. the committed parameter file is what the script writes now
 
 test sizing-7.1 "the sizing run writes the committed parameter files" -body {
