@@ -23,12 +23,12 @@ The primitives (inv_starved, mirror_cc, pair_id, res_array, cap_array, ring_ptap
      - A linear 5-bit trim cannot span the corner spread. The spread to cover was estimated at 1.65 (R·C 1.494, temperature 1.06, MOS 1.03, supply 1.01), while a linear binary trim whose largest step is 2 % reaches at most 1.62, and the planned 1.9 % step reached 1.59.
      - Blocks trim_range_low or trim_range_high in both oscillators.
      - The trim mirror is binary-weighted on its input and its output, which gives a range of 1.72 at a largest nominal step of 1.78 %. That covers the spread of 1.42 simulated for the ring on VDD, and coverage is checked directly at every corner (row 15). A second output that lowered VRING was tried first and gave only 1.55. The relaxation oscillator keeps a two-output trim, because there the two terms multiply exactly (the architecture, section The relaxation oscillator).
-     - Trim bench at slow_cold and fast_hot from -40 °C to 125 °C, with the ring's benches (not built yet). The sizing study (the sizing study run at e88a275) checks coverage directly at all 45 corner, temperature and supply points (*Sizing of the ring oscillator*, section Coverage), and tests sizing-3.1, sizing-4.1 to sizing-4.5 and sizing-7.3 hold the range, the coverage check and the committed study's result.
+     - Trim bench at slow_cold and fast_hot from -40 °C to 125 °C, with the ring's benches (not built yet). The sizing study (the sizing study run at 479b611) checks coverage directly at all 45 corner, temperature and supply points (*Sizing of the ring oscillator*, section Coverage), and tests sizing-3.1, sizing-4.1 to sizing-4.5 and sizing-7.3 hold the range, the coverage check and the committed study's result.
    * - 3
      - The step at code 0 is larger than the unit current over the base current. Trip voltages rise with IS, so f goes as IS to a power g of about 1.07 at tt and 1.10 at fast_hot. A 1.9 % unit then gives a step of 2.04 % at tt and 2.10 % at fast_hot.
      - Blocks trim_step.
      - The sizing script takes g from simulation at each point and sizes the step where it is largest. The exploratory runs gave g between 0.9 and 1.0, but the extracted design decides.
-     - trim_step at fast_hot on the trim bench, with the ring's benches (not built yet). The sizing study (the sizing study run at e88a275) gives g at every point from three code pairs, and the largest step uses the largest g (*Sizing of the ring oscillator*, section Trim step). Tests sizing-2.1 (known exponents 1.0 and 0.9), sizing-2.2 and sizing-3.4.
+     - trim_step at fast_hot on the trim bench, with the ring's benches (not built yet). The sizing study (the sizing study run at 479b611) gives g at every point from three code pairs, and the largest step uses the largest g (*Sizing of the ring oscillator*, section Trim step). Tests sizing-2.1 (known exponents 1.0 and 0.9), sizing-2.2 and sizing-3.4.
    * - 4
      - A starving mirror cut to half width cannot fail supply_current. With the output device halved, calibration ends at code 31 near 6 MHz and about 15 µA. With the input device halved it ends at code 0, still well below 40 µA. A planted fault judged on supply_current alone would never be caught.
      - The faults check fails.
@@ -38,7 +38,7 @@ The primitives (inv_starved, mirror_cc, pair_id, res_array, cap_array, ring_ptap
      - The supply budget left branches out. With the trim output, a 1:1 PMOS reference and crowbar current counted, the total came to about 34 µA at tt and 39 µA at slow_cold, not the 20 µA claimed.
      - Margin on supply_current.
      - The starving references carry IS/4, and crowbar current and every branch are in the budget, now 29 µA at tt against 40 µA (the architecture, section Budgets at the typical corner, 10 MHz). Of that, 22.3 µA was simulated at 10.6 MHz with ideal summing.
-     - Current bench at every corner, with the ring's benches (not built yet). The sizing study (the sizing study run at e88a275) gives the supply current at 10 MHz at tt, slow_cold and fast_hot with every branch (*Sizing of the ring oscillator*, section Supply and line).
+     - Current bench at every corner, with the ring's benches (not built yet). The sizing study (the sizing study run at 479b611) gives the supply current at 10 MHz at tt, slow_cold and fast_hot with every branch (*Sizing of the ring oscillator*, section Supply and line).
    * - 6
      - EN low was not a defined state. The start-up branch stayed on and fought the EN switch while the loop sat at zero current. VRING collapsed, both level-shifter inputs fell, and the cross-coupled latch kept OUT high if EN fell while OUT was high.
      - Breaks the port table's promise that OUT is low with EN low.
@@ -53,7 +53,7 @@ The primitives (inv_starved, mirror_cc, pair_id, res_array, cap_array, ring_ptap
      - The line budget did not add up. 15 mV of VRING at 55 %/V plus 1 % of IS over 0.6 V already makes 3.05 %/V, over the limit, where 1.5 %/V was claimed.
      - Margin on line_sensitivity.
      - Superseded by the ring on VDD, which has no rail to share out. The target is now 1.5 %/V against the 3 %/V limit. The exploratory runs stayed within 1.5 %/V with ideal summing, and the summing mirrors add a term of their own, which the line bench measures.
-     - Line bench at all three corners, with the ring's benches (not built yet). The sizing study (the sizing study run at e88a275) gives the line sensitivity at codes 0, 16 and 31 at every process corner and temperature (*Sizing of the ring oscillator*, section Supply and line).
+     - Line bench at all three corners, with the ring's benches (not built yet). The sizing study (the sizing study run at 479b611) gives the line sensitivity at codes 0, 16 and 31 at every process corner and temperature (*Sizing of the ring oscillator*, section Supply and line).
    * - 9
      - CI would not finish in 60 minutes on two cores. About 730 transients of 10 µs or more would leave under 10 s for each.
      - Blocks the CI time limit.
@@ -83,27 +83,27 @@ The primitives (inv_starved, mirror_cc, pair_id, res_array, cap_array, ring_ptap
      - The trim step had no room for mismatch. With a one-sided trim at 1.95 % per code, the smallest unit carries about 27 nA with a current sigma near 4 %. The step at code 0 then fails in about 35 % of dies, and the carry from 15 to 16 has a sigma near 22 %, which fails another 8 %. The Monte Carlo bench ran at one code only, so nothing measured this.
      - trim_step on silicon.
      - A two-sided binary-weighted trim, with output units added and input units taken away as the code rises, reaches 1.72 at a largest nominal step of 1.78 %. The unit sizes come from the mismatch study, and the largest step over 40 seeds is a row of our own.
-     - Our own Monte Carlo trim-step row (the trim bench's short form on each of 40 seeds), with the Monte Carlo bench (not built yet). The sizing script sizes the units for the sigma that the step allows at every code (the sizing study run at e88a275, *Sizing of the ring oscillator*, section Trim step), with tests sizing-3.7 to sizing-3.10, and benches/study_unit_mc.sh checks the unit sigma by Monte Carlo.
+     - Our own Monte Carlo trim-step row (the trim bench's short form on each of 40 seeds), with the Monte Carlo bench (not built yet). The sizing script sizes the units for the sigma that the step allows at every code (the sizing study run at 479b611, *Sizing of the ring oscillator*, section Trim step), with tests sizing-3.7 to sizing-3.10, and benches/study_unit_mc.sh checks the unit sigma by Monte Carlo.
    * - 15
      - The coverage product treats correlated terms as independent. The exploratory runs' own terms (R·C 1.494, temperature 1.046, MOS 1.018, supply 1.008) multiply to 1.60, above the 1.547 range at fast_hot, yet the simulated spread at code 0 is 1.50 and direct coverage passes by 5.4 %. Sizing to the product would need a 2.16 % step, which fails trim_step.
      - trim_step, or a fallback that is not needed.
      - Coverage is checked directly at every corner, temperature and supply from the simulated table, and the product is kept only as a hand cross-check (the architecture, section Sizing script).
-     - Tests sizing-4.1 to sizing-4.4: correlated corner data just inside and just past the limit, where the product of terms fails and direct coverage passes. The sizing study (the sizing study run at e88a275) prints the product beside the direct check.
+     - Tests sizing-4.1 to sizing-4.4: correlated corner data just inside and just past the limit, where the product of terms fails and direct coverage passes. The sizing study (the sizing study run at 479b611) prints the product beside the direct check.
    * - 16
      - The trim step's margin for mismatch was overstated. At tt with a unit sigma of 2 %, the step from 15 to 16 is 1.75 % nominal, and its sigma is √62 × 2 % × 0.87 % = 0.137 %, more than half of the 0.25 % margin. 3.2 % of seeds go over 2 % at that step and 0.5 % at the step from 7 to 8, so a 40-seed row fails in about 78 % of seed sets.
      - Our own Monte Carlo trim-step row, and trim_step on silicon.
      - The trim units are sized for a unit sigma of 1.1 % or less, as series stacks of long narrow devices in strong inversion with about 27 µm² of gate each. mirror_cc takes a stack count for this.
-     - Our own Monte Carlo trim-step row, with the Monte Carlo bench (not built yet). The unit sizing of the sizing script (the sizing study run at e88a275), with test sizing-3.8 (the carry at a unit sigma of 2 % gives 0.136 %; the 0.137 % above rounds the half step to 0.87 %) and sizing-3.9. The stack count of mirror_cc is drawn now and covered by the mirror_p_stack sample (LVS and the mirror_p_ratio row of the primitives configuration).
+     - Our own Monte Carlo trim-step row, with the Monte Carlo bench (not built yet). The unit sizing of the sizing script (the sizing study run at 479b611), with test sizing-3.8 (the carry at a unit sigma of 2 % gives 0.136 %; the 0.137 % above rounds the half step to 0.87 %) and sizing-3.9. The stack count of mirror_cc is drawn now and covered by the mirror_p_stack sample (LVS and the mirror_p_ratio row of the primitives configuration).
    * - 17
      - Start-up misses 5 µs at slow_cold. Weak-inversion units of about 100 µm² each put about 23,000 µm² of gate on the trim array's gate, which EN holds at VSS. Raising it by 0.15 V takes about 16 pC from 3.5 µA, or 4.6 µs, and settling adds about 1 µs, so start-up takes 5.6 µs at slow_cold and 4 µs at tt.
      - Blocks startup at slow_cold, and strains the 2 µs budget and the area row.
      - Stacked units cut the gate charge to about 3 pC, or about 2 µs. Start-up is budgeted from the gate charge, and a precharge pulse on the rising edge of EN is added if it is still over 2 µs (the architecture, section Resilient bias cell).
-     - Start-up bench at all three corners, with the ring's benches (not built yet). The sizing script prints the trim gate's charge and its charging time at slow_cold (the sizing study run at e88a275, *Sizing of the ring oscillator*, section Start-up).
+     - Start-up bench at all three corners, with the ring's benches (not built yet). The sizing script prints the trim gate's charge and its charging time at slow_cold (the sizing study run at 479b611, *Sizing of the ring oscillator*, section Start-up).
    * - 18
      - The N replica's current density would be set by trim matching. If M2N were the trim mirror's input array, its units would run at an inversion coefficient near 0.1 against about 13 for the ring's switching NMOS. VGS would then be 0.54 V instead of about 0.75 V, the sum's supply slope would fall by 1.6 %/V, and the line sensitivity would come to about -2.3 %/V against the 3 %/V limit.
      - Margin on line_sensitivity.
      - M2N is a device of its own at the switching density. Its current is copied and folded into the trim input, which adds about 2 µA to the budget.
-     - Line bench at all three corners, with the ring's benches (not built yet). M2N and M2P are devices of their own in the sizing study (the sizing study run at e88a275), at the density the drift study chose, and the study's line sensitivity is in *Sizing of the ring oscillator*, section Supply and line.
+     - Line bench at all three corners, with the ring's benches (not built yet). M2N and M2P are devices of their own in the sizing study (the sizing study run at 479b611), at the density the drift study chose, and the study's line sensitivity is in *Sizing of the ring oscillator*, section Supply and line.
    * - 19
      - With EN low, the output stage's input can float to mid-supply and draw crowbar current. When EN falls, the bias gates go to their off rails and no starving device conducts. EN holds one ring node low, and the other four float on about 50 fF each. If out_stage takes its input from one of those four, leakage can pull it to mid-supply within tens of milliseconds. The first squaring inverter then conducts continuously while OUT stays low, and the disabled bench, which measures within microseconds of EN falling, still passes.
      - Breaks the port table's promise of leakage only with EN low (the architecture, section The ring oscillator).
@@ -231,9 +231,9 @@ These cases were found while the sizing script and its study were built. Each wa
      - Fix, or reason for none
      - Covered by
    * - S1
-     - With each trim bit drawn as one device of the bit's whole width, the current step from code 15 to 16 read 4.3 % at ss, -40 °C and 3.0 V against 1.75 % nominal. The 8 µm bit carries more current per micron than the 0.5 µm units (a narrow-width effect).
+     - With each trim bit drawn as one device of the bit's whole width, the current step from code 15 to 16 read 4.3 % at ss, -40 °C and 3.0 V in a trial run of the study, against 1.75 % nominal. The 8 µm bit carries more current per micron than the 0.5 µm units (a narrow-width effect).
      - Would break trim_step.
-     - Every unit is one finger of the unit's width in the study, and the layout must draw every unit and every base finger alike. The current steps now read 1.70 % to 1.76 % at A = 100 against 1.75 % to 1.78 % nominal.
+     - Every unit is one finger of the unit's width in the study, and the layout must draw every unit and every base finger alike. In the main study at A = 100 the current steps read 1.70 % to 1.76 %, against 1.75 % and 1.78 % nominal.
      - The main study's current steps at codes 0 to 1 and 15 to 16, at every point.
    * - S2
      - A base drawn as one wide device in a stack of two, beside units in stacks of six, compressed the step at code 0 from 1.78 % to 1.42 % in current, because the shorter base has more channel-length modulation at the output's drain voltage.
@@ -241,7 +241,7 @@ These cases were found while the sizing script and its study were built. Each wa
      - The base is fingers of the unit's width in a stack of three, and its count is A·3/6, so A is even. The step check uses the formula's ratio with the largest simulated g, which is the larger of the two while the simulated current steps stay below the formula's.
      - The main study's current steps, and test sizing-3.2.
    * - S3
-     - The drift study alone chose a replica density (2 times the matched W/L) whose line sensitivity was +3.2 %/V at tt and about +6.7 %/V at ss and -40 °C.
+     - The drift study alone chose a replica density (2 times the matched W/L) whose line sensitivity was +3.19 %/V at tt in the later drift and line study, and about +6.7 %/V at ss and -40 °C in a main study run at that density, which was stopped once this was seen.
      - Blocks line_sensitivity.
      - The drift study runs 3.0 V and 3.6 V as well, and the choice takes the candidate whose larger of drift over 8 % and line over 3 %/V is least.
      - The drift study's line column and tests sizing-5.7 and sizing-5.8.
