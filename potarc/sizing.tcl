@@ -307,11 +307,13 @@ proc potarc::sizing::read_table {path} {
     if {$params eq "" || $columns eq "" || ![llength $rows]} {
         error "sizing: $where: the params line, the columns or the rows are missing"
     }
-    dict create params $params unit $unit rows $rows
+    set table [dict create params $params unit $unit rows $rows]
+    if {"f_mhz" in $columns && "step_ps" in $columns} {check_steps $table $where}
+    return $table
 }
 
 # Every frequency of a table must come from time steps of at most a
-# two-thousandth of its period
+# two-thousandth of its period; read_table applies it to every table
 proc potarc::sizing::check_steps {table name} {
     foreach row [dict get $table rows] {
         # period in ps
@@ -455,9 +457,6 @@ proc potarc::sizing::run {dir} {
     set study_file [find_table $dir study]
     set drift [expr {$drift_file eq "" ? "" : [read_table $drift_file]}]
     set study [expr {$study_file eq "" ? "" : [read_table $study_file]}]
-    foreach table [list $drift $study] file [list $drift_file $study_file] {
-        if {$table ne ""} {check_steps $table [file tail $file]}
-    }
 
     say "== Ring"
     set vsw [expr {2.0 * $vdd_nom - $vtn_nom - $vtp_nom - 2.0 * $vov_trip}]
@@ -765,9 +764,9 @@ proc potarc::sizing::run {dir} {
             say "\n== Crossings of passives against transistors at 3.0 V ([file tail $cross_file], [expr {$same ? "at these sizes" : "AT OTHER SIZES"}])"
             foreach point [points $cross] {
                 lassign $point corner temp vdd
-                set f0 [dict get [one $cross corner $corner temp $temp vdd $vdd code 0] f_mhz]
+                set row [one $cross corner $corner temp $temp vdd $vdd code 0]
+                set f0 [dict get $row f_mhz]
                 set f31 [dict get [one $cross corner $corner temp $temp vdd $vdd code 31] f_mhz]
-                set row [lindex [rows $cross corner $corner temp $temp vdd $vdd code 0] 0]
                 say [format "  %-3s (%s %s %s) %4s C: f(0) %7.4f MHz, margin %+6.2f %%; f(31) %7.4f MHz, margin %+6.2f %%" \
                     $corner [dict get $row mos] [dict get $row res] [dict get $row cap] $temp $f0 [expr {100.0 * ($frequency / 1e6 / $f0 - 1)}] $f31 [expr {100.0 * ($f31 / ($frequency / 1e6) - 1)}]]
             }
