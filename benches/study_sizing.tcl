@@ -161,6 +161,17 @@ proc ratio {code base} {
     expr {double($base + $code) / ($base + 31 - $code)}
 }
 
+# One transient at a two-thousandth of the period f_est gives, long
+# enough for 20 periods at f_est/margin after settling, and its measurement
+proc transient {meas margin} {
+    list "let tstop = 0.3e-6 + 22/(\$f_est/$margin)" \
+        "let tstep = 1/(2000 * \$f_est)" \
+        "set tstep_s = \$&tstep" \
+        "set tstop_s = \$&tstop" \
+        "tran \$tstep_s \$tstop_s 0 \$tstep_s" \
+        ".include $meas"
+}
+
 # Control block: the operating point, then one tran a code with the
 # step held to a two-thousandth of the period expected from the last code
 proc control {p codes meas vdd} {
@@ -195,28 +206,18 @@ proc control {p codes meas vdd} {
         if {$previous ne ""} {
             lappend c "let next = 1.05 * \$f_last * 1e6 * [expr {[ratio $code $base] / [ratio $previous $base]}]"
             lappend c "set f_est = \$&next"
-            lappend c "let tstop = 0.3e-6 + 22/(\$f_est/1.1)"
+            lappend c {*}[transient $meas 1.1]
         } else {
-            lappend c "let tstop = 0.3e-6 + 22/(\$f_est/1.9)"
+            lappend c {*}[transient $meas 1.9]
         }
-        lappend c "let tstep = 1/(2000 * \$f_est)"
-        lappend c "set tstep_s = \$&tstep"
-        lappend c "set tstop_s = \$&tstop"
-        lappend c "tran \$tstep_s \$tstop_s 0 \$tstep_s"
-        lappend c ".include $meas"
 
         # a code that ran faster than expected runs again at its own step
         lappend c "let limit = 1/(2000 * freq_mhz * 1e6)"
         lappend c "if freq_step > limit"
         lappend c "let retry = 1.02 * freq_mhz * 1e6"
         lappend c "set f_est = \$&retry"
-        lappend c "let tstep = 1/(2000 * \$f_est)"
-        lappend c "let tstop = 0.3e-6 + 22/(\$f_est/1.1)"
-        lappend c "set tstep_s = \$&tstep"
-        lappend c "set tstop_s = \$&tstop"
         lappend c "destroy all"
-        lappend c "tran \$tstep_s \$tstop_s 0 \$tstep_s"
-        lappend c ".include $meas"
+        lappend c {*}[transient $meas 1.1]
         lappend c "end"
         lappend c "meas tran is_avg avg i(vso) from=\$&freq_t1 to=\$&freq_t2"
         lappend c "meas tran iin_avg avg i(vsx) from=\$&freq_t1 to=\$&freq_t2"
