@@ -1,9 +1,9 @@
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON = python3
 
-.PHONY: all layout test signoff pictures clean sizing sizing-check study study-drift study-main study-cross
+.PHONY: all layout schematics test signoff pictures clean sizing sizing-check study study-drift study-main study-cross
 
-all: layout
+all: layout schematics
 
 layout: build/mag/.stamp
 
@@ -13,6 +13,19 @@ build/mag/.stamp: potarc/*.tcl layout/*.tcl layout/gds_marks.py
 	$(MAGIC) layout/primitives.tcl > build/layout.log 2>&1 || (cat build/layout.log; exit 1)
 	$(PYTHON) layout/gds_marks.py build/mag build/gds/*.gds
 	touch $@
+
+# the oscillator's netlists, written by xschem with every size from the
+# sizing script's parameter file
+XSCHEM = xschem -n -s -q -x --rcfile xschem/ringosc/xschemrc
+RINGOSC_CELLS = bias_res trim_mirror
+
+schematics: $(RINGOSC_CELLS:%=build/xschem/%.spice)
+
+build/xschem/%.spice: xschem/ringosc/%.sch xschem/ringosc/%.sym xschem/ringosc/xschemrc potarc/sizing/params.tcl
+	mkdir -p build/xschem
+	rm -f $@
+	PDK=ihp-sg13g2 $(XSCHEM) -o build/xschem $< > build/xschem/$*.log 2>&1 || (cat build/xschem/$*.log; exit 1)
+	@grep -q '^\.subckt $* ' $@ || (cat build/xschem/$*.log; echo "xschem wrote no subcircuit $*"; exit 1)
 
 # committed views for doc/primitives.rst, rendered from the built GDS
 pictures: layout
@@ -28,6 +41,7 @@ sizing:
 # CI: regenerate the parameter file and compare it with the committed one
 sizing-check:
 	rm -rf build/sizing
+	mkdir -p build
 	tclsh potarc/sizing.tcl build/sizing > build/sizing.log || (cat build/sizing.log; exit 1)
 	diff -u potarc/sizing/params.spice build/sizing/params.spice
 	diff -u potarc/sizing/params.tcl build/sizing/params.tcl

@@ -40,6 +40,7 @@ namespace eval potarc::sizing {
         replica_wmin 0.5
         ref_n_w 1.0  ref_p_w 1.0
         fold_w 2.0  fold_l 4.0
+        shift_w 2.0  shift_l 2.0
         trim_w 0.5  trim_stack 6  trim_base_stack 3  trim_l_step 0.5
         stack_vt_factor 1.10
         cover_margin 3.0
@@ -695,6 +696,18 @@ proc potarc::sizing::run {dir} {
             return -code error -errorcode {SIZING STALE} [list $params "sizing: the study table ran at other sizes ([join $stale {, }]); run make study-main"]
         }
     }
+
+    # Values that only the schematics and benches use. The study does not
+    # model them, so they stay out of the comparison with its table.
+    say "\n== Schematic"
+    set r1_l [format %.2f [potarc::check::segment_length rppd $r1_w 1 series $r1]]
+    say "R1 drawn in the schematic as one rppd of the same value: $r1_w x $r1_l um, which LVS merges with the layout's $r1_segments segments ([fmt [expr {$r1_segments * $seg_l}] 6] um)"
+    say "trim output level shift: a diode-connected $shift_w/$shift_l um NMOS above the output stacks, so that their drains sit near the input's gate voltage"
+    say "largest g of the study, for the step benches: [format %.3f $g]"
+    dict set params r1_l $r1_l
+    dict set params shift_w $shift_w
+    dict set params shift_l $shift_l
+    dict set params g_max [format %.3f $g]
 
     if {$study ne ""} {
         say "\n== Coverage at every corner, temperature and supply (codes 0 and 31)"

@@ -7,6 +7,7 @@ set params [dict create \
     copy_ratio 0.6154 \
     fold_l 4.0 \
     fold_w 2.0 \
+    g_max 1.167 \
     iu 1.094e-08 \
     m2n_l 1.309 \
     m2n_w 0.812 \
@@ -14,6 +15,7 @@ set params [dict create \
     m2p_l 0.679 \
     m2p_w 0.812 \
     m2p_wl 0.7974 \
+    r1_l 3505.92 \
     r1_ohms 1780488.8 \
     r1_seg_l 72.77 \
     r1_segments 48 \
@@ -22,6 +24,8 @@ set params [dict create \
     ref_p_w 1.0 \
     ref_scale 4 \
     replica_wmin 0.5 \
+    shift_l 2.0 \
+    shift_w 2.0 \
     stages 5 \
     starve_l 4 \
     sw_n_l 0.5 \
