@@ -220,20 +220,20 @@ with the models, temperature and supply changed, at ss with wcs passives at
 -40 °C, ff with bcs passives at 125 °C, and sf and fs against wcs and bcs
 passives at -40 °C and 125 °C, all at 3.0 V. At bca8928:
 
-==================  ==================  ============  ===========  =============
+==================  ==================  ============  ============  ==============
 point               trim_ratio          current step  bias_current  disabled
-==================  ==================  ============  ===========  =============
-ss wcs -40 C        -0.49 to -0.06 %    1.551 %       -0.124 %     0.00004 nA
-ff bcs 125 C        +0.06 to +0.31 %    1.558 %       -0.165 %     1.52 nA
-sf wcs -40 C        -0.30 to +0.11 %    1.551 %       -0.097 %     0.001 nA
-sf wcs 125 C        +0.01 to +0.24 %    1.558 %       -0.147 %     0.81 nA
-sf bcs -40 C        -0.43 to -0.02 %    1.552 %       -0.118 %     0.001 nA
-sf bcs 125 C        -0.11 to +0.14 %    1.558 %       -0.179 %     0.81 nA
-fs wcs -40 C        -0.22 to +0.19 %    1.551 %       -0.110 %     0.00005 nA
-fs wcs 125 C        +0.06 to +0.29 %    1.557 %       -0.160 %     0.48 nA
-fs bcs -40 C        -0.36 to +0.06 %    1.551 %       -0.134 %     0.00005 nA
-fs bcs 125 C        -0.06 to +0.20 %    1.556 %       -0.195 %     0.48 nA
-==================  ==================  ============  ===========  =============
+==================  ==================  ============  ============  ==============
+ss wcs -40 C        -0.49 to -0.06 %    1.551 %       -0.124 %      0.00004 nA
+ff bcs 125 C        +0.06 to +0.31 %    1.558 %       -0.165 %      1.52 nA
+sf wcs -40 C        -0.30 to +0.11 %    1.551 %       -0.097 %      0.001 nA
+sf wcs 125 C        +0.01 to +0.24 %    1.558 %       -0.147 %      0.81 nA
+sf bcs -40 C        -0.43 to -0.02 %    1.552 %       -0.118 %      0.001 nA
+sf bcs 125 C        -0.11 to +0.14 %    1.558 %       -0.179 %      0.81 nA
+fs wcs -40 C        -0.22 to +0.19 %    1.551 %       -0.110 %      0.00005 nA
+fs wcs 125 C        +0.06 to +0.29 %    1.557 %       -0.160 %      0.48 nA
+fs bcs -40 C        -0.36 to +0.06 %    1.551 %       -0.134 %      0.00005 nA
+fs bcs 125 C        -0.06 to +0.20 %    1.556 %       -0.195 %      0.48 nA
+==================  ==================  ============  ============  ==============
 
 Every crossing holds every row that holds at the corners. The chain ratio
 reads +7.9 % to +12.4 % there.
