@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every case found against the plan of the ring oscillator, with its fix (or the reason there is none) and the bench or test that covers it. Rows 1 to 18 are findings 1 to 18 of *Design review of the architecture*, and row 19 comes from a second review of the plan, filed as an issue. The figures in rows 1 to 18 were worked out from the kit's model files without simulation, unless a row says they were simulated.
+This table holds every case found against the plan of the ring oscillator, with its fix (or the reason there is none) and the bench or test that covers it. Rows 1 to 18 are findings 1 to 18 of *Design review of the architecture*, row 19 comes from a second review of the plan, filed as an issue, and rows 20 and 24 are findings 20 and 24. The figures in rows 1 to 18 were worked out from the kit's model files without simulation, unless a row says they were simulated.
 
 The primitives (inv_starved, mirror_cc, pair_id, res_array, cap_array, ring_ptap and ring_ntap) are covered by the primitives configuration. Its sample cells are judged by DRC, LVS and extraction. Its own bench rows require the mirror ratio to be within 2 %, the starved inverter's slewing current within 10 % of its starving current, each resistor array within 1 % of its expected value and two matched halves within 0.5 % of each other, and each capacitor array within 5 % of its expected capacitance.
 
@@ -73,7 +73,7 @@ The primitives (inv_starved, mirror_cc, pair_id, res_array, cap_array, ring_ptap
      - With EN low, the rail's pass device turned fully on. VRING was grounded, the sense drain and the well diode held the pass gate near 0.7 V, and the pass device drove 0.5 mA to 1 mA into the pull-down.
      - Breaks the disabled state.
      - Superseded by the ring on VDD, which has no rail. EN opens a switch in each replica branch and pulls the mirror gates to their off rails.
-     - Disabled bench, with the ring's benches (not built yet).
+     - Disabled bench, with the ring's benches (not built yet). For the bias cell and the trim mirror, rows disabled_bias_current and disabled_gates of the oscillator's configuration (benches/bias_off.sp) hold EN low at codes 0 and 31 on the schematic: at most 1.8 nA and 0.00045 mV at the three corners, and at most 1.52 nA at the crossings (the signoff run and benches/crossings_ringosc.sh at bca8928, *Ring oscillator*, sections Rows on the schematic and Crossings).
    * - 13
      - The rail's loop had about 3° of phase margin. The pass-gate pole near 0.5 MHz and the VRING pole near 2 MHz were both far below a unity-gain frequency of 35 MHz to 50 MHz, which is also where the ring's charging pulses fall. A 1 µA stage would take 4.6 µs to slew 2.3 pF to 2.0 V.
      - Breaks the promised 45° margin and the start-up budget.
@@ -83,7 +83,7 @@ The primitives (inv_starved, mirror_cc, pair_id, res_array, cap_array, ring_ptap
      - The trim step had no room for mismatch. With a one-sided trim at 1.95 % per code, the smallest unit carries about 27 nA with a current sigma near 4 %. The step at code 0 then fails in about 35 % of dies, and the carry from 15 to 16 has a sigma near 22 %, which fails another 8 %. The Monte Carlo bench ran at one code only, so nothing measured this.
      - trim_step on silicon.
      - A two-sided binary-weighted trim, with output units added and input units taken away as the code rises, reaches 1.72 at a largest nominal step of 1.78 %. The unit sizes come from the mismatch study, and the largest step over 40 seeds is a row of our own.
-     - Our own Monte Carlo trim-step row (the trim bench's short form on each of 40 seeds), with the Monte Carlo bench (not built yet). The sizing script sizes the units for the sigma that the step allows at every code (the sizing study run at 479b611, *Sizing of the ring oscillator*, section Trim step), with tests sizing-3.7 to sizing-3.10, and benches/study_unit_mc.sh checks the unit sigma by Monte Carlo.
+     - Our own Monte Carlo trim-step row (the trim bench's short form on each of 40 seeds), with the Monte Carlo bench (not built yet). The sizing script sizes the units for the sigma that the step allows at every code (the sizing study run at 479b611, *Sizing of the ring oscillator*, section Trim step), with tests sizing-3.7 to sizing-3.10, and benches/study_unit_mc.sh checks the unit sigma by Monte Carlo. On the drawn trim mirror, row trim_step_mismatch takes the largest current step of a DC sweep over all 32 codes on each of 40 fixed seeds, scaled by the sizing study's largest g: mean plus three sigma 1.49 %, 1.75 % and 1.58 % at tt, slow_cold and fast_hot against 2 % (the signoff run at bca8928). The transient check of one seed comes with the trim bench.
    * - 15
      - The coverage product treats correlated terms as independent. The exploratory runs' own terms (R·C 1.494, temperature 1.046, MOS 1.018, supply 1.008) multiply to 1.60, above the 1.547 range at fast_hot, yet the simulated spread at code 0 is 1.50 and direct coverage passes by 5.4 %. Sizing to the product would need a 2.16 % step, which fails trim_step.
      - trim_step, or a fallback that is not needed.
@@ -93,7 +93,7 @@ The primitives (inv_starved, mirror_cc, pair_id, res_array, cap_array, ring_ptap
      - The trim step's margin for mismatch was overstated. At tt with a unit sigma of 2 %, the step from 15 to 16 is 1.75 % nominal, and its sigma is √62 × 2 % × 0.87 % = 0.137 %, more than half of the 0.25 % margin. 3.2 % of seeds go over 2 % at that step and 0.5 % at the step from 7 to 8, so a 40-seed row fails in about 78 % of seed sets.
      - Our own Monte Carlo trim-step row, and trim_step on silicon.
      - The trim units are sized for a unit sigma of 1.1 % or less, as series stacks of long narrow devices in strong inversion with about 27 µm² of gate each. mirror_cc takes a stack count for this.
-     - Our own Monte Carlo trim-step row, with the Monte Carlo bench (not built yet). The unit sizing of the sizing script (the sizing study run at 479b611), with test sizing-3.8 (the carry at a unit sigma of 2 % gives 0.136 %; the 0.137 % above rounds the half step to 0.87 %) and sizing-3.9. The stack count of mirror_cc is drawn now and covered by the mirror_p_stack sample (LVS and the mirror_p_ratio row of the primitives configuration).
+     - Our own Monte Carlo trim-step row, with the Monte Carlo bench (not built yet). The unit sizing of the sizing script (the sizing study run at 479b611), with test sizing-3.8 (the carry at a unit sigma of 2 % gives 0.136 %; the 0.137 % above rounds the half step to 0.87 %) and sizing-3.9. The stack count of mirror_cc is drawn now and covered by the mirror_p_stack sample (LVS and the mirror_p_ratio row of the primitives configuration). Row trim_step_mismatch on the drawn trim mirror (see row 14).
    * - 17
      - Start-up misses 5 µs at slow_cold. Weak-inversion units of about 100 µm² each put about 23,000 µm² of gate on the trim array's gate, which EN holds at VSS. Raising it by 0.15 V takes about 16 pC from 3.5 µA, or 4.6 µs, and settling adds about 1 µs, so start-up takes 5.6 µs at slow_cold and 4 µs at tt.
      - Blocks startup at slow_cold, and strains the 2 µs budget and the area row.
@@ -103,12 +103,23 @@ The primitives (inv_starved, mirror_cc, pair_id, res_array, cap_array, ring_ptap
      - The N replica's current density would be set by trim matching. If M2N were the trim mirror's input array, its units would run at an inversion coefficient near 0.1 against about 13 for the ring's switching NMOS. VGS would then be 0.54 V instead of about 0.75 V, the sum's supply slope would fall by 1.6 %/V, and the line sensitivity would come to about -2.3 %/V against the 3 %/V limit.
      - Margin on line_sensitivity.
      - M2N is a device of its own at the switching density. Its current is copied and folded into the trim input, which adds about 2 µA to the budget.
-     - Line bench at all three corners, with the ring's benches (not built yet). M2N and M2P are devices of their own in the sizing study (the sizing study run at 479b611), at the density the drift study chose, and the study's line sensitivity is in *Sizing of the ring oscillator*, section Supply and line.
+     - Line bench at all three corners, with the ring's benches (not built yet). M2N and M2P are devices of their own in the sizing study (the sizing study run at 479b611), at the density the drift study chose, and the study's line sensitivity is in *Sizing of the ring oscillator*, section Supply and line. In xschem/ringosc/bias_res.sch M2N is a 0.812/1.309 µm device of its own, copied by MCN and folded through MFD and MFO, and row bias_current holds IN + IP within 0.2 % of the formula at the three corners and the crossings (the signoff run at bca8928).
    * - 19
      - With EN low, the output stage's input can float to mid-supply and draw crowbar current. When EN falls, the bias gates go to their off rails and no starving device conducts. EN holds one ring node low, and the other four float on about 50 fF each. If out_stage takes its input from one of those four, leakage can pull it to mid-supply within tens of milliseconds. The first squaring inverter then conducts continuously while OUT stays low, and the disabled bench, which measures within microseconds of EN falling, still passes.
      - Breaks the port table's promise of leakage only with EN low (the architecture, section The ring oscillator).
      - Either the node that EN holds low is the one that drives out_stage, or the first squaring inverter is gated by EN. The disabled bench also measures idd_off_na with each floating node forced to mid-supply in turn. The case holds. The ring and out_stage are not drawn yet, so ``benches/study_en_low.sh`` builds five inv_ring stages from their schematic with the starving gates at their off rails and node 1 held low. At tt the other nodes settle at 1.69 V to 2.76 V, and a 0.5/2 um and 1/2 um inverter on node 3 draws 4.8 uA. At ss, -40 C and 3.0 V the nodes sit at 1.34 V to 1.82 V and the inverter on node 2 draws 2.9 uA. At ff, 125 C and 3.6 V junction leakage pulls every node to VDD, and the inverter draws 22 pA (run at commit 5324e24).
      - Disabled bench (not built yet), with the ring schematic (starved_ring and out_stage, listed in signoff/pending).
+
+   * - 20
+     - CI cannot run the planned transients with the stacked trim array in the netlist. Every PSP device of the trim array is evaluated at every time point, and a 1 µs transient at 50 ps steps took 1.8 s for a bare five-stage ring and 108 s with 600 biased devices added. Eleven codes of 3 µs on each of 40 seeds would take about 40 hours on one core at the step that the measurement needs.
+     - Blocks the CI time limit.
+     - IS is swept over all 32 codes in one DC run, transients run only at codes 0 and 31 and at the two adjacent pairs with the largest current steps, and the Monte Carlo step row is judged from the DC sweep on each seed, scaled by g.
+     - Rows trim_ratio, trim_monotonic, trim_current_step and trim_step_mismatch come from one DC sweep a corner and a seed (benches/trim_dc.sp). The whole oscillator configuration took 115 s on eight cores and about 15 minutes of processor time, 120 of its runs being the Monte Carlo sweeps (the signoff run at bca8928). The transients and their timing on two cores come with the ring's trim bench.
+   * - 24
+     - A trim array of separate stacked units cannot be simulated in CI. The 62 units, each a stack of six narrow long devices, reach the netlist as 372 devices with 310 inner nodes, and such an array added to the ring did not finish 1 µs of transient in 22 minutes.
+     - Blocks the CI time limit for every transient row.
+     - The units of one bit share the inner nodes of their stack. In xschem/ringosc/trim_mirror.sch each bit is one stack of six devices with the bit's weight in fingers, and each base one stack of three, so the array is 66 devices.
+     - benches/trim_cost.sh: 1 µs of the sizing study's ring at tt and code 16 at 50 ps took 37.8 s with the drawn trim mirror against 15.2 s with the study's one-device bits, on one thread (at bca8928, *Ring oscillator*, section Simulation cost). The extracted layout is timed again when it exists.
 
 Review of the first primitives
 ------------------------------
@@ -260,3 +271,39 @@ These cases were found while the sizing script and its study were built. Each wa
      - Blocks the drift target of ±2 % and moves the line sensitivity.
      - ``make study`` runs the drift study before the main study, so a change of the trim's geometry is followed by a new choice.
      - The drift study's table.
+
+Findings of the bias cell and trim mirror schematics
+----------------------------------------------------
+
+These cases were found while bias_res and trim_mirror were drawn and held to their rows on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The trim output over IN + IP misses the sizing script's formula by +7.9 % to +14.0 % over the three corners. Nearly all of it is the copies MCN and MCP, which run at the replicas' short lengths with 1.4 V to 2.5 V more drain voltage than the replicas, so channel-length modulation raises their currents by 8.4 % to 13.3 %, and the error grows by about 3.5 %/V with supply.
+     - Row trim_chain_ratio is unmet. No locked row is affected yet, because the sizing study ran with the same copies.
+     - None for now. The study's window, drift and line figures contain this error, and its supply term is part of the line balance (+0.31 %/V at tt would become about -3.6 %/V without it, estimated with g = 1.12). The row stays listed in signoff/pending with its best figure, and the cascode study of the summing mirrors decides the copies.
+     - Row trim_chain_ratio on the schematic (the signoff run at bca8928), listed in signoff/pending.
+   * - R2
+     - With the output stacks draining straight into the PMOS reference, their drains sat 1.0 V to 1.6 V above the input's, and the trim ratio read +1.21 % at code 0 at tt and +1.19 % at ss, -40 °C, 3.0 V in a first run, against the 1 % of row trim_ratio.
+     - Would break row trim_ratio.
+     - A diode-connected 2/2 µm NMOS between IOUT and the output stacks' drains puts them about a threshold lower. The ratio then reads -0.49 % to +0.60 % over the three corners. It lowers IS by about 1 %, so the ring's frequency at a given code falls by about 0.8 % (9.892 MHz against 9.972 MHz in the cost run), and the window must be centred again on the ring's schematic.
+     - Row trim_ratio (the signoff run at bca8928).
+   * - R3
+     - A DC sweep of the code decoded by ``floor(v(code)/2^k)`` read ratio errors of up to ±16 % at most codes, because a swept value such as 2.9999999 falls to the lower integer and sets the wrong bits.
+     - Would make every row of the DC sweep meaningless.
+     - The decoder adds 1e-3 before each floor, and the bench gives no figure unless it holds exactly the codes 0 to 31 in order.
+     - tests/ringosc_benches.test, on a stub trim mirror with a known ratio.
+   * - R4
+     - Row bias_current reads IN and IP from the rppd instances of the schematic (``@n.xbias.xr1n.nr1[ibody]``). An extracted netlist renumbers its devices, so the bench cannot run on the layout as it is.
+     - Row bias_current cannot be judged on the layout.
+     - None yet. The bench must take the resistors' currents from the extracted netlist's names when the layout exists, and the row stays pending until then.
+     - Named in *Ring oscillator*, section What was not run.
+

@@ -180,12 +180,13 @@ MCN and MCP run at the replicas' lengths (1.309 µm and 0.679 µm), but their
 drains sit at the fold's gate (about VDD - 1.1 V) and at the trim input (about
 0.8 V), while each replica's drain is its own gate. The extra 1.4 V to 2.5 V of
 drain voltage raises their currents by channel-length modulation, and more so
-at the higher supply, so the copy error grows by about 3.5 % over 0.6 V of
-supply. The sizing study ran with the same copies (its table's trim input over
+at the higher supply. In the study's table the copy error grows from
++10.6 % at 3.0 V to +12.7 % at 3.6 V (tt, 27 °C), about 3.5 %/V. The sizing study ran with the same copies (its table's trim input over
 IN + IP reads +8.4 % at ss, -40 °C, 3.0 V and +11.7 % at tt), so the window, the
 drift and the line sensitivity of the sizing document already contain this
 error. Its supply term is part of the line balance: the study's line
-sensitivity of +0.31 %/V at tt would fall to about -3.5 %/V without it. The row
+sensitivity of +0.31 %/V at tt would fall to about -3.6 %/V without it, by
+this estimate with g = 1.12. The row
 therefore stays unmet and listed in signoff/pending, and the copies are left
 as they are until the cascode study of the summing mirrors decides them
 (design review, row R1).
