@@ -11,7 +11,7 @@ bash .ci/run
 make test
 ```
 
-`bash .ci/run` installs what it uses, builds every layout and netlist from source, runs the tests, checks that the sizing script still writes the committed parameter file, and runs `signoff` on each configuration. `make test` runs only the tcltest suite (`tclsh tests/all.tcl`).
+`bash .ci/run` installs what it uses, builds every layout and netlist from source (the oscillator's netlists with `make schematics`), runs the tests, checks that the sizing script still writes the committed parameter file, and runs `signoff` on each configuration. `make test` runs only the tcltest suite (`tclsh tests/all.tcl`).
 
 The ring's sizes come from the sizing script (`make sizing`, described in *Sizing of the ring oscillator*), which writes potarc/sizing/params.spice and params.tcl from the specification, the kit's device facts and the committed tables of the sizing study. `make study` reruns the study (about an hour on eight cores, outside CI).
 
@@ -19,7 +19,7 @@ A test of a known product bug is listed in tests/misses.txt with its reason. It 
 
 ## Sign-off
 
-The project needs `signoff`, a tool installed on the machine that is not part of this repository. It builds nothing itself and judges what the Makefile builds (`make signoff` builds the layouts and runs it on the primitives configuration). A run is signed off only if its last line is `SIGNOFF PASS`. Nothing else is signed off, including a run that ends in SIGNOFF OPEN.
+The project needs `signoff`, a tool installed on the machine that is not part of this repository. It builds nothing itself and judges what the Makefile builds (`make signoff` builds the layouts and runs it on the primitives configuration). The oscillator's configuration, signoff/ringosc.toml, holds the bias cell and the trim mirror to their rows on the schematic until their layout exists. A run is signed off only if its last line is `SIGNOFF PASS`. Nothing else is signed off, including a run that ends in SIGNOFF OPEN.
 
 What is not met or not built yet is listed in signoff/pending, one row per item. CI prints this list at the end of every run.
 
@@ -36,7 +36,8 @@ rsync -rl --exclude pending ../shared/lock/ .
 | potarc/ | the Tcl package, with the primitives inv_starved, mirror_cc, pair_id, res_array, cap_array, ring_ptap and ring_ntap and their shared helpers, and the sizing script (sizing.tcl) with its inputs, study tables and parameter files in potarc/sizing/ |
 | layout/ | scripts that draw sample instances of every primitive into build/mag and build/gds, add the resistor marks to the GDS (gds_marks.py) and render the pictures of the primitives document (pictures.py) |
 | xschem/primitives/ | hand-written SPICE schematics of the samples, which LVS compares against |
-| benches/ | ngspice decks for the bench rows, the frequency measurement that every bench includes (freq_meas.inc) and the sizing study's generator (study_sizing.tcl) |
+| xschem/ringosc/ | the oscillator's schematics and symbols in xschem, with an xschemrc that loads the sizing script's parameters |
+| benches/ | ngspice decks for the bench rows, the frequency measurement that every bench includes (freq_meas.inc), the sizing study's generator (study_sizing.tcl) and the scripts of runs made outside CI (crossings and simulation cost) |
 | signoff/ | one configuration per design, the locked limits and signoff/pending |
 | tests/ | the tcltest suite, its list of known misses (misses.txt), the inputs of its own tests (cases/) and the planted faults that signoff applies to a copy (faults/) |
 | doc/ | design notes, the design review table and the sample pictures (pictures/, written by `make pictures`) |
@@ -45,11 +46,12 @@ Everything the Makefile builds goes into build/, which is not tracked.
 
 ## Tools
 
-These are used from the machine. Where Magic, ngspice, Netgen or KLayout is missing, `.ci/run` installs it from Debian's packages, and KLayout's Python module from PyPI with pip. The kit and `signoff` must already be on the machine.
+These are used from the machine. Where Magic, ngspice, Netgen, KLayout or xschem is missing, `.ci/run` installs it from Debian's packages, and KLayout's Python module from PyPI with pip. The kit and `signoff` must already be on the machine.
 
 | tool | use |
 |---|---|
 | Magic | layout, started with the kit's magicrc (`$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc`) |
+| xschem | the oscillator's netlists, written in batch with xschem/ringosc/xschemrc |
 | ngspice | every bench |
 | tclsh with tcltest | the test suite |
 | Netgen and KLayout | LVS and DRC, run by signoff |
