@@ -302,8 +302,8 @@ These cases were found while bias_res and trim_mirror were drawn and held to the
      - The decoder adds 1e-3 before each floor, and the bench gives no figure unless it holds exactly the codes 0 to 31 in order.
      - tests/ringosc_benches.test, on a stub trim mirror with a known ratio.
    * - R4
-     - Row bias_current reads IN and IP from the rppd instances of the schematic (``@n.xbias.xr1n.nr1[ibody]``). An extracted netlist renumbers its devices, so the bench cannot run on the layout as it is.
-     - Row bias_current cannot be judged on the layout.
-     - None yet. The bench must take the resistors' currents from the extracted netlist's names when the layout exists, and the row stays pending until then.
+     - Rows bias_current and trim_chain_ratio read IN and IP from the rppd instances of the schematic (``@n.xbias.xr1n.nr1[ibody]``). An extracted netlist renumbers its devices, so the two benches cannot run on the layout as they are.
+     - Rows bias_current and trim_chain_ratio cannot be judged on the layout.
+     - None yet. The benches must take the resistors' currents from the extracted netlist's names when the layout exists, and the rows stay pending until then.
      - Named in *Ring oscillator*, section What was not run.
 

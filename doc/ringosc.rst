@@ -255,9 +255,10 @@ schematic will need the sizing study run again on it.
 What was not run
 ----------------
 
-No layout, extraction or LVS exists for these cells yet. The bias_current bench
-reads IN and IP from the rppd instances of the schematic
+No layout, extraction or LVS exists for these cells yet. The bias_ir and
+trim_dc benches read IN and IP from the rppd instances of the schematic
 (``@n.xbias.xr1n.nr1[ibody]``), and an extracted netlist renumbers its devices,
-so that bench must find the resistors' currents another way before it runs on
-the layout. No transient runs the whole chain at more than one code yet; that
+so both must find the resistors' currents another way before they run on the
+layout. The disabled figures were not compared with a hand calculation, because
+they are leakage currents of the kit's models. No transient runs the whole chain at more than one code yet; that
 comes with the ring and its trim bench.
