@@ -31,7 +31,7 @@ build/xschem/%.spice: xschem/ringosc/%.sch xschem/ringosc/%.sym xschem/ringosc/x
 pictures: layout
 	$(PYTHON) layout/pictures.py doc/pictures build/gds/*.gds
 
-test:
+test: schematics
 	tclsh tests/all.tcl
 
 # the ring's sizes, from the specification, the device facts and the study tables

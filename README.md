@@ -11,7 +11,7 @@ bash .ci/run
 make test
 ```
 
-`bash .ci/run` installs what it uses, builds every layout and netlist from source (the oscillator's netlists with `make schematics`), runs the tests, checks that the sizing script still writes the committed parameter file, and runs `signoff` on each configuration. `make test` runs only the tcltest suite (`tclsh tests/all.tcl`).
+`bash .ci/run` installs what it uses, builds every layout and netlist from source (the oscillator's netlists with `make schematics`), runs the tests, checks that the sizing script still writes the committed parameter file, and runs `signoff` on each configuration. `make test` writes the oscillator's netlists and runs the tcltest suite (`tclsh tests/all.tcl`).
 
 The ring's sizes come from the sizing script (`make sizing`, described in *Sizing of the ring oscillator*), which writes potarc/sizing/params.spice and params.tcl from the specification, the kit's device facts and the committed tables of the sizing study. `make study` reruns the study (about an hour on eight cores, outside CI).
 
