@@ -17,7 +17,7 @@ build/mag/.stamp: potarc/*.tcl layout/*.tcl layout/gds_marks.py
 # the oscillator's netlists, written by xschem with every size from the
 # sizing script's parameter file
 XSCHEM = xschem -n -s -q -x --rcfile xschem/ringosc/xschemrc
-RINGOSC_CELLS = bias_res trim_mirror
+RINGOSC_CELLS = bias_res trim_mirror starved_ring out_stage ringosc
 
 schematics: $(RINGOSC_CELLS:%=build/xschem/%.spice)
 
@@ -26,6 +26,9 @@ build/xschem/%.spice: xschem/ringosc/%.sch xschem/ringosc/%.sym xschem/ringosc/x
 	rm -f $@
 	PDK=ihp-sg13g2 $(XSCHEM) -o build/xschem $< > build/xschem/$*.log 2>&1 || (cat build/xschem/$*.log; exit 1)
 	@grep -q '^\.subckt $* ' $@ || (cat build/xschem/$*.log; echo "xschem wrote no subcircuit $*"; exit 1)
+
+# the top netlist carries every block below it
+build/xschem/ringosc.spice: $(foreach c,bias_res trim_mirror starved_ring out_stage,xschem/ringosc/$(c).sch xschem/ringosc/$(c).sym)
 
 # committed views for doc/primitives.rst, rendered from the built GDS
 pictures: layout
@@ -56,7 +59,7 @@ study: study-drift
 	$(MAKE) study-main
 	tclsh potarc/sizing.tcl
 
-study-drift study-main study-cross: study-%:
+study-drift study-main study-cross: study-%: build/xschem/out_stage.spice
 	rm -rf build/study/$*
 	mkdir -p build/study/$*
 	tclsh benches/study_sizing.tcl decks $* potarc/sizing/params.tcl build/study/$* > build/study/$*.list

@@ -113,7 +113,8 @@ proc netlist {p} {
         lappend n "Vb$bit b$bit 0 0"
         lappend n "Vnb$bit nb$bit 0 {vdd}"
     }
-    lappend n "Vso vbp to 0"
+    lappend n "Vso vbp vbs 0"
+    lappend n "XMLS vbs vbs to 0 nmossh w=[um [dict get $p shift_w]] l=[um [dict get $p shift_l]]"
 
     lappend n "* references at a quarter of IS"
     set ls [dict get $p starve_l]
@@ -138,6 +139,16 @@ proc netlist {p} {
         lappend ic "v(n$i)=[expr {$i % 2 ? 0 : 3}]"
     }
     lappend n "Vring vdd vdr 0"
+
+    # The output stage as xschem wrote it loads n1, which the held-low
+    # device's drain also touches
+    lappend n "* output stage and the held node"
+    lappend n ".include [file join $::here .. build xschem out_stage.spice]"
+    lappend n "Vddc vddc 0 1.2"
+    lappend n "XOUT vdd 0 vddc vdd n1 out core out_stage"
+    lappend n "Cout out 0 50f"
+    lappend n "Ccore core 0 50f"
+    lappend n "XMHOLD n1 0 0 0 nmossh w=[um [dict get $p sw_n_w]] l=[um [dict get $p sw_n_l]]"
     lappend n ".ic [join $ic]"
 
     return [join $n \n]

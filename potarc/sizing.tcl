@@ -47,7 +47,7 @@ namespace eval potarc::sizing {
         step_reserve 0.1
         center_band  1.0
         startup_budget 2e-6
-        out_allowance 4.0e-6
+        out_allowance 1.0e-6
         eps0 8.854e-12
         eps_ox 3.9
     }
@@ -668,6 +668,7 @@ proc potarc::sizing::run {dir} {
     say "unit gate area W*k*L = $trim_w*$trim_stack*$trim_l = [fmt $unit_area] um2"
     say "each base: A*kb/k = $base_fingers fingers of $trim_w/$trim_l um in a stack of $trim_base_stack, [fmt $base_area] um2"
     say "trim gate area 2*($top units + base) = [fmt $gate_area] um2"
+    say "trim output level shift: a diode-connected $shift_w/$shift_l um NMOS above the output stacks, so that their drains sit near the input's gate voltage"
 
     set params [dict create \
         stages $stages cn_w [format %.3f $cn_side] cn_l [format %.3f $cn_side] \
@@ -679,7 +680,8 @@ proc potarc::sizing::run {dir} {
         ref_scale $ref_scale ref_n_w $ref_n_w ref_p_w $ref_p_w starve_l $starve_l \
         sw_n_w $sw_n_w sw_n_l $sw_n_l sw_p_w $sw_p_w sw_p_l $sw_p_l \
         trim_base $base trim_w $trim_w trim_l $trim_l trim_stack $trim_stack \
-        trim_base_stack $trim_base_stack trim_base_fingers $base_fingers iu [format %.4g $iu]]
+        trim_base_stack $trim_base_stack trim_base_fingers $base_fingers iu [format %.4g $iu] \
+        shift_w $shift_w shift_l $shift_l]
 
     # the study must have run at exactly these sizes
     if {$study ne ""} {
@@ -702,11 +704,8 @@ proc potarc::sizing::run {dir} {
     say "\n== Schematic"
     set r1_l [format %.2f [potarc::check::segment_length rppd $r1_w 1 series $r1]]
     say "R1 drawn in the schematic as one rppd of the same value: $r1_w x $r1_l um, which LVS merges with the layout's $r1_segments segments ([fmt [expr {$r1_segments * $seg_l}] 6] um)"
-    say "trim output level shift: a diode-connected $shift_w/$shift_l um NMOS above the output stacks, so that their drains sit near the input's gate voltage"
     say "largest g of the study, for the step benches: [format %.3f $g]"
     dict set params r1_l $r1_l
-    dict set params shift_w $shift_w
-    dict set params shift_l $shift_l
     dict set params g_max [format %.3f $g]
 
     if {$study ne ""} {
@@ -795,7 +794,7 @@ proc potarc::sizing::run {dir} {
         say "Cox = eps0*eps_ox/tox = [fmt [expr {$cox * 1e15}] 3] fF/um2; Q = Cox*area*V(gate) = [fmt [expr {$cox * 1e15}] 3] fF/um2*[fmt $gate_area] um2*[fmt $vgate 3] V = [fmt [expr {$charge * 1e12}] 3] pC"
         say "t = Q/(IN + IP)*copy at slow_cold = [fmt [expr {$charge * 1e12}] 3] pC/[fmt [expr {$icharge * 1e6}] 3] uA = [fmt [expr {$tstart * 1e6}] 3] us (budget [expr {$startup_budget * 1e6}] us[expr {$tstart > $startup_budget ? ", so EN needs a precharge pulse" : ""}])"
 
-        say "\n== Supply current at 3.3 V and 10 MHz, with [fmt [expr {$out_allowance * 1e6}]] uA for the output stage"
+        say "\n== Supply current at 3.3 V and 10 MHz, with [fmt [expr {$out_allowance * 1e6}]] uA for the level shift on VDDC"
         foreach {name corner temp} {tt tt 27 slow_cold ss -40 fast_hot ff 125} {
             # the two studied codes around 10 MHz, or the nearest end
             set sorted [lsort -real -index 1 [lmap r [rows $study corner $corner temp $temp vdd $vdd_nom] {list $r [dict get $r f_mhz]}]]
