@@ -11,5 +11,7 @@ tran STEP STOP 0 STEP
 .include MEAS
 echo "freq_mhz = $&freq_mhz"
 echo "freq_step = $&freq_step"
+echo "freq_a_mhz = $&freq_a_mhz"
+echo "freq_b_mhz = $&freq_b_mhz"
 .endc
 .end
