@@ -365,18 +365,16 @@ test ring_post-5.3 "largest steps at adjacent codes expect the three codes they 
 
 # Steps of exactly 5/4 (6.5 to 8.125, 4.5 to 5.625, 12.5 to 15.625) and
 # 11/8 (8.5 to 11.6875), all others under 1.19
-test ring_post-5.4 "equal IS steps are taken at the lower code" -body {
+test ring_post-5.4 "a pair tied with the second largest step is accepted at either code" -body {
     set second_tied {5.05 5.1 5.2 5.4 5.6 5.8 6.5 8.125 8.2 8.3 8.4 8.45 8.5
                      11.6875 11.75 11.8 11.9 12.1 12.2 12.3 12.5
                      15.625 15.7 15.8 15.9 16.1 16.2 16.3 16.4 16.6 16.8 17.1}
     set three_tied {3.6 3.7 3.8 4.5 5.625 5.9 6.5 8.125 8.2 8.3 8.4 8.6 8.8 9.1 9.3 9.6 9.9
                     10.2 10.6 11.1 12.5 15.625 15.7 15.8 15.9 16.1 16.2 16.3 16.4 16.6 16.8 17.1}
-    list [lindex [split [outcome trim [trim_with_sweep $second_tied {12 6}]] \n] 0] \
-        [outcome trim [trim_with_sweep $second_tied {12 20}]] \
-        [lindex [split [outcome trim [trim_with_sweep $three_tied {3 6}]] \n] 0] \
-        [outcome trim [trim_with_sweep $three_tied {3 20}]]
-} -result {{fmin_mhz = 7.64951} {the deck chose the pairs at codes 12, 20, the current sweep gives 12, 6}\
-    {fmin_mhz = 7.64951} {the deck chose the pairs at codes 3, 20, the current sweep gives 3, 6}}
+    lmap {sweep pairs} [list $second_tied {12 6} $second_tied {12 20} $three_tied {3 6} $three_tied {3 20}] {
+        lindex [split [outcome trim [trim_with_sweep $sweep $pairs]] \n] 0
+    }
+} -result {{fmin_mhz = 7.64951} {fmin_mhz = 7.64951} {fmin_mhz = 7.64951} {fmin_mhz = 7.64951}}
 
 # ngspice prints 7.00000 as 7, and Tcl divides two such words as integers
 # (11 / 8 = 1). Steps here are 5/4 at codes 6 and 20 and 11/8 at code 12.

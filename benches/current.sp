@@ -1,0 +1,135 @@
+Supply current at the code nearest 10.0 MHz, calibrated at the bench's own supply, VDD and VDDC together with 50 fF on OUT and OUT_CORE
+
+VDD vdd 0 {vdd}
+VDDC vddc 0 1.2
+BEN en 0 V = v(vdd)
+Vcode code 0 0
+B4 t4 0 V = v(vdd) * (floor(v(code) / 16 + 1e-3) - 2 * floor(v(code) / 32 + 1e-3))
+B3 t3 0 V = v(vdd) * (floor(v(code) / 8 + 1e-3) - 2 * floor(v(code) / 16 + 1e-3))
+B2 t2 0 V = v(vdd) * (floor(v(code) / 4 + 1e-3) - 2 * floor(v(code) / 8 + 1e-3))
+B1 t1 0 V = v(vdd) * (floor(v(code) / 2 + 1e-3) - 2 * floor(v(code) / 4 + 1e-3))
+B0 t0 0 V = v(vdd) * (floor(v(code) + 1e-3) - 2 * floor(v(code) / 2 + 1e-3))
+
+XOSC vdd 0 vddc en t4 t3 t2 t1 t0 out core ringosc
+Cout out 0 50f
+Ccore core 0 50f
+
+* the node that drives the output stage held low for the operating point,
+* so that the ring starts on its own edge and the others start at their levels
+.ic v(xosc.ring)=0
+
+.csparam vdd_bench = {vdd}
+.csparam g = {sz_g_max}
+
+.control
+set num_threads=1
+
+* IS against code, from the PMOS reference's drain current
+save @n.xosc.xring.xmrp.nsg13_hv_pmos[ids]
+dc vcode 0 31 1
+let is_dc = abs(@n.xosc.xring.xmrp.nsg13_hv_pmos[ids])
+
+setplot const
+let is_a = dc1.is_dc
+let count = length(is_a)
+let f_est = 0
+let code = 16
+let next = 0
+let low = -1
+let high = 32
+let f_low = 0
+let f_high = 0
+let tries = 0
+let runs = 0
+echo "current supply $&vdd_bench codes $&count"
+
+set freq_node = out
+let vth = vdd_bench / 2
+set freq_vth = "$&vth"
+delete all
+save v(out) i(vdd) i(vddc)
+
+* a short run at a tenth of the resolution places code 16, and IS^g from
+* there gives the first code to measure
+alter vcode dc = 16
+tran 0.5n 1.5u 0 0.5n
+meas tran pre_t1 when v(out)=$freq_vth rise=3
+meas tran pre_t2 when v(out)=$freq_vth rise=8
+let f_est = 5 / (pre_t2 - pre_t1)
+destroy all
+let j = 0
+let best = 1e9
+while j < 32
+  let f_j = f_est * (is_a[j] / is_a[16]) ^ g
+  if abs(f_j - 10e6) < best
+    let best = abs(f_j - 10e6)
+    let code = j
+  end
+  let j = j + 1
+end
+if code > 16
+  let f_est = f_est * (is_a[code] / is_a[16]) ^ g
+else
+  let f_est = f_est * is_a[code] / is_a[16]
+end
+
+* Walk from there until two adjacent codes bracket 10.0 MHz, or an end of
+* the range is reached; each code from its own operating point
+while runs < 8
+  set code_v = "$&code"
+  alter vcode dc = $code_v
+  let tries = 0
+  while tries < 2
+    let tstep = 1 / (2000 * 1.01 * f_est)
+    let settle = 4 / f_est
+    let tstop = settle + 21.5 * 1.04 / f_est
+    set tstep_s = "$&tstep"
+    set tstop_s = "$&tstop"
+    set freq_settle = "$&settle"
+    destroy all
+    tran $tstep_s $tstop_s 0 $tstep_s
+    .include $ROOT/benches/freq_meas.inc
+    let tries = tries + 1
+    if freq_step > 1 / (2000 * freq_mhz * 1e6)
+      let f_est = 1.02 * freq_mhz * 1e6
+    else
+      let tries = 2
+    end
+  end
+  meas tran idd_avg avg i(vdd) from=$&freq_t1 to=$&freq_t2
+  meas tran iddc_avg avg i(vddc) from=$&freq_t1 to=$&freq_t2
+  let idd_point = -(idd_avg + iddc_avg) * 1e6
+  let step_ps = freq_step * 1e12
+  let period_ps = 1e6 / freq_mhz
+  echo "current point code $&code supply $&vdd_bench f_mhz $&freq_mhz fa_mhz $&freq_a_mhz fb_mhz $&freq_b_mhz step_ps $&step_ps period_ps $&period_ps idd_ua $&idd_point"
+  let runs = runs + 1
+  if freq_mhz < 10
+    let low = code
+    let f_low = freq_mhz
+  else
+    let high = code
+    let f_high = freq_mhz
+  end
+  let next = -1
+  if high - low > 1
+    if freq_mhz < 10
+      let next = code + 1
+    else
+      let next = code - 1
+    end
+  end
+  if next < 0 or next > 31
+    let runs = 8
+  else
+    * downwards f falls less than IS^g with g above 1, so IS alone estimates it
+    if next > code
+      let f_est = freq_mhz * 1e6 * (is_a[next] / is_a[code]) ^ g
+    else
+      let f_est = freq_mhz * 1e6 * is_a[next] / is_a[code]
+    end
+    let code = next
+  end
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,251 @@
+#!/usr/bin/env tclsh
+# Figures of the trim and current benches from the points their decks print
+#   tclsh benches/ring_post.tcl trim|current ?LOG?
+# LOG defaults to $SIGNOFF_DIR/run.log; the corner's supply is SIGNOFF_VDD
+
+namespace eval ring_post {
+    # two successive 10-period windows must agree this closely
+    variable window_limit 5e-4
+    variable target_mhz 10.0
+    variable ends {3.0 3.6}
+    variable point_keys {f_mhz fa_mhz fb_mhz step_ps period_ps}
+}
+
+proc ring_post::number {text what} {
+    if {![string is double -strict $text] || [string match -nocase *n* $text]} {
+        error "$what: '$text' is not a number"
+    }
+    return $text
+}
+
+# The deck's lines that start with the bench's name; ngspice quotes an
+# echo that expands a vector, so quotes are dropped
+proc ring_post::lines {text bench} {
+    set list {}
+    foreach line [split $text \n] {
+        set line [string trim [string trim $line] \"]
+        if {[lindex [split $line] 0] eq $bench} {lappend list [lrange [split $line] 1 end]}
+    }
+    return $list
+}
+
+# Points as a dict keyed by "code supply"; a repeated or garbled point fails
+proc ring_post::points {lines extra} {
+    variable point_keys
+    set points [dict create]
+    foreach words $lines {
+        if {[lindex $words 0] ne "point"} continue
+        set keys [concat code supply $point_keys $extra]
+        if {[llength $words] != 2 * [llength $keys] + 1} {
+            error "point line '[join $words]' does not hold [join $keys {, }]"
+        }
+        set point [dict create]
+        foreach {key value} [lrange $words 1 end] expected $keys {
+            if {$key ne $expected} {error "point line '[join $words]': $key where $expected is expected"}
+            dict set point $key [number $value "point $key"]
+        }
+        set code [dict get $point code]
+        if {$code != int($code) || $code < 0 || $code > 31} {error "point at code $code: not a code"}
+        set name "[expr {int($code)}] [format %.2f [dict get $point supply]]"
+        if {[dict exists $points $name]} {error "point at code [lindex $name 0], [lindex $name 1] V appears twice"}
+        dict set points $name $point
+    }
+    return $points
+}
+
+# A point must be settled and measured at a fine enough step
+proc ring_post::check {name point} {
+    variable window_limit
+    lassign $name code supply
+    set where "code $code at $supply V"
+    foreach key {f_mhz fa_mhz fb_mhz step_ps period_ps} {
+        if {[dict get $point $key] <= 0} {error "$where: $key [dict get $point $key] is not above zero"}
+    }
+    # ngspice prints a whole value without a point, which Tcl divides as an integer
+    set agree [expr {abs(double([dict get $point fb_mhz]) / [dict get $point fa_mhz] - 1.0)}]
+    if {$agree > $window_limit} {
+        error "$where: the two 10-period windows differ by [format %.3f [expr {100 * $agree}]] %, more than [expr {100 * $window_limit}] %, so the oscillator had not settled"
+    }
+    if {[dict get $point step_ps] > [dict get $point period_ps] / 2000.0 * (1 + 1e-6)} {
+        error "$where: time step [dict get $point step_ps] ps is longer than a two-thousandth of the [dict get $point period_ps] ps period"
+    }
+    return $agree
+}
+
+proc ring_post::supply {lines} {
+    set found {}
+    foreach words $lines {
+        if {[lindex $words 0] eq "supply"} {lappend found $words}
+    }
+    if {[llength $found] != 1} {error "the log holds [llength $found] supply lines, not one"}
+    lassign [lindex $found 0] - vdd - count
+    set vdd [number $vdd "supply"]
+    if {$count ne "32"} {error "the DC sweep holds $count codes, not 32"}
+    if {[info exists ::env(SIGNOFF_VDD)] && abs([number $::env(SIGNOFF_VDD) SIGNOFF_VDD] - $vdd) > 1e-6} {
+        error "the deck ran at $vdd V, the corner is at $::env(SIGNOFF_VDD) V"
+    }
+    return $vdd
+}
+
+# IS over the 32 codes, and the lower codes of the two largest steps
+proc ring_post::sweep {lines} {
+    set found {}
+    foreach words $lines {
+        if {[lindex $words 0] eq "is_ua"} {lappend found [lrange $words 1 end]}
+    }
+    if {[llength $found] != 1} {error "the log holds [llength $found] current sweeps, not one"}
+    set is [lindex $found 0]
+    if {[llength $is] != 32} {error "the current sweep holds [llength $is] codes, not 32"}
+    foreach value $is {
+        if {[number $value "current sweep"] <= 0} {error "the current sweep holds $value uA"}
+    }
+    return [lmap value $is {expr {double($value)}}]
+}
+
+proc ring_post::steps {is} {
+    set steps {}
+    for {set code 0} {$code < 31} {incr code} {
+        lappend steps [list $code [expr {[lindex $is $code+1] / [lindex $is $code]}]]
+    }
+    return $steps
+}
+
+proc ring_post::largest_steps {is} {
+    # a stable sort keeps the lower code first where two steps are equal
+    set sorted [lsort -real -decreasing -index 1 [steps $is]]
+    return [list [lindex $sorted 0 0] [lindex $sorted 1 0]]
+}
+
+# The deck chose its pairs at full precision, and the log holds six digits,
+# so a pair is accepted whose step is within the print's rounding of the
+# second largest, on either side of a tie
+proc ring_post::pairs_agree {is printed} {
+    if {[llength $printed] != 2 || [lindex $printed 0] == [lindex $printed 1]} {return 0}
+    set sorted [lsort -real -decreasing -index 1 [steps $is]]
+    set second [lindex $sorted 1 1]
+    foreach code $printed {
+        if {![string is integer -strict $code] || $code < 0 || $code > 30} {return 0}
+        set step [lindex [steps $is] $code 1]
+        if {$step < $second - 4e-6} {return 0}
+    }
+    return 1
+}
+
+proc ring_post::trim {text} {
+    variable ends
+    set lines [lines $text trim]
+    set vdd [supply $lines]
+    set is [sweep $lines]
+    set printed {}
+    foreach words $lines {
+        if {[lindex $words 0] eq "pair"} {lappend printed [lindex $words 1]}
+    }
+    if {![pairs_agree $is $printed]} {
+        error "the deck chose the pairs at codes [join $printed {, }], the current sweep gives [join [largest_steps $is] {, }]"
+    }
+    set pairs [lsort -integer $printed]
+    set points [points $lines {}]
+
+    # every expected point once, and nothing else
+    set corner [format %.2f $vdd]
+    set expected [lsort -unique -integer [list 0 31 {*}$pairs {*}[lmap c $pairs {expr {$c + 1}}]]]
+    set names [lmap code $expected {list $code $corner}]
+    foreach end $ends {
+        if {abs($end - $vdd) > 0.01} {
+            lappend names [list 0 [format %.2f $end]] [list 31 [format %.2f $end]]
+        }
+    }
+    foreach name $names {
+        if {![dict exists $points $name]} {error "no point at code [lindex $name 0], [lindex $name 1] V"}
+    }
+    foreach name [dict keys $points] {
+        if {$name ni $names} {error "a point at code [lindex $name 0], [lindex $name 1] V that the bench does not expect"}
+    }
+
+    set window 0.0
+    dict for {name point} $points {
+        set window [expr {max($window, [check $name $point])}]
+    }
+    set f [dict map {name point} $points {dict get $point f_mhz}]
+    set at_corner [lmap code $expected {dict get $f [list $code $corner]}]
+    set steps [lmap c $pairs {
+        expr {100.0 * (double([dict get $f [list [expr {$c + 1}] $corner]]) / [dict get $f [list $c $corner]] - 1)}
+    }]
+    set out {}
+    lappend out "fmin_mhz = [format %.6g [tcl::mathfunc::min {*}$at_corner]]"
+    lappend out "fmax_mhz = [format %.6g [tcl::mathfunc::max {*}$at_corner]]"
+    lappend out "step_max_pct = [format %.6g [tcl::mathfunc::max {*}$steps]]"
+    foreach end $ends {
+        set supply [format %.2f $end]
+        lappend out "fmin_ends_mhz = [format %.6g [dict get $f [list 0 $supply]]]"
+        lappend out "fmax_ends_mhz = [format %.6g [dict get $f [list 31 $supply]]]"
+    }
+    lappend out "window_max_pct = [format %.4f [expr {100 * $window}]]"
+    return [join $out \n]
+}
+
+# The calibrated code is the nearer of two adjacent measured codes that
+# bracket 10.0 MHz, the lower one on a tie; a code at either end stands alone
+# where the whole range lies on one side
+proc ring_post::current {text} {
+    variable target_mhz
+    set lines [lines $text current]
+    set vdd [supply $lines]
+    set points [points $lines idd_ua]
+    if {![dict size $points]} {error "the log holds no measured point"}
+    set f {}
+    dict for {name point} $points {
+        if {[lindex $name 1] ne [format %.2f $vdd]} {error "a point at [lindex $name 1] V, the bench runs at $vdd V"}
+        check $name $point
+        dict set f [lindex $name 0] [dict get $point f_mhz]
+    }
+    set pick ""
+    dict for {code fc} $f {
+        set next [expr {$code + 1}]
+        if {$fc < $target_mhz && [dict exists $f $next] && [dict get $f $next] >= $target_mhz} {
+            set below [expr {$target_mhz - $fc}]
+            set above [expr {[dict get $f $next] - $target_mhz}]
+            set pick [expr {$above < $below ? $next : $code}]
+        }
+    }
+    if {$pick eq ""} {
+        if {[dict exists $f 0] && [dict get $f 0] >= $target_mhz} {
+            set pick 0
+        } elseif {[dict exists $f 31] && [dict get $f 31] < $target_mhz} {
+            set pick 31
+        } else {
+            error "no two adjacent measured codes bracket $target_mhz MHz"
+        }
+    }
+    set point [dict get $points [list $pick [format %.2f $vdd]]]
+    return [join [list \
+        "idd_ua = [format %.6g [dict get $point idd_ua]]" \
+        "code_cal = $pick" \
+        "f_cal_mhz = [format %.6g [dict get $point f_mhz]]"] \n]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    lassign $argv bench log
+    if {$bench ni {trim current}} {
+        puts stderr "ring_post: the bench must be trim or current"
+        exit 2
+    }
+    if {$log eq ""} {
+        if {![info exists env(SIGNOFF_DIR)]} {
+            puts stderr "ring_post: no log given and SIGNOFF_DIR is not set"
+            exit 2
+        }
+        set log [file join $env(SIGNOFF_DIR) run.log]
+    }
+    if {[catch {open $log r} channel]} {
+        puts stderr "ring_post: $log cannot be read"
+        exit 1
+    }
+    set text [read $channel]
+    close $channel
+    if {[catch {ring_post::$bench $text} result]} {
+        puts "ring_post: $bench: $result"
+        exit 1
+    }
+    puts $result
+}
