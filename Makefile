@@ -26,6 +26,7 @@ build/xschem/%.spice: xschem/ringosc/%.sch xschem/ringosc/%.sym xschem/ringosc/x
 	rm -f $@
 	PDK=ihp-sg13g2 $(XSCHEM) -o build/xschem $< > build/xschem/$*.log 2>&1 || (cat build/xschem/$*.log; exit 1)
 	@grep -q '^\.subckt $* ' $@ || (cat build/xschem/$*.log; echo "xschem wrote no subcircuit $*"; exit 1)
+	@! grep -n '=?' $@ || (echo "xschem could not evaluate an attribute of $*"; exit 1)
 
 # the top netlist carries every block below it
 build/xschem/ringosc.spice: $(foreach c,bias_res trim_mirror starved_ring out_stage,xschem/ringosc/$(c).sch xschem/ringosc/$(c).sym)

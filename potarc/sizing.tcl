@@ -41,7 +41,7 @@ namespace eval potarc::sizing {
         ref_n_w 1.0  ref_p_w 1.0
         fold_w 2.0  fold_l 4.0
         shift_w 2.0  shift_l 2.0
-        trim_w 0.5  trim_stack 6  trim_base_stack 3  trim_l_step 0.5
+        trim_w 0.5  trim_stack 2  trim_base_stack 1  trim_l_step 0.5
         stack_vt_factor 1.10
         cover_margin 3.0
         step_reserve 0.1
@@ -617,21 +617,21 @@ proc potarc::sizing::run {dir} {
         say "unit sigma allowed: the least over codes of (step_max - $step_reserve % - step)/(3*g*sqrt(n/(A+code)^2 + n/(B+$top-code)^2)) = [fmt $allowed 3] %"
         if {![dict exists $study unit gm_id]} {error "sizing: the study table has no unit gm/ID line"}
         set gm_id [dict get $study unit gm_id]
-        set l_table [expr {$trim_l * $trim_stack}]
+        set l_table [expr {$trim_l * [dict get $study params trim_stack]}]
         set sigma_table [unit_sigma $gm_id $trim_w $l_table $trim_stack $avt_n $abeta_n $sigma_w_n $stack_vt_factor]
-        say "unit stack $trim_stack x $trim_w/$trim_l um at gm/ID [fmt $gm_id 3] /V (tt, 27 C): sigma = sqrt(($stack_vt_factor*gm/ID*AVT)^2 + Abeta^2)/sqrt(W*L) (+) sigma_W/(W*sqrt(k)) = [fmt $sigma_table 3] %"
+        say "unit stack [dict get $study params trim_stack] x $trim_w/$trim_l um at gm/ID [fmt $gm_id 3] /V (tt, 27 C): sigma = sqrt(($stack_vt_factor*gm/ID*AVT)^2 + Abeta^2)/sqrt(W*L) (+) sigma_W/(W*sqrt(k)) = [fmt $sigma_table 3] %"
         # Strong inversion: gm/ID goes as 1/sqrt(I*L), so sigma nearly as
         # 1/L. The table's length is kept while it meets the allowed sigma
         # without being more than 30 % better than needed.
         set iu_table [dict get $study params iu]
         set iu_next [expr {$iin / ($base + $top / 2.0)}]
-        set same [expr {abs($iu_next / $iu_table - 1.0) < 1e-3}]
+        set same [expr {abs($iu_next / $iu_table - 1.0) < 1e-3 && [dict get $study params trim_stack] == $trim_stack}]
         if {$same && $sigma_table <= $allowed && $sigma_table >= 0.7 * $allowed} {
             set sigma $sigma_table
         } else {
             set sigma ""
             for {set lnew 2.0} {$lnew <= 40.0} {set lnew [expr {$lnew + $trim_l_step}]} {
-                set gm [expr {$gm_id * sqrt($trim_l * $iu_table / ($lnew * $iu_next))}]
+                set gm [expr {$gm_id * sqrt($l_table * $iu_table / ($lnew * $trim_stack * $iu_next))}]
                 set s [unit_sigma $gm $trim_w [expr {$lnew * $trim_stack}] $trim_stack $avt_n $abeta_n $sigma_w_n $stack_vt_factor]
                 if {$s <= 0.95 * $allowed} {
                     set sigma $s
@@ -683,6 +683,15 @@ proc potarc::sizing::run {dir} {
         trim_base_stack $trim_base_stack trim_base_fingers $base_fingers iu [format %.4g $iu] \
         shift_w $shift_w shift_l $shift_l]
 
+    # Values that only the schematics and benches use. The study does not
+    # model them, so they stay out of the comparison with its table, and a
+    # stale table still gets them so that the schematics build meanwhile.
+    say "\n== Schematic"
+    set r1_l [format %.2f [potarc::check::segment_length rppd $r1_w 1 series $r1]]
+    say "R1 drawn in the schematic as one rppd of the same value: $r1_w x $r1_l um, which LVS merges with the layout's $r1_segments segments ([fmt [expr {$r1_segments * $seg_l}] 6] um)"
+    say "largest g of the study, for the step benches: [format %.3f $g]"
+    set schematic [dict create r1_l $r1_l g_max [format %.3f $g]]
+
     # the study must have run at exactly these sizes
     if {$study ne ""} {
         set stale {}
@@ -695,18 +704,11 @@ proc potarc::sizing::run {dir} {
         }
         if {[llength $stale]} {
             say "\nTHE STUDY TABLE RAN AT OTHER SIZES: [join $stale {, }]"
-            return -code error -errorcode {SIZING STALE} [list $params "sizing: the study table ran at other sizes ([join $stale {, }]); run make study-main"]
+            return -code error -errorcode {SIZING STALE} [list [dict merge $params $schematic] "sizing: the study table ran at other sizes ([join $stale {, }]); run make study-main"]
         }
     }
 
-    # Values that only the schematics and benches use. The study does not
-    # model them, so they stay out of the comparison with its table.
-    say "\n== Schematic"
-    set r1_l [format %.2f [potarc::check::segment_length rppd $r1_w 1 series $r1]]
-    say "R1 drawn in the schematic as one rppd of the same value: $r1_w x $r1_l um, which LVS merges with the layout's $r1_segments segments ([fmt [expr {$r1_segments * $seg_l}] 6] um)"
-    say "largest g of the study, for the step benches: [format %.3f $g]"
-    dict set params r1_l $r1_l
-    dict set params g_max [format %.3f $g]
+    set params [dict merge $params $schematic]
 
     if {$study ne ""} {
         say "\n== Coverage at every corner, temperature and supply (codes 0 and 31)"

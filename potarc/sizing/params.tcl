@@ -7,17 +7,17 @@ set params [dict create \
     copy_ratio 0.6154 \
     fold_l 4.0 \
     fold_w 2.0 \
-    g_max 1.167 \
-    iu 1.094e-08 \
+    g_max 1.166 \
+    iu 1.133e-08 \
     m2n_l 1.309 \
     m2n_w 0.812 \
     m2n_wl 0.4138 \
     m2p_l 0.679 \
     m2p_w 0.812 \
     m2p_wl 0.7974 \
-    r1_l 3505.92 \
-    r1_ohms 1780488.8 \
-    r1_seg_l 72.77 \
+    r1_l 3385.92 \
+    r1_ohms 1719551.2 \
+    r1_seg_l 70.27 \
     r1_segments 48 \
     r1_w 0.5 \
     ref_n_w 1.0 \
@@ -34,8 +34,8 @@ set params [dict create \
     sw_p_w 2.0 \
     trim_base 136 \
     trim_base_fingers 68 \
-    trim_base_stack 3 \
-    trim_l 7.5 \
-    trim_stack 6 \
+    trim_base_stack 1 \
+    trim_l 22.0 \
+    trim_stack 2 \
     trim_w 0.5 \
 ]
