@@ -1,0 +1,4 @@
+** the top without the ring's subcircuit
+.subckt ringosc VDD VSS EN RING
+XRING VDD VSS EN IREF RING starved_ring
+.ends

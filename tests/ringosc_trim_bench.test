@@ -1,0 +1,363 @@
+# The trim and current benches and their post-processing on a stub oscillator of known frequency
+
+source [file join [file dirname [info script]] helpers.tcl]
+
+set top [file normalize [file join [file dirname [info script]] ..]]
+set benches [file join $top benches]
+set cases [file join $top tests cases ringosc]
+
+# sizing parameters used by the hand values
+set sizes [dict create]
+set channel [open [file join $top potarc sizing params.spice] r]
+foreach {-> name value} [regexp -all -line -inline {^\.param (\w+)=(\S+)$} [read $channel]] {
+    dict set sizes $name $value
+}
+close $channel
+
+# stub settings, of which a test changes only what it checks
+set settings {
+    stub_base 136 stub_i0 1.9e-6 stub_f0 10e6 stub_g 1.1 stub_line 0.01
+    stub_cdyn 0.6e-12 stub_iddc 1e-6
+    stub_dev_a 0 stub_code_a 0 stub_dev_b 0 stub_code_b 0
+}
+
+# Run a bench on a stub under the header that signoff writes and the
+# post script on its log. Returns a dict of the log, the post script's
+# output and its exit status.
+proc run_bench {bench {changes {}} {vdd 3.3} {stub ""}} {
+    if {$stub eq ""} {set stub [file join $::cases ringosc.spice]}
+    if {[auto_execok ngspice] eq ""} {error "ngspice is not on the PATH"}
+    if {![info exists ::env(PDK_ROOT)]} {error "PDK_ROOT is not set"}
+    set ngspice [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
+    set spiceinit [file join $ngspice .spiceinit]
+    if {![file exists $spiceinit]} {error "the kit's .spiceinit is missing: $spiceinit"}
+    set models [file join $ngspice models]
+
+    set deck [list "* $bench on the stub oscillator at tt, 27 C, $vdd V" \
+        ".lib [file join $models cornerMOSlv.lib] mos_tt" \
+        ".lib [file join $models cornerMOShv.lib] mos_tt" \
+        ".lib [file join $models cornerRES.lib] res_typ" \
+        ".lib [file join $models cornerCAP.lib] cap_typ" \
+        ".temp 27" ".param vdd=$vdd" \
+        ".include [file join $::top potarc sizing params.spice]"]
+    dict for {name value} [dict merge $::settings $changes] {
+        lappend deck ".param $name=$value"
+    }
+    lappend deck ".include $stub"
+
+    # the bench's title becomes a comment, as in the crossings script
+    set channel [open [file join $::benches $bench.sp] r]
+    set lines [split [read $channel] \n]
+    close $channel
+    lappend deck "* [lindex $lines 0]" {*}[lmap line [lrange $lines 1 end] {
+        string map [list {$ROOT} $::top] $line
+    }]
+
+    set dir [file join [tcltest::temporaryDirectory] trim_bench_[pid]_[incr ::decks]]
+    file mkdir $dir
+    set here [pwd]
+    try {
+        set channel [open [file join $dir run.sp] w]
+        puts $channel [join $deck \n]
+        close $channel
+        file copy $spiceinit $dir
+        set channel [open [file join $dir .spiceinit] a]
+        puts $channel "set num_threads=1"
+        close $channel
+
+        # ngspice reads .spiceinit from the current folder only
+        cd $dir
+        set status [catch {exec env PDK=ihp-sg13g2 timeout 120 ngspice -b run.sp 2>@1} log]
+        set channel [open run.log w]
+        puts $channel $log
+        close $channel
+        set failed [catch {
+            exec env -u SIGNOFF_VDD tclsh [file join $::benches ring_post.tcl] $bench run.log 2>@1
+        } output]
+    } finally {
+        cd $here
+        file delete -force $dir
+    }
+    dict create log "$log\nngspice status $status" post $output failed $failed
+}
+
+# The trim runs take tens of seconds each, so every run is made once and
+# shared by the tests that read it
+proc trim_run {{changes {}} {vdd 3.3}} {
+    set key [list $changes $vdd]
+    if {![info exists ::trim_runs($key)]} {
+        set ::trim_runs($key) [run_bench trim $changes $vdd]
+    }
+    return $::trim_runs($key)
+}
+
+# every value of a figure in the post script's output, which must hold
+# at least one and nothing but numbers
+proc figures {outcome name} {
+    set values {}
+    foreach {-> value} [regexp -all -line -inline "^$name = (.*)\$" [dict get $outcome post]] {
+        if {![string is double -strict $value]} {error "the post script gave no number for $name: '$value'"}
+        lappend values $value
+    }
+    if {![llength $values]} {error "the post script gave no $name: [dict get $outcome post]"}
+    return $values
+}
+
+# "ok" when every value is within a relative tolerance of its hand value
+proc within {values expected tolerance} {
+    if {[llength $values] == [llength $expected]} {
+        set close 1
+        foreach value $values hand $expected {
+            if {abs(double($value) / $hand - 1) > $tolerance} {set close 0}
+        }
+        if {$close} {return ok}
+    }
+    return "got {$values}, expected {$expected} within [expr {100 * $tolerance}] %"
+}
+
+# the points a bench printed as sorted "code supply" pairs
+proc measured {outcome bench} {
+    set points {}
+    foreach {-> code supply} [regexp -all -line -inline "^\"?$bench point code (\\S+) supply (\\S+) " [dict get $outcome log]] {
+        lappend points [format "%d %.2f" $code $supply]
+    }
+    lsort -dictionary $points
+}
+
+# Hand values of the stub
+
+proc hand_ratio {code {changes {}}} {
+    set stub [dict merge $::settings $changes]
+    set base [dict get $stub stub_base]
+    set ratio [expr {double($base + $code) / ($base + 31 - $code)}]
+    foreach side {a b} {
+        if {$code == [dict get $stub stub_code_$side]} {
+            set ratio [expr {$ratio * (1 + [dict get $stub stub_dev_$side] / 100.0)}]
+        }
+    }
+    return $ratio
+}
+
+# the frequency in MHz at a code and a supply
+proc hand_f {code supply {changes {}}} {
+    set stub [dict merge $::settings $changes]
+    expr {[dict get $stub stub_f0] * [hand_ratio $code $changes] ** [dict get $stub stub_g]
+          * (1 + [dict get $stub stub_line] * ($supply - 3.3)) / 1e6}
+}
+
+# the supply current in uA: the reference, C V f and the draw from VDDC
+proc hand_idd {code supply {changes {}}} {
+    set stub [dict merge $::settings $changes]
+    expr {([dict get $stub stub_i0] * [hand_ratio $code $changes]
+           + [dict get $stub stub_cdyn] * $supply * [hand_f $code $supply $changes] * 1e6
+           + [dict get $stub stub_iddc]) * 1e6}
+}
+
+# IS in uA of the 32 codes as the trim deck printed it
+proc printed_is {outcome} {
+    if {![regexp -line {^"?trim is_ua ([^"]*)"?$} [dict get $outcome log] -> values]} {
+        error "the trim deck printed no current sweep"
+    }
+    return $values
+}
+
+# The lower codes of the two largest steps of the printed sweep. Equal
+# steps are a tie within the six printed digits, so a printed pair is
+# taken where its step is that close to the second largest.
+proc largest_pairs {outcome} {
+    set is [printed_is $outcome]
+    set steps {}
+    for {set code 0} {$code < 31} {incr code} {
+        lappend steps [list $code [expr {[lindex $is $code+1] / [lindex $is $code]}]]
+    }
+    set second [lindex [lsort -real -decreasing -index 1 $steps] 1 1]
+    set chosen [regexp -all -line -inline {^"?trim pair (\d+)"?$} [dict get $outcome log]]
+    set pairs [lmap {-> code} $chosen {set code}]
+    if {[llength $pairs] == 2 && [lindex $pairs 0] != [lindex $pairs 1]} {
+        set close 1
+        foreach code $pairs {
+            if {[lindex $steps $code 1] < $second - 4e-6} {set close 0}
+        }
+        if {$close} {return [lsort -integer $pairs]}
+    }
+    lsort -integer [lmap step [lrange [lsort -real -decreasing -index 1 $steps] 0 1] {lindex $step 0}]
+}
+
+# the points the trim deck must measure, by hand
+proc trim_points {pairs corner} {
+    set codes [lsort -unique -integer [list 0 31 {*}$pairs {*}[lmap code $pairs {expr {$code + 1}}]]]
+    set points [lmap code $codes {format "%d %.2f" $code $corner}]
+    foreach end {3.0 3.6} {
+        if {abs($end - $corner) > 0.01} {
+            lappend points [format "%d %.2f" 0 $end] [format "%d %.2f" 31 $end]
+        }
+    }
+    lsort -dictionary $points
+}
+
+# the largest frequency step in % over the pairs at a supply
+proc hand_step {pairs supply {changes {}}} {
+    tcl::mathfunc::max {*}[lmap code $pairs {
+        expr {100 * ([hand_f [expr {$code + 1}] $supply $changes] / [hand_f $code $supply $changes] - 1)}
+    }]
+}
+
+# a copy of the stub with its reference PMOS replaced by a resistor
+proc stub_without_reference {} {
+    set channel [open [file join $::cases ringosc.spice] r]
+    set text [read $channel]
+    close $channel
+    set path [file join [tcltest::temporaryDirectory] ringosc_no_ref_[pid].spice]
+    set channel [open $path w]
+    puts -nonewline $channel [regsub -line {^XMRP .*$} $text "RMRP IREF VDD 1meg"]
+    close $channel
+    return $path
+}
+
+# 1. trim
+
+test trim_bench-1.1 "the stub's current sweep is its hand IS, within the solver's tolerance" -body {
+    set is [printed_is [trim_run]]
+    set hand {}
+    for {set code 0} {$code < 32} {incr code} {
+        lappend hand [expr {[dict get $settings stub_i0] * [hand_ratio $code] * [dict get $sizes sz_ref_scale] * 1e6}]
+    }
+    within $is $hand 1e-3
+} -result ok
+
+test trim_bench-1.2 "at 3.3 V exactly codes 0, 31 and the two largest steps' pairs, and 0 and 31 at 3.0 and 3.6 V" -body {
+    set outcome [trim_run]
+    set expected [trim_points [largest_pairs $outcome] 3.30]
+    set points [measured $outcome trim]
+    expr {$points eq $expected ? "ok" : "measured {$points}, expected {$expected}"}
+} -result ok
+
+test trim_bench-1.3 "the post script's range and step at 3.3 V are the hand values" -body {
+    set outcome [trim_run]
+    set pairs [largest_pairs $outcome]
+    within [concat [figures $outcome fmin_mhz] [figures $outcome fmax_mhz] [figures $outcome step_max_pct]] \
+        [list [hand_f 0 3.3] [hand_f 31 3.3] [hand_step $pairs 3.3]] 5e-4
+} -result ok
+
+test trim_bench-1.4 "codes 0 and 31 at 3.0 and 3.6 V are the hand values" -body {
+    set outcome [trim_run]
+    within [concat [figures $outcome fmin_ends_mhz] [figures $outcome fmax_ends_mhz]] \
+        [list [hand_f 0 3.0] [hand_f 0 3.6] [hand_f 31 3.0] [hand_f 31 3.6]] 5e-4
+} -result ok
+
+test trim_bench-1.5 "at a 3.0 V corner only 3.6 V is added" -body {
+    set outcome [trim_run {} 3.0]
+    set expected [trim_points [largest_pairs $outcome] 3.00]
+    set points [measured $outcome trim]
+    expr {$points eq $expected ? "ok" : "measured {$points}, expected {$expected}"}
+} -result ok
+
+test trim_bench-1.6 "at a 3.0 V corner the range is taken at 3.0 V and the ends are 3.0 and 3.6 V" -body {
+    set outcome [trim_run {} 3.0]
+    set pairs [largest_pairs $outcome]
+    within [concat [figures $outcome fmin_mhz] [figures $outcome fmax_mhz] [figures $outcome step_max_pct] \
+                [figures $outcome fmin_ends_mhz] [figures $outcome fmax_ends_mhz]] \
+        [list [hand_f 0 3.0] [hand_f 31 3.0] [hand_step $pairs 3.0] \
+             [hand_f 0 3.0] [hand_f 0 3.6] [hand_f 31 3.0] [hand_f 31 3.6]] 5e-4
+} -result ok
+
+# Two deviations raise the steps into codes 10 and 20 well above the
+# others, the larger one first in one run and last in the other.
+foreach {number order changes} {
+    7 "the larger at the lower code" {stub_code_a 10 stub_dev_a 0.8 stub_code_b 20 stub_dev_b 0.4}
+    8 "the larger at the higher code" {stub_code_a 10 stub_dev_a 0.4 stub_code_b 20 stub_dev_b 0.8}
+} {
+    test trim_bench-1.$number "two raised steps, $order, are measured with both their codes" -body {
+        set outcome [trim_run $changes]
+        list [measured $outcome trim] [regexp -all -line -inline {^"?trim pair \d+"?$} [dict get $outcome log]]
+    } -result [list [trim_points {9 19} 3.30] \
+        [expr {[dict get $changes stub_dev_a] > [dict get $changes stub_dev_b]
+               ? {{trim pair 9} {trim pair 19}} : {{trim pair 19} {trim pair 9}}}]]
+
+    test trim_bench-1.$number.1 "two raised steps, $order: the largest step is the hand value" -body {
+        within [figures [trim_run $changes] step_max_pct] [hand_step {9 19} 3.3 $changes] 5e-4
+    } -result ok
+}
+
+# A dip at code 1 and a peak at code 30 put the slowest and the fastest
+# code inside the range
+test trim_bench-1.9 "the slowest and the fastest measured codes are found away from the ends" -body {
+    set changes {stub_code_a 1 stub_dev_a -3 stub_code_b 30 stub_dev_b 3}
+    set outcome [trim_run $changes]
+    list [measured $outcome trim] [within [concat [figures $outcome fmin_mhz] [figures $outcome fmax_mhz]] \
+        [list [hand_f 1 3.3 $changes] [hand_f 30 3.3 $changes]] 5e-4]
+} -result [list [trim_points {1 29} 3.30] ok]
+
+test trim_bench-1.10 "an output that never toggles gives no figure and fails" -body {
+    set outcome [trim_run {stub_f0 0}]
+    list [dict get $outcome failed] [regexp -all -line {^\w+ = \S} [dict get $outcome post]]
+} -result {1 0}
+
+test trim_bench-1.11 "a stub without the reference PMOS gives no figure and fails" -setup {
+    set stub [stub_without_reference]
+} -body {
+    set outcome [run_bench trim {} 3.3 $stub]
+    list [dict get $outcome failed] [regexp -all -line {^\w+ = \S} [dict get $outcome post]]
+} -cleanup {
+    file delete $stub
+} -result {1 0}
+
+# 2. current
+
+# A stub whose 10.0 MHz falls between a code and the next, a fraction of
+# the way up from the lower one
+proc bracketing {code fraction} {
+    set g [dict get $::settings stub_g]
+    set low [expr {[hand_ratio $code] ** $g}]
+    set high [expr {[hand_ratio [expr {$code + 1}]] ** $g}]
+    list stub_f0 [expr {10e6 / ($low + $fraction * ($high - $low))}]
+}
+
+# The deck's first code comes from IS raised to the sizing study's g,
+# which is above the stub's. High in the range it lands below 10.0 MHz and
+# low in the range above it, so the walk is tried from both sides.
+foreach {number code fraction pick side} {
+    1 28 0.45 28 below
+    2 28 0.55 29 below
+    3 4 0.45 4 above
+    4 4 0.55 5 above
+} {
+    set nearer [expr {$pick == $code ? "lower" : "upper"}]
+    test current_bench-2.$number "10.0 MHz between codes $code and [expr {$code + 1}], nearer the $nearer, reached from $side" -body {
+        set changes [bracketing $code $fraction]
+        set outcome [run_bench current $changes]
+        set first [lindex [regexp -line -inline {^"?current point code (\d+) supply \S+ f_mhz (\S+)} [dict get $outcome log]] 2]
+        list [figures $outcome code_cal] [within [concat [figures $outcome f_cal_mhz] [figures $outcome idd_ua]] \
+            [list [hand_f $pick 3.3 $changes] [hand_idd $pick 3.3 $changes]] 5e-4] \
+            [expr {$first < 10 ? "below" : "above"}]
+    } -result [list $pick ok $side]
+}
+
+# Where the whole range lies on one side of 10.0 MHz, the code at that end
+# is taken alone
+foreach {number f0 pick where} {
+    5 7.5e6 31 "below"
+    6 12.8e6 0 "above"
+} {
+    test current_bench-2.$number "a range wholly $where 10.0 MHz gives code $pick" -body {
+        set outcome [run_bench current [list stub_f0 $f0]]
+        list [figures $outcome code_cal] [within [concat [figures $outcome f_cal_mhz] [figures $outcome idd_ua]] \
+            [list [hand_f $pick 3.3 [list stub_f0 $f0]] [hand_idd $pick 3.3 [list stub_f0 $f0]]] 5e-4]
+    } -result [list $pick ok]
+}
+
+test current_bench-2.7 "an output that never toggles gives no figure and fails" -body {
+    set outcome [run_bench current {stub_f0 0}]
+    list [dict get $outcome failed] [regexp -all -line {^\w+ = \S} [dict get $outcome post]]
+} -result {1 0}
+
+test current_bench-2.8 "a stub without the reference PMOS gives no figure and fails" -setup {
+    set stub [stub_without_reference]
+} -body {
+    set outcome [run_bench current {} 3.3 $stub]
+    list [dict get $outcome failed] [regexp -all -line {^\w+ = \S} [dict get $outcome post]]
+} -cleanup {
+    file delete $stub
+} -result {1 0}
+
+cleanupTests
