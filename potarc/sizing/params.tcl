@@ -7,7 +7,7 @@ set params [dict create \
     copy_ratio 0.6154 \
     fold_l 4.0 \
     fold_w 2.0 \
-    g_max 1.166 \
+    g_max 1.167 \
     iu 1.133e-08 \
     m2n_l 1.309 \
     m2n_w 0.812 \
