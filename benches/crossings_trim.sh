@@ -36,14 +36,15 @@ for point in $points; do
         echo ".param vdd=$vdd"
         echo ".include $PWD/potarc/sizing/params.spice"
         echo ".include $PWD/build/xschem/ringosc.spice"
-        sed -e '1d' -e "s#\$ROOT#$PWD#" benches/$bench.sp
+        sed -e '1d' benches/$bench.sp
     } > $run/run.sp
     cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" $run/
     echo "set num_threads=1" >> $run/.spiceinit
     echo $run
 done > $out/runs.list
 
-PDK=ihp-sg13g2 OMP_NUM_THREADS=1 xargs -P "$jobs" -I{} sh -c 'cd {} && ngspice -b run.sp > run.log 2>&1' < $out/runs.list
+# ngspice expands $ROOT in an include path from the environment
+ROOT=$PWD PDK=ihp-sg13g2 OMP_NUM_THREADS=1 xargs -P "$jobs" -I{} sh -c 'cd {} && ngspice -b run.sp > run.log 2>&1' < $out/runs.list
 
 status=0
 while read -r run; do

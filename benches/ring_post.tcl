@@ -1,13 +1,12 @@
 #!/usr/bin/env tclsh
-# Figures of the trim and current benches from the points their decks print
-#   tclsh benches/ring_post.tcl trim|current ?LOG?
+# Figures of the trim, trim_ends and current benches from the points their decks print
+#   tclsh benches/ring_post.tcl trim|ends|current ?LOG?
 # LOG defaults to $SIGNOFF_DIR/run.log; the corner's supply is SIGNOFF_VDD
 
 namespace eval ring_post {
     # two successive 10-period windows must agree this closely
     variable window_limit 5e-4
     variable target_mhz 10.0
-    variable ends {3.0 3.6}
     variable point_keys {f_mhz fa_mhz fb_mhz step_ps period_ps}
 }
 
@@ -132,7 +131,6 @@ proc ring_post::pairs_agree {is printed} {
 }
 
 proc ring_post::trim {text} {
-    variable ends
     set lines [lines $text trim]
     set vdd [supply $lines]
     set is [sweep $lines]
@@ -149,39 +147,54 @@ proc ring_post::trim {text} {
     # every expected point once, and nothing else
     set corner [format %.2f $vdd]
     set expected [lsort -unique -integer [list 0 31 {*}$pairs {*}[lmap c $pairs {expr {$c + 1}}]]]
-    set names [lmap code $expected {list $code $corner}]
-    foreach end $ends {
-        if {abs($end - $vdd) > 0.01} {
-            lappend names [list 0 [format %.2f $end]] [list 31 [format %.2f $end]]
-        }
-    }
+    set f [measured $points [lmap code $expected {list $code $corner}]]
+    set at_corner [lmap code $expected {dict get $f $code}]
+    set steps [lmap c $pairs {expr {100.0 * (double([dict get $f [expr {$c + 1}]]) / [dict get $f $c] - 1)}}]
+    set out {}
+    lappend out "fmin_mhz = [format %.6g [tcl::mathfunc::min {*}$at_corner]]"
+    lappend out "fmax_mhz = [format %.6g [tcl::mathfunc::max {*}$at_corner]]"
+    lappend out "step_max_pct = [format %.6g [tcl::mathfunc::max {*}$steps]]"
+    lappend out "window_max_pct = [format %.4f [expr {100 * [window $points]}]]"
+    return [join $out \n]
+}
+
+# Codes 0 and 31 at the bench's own supply, which is an end of the range
+proc ring_post::ends {text} {
+    set lines [lines $text ends]
+    set vdd [supply $lines]
+    sweep $lines
+    set points [points $lines {}]
+    set f [measured $points [lmap code {0 31} {list $code [format %.2f $vdd]}]]
+    set out {}
+    lappend out "fmin_mhz = [format %.6g [dict get $f 0]]"
+    lappend out "fmax_mhz = [format %.6g [dict get $f 31]]"
+    lappend out "window_max_pct = [format %.4f [expr {100 * [window $points]}]]"
+    return [join $out \n]
+}
+
+# The frequencies of exactly the expected points, by code, each checked
+proc ring_post::measured {points names} {
     foreach name $names {
         if {![dict exists $points $name]} {error "no point at code [lindex $name 0], [lindex $name 1] V"}
     }
     foreach name [dict keys $points] {
         if {$name ni $names} {error "a point at code [lindex $name 0], [lindex $name 1] V that the bench does not expect"}
     }
-
-    set window 0.0
+    set f {}
     dict for {name point} $points {
-        set window [expr {max($window, [check $name $point])}]
+        check $name $point
+        dict set f [lindex $name 0] [dict get $point f_mhz]
     }
-    set f [dict map {name point} $points {dict get $point f_mhz}]
-    set at_corner [lmap code $expected {dict get $f [list $code $corner]}]
-    set steps [lmap c $pairs {
-        expr {100.0 * (double([dict get $f [list [expr {$c + 1}] $corner]]) / [dict get $f [list $c $corner]] - 1)}
-    }]
-    set out {}
-    lappend out "fmin_mhz = [format %.6g [tcl::mathfunc::min {*}$at_corner]]"
-    lappend out "fmax_mhz = [format %.6g [tcl::mathfunc::max {*}$at_corner]]"
-    lappend out "step_max_pct = [format %.6g [tcl::mathfunc::max {*}$steps]]"
-    foreach end $ends {
-        set supply [format %.2f $end]
-        lappend out "fmin_ends_mhz = [format %.6g [dict get $f [list 0 $supply]]]"
-        lappend out "fmax_ends_mhz = [format %.6g [dict get $f [list 31 $supply]]]"
+    return $f
+}
+
+# the widest disagreement of the two windows over the points
+proc ring_post::window {points} {
+    set widest 0.0
+    dict for {name point} $points {
+        set widest [expr {max($widest, [check $name $point])}]
     }
-    lappend out "window_max_pct = [format %.4f [expr {100 * $window}]]"
-    return [join $out \n]
+    return $widest
 }
 
 # The calibrated code is the nearer of two adjacent measured codes that
@@ -226,8 +239,8 @@ proc ring_post::current {text} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     lassign $argv bench log
-    if {$bench ni {trim current}} {
-        puts stderr "ring_post: the bench must be trim or current"
+    if {$bench ni {trim ends current}} {
+        puts stderr "ring_post: the bench must be trim, ends or current"
         exit 2
     }
     if {$log eq ""} {
