@@ -1,4 +1,4 @@
-# Figures of the trim and current benches from logs of known content (benches/ring_post.tcl)
+# Figures of the trim, trim_ends and current benches from logs of known content (benches/ring_post.tcl)
 
 source [file join [file dirname [info script]] helpers.tcl]
 
@@ -121,8 +121,7 @@ proc trim_with_sweep {sweep printed} {
     set points [lmap code $codes {
         point_line trim $code 3.3 [expr {7.64951 * (double([lindex $sweep $code]) / [lindex $sweep 0]) ** 1.167}]
     }]
-    set first [point_of $text trim 0 3]
-    edit $text $first "[join $points \n]\n$first"
+    edit $text "Note: Simulation" "[join $points \n]\nNote: Simulation"
 }
 
 # the current log with its points replaced by {code f_mhz idd_ua} each
@@ -141,37 +140,34 @@ proc current_with {points} {
 # At 3.3 V the pairs are codes 0 and 30:
 #   step at code 0   7.77007 / 7.64951 = 1.0157605
 #   step at code 30  12.3833 / 12.1912 = 1.0157573
-# The widest window is code 31 at 3.0 V, 1 - 11.8398 / 11.8406 = 6.756e-5.
+# The widest window is code 31, 1 - 12.3829 / 12.3837 = 6.460e-5.
 test ring_post-1.1 "the figures of the 3.3 V log are those worked by hand" -body {
     split [ring_post::trim [case trim_3v3.txt]] \n
-} -result {{fmin_mhz = 7.64951} {fmax_mhz = 12.3833} {step_max_pct = 1.57605}\
-    {fmin_ends_mhz = 7.31264} {fmax_ends_mhz = 11.8402} {fmin_ends_mhz = 7.95713}\
-    {fmax_ends_mhz = 12.8817} {window_max_pct = 0.0068}}
+} -result {{fmin_mhz = 7.64951} {fmax_mhz = 12.3833} {step_max_pct = 1.57605} {window_max_pct = 0.0065}}
 
-# At 3.0 V the corner's own points stand for the 3.0 V end, and the
-# larger step is at code 30:
+# At 3.0 V the larger step is at code 30:
 #   step at code 0   7.09719 / 6.98712 = 1.0157533
 #   step at code 30  11.3084 / 11.133  = 1.0157550
-# The widest window is code 31 at 3.6 V, 1 - 12.3036 / 12.3046 = 8.127e-5.
-test ring_post-1.2 "the figures of the 3.0 V log, with points at 3.6 V only besides the corner" -body {
+# The widest window is code 30, 1 - 11.1326 / 11.1334 = 7.186e-5.
+test ring_post-1.2 "the figures of the 3.0 V log are those worked by hand" -body {
     split [ring_post::trim [case trim_3v0.txt]] \n
-} -result {{fmin_mhz = 6.98712} {fmax_mhz = 11.3084} {step_max_pct = 1.5755}\
-    {fmin_ends_mhz = 6.98712} {fmax_ends_mhz = 11.3084} {fmin_ends_mhz = 7.60233}\
-    {fmax_ends_mhz = 12.3041} {window_max_pct = 0.0081}}
+} -result {{fmin_mhz = 6.98712} {fmax_mhz = 11.3084} {step_max_pct = 1.5755} {window_max_pct = 0.0072}}
 
-test ring_post-1.3 "points at 3.3 V in the 3.0 V log are not expected and fail" -body {
+test ring_post-1.3 "points at 3.3 or 3.6 V in the 3.0 V log are not expected and fail" -body {
     set text [case trim_3v0.txt]
-    set end [point_of $text trim 31 3.6]
-    lmap code {0 31} {
-        outcome trim [edit $text $end "$end\n[point_line trim $code 3.3 9.5]"]
+    set end [point_of $text trim 31 3]
+    lmap {code supply} {0 3.3 31 3.3 0 3.6 31 3.6} {
+        outcome trim [edit $text $end "$end\n[point_line trim $code $supply 9.5]"]
     }
 } -result {{a point at code 0, 3.30 V that the bench does not expect}\
-    {a point at code 31, 3.30 V that the bench does not expect}}
+    {a point at code 31, 3.30 V that the bench does not expect}\
+    {a point at code 0, 3.60 V that the bench does not expect}\
+    {a point at code 31, 3.60 V that the bench does not expect}}
 
 test ring_post-1.4 "run as a program on the 3.3 V log it prints the library's figures and exits 0" -body {
     lassign [run_post trim [file join $cases trim_3v3.txt]] status output
     list $status [expr {$output eq [ring_post::trim [case trim_3v3.txt]]}] [llength [split $output \n]]
-} -result {0 1 8}
+} -result {0 1 4}
 
 # SIGNOFF_VDD may differ from the log's supply by 1e-6 V
 test ring_post-1.5 "SIGNOFF_VDD equal to the log's supply passes" -body {
@@ -189,35 +185,58 @@ test ring_post-1.5 "SIGNOFF_VDD equal to the log's supply passes" -body {
 
 test ring_post-2.1 "every expected point of the 3.3 V log, left out in turn, fails" -body {
     set text [case trim_3v3.txt]
-    lmap {code supply} {0 3.3 1 3.3 30 3.3 31 3.3 0 3 31 3 0 3.6 31 3.6} {
-        outcome trim [without_point $text trim $code $supply]
+    lmap code {0 1 30 31} {
+        outcome trim [without_point $text trim $code 3.3]
     }
 } -result {{no point at code 0, 3.30 V} {no point at code 1, 3.30 V} {no point at code 30, 3.30 V}\
-    {no point at code 31, 3.30 V} {no point at code 0, 3.00 V} {no point at code 31, 3.00 V}\
-    {no point at code 0, 3.60 V} {no point at code 31, 3.60 V}}
+    {no point at code 31, 3.30 V}}
 
 test ring_post-2.2 "every expected point of the 3.0 V log, left out in turn, fails" -body {
     set text [case trim_3v0.txt]
-    lmap {code supply} {0 3 1 3 30 3 31 3 0 3.6 31 3.6} {
-        outcome trim [without_point $text trim $code $supply]
+    lmap code {0 1 30 31} {
+        outcome trim [without_point $text trim $code 3]
     }
 } -result {{no point at code 0, 3.00 V} {no point at code 1, 3.00 V} {no point at code 30, 3.00 V}\
-    {no point at code 31, 3.00 V} {no point at code 0, 3.60 V} {no point at code 31, 3.60 V}}
+    {no point at code 31, 3.00 V}}
 
 test ring_post-2.3 "a point printed twice fails" -body {
     set text [case trim_3v3.txt]
-    list [outcome trim [repeat_point $text trim 30 3.3]] [outcome trim [repeat_point $text trim 0 3.6]]
-} -result {{point at code 30, 3.30 V appears twice} {point at code 0, 3.60 V appears twice}}
+    list [outcome trim [repeat_point $text trim 30 3.3]] [outcome trim [repeat_point $text trim 0 3.3]]
+} -result {{point at code 30, 3.30 V appears twice} {point at code 0, 3.30 V appears twice}}
 
 test ring_post-2.4 "a point the bench does not expect fails" -body {
     set text [case trim_3v3.txt]
-    set end [point_of $text trim 31 3.6]
+    set end [point_of $text trim 31 3.3]
     lmap {code supply} {15 3.3 2 3.6 0 3.45} {
         outcome trim [edit $text $end "$end\n[point_line trim $code $supply 9.5]"]
     }
 } -result {{a point at code 15, 3.30 V that the bench does not expect}\
     {a point at code 2, 3.60 V that the bench does not expect}\
     {a point at code 0, 3.45 V that the bench does not expect}}
+
+# The trim deck measures at its own supply only. A point at 3.0 or 3.6 V
+# is not expected, whether it holds that end's value or the corner's.
+test ring_post-2.5 "codes 0 and 31 at 3.0 or 3.6 V in the 3.3 V log fail" -body {
+    set text [case trim_3v3.txt]
+    set end [point_of $text trim 31 3.3]
+    lmap {code supply f} {0 3.0 7.31264 31 3.0 11.8402 0 3.6 7.95713 31 3.6 12.8817 0 3 7.64951 31 3.60 12.3833} {
+        outcome trim [edit $text $end "$end\n[point_line trim $code $supply $f]"]
+    }
+} -result {{a point at code 0, 3.00 V that the bench does not expect}\
+    {a point at code 31, 3.00 V that the bench does not expect}\
+    {a point at code 0, 3.60 V that the bench does not expect}\
+    {a point at code 31, 3.60 V that the bench does not expect}\
+    {a point at code 0, 3.00 V that the bench does not expect}\
+    {a point at code 31, 3.60 V that the bench does not expect}}
+
+test ring_post-2.6 "a corner point moved to another supply fails" -body {
+    set text [case trim_3v3.txt]
+    list [outcome trim [with_point $text trim 0 3.3 supply 3.0]] [outcome trim [with_point $text trim 31 3.3 supply 3.6]]
+} -result {{no point at code 0, 3.30 V} {no point at code 31, 3.30 V}}
+
+test ring_post-2.7 "an ends log read as a trim log, or a trim log as an ends log, fails" -body {
+    list [outcome trim [case ends_3v0.txt]] [outcome ends [case trim_3v0.txt]]
+} -result {{the log holds 0 supply lines, not one} {the log holds 0 supply lines, not one}}
 
 # 3. garbled numbers
 
@@ -228,7 +247,7 @@ test ring_post-3.1 "a value of a point that is nan, inf or garbled fails" -body 
         lappend found [string match "*not a number" [outcome trim [with_point $text trim 0 3.3 f_mhz $value]]]
     }
     foreach key {fa_mhz fb_mhz step_ps period_ps} {
-        lappend found [string match "*not a number" [outcome trim [with_point $text trim 31 3.6 $key nan]]]
+        lappend found [string match "*not a number" [outcome trim [with_point $text trim 31 3.3 $key nan]]]
     }
     set found
 } -result {1 1 1 1 1 1 1 1 1 1}
@@ -289,7 +308,7 @@ test ring_post-4.2 "the widest window is read wherever it is" -body {
     set text [case trim_3v3.txt]
     lmap {first last} {10.003 9.996 9.996 10.003} {
         set changed [with_point $text trim 0 3.3 fa_mhz 10 fb_mhz $first]
-        figure [ring_post::trim [with_point $changed trim 31 3.6 fa_mhz 10 fb_mhz $last]] window_max_pct
+        figure [ring_post::trim [with_point $changed trim 31 3.3 fa_mhz 10 fb_mhz $last]] window_max_pct
     }
 } -result {0.0400 0.0400}
 
@@ -433,13 +452,13 @@ test ring_post-6.5 "run as a program, a missing or empty log exits 1 with a mess
 test ring_post-6.6 "run as a program, a broken log exits 1 and prints no figure" -setup {
     set damaged [file join [tcltest::temporaryDirectory] ring_post_damaged_[pid].log]
     set channel [open $damaged w]
-    puts -nonewline $channel [without_point [case trim_3v3.txt] trim 31 3.6]
+    puts -nonewline $channel [without_point [case trim_3v3.txt] trim 31 3.3]
     close $channel
 } -body {
     run_post trim $damaged
 } -cleanup {
     file delete $damaged
-} -result {1 {ring_post: trim: no point at code 31, 3.60 V}}
+} -result {1 {ring_post: trim: no point at code 31, 3.30 V}}
 
 # 7. current bench
 
@@ -522,6 +541,184 @@ test ring_post-7.11 "run as a program on the current log it prints the figures a
 } -result {0 {idd_ua = 21.0987
 code_cal = 13
 f_cal_mhz = 9.95462}}
+
+# 8. ends bench
+
+# The 3.0 V log gives f(0) and f(31) as they were printed. The wider window
+# is code 31, 1 - 11.3081 / 11.3087 = 5.306e-5, against 1.717e-5 at code 0.
+test ring_post-8.1 "the figures of the 3.0 V ends log are those worked by hand" -body {
+    split [ring_post::ends [case ends_3v0.txt]] \n
+} -result {{fmin_mhz = 6.98712} {fmax_mhz = 11.3084} {window_max_pct = 0.0053}}
+
+# the 3.0 V log moved to another supply, with its own values
+proc ends_at {supply} {
+    set text [case ends_3v0.txt]
+    set text [edit $text "ends supply 3 codes 32" "ends supply $supply codes 32"]
+    set text [with_point $text ends 0 3 supply $supply]
+    with_point $text ends 31 3 supply $supply
+}
+
+test ring_post-8.2 "the log at 3.6 V and SIGNOFF_VDD equal to the log's supply pass" -body {
+    set found [list [ring_post::ends [ends_at 3.6]]]
+    foreach {vdd text} [list 3.0 [case ends_3v0.txt] 3 [case ends_3v0.txt] 3.0000005 [case ends_3v0.txt] \
+                            3.6 [ends_at 3.6] 3.60 [ends_at 3.6]] {
+        set env(SIGNOFF_VDD) $vdd
+        lappend found [lindex [split [outcome ends $text] \n] 0]
+    }
+    set found
+} -cleanup {
+    unset -nocomplain env(SIGNOFF_VDD)
+} -result {{fmin_mhz = 6.98712
+fmax_mhz = 11.3084
+window_max_pct = 0.0053} {fmin_mhz = 6.98712} {fmin_mhz = 6.98712} {fmin_mhz = 6.98712}\
+    {fmin_mhz = 6.98712} {fmin_mhz = 6.98712}}
+
+test ring_post-8.3 "run as a program on the ends log it prints the library's figures and exits 0" -body {
+    lassign [run_post ends [file join $cases ends_3v0.txt]] status output
+    list $status [expr {$output eq [ring_post::ends [case ends_3v0.txt]]}] [llength [split $output \n]]
+} -result {0 1 3}
+
+test ring_post-8.4 "code 0 or 31 left out, or both, fails" -body {
+    set text [case ends_3v0.txt]
+    list [outcome ends [without_point $text ends 0 3]] [outcome ends [without_point $text ends 31 3]] \
+        [outcome ends [without_point [without_point $text ends 0 3] ends 31 3]]
+} -result {{no point at code 0, 3.00 V} {no point at code 31, 3.00 V} {no point at code 0, 3.00 V}}
+
+test ring_post-8.5 "a point printed twice fails" -body {
+    set text [case ends_3v0.txt]
+    list [outcome ends [repeat_point $text ends 0 3]] [outcome ends [repeat_point $text ends 31 3]]
+} -result {{point at code 0, 3.00 V appears twice} {point at code 31, 3.00 V appears twice}}
+
+test ring_post-8.6 "a code other than 0 and 31 fails" -body {
+    set text [case ends_3v0.txt]
+    set end [point_of $text ends 31 3]
+    lmap code {1 15 30} {
+        outcome ends [edit $text $end "$end\n[point_line ends $code 3 9.5]"]
+    }
+} -result {{a point at code 1, 3.00 V that the bench does not expect}\
+    {a point at code 15, 3.00 V that the bench does not expect}\
+    {a point at code 30, 3.00 V that the bench does not expect}}
+
+test ring_post-8.7 "a point at another supply fails, added or in place of the own one" -body {
+    set text [case ends_3v0.txt]
+    set end [point_of $text ends 31 3]
+    list [outcome ends [edit $text $end "$end\n[point_line ends 0 3.3 7.64951]"]] \
+        [outcome ends [edit $text $end "$end\n[point_line ends 31 3.6 12.3041]"]] \
+        [outcome ends [edit $text $end "$end\n[point_line ends 31 3.01 11.31]"]] \
+        [outcome ends [with_point $text ends 31 3 supply 3.6]] \
+        [outcome ends [with_point $text ends 0 3 supply 3.3]]
+} -result {{a point at code 0, 3.30 V that the bench does not expect}\
+    {a point at code 31, 3.60 V that the bench does not expect}\
+    {a point at code 31, 3.01 V that the bench does not expect}\
+    {no point at code 31, 3.00 V} {no point at code 0, 3.00 V}}
+
+# 10.00501 and 9.99499 are 5.01e-4 from 10, just past the limit
+test ring_post-8.8 "windows just over 0.05 % apart fail and just under pass, at either code, either one the faster" -body {
+    set text [case ends_3v0.txt]
+    set found {}
+    foreach code {0 31} {
+        foreach fb {10.00501 10.00499 9.99499 9.99501} {
+            set result [outcome ends [with_point $text ends $code 3 fa_mhz 10 fb_mhz $fb]]
+            if {[string match "code $code at 3.00 V: *had not settled" $result]} {
+                lappend found fails
+            } else {
+                lappend found [figure $result window_max_pct]
+            }
+        }
+    }
+    set found
+} -result {fails 0.0499 fails 0.0499 fails 0.0499 fails 0.0499}
+
+test ring_post-8.9 "the wider window is read at either code" -body {
+    set text [case ends_3v0.txt]
+    lmap {first last} {10.003 9.996 9.996 10.003} {
+        set changed [with_point $text ends 0 3 fa_mhz 10 fb_mhz $first]
+        figure [ring_post::ends [with_point $changed ends 31 3 fa_mhz 10 fb_mhz $last]] window_max_pct
+    }
+} -result {0.0400 0.0400}
+
+# 143120 ps / 2000 = 71.56 ps; 71.5601 ps is 1.4e-6 longer
+test ring_post-8.10 "a time step of exactly period/2000 passes and one just longer fails" -body {
+    set text [case ends_3v0.txt]
+    lmap step {71.56 71.5601} {
+        outcome ends [with_point $text ends 0 3 step_ps $step]
+    }
+} -match glob -result {{fmin_mhz = 6.98712*} {code 0 at 3.00 V: time step 71.5601 ps is longer than a two-thousandth of the 143120 ps period}}
+
+# The figures are named for code 0 and code 31, and are read by code, not
+# as the least and greatest of the two
+test ring_post-8.11 "fmin is f(0) and fmax is f(31), whichever is faster" -body {
+    set text [case ends_3v0.txt]
+    set text [with_point $text ends 0 3 f_mhz 11.5]
+    set output [ring_post::ends [with_point $text ends 31 3 f_mhz 7]]
+    list [figure $output fmin_mhz] [figure $output fmax_mhz]
+} -result {11.5 7}
+
+test ring_post-8.12 "a garbled number in a point, the sweep or the supply line fails" -body {
+    set text [case ends_3v0.txt]
+    set found {}
+    foreach value {nan inf 6.9871z 6,98712 ""} {
+        lappend found [outcome ends [with_point $text ends 0 3 f_mhz $value]]
+    }
+    foreach key {fa_mhz fb_mhz step_ps period_ps} {
+        lappend found [outcome ends [with_point $text ends 31 3 $key -nan]]
+    }
+    lappend found [outcome ends [with_point $text ends 31 3 code 31.5]] \
+        [outcome ends [edit $text " 6.19517 " " 6.19x17 "]] \
+        [outcome ends [edit $text "ends supply 3 " "ends supply 3V "]] \
+        [outcome ends [edit $text "ends supply 3 codes 32" "ends supply 3 codes 3l"]]
+} -result {{point f_mhz: 'nan' is not a number} {point f_mhz: 'inf' is not a number}\
+    {point f_mhz: '6.9871z' is not a number} {point f_mhz: '6,98712' is not a number}\
+    {point f_mhz: '' is not a number} {point fa_mhz: '-nan' is not a number}\
+    {point fb_mhz: '-nan' is not a number} {point step_ps: '-nan' is not a number}\
+    {point period_ps: '-nan' is not a number} {point at code 31.5: not a code}\
+    {current sweep: '6.19x17' is not a number} {supply: '3V' is not a number}\
+    {the DC sweep holds 3l codes, not 32}}
+
+test ring_post-8.13 "a sweep of 31 or 33 codes, or none, fails" -body {
+    set text [case ends_3v0.txt]
+    regexp -line {^"ends is_ua .*"$} $text sweep
+    list [outcome ends [edit $text " 9.23456\"" "\""]] [outcome ends [edit $text " 9.23456\"" " 9.23456 9.35\""]] \
+        [outcome ends [edit $text "$sweep\n" ""]]
+} -result {{the current sweep holds 31 codes, not 32} {the current sweep holds 33 codes, not 32}\
+    {the log holds 0 current sweeps, not one}}
+
+test ring_post-8.14 "SIGNOFF_VDD other than the log's supply fails" -body {
+    set found {}
+    foreach {vdd text} [list 3.3 [case ends_3v0.txt] 3.6 [case ends_3v0.txt] 3.000002 [case ends_3v0.txt] \
+                            2.9999 [case ends_3v0.txt] 3.0 [ends_at 3.6] 3.3 [ends_at 3.6]] {
+        set env(SIGNOFF_VDD) $vdd
+        lappend found [outcome ends $text]
+    }
+    set found
+} -cleanup {
+    unset -nocomplain env(SIGNOFF_VDD)
+} -result {{the deck ran at 3 V, the corner is at 3.3 V} {the deck ran at 3 V, the corner is at 3.6 V}\
+    {the deck ran at 3 V, the corner is at 3.000002 V} {the deck ran at 3 V, the corner is at 2.9999 V}\
+    {the deck ran at 3.6 V, the corner is at 3.0 V} {the deck ran at 3.6 V, the corner is at 3.3 V}}
+
+test ring_post-8.15 "an empty log, or one with the sweep but no point, fails" -body {
+    set text [case ends_3v0.txt]
+    list [outcome ends ""] [outcome ends [without_point [without_point $text ends 0 3] ends 31 3]]
+} -result {{the log holds 0 supply lines, not one} {no point at code 0, 3.00 V}}
+
+test ring_post-8.16 "run as a program, an empty or broken ends log exits 1 and prints no figure" -setup {
+    set empty [file join [tcltest::temporaryDirectory] ring_post_ends_empty_[pid].log]
+    close [open $empty w]
+    set damaged [file join [tcltest::temporaryDirectory] ring_post_ends_damaged_[pid].log]
+    set channel [open $damaged w]
+    puts -nonewline $channel [repeat_point [case ends_3v0.txt] ends 31 3]
+    close $channel
+} -body {
+    list [run_post ends $empty] [run_post ends $damaged]
+} -cleanup {
+    file delete $empty $damaged
+} -result {{1 {ring_post: ends: the log holds 0 supply lines, not one}}\
+    {1 {ring_post: ends: point at code 31, 3.00 V appears twice}}}
+
+test ring_post-8.17 "run as a program, a mode other than trim, ends or current exits 2" -body {
+    list [run_post trim_ends [file join $cases ends_3v0.txt]] [run_post end [file join $cases ends_3v0.txt]]
+} -result {{2 {ring_post: the bench must be trim, ends or current}} {2 {ring_post: the bench must be trim, ends or current}}}
 
 array set env $saved_vdd
 cleanupTests

@@ -1,4 +1,4 @@
-# The trim and current benches and their post-processing on a stub oscillator of known frequency
+# The trim, trim_ends and current benches and their post-processing on a stub oscillator of known frequency
 
 source [file join [file dirname [info script]] helpers.tcl]
 
@@ -45,16 +45,29 @@ proc run_bench {bench {changes {}} {vdd 3.3} {stub ""}} {
     }
     lappend deck ".include $stub"
 
+    # ngspice reads the .inc files textually, $ROOT and all, so the deck and
+    # every .inc point at patched copies in the run's own folder
+    set dir [file join [tcltest::temporaryDirectory] trim_bench_[pid]_[incr ::decks]]
+    file mkdir $dir
+    set paths [list {$ROOT/benches/} $dir/ {$ROOT} $::top]
+    foreach include [glob -directory $::benches *.inc] {
+        set channel [open $include r]
+        set text [read $channel]
+        close $channel
+        set channel [open [file join $dir [file tail $include]] w]
+        puts -nonewline $channel [string map $paths $text]
+        close $channel
+    }
+
     # the bench's title becomes a comment, as in the crossings script
     set channel [open [file join $::benches $bench.sp] r]
     set lines [split [read $channel] \n]
     close $channel
     lappend deck "* [lindex $lines 0]" {*}[lmap line [lrange $lines 1 end] {
-        string map [list {$ROOT} $::top] $line
+        string map $paths $line
     }]
 
-    set dir [file join [tcltest::temporaryDirectory] trim_bench_[pid]_[incr ::decks]]
-    file mkdir $dir
+    set mode [dict get {trim trim trim_ends ends current current} $bench]
     set here [pwd]
     try {
         set channel [open [file join $dir run.sp] w]
@@ -72,7 +85,7 @@ proc run_bench {bench {changes {}} {vdd 3.3} {stub ""}} {
         puts $channel $log
         close $channel
         set failed [catch {
-            exec env -u SIGNOFF_VDD tclsh [file join $::benches ring_post.tcl] $bench run.log 2>@1
+            exec env -u SIGNOFF_VDD tclsh [file join $::benches ring_post.tcl] $mode run.log 2>@1
         } output]
     } finally {
         cd $here
@@ -83,10 +96,10 @@ proc run_bench {bench {changes {}} {vdd 3.3} {stub ""}} {
 
 # The trim runs take tens of seconds each, so every run is made once and
 # shared by the tests that read it
-proc trim_run {{changes {}} {vdd 3.3}} {
-    set key [list $changes $vdd]
+proc trim_run {{changes {}} {vdd 3.3} {bench trim}} {
+    set key [list $bench $changes $vdd]
     if {![info exists ::trim_runs($key)]} {
-        set ::trim_runs($key) [run_bench trim $changes $vdd]
+        set ::trim_runs($key) [run_bench $bench $changes $vdd]
     }
     return $::trim_runs($key)
 }
@@ -153,12 +166,26 @@ proc hand_idd {code supply {changes {}}} {
            + [dict get $stub stub_iddc]) * 1e6}
 }
 
-# IS in uA of the 32 codes as the trim deck printed it
-proc printed_is {outcome} {
-    if {![regexp -line {^"?trim is_ua ([^"]*)"?$} [dict get $outcome log] -> values]} {
-        error "the trim deck printed no current sweep"
+# names of the figures in the post script's output, in order
+proc figure_names {outcome} {
+    lmap {-> name} [regexp -all -line -inline {^(\w+) = } [dict get $outcome post]] {set name}
+}
+
+# IS in uA of the 32 codes as a deck printed it
+proc printed_is {outcome {bench trim}} {
+    if {![regexp -line "^\"?$bench is_ua (\[^\"\]*)\"?\$" [dict get $outcome log] -> values]} {
+        error "the $bench deck printed no current sweep"
     }
     return $values
+}
+
+# IS in uA of the stub at every code, by hand
+proc hand_is {} {
+    set hand {}
+    for {set code 0} {$code < 32} {incr code} {
+        lappend hand [expr {[dict get $::settings stub_i0] * [hand_ratio $code] * [dict get $::sizes sz_ref_scale] * 1e6}]
+    }
+    return $hand
 }
 
 # The lower codes of the two largest steps of the printed sweep. Equal
@@ -183,16 +210,10 @@ proc largest_pairs {outcome} {
     lsort -integer [lmap step [lrange [lsort -real -decreasing -index 1 $steps] 0 1] {lindex $step 0}]
 }
 
-# the points the trim deck must measure, by hand
+# the points the trim deck must measure, by hand, all at its own supply
 proc trim_points {pairs corner} {
     set codes [lsort -unique -integer [list 0 31 {*}$pairs {*}[lmap code $pairs {expr {$code + 1}}]]]
-    set points [lmap code $codes {format "%d %.2f" $code $corner}]
-    foreach end {3.0 3.6} {
-        if {abs($end - $corner) > 0.01} {
-            lappend points [format "%d %.2f" 0 $end] [format "%d %.2f" 31 $end]
-        }
-    }
-    lsort -dictionary $points
+    lsort -dictionary [lmap code $codes {format "%d %.2f" $code $corner}]
 }
 
 # the largest frequency step in % over the pairs at a supply
@@ -217,15 +238,10 @@ proc stub_without_reference {} {
 # 1. trim
 
 test trim_bench-1.1 "the stub's current sweep is its hand IS, within the solver's tolerance" -body {
-    set is [printed_is [trim_run]]
-    set hand {}
-    for {set code 0} {$code < 32} {incr code} {
-        lappend hand [expr {[dict get $settings stub_i0] * [hand_ratio $code] * [dict get $sizes sz_ref_scale] * 1e6}]
-    }
-    within $is $hand 1e-3
+    within [printed_is [trim_run]] [hand_is] 1e-3
 } -result ok
 
-test trim_bench-1.2 "at 3.3 V exactly codes 0, 31 and the two largest steps' pairs, and 0 and 31 at 3.0 and 3.6 V" -body {
+test trim_bench-1.2 "at 3.3 V exactly codes 0, 31 and the two largest steps' pairs, and nothing at 3.0 or 3.6 V" -body {
     set outcome [trim_run]
     set expected [trim_points [largest_pairs $outcome] 3.30]
     set points [measured $outcome trim]
@@ -239,27 +255,25 @@ test trim_bench-1.3 "the post script's range and step at 3.3 V are the hand valu
         [list [hand_f 0 3.3] [hand_f 31 3.3] [hand_step $pairs 3.3]] 5e-4
 } -result ok
 
-test trim_bench-1.4 "codes 0 and 31 at 3.0 and 3.6 V are the hand values" -body {
+test trim_bench-1.4 "the post script prints the range, the step and the window and nothing else" -body {
     set outcome [trim_run]
-    within [concat [figures $outcome fmin_ends_mhz] [figures $outcome fmax_ends_mhz]] \
-        [list [hand_f 0 3.0] [hand_f 0 3.6] [hand_f 31 3.0] [hand_f 31 3.6]] 5e-4
-} -result ok
+    list [dict get $outcome failed] [figure_names $outcome]
+} -result {0 {fmin_mhz fmax_mhz step_max_pct window_max_pct}}
 
-test trim_bench-1.5 "at a 3.0 V corner only 3.6 V is added" -body {
+test trim_bench-1.5 "at a 3.0 V corner exactly its own codes at 3.0 V, and nothing at 3.6 V" -body {
     set outcome [trim_run {} 3.0]
     set expected [trim_points [largest_pairs $outcome] 3.00]
     set points [measured $outcome trim]
     expr {$points eq $expected ? "ok" : "measured {$points}, expected {$expected}"}
 } -result ok
 
-test trim_bench-1.6 "at a 3.0 V corner the range is taken at 3.0 V and the ends are 3.0 and 3.6 V" -body {
+test trim_bench-1.6 "at a 3.0 V corner the range and the step are the hand values at 3.0 V" -body {
     set outcome [trim_run {} 3.0]
     set pairs [largest_pairs $outcome]
-    within [concat [figures $outcome fmin_mhz] [figures $outcome fmax_mhz] [figures $outcome step_max_pct] \
-                [figures $outcome fmin_ends_mhz] [figures $outcome fmax_ends_mhz]] \
-        [list [hand_f 0 3.0] [hand_f 31 3.0] [hand_step $pairs 3.0] \
-             [hand_f 0 3.0] [hand_f 0 3.6] [hand_f 31 3.0] [hand_f 31 3.6]] 5e-4
-} -result ok
+    list [figure_names $outcome] \
+        [within [concat [figures $outcome fmin_mhz] [figures $outcome fmax_mhz] [figures $outcome step_max_pct]] \
+            [list [hand_f 0 3.0] [hand_f 31 3.0] [hand_step $pairs 3.0]] 5e-4]
+} -result {{fmin_mhz fmax_mhz step_max_pct window_max_pct} ok}
 
 # Two deviations raise the steps into codes 10 and 20 well above the
 # others, the larger one first in one run and last in the other.
@@ -358,6 +372,41 @@ test current_bench-2.8 "a stub without the reference PMOS gives no figure and fa
     list [dict get $outcome failed] [regexp -all -line {^\w+ = \S} [dict get $outcome post]]
 } -cleanup {
     file delete $stub
+} -result {1 0}
+
+# 3. ends of the supply range
+
+# Hand values at 3.0 V: f(0) = 10 MHz * (136/167)^1.1 * 0.997 = 7.95426 MHz
+# and f(31) = 10 MHz * (167/136)^1.1 * 0.997 = 12.4966 MHz. At 3.6 V the
+# factor is 1.003, giving 8.00213 MHz and 12.5718 MHz.
+foreach {number vdd} {1 3.0 2 3.6} {
+    test trim_ends-3.$number.1 "at $vdd V exactly codes 0 and 31 at $vdd V are measured" -body {
+        measured [trim_run {} $vdd trim_ends] ends
+    } -result [list "0 [format %.2f $vdd]" "31 [format %.2f $vdd]"]
+
+    test trim_ends-3.$number.2 "at $vdd V the post script's range is the hand f(0) and f(31)" -body {
+        set outcome [trim_run {} $vdd trim_ends]
+        list [dict get $outcome failed] [figure_names $outcome] \
+            [within [concat [figures $outcome fmin_mhz] [figures $outcome fmax_mhz]] \
+                [list [hand_f 0 $vdd] [hand_f 31 $vdd]] 5e-4]
+    } -result {0 {fmin_mhz fmax_mhz window_max_pct} ok}
+
+    test trim_ends-3.$number.3 "at $vdd V the deck prints its supply, 32 codes and the hand IS" -body {
+        set outcome [trim_run {} $vdd trim_ends]
+        list [regexp -all -line -inline {^"?ends supply \S+ codes \S+"?$} [dict get $outcome log]] \
+            [within [printed_is $outcome ends] [hand_is] 1e-3] \
+            [regexp -all -line {^"?trim } [dict get $outcome log]]
+    } -result [list [list "ends supply [expr {$vdd == 3.0 ? 3 : $vdd}] codes 32"] ok 0]
+}
+
+# a hand check of the comment's numbers
+test trim_ends-3.3 "the hand values of the ends are those in the comment" -body {
+    lmap {code vdd} {0 3.0 31 3.0 0 3.6 31 3.6} {format %.6g [hand_f $code $vdd]}
+} -result {7.95426 12.4966 8.00213 12.5718}
+
+test trim_ends-3.4 "an output that never toggles gives no figure and fails" -body {
+    set outcome [trim_run {stub_f0 0} 3.0 trim_ends]
+    list [dict get $outcome failed] [regexp -all -line {^\w+ = \S} [dict get $outcome post]]
 } -result {1 0}
 
 cleanupTests
