@@ -81,7 +81,7 @@ while runs < 8
   let tries = 0
   while tries < 2
     let tstep = 1 / (2000 * 1.01 * f_est)
-    let settle = 4 / f_est
+    let settle = max(4 / f_est, 0.4e-6)
     let tstop = settle + 21.5 * 1.04 / f_est
     set tstep_s = "$&tstep"
     set tstop_s = "$&tstop"
