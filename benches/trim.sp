@@ -15,9 +15,11 @@ XOSC vdd 0 vddc en t4 t3 t2 t1 t0 out core ringosc
 Cout out 0 50f
 Ccore core 0 50f
 
-* the node that drives the output stage held low for the operating point,
-* so that the ring starts on its own edge and the others start at their levels
-.ic v(xosc.ring)=0
+* the ring's nodes at alternate levels for the operating point, so that the
+* ring starts at once on the one stage whose input and output agree; with
+* RING alone held low the operating point at ff, -40 C and 3.0 V does not
+* converge
+.ic v(xosc.ring)=0 v(xosc.xring.n1)={vdd} v(xosc.xring.n2)=0 v(xosc.xring.n3)={vdd} v(xosc.xring.n4)=0
 
 .csparam vdd_corner = {vdd}
 .csparam stages = {sz_stages}
