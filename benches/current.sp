@@ -14,10 +14,10 @@ XOSC vdd 0 vddc en t4 t3 t2 t1 t0 out core ringosc
 Cout out 0 50f
 Ccore core 0 50f
 
-* the ring's nodes at alternate levels for the operating point, so that the
-* ring starts at once on the one stage whose input and output agree; with
-* RING alone held low the operating point at ff, -40 C and 3.0 V does not
-* converge
+* RING held low for the operating point, so that the ring starts at once on
+* its own edge; N1 to N4 are held at the levels that RING low gives them (the
+* operating point moves by 6 uV at most against RING alone, at tt, ss and ff),
+* because with RING alone it does not converge at ff, -40 C and 3.0 V
 .ic v(xosc.ring)=0 v(xosc.xring.n1)={vdd} v(xosc.xring.n2)=0 v(xosc.xring.n3)={vdd} v(xosc.xring.n4)=0
 
 .csparam vdd_bench = {vdd}

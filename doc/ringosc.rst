@@ -3,16 +3,19 @@ Ring oscillator
 
 The ring oscillator takes its starving current from a resilient bias cell
 (bias_res), scales it with a 5-bit trim mirror (trim_mirror) and feeds it to
-five current-starved stages on VDD. This document covers the two bias blocks,
-which are drawn in xschem and held to their own rows on the schematic until
-the layout exists. The ring, its output stage and the top cell come next.
+five current-starved stages on VDD (starved_ring). An output stage (out_stage)
+squares the ring's slow edges into OUT in the VDD domain and shifts the clock
+down into OUT_CORE on the 1.2 V core supply VDDC. The four blocks and the top
+cell (ringosc) are drawn in xschem and held to their rows on the schematic
+until the layout exists.
 
 The schematics are in xschem/ringosc. Every width, length and value in them is
 a ``tcleval()`` of the sizing script's parameter file (potarc/sizing/params.tcl,
 loaded by xschem/ringosc/xschemrc), so the netlists that ``make schematics``
 writes into build/xschem carry plain numbers, as LVS will need. Only the depth
-of a stack (six for a unit, three for a base) is drawn into the schematic
-itself, because it is a count of instances.
+of a stack (two for a unit, one for a base) is drawn into the schematic
+itself, because it is a count of instances. The output stage's sizes are drawn
+as numbers, because the sizing script does not derive them.
 
 Bias cell
 ---------
@@ -32,8 +35,8 @@ the cell at IOUT, which drives the trim mirror's input. The copies are drawn at
 the replicas' lengths and at the copy ratio of the sizing script (0.500 µm
 against 0.812 µm). The fold is 2/4 µm on both sides.
 
-R1N and R1P are each drawn as one rppd of 0.5 × 3505.92 µm, the value of the
-layout's 48 segments of 72.77 µm (1.7805 MΩ at tt). LVS merges series
+R1N and R1P are each drawn as one rppd of 0.5 × 3385.92 µm, the value of the
+layout's 48 segments of 70.27 µm (1.7196 MΩ at tt). LVS merges series
 resistors, and the single device keeps the transient cheap.
 
 EN opens both branches and pulls every mirror gate to the rail that holds it
@@ -78,13 +81,20 @@ unit for each code step on each side,
 
     IS = I(IIN) · (A + code) / (B + 31 - code)
 
-with A = B = 136. A unit is a stack of six 0.5/7.5 µm devices. The units of
-one bit are drawn as one stack of six devices whose finger count is the bit's
+with A = B = 136. A unit is a stack of two 0.5/22 µm devices. The units of
+one bit are drawn as one stack of two devices whose finger count is the bit's
 weight (ng = 1, 2, 4, 8 and 16, each finger 0.5 µm wide), so the 2^k units of
-bit k share the inner nodes of their stack and are in parallel at every level
-(design review, row 24). Each base is 68 fingers of 0.5/7.5 µm in a stack of
-three, which has the same W/L as 136 units. Every stack takes its gate from
-IIN, which is also the drain of the input base.
+bit k share the inner node of their stack and are in parallel at both levels
+(design review, row 24). Each base is one device of 68 fingers of 0.5/22 µm,
+which has the same W/L as 136 units. Every stack takes its gate from IIN, which
+is also the drain of the input base.
+
+The units were first stacks of six 0.5/7.5 µm devices. Two devices of three
+times the length keep the gate area and the threshold term of the unit's
+mismatch, and the width term grows from 0.25 % to 0.42 %, so the sizing script
+predicts a unit sigma of 1.79 % instead of 1.76 % against the 1.91 % that the
+step allows. The trim mirror falls from 94 to 50 devices, and every one of them
+is evaluated at every time point of a transient (section Simulation cost).
 
 An output bit reaches the output through an NMOS drain switch driven by
 TRIM[k], and an input bit reaches IIN through one driven by its complement.
@@ -111,34 +121,137 @@ IIN         inout      input current, from bias_res IOUT
 IOUT        inout      output current IS, sunk from the ring's PMOS reference
 ==========  =========  ===================================================
 
+Starved ring
+------------
+
+Five current-starved inverters run from VDD. Stage k drives node N\ *k* from
+node N\ *k-1*, and the fifth node is RING, which closes the loop and drives
+the output stage. Each stage is a PMOS starving device, the two switching
+devices and an NMOS starving device, and each node carries a cap_cmim of
+4.42 × 4.42 µm (30.0 fF at the typical density).
+
+=========  ==============  =============================================
+device     kind, W/L (µm)  function
+=========  ==============  =============================================
+MSPk       PMOS 4 × 1/4    starving device, gate VBP (the IREF node)
+MPk, MNk   PMOS 2/0.5,     switching pair of stage k
+           NMOS 1/0.5
+MSNk       NMOS 4 × 1/4    starving device, gate VBN
+Ck         cap_cmim        node capacitor, 4.42 × 4.42 µm
+MRP        PMOS 1/4        reference diode, carries IS/4 from the trim output
+MRC        PMOS 1/4        copy of MRP into the NMOS reference
+MRN        NMOS 1/4        reference diode VBN
+MPUB       PMOS 2/0.5      pulls VBP to VDD with EN low
+MPDB       NMOS 1/0.5      pulls VBN to VSS with EN low
+MHOLD      NMOS 1/0.5      holds RING low with EN low
+=========  ==============  =============================================
+
+The trim output sinks IS/4 from the PMOS reference diode MRP, whose gate is
+the IREF port and the PMOS starving gate VBP. MRC copies it into the NMOS
+diode MRN, and the starving devices are four fingers of their reference, so
+each carries IS. With EN low the trim output carries nothing, MPUB and MPDB
+turn every starving device off, and MHOLD holds RING low. The other four nodes
+float on their capacitors, and RING, which drives the output stage, is the one
+node with a defined level (design review, row 19).
+
+==========  =========  ===================================================
+port        direction  description
+==========  =========  ===================================================
+VDD         supply     3.0 V to 3.6 V
+VSS         supply     ground and substrate
+EN          input      3.3 V logic, low stops the ring with RING low
+IREF        inout      the PMOS reference diode, fed by trim_mirror IOUT
+RING        output     the ring node that drives out_stage
+==========  =========  ===================================================
+
+Output stage
+------------
+
+RING slews at about IS/CN, 0.25 V/ns, so it spends several nanoseconds
+between the two thresholds of any gate it drives. The first gate is therefore
+a long-channel NAND of RING and EN (0.5/1 µm on both sides) that draws little
+crowbar current on that edge and loads RING with only a few femtofarads. An
+inverter of a 1/1 µm PMOS and a 0.5/1 µm NMOS follows, and a weak 0.5/16 µm
+inverter from its output back to the NAND's output gives a small hysteresis.
+A slow ramp at tt switches it at 1.50 V rising and 1.03 V falling. A NOR of
+that output and the inverted EN (4/0.45 µm PMOS, 1/0.45 µm NMOS) drives OUT,
+so OUT is low whenever EN is low, whatever state the ring stopped in.
+
+The level shift is two inverters on VDDC (4/0.45 µm PMOS, 1/0.45 µm NMOS),
+which drive OUT_CORE. Their gates take the full VDD swing, which the thick
+oxide of the sg13_hv devices tolerates, and a high input holds the PMOS off
+with about 2 V to spare, so no cross-coupled stage is needed. The PMOS bodies
+are on VDDC. With EN low, OUT is low, the first inverter's output is at VDDC
+and OUT_CORE is low.
+
+The first gate's load on RING lowers the frequency. At tt and code 16, in a
+first version with a 0.5/8 µm feedback inverter, the ring ran at 9.91 MHz
+without the output stage, 9.50 MHz with a 0.5/2 µm first gate and
+9.68 MHz with the 0.5/1 µm one, so the drawn gate costs about 2.3 % and the
+longer one 4.2 %. The sizing study includes the output stage (below), so R1
+is set with that load in place.
+
+==========  =========  ===================================================
+port        direction  description
+==========  =========  ===================================================
+VDD         supply     3.0 V to 3.6 V
+VSS         supply     ground and substrate
+VDDC        supply     1.08 V to 1.32 V, the level shift only
+EN          input      3.3 V logic, low holds OUT and OUT_CORE low
+IN          input      the ring node
+OUT         output     clock in the VDD domain
+OUT_CORE    output     clock in the VDDC domain
+==========  =========  ===================================================
+
+Top cell
+--------
+
+ringosc connects the four blocks. bias_res IOUT feeds trim_mirror IIN (net
+ISUM), the trim output feeds the ring's IREF, and RING feeds out_stage. Its
+ports are those of the architecture's table, and xschem/ringosc/ringosc.sym is
+its symbol.
+
+==========  =========  ===================================================
+port        direction  description
+==========  =========  ===================================================
+VDD         supply     3.0 V to 3.6 V
+VSS         supply     ground, also the substrate tie
+VDDC        supply     core supply, 1.08 V to 1.32 V, for OUT_CORE only
+EN          input      3.3 V logic, high runs the clock, low stops it
+TRIM[4:0]   input      3.3 V logic, binary trim code, TRIM[4] is the MSB
+OUT         output     clock in the VDD domain, benches load it with 50 fF
+OUT_CORE    output     the same clock in the VDDC domain, loaded with 50 fF
+==========  =========  ===================================================
+
+Centring the window
+-------------------
+
+With the level shift of the trim output and the output stage's first gate on
+one ring node, the ring ran about 4 % slower than the sizing study at 479b611
+had measured. The study's netlist now carries both (the output stage as
+xschem writes it, the level shift at the parameter file's size) and the held
+node's device, and its run at dbd422a gave a common scale k of 1.041. The
+sizing script scaled R1 by k^(-1/g) = 0.966, to 1.7196 MΩ, and the study ran
+again at the new sizes.
+
 Rows on the schematic
 ---------------------
 
-The configuration signoff/ringosc.toml lists both cells with their schematics
-and no layout. Each row below is measured at tt, slow_cold and fast_hot and
-judged on the schematic (item ROW/schematic), while the item ROW itself waits
-in signoff/pending for the layout.
+The configuration signoff/ringosc.toml lists the five cells with their
+schematics and no layout. Each row is measured at tt, slow_cold and fast_hot
+and judged on the schematic (item ROW/schematic), while the item ROW itself
+waits in signoff/pending for the layout.
 
-Three benches measure them. benches/trim_dc.sp sweeps the code from 0 to 31 in
-one DC run, with the bias cell feeding the trim mirror and the trim output
-into a PMOS diode of the reference's size. The code is one swept source that
-behavioural sources decode into the five bits. benches/bias_ir.sp compares
-IN + IP with the formula, and benches/bias_off.sp holds EN low.
+benches/trim_dc.sp sweeps the code from 0 to 31 in one DC run, with the bias
+cell feeding the trim mirror and the trim output into a PMOS diode of the
+reference's size. The code is one swept source that behavioural sources decode
+into the five bits. benches/bias_ir.sp compares IN + IP with the formula, and
+benches/bias_off.sp holds EN low. The frequency rows have benches of their own
+(section Frequency and current).
 
-Figures from ``signoff run signoff/ringosc.toml`` at bca8928:
+Figures of the bias and trim rows from the CI run at @REV@:
 
-=====================  ==================  ==================  ==================  ==============
-row                    tt                  slow_cold           fast_hot            limit
-=====================  ==================  ==================  ==================  ==============
-trim_ratio             +0.05 to +0.37 %    -0.49 to -0.06 %    +0.37 to +0.60 %    ±1 %
-trim_chain_ratio       +11.75 to +12.13 %  +7.90 to +8.39 %    +13.73 to +14.03 %  ±1 % (unmet)
-trim_monotonic         1.318 %             1.314 %             1.318 %             above 0
-trim_current_step      1.555 %             1.551 %             1.557 %             at most 1.9 %
-trim_step_mismatch     1.49 %              1.75 %              1.58 %              at most 2 %
-bias_current           -0.126 %            -0.124 %            -0.144 %            ±2 %
-disabled_bias_current  0.0035 nA           0.00004 nA          1.80 nA             at most 10 nA
-disabled_gates         0.000001 mV         0.00000001 mV       0.00045 mV          at most 10 mV
-=====================  ==================  ==================  ==================  ==============
+@BIAS_TABLE@
 
 trim_ratio is the trim output over the trim input against
 (A + code)/(B + 31 - code), and the range given is its lowest and highest over
@@ -154,23 +267,55 @@ formula with the simulated VGS and VSG and with R1 from its squares, contact
 ends and the kit's temperature coefficients. The two disabled rows hold EN low
 at codes 0 and 31.
 
-The same runs print figures that no row judges:
+With the units in stacks of two, trim_step_mismatch rose from 1.75 % to
+@MISMATCH_SC@ at slow_cold, against the sizing script's bound of 1.87 %
+(section Hand checks).
 
-=============================  ============  ============  ============
-figure                         tt            slow_cold     fast_hot
-=============================  ============  ============  ============
-IN + IP                        2.777 µA      2.183 µA      3.483 µA
-VGS(M2N), VSG(M2P)             0.776, 0.873  0.814, 0.947  0.721, 0.776
-IN + IP at -40 °C, vs 27 °C    +0.02 %       -0.33 %       +0.29 %
-IN + IP at 125 °C, vs 27 °C    +0.13 %       +0.75 %       -0.36 %
-IN + IP, 3.0 V to 3.6 V        +38.5 %/V     +39.9 %/V     +36.7 %/V
-copies against 0.6154          +11.70 %      +8.44 %       +13.33 %
-IS at code 0, code 31          1.561, 2.345  1.186, 1.780  1.990, 2.993
-=============================  ============  ============  ============
+Frequency and current
+---------------------
 
-IN + IP moves by less than 1 % over temperature, because R1's coefficient and
-the replicas' thresholds cancel, and by about 38 %/V with supply, which is the
-swing's own slope (2·VDD - VGS - VSG over 3.3 V gives 2/4.95 V = 40 %/V).
+Frequency is measured at OUT by benches/freq_meas.inc: the first rising crossing
+of VDD/2 after the window opens and the twentieth after it, interpolated between
+time points, with the two halves of the window reported as well. The time step
+is held to a two-thousandth of the expected period, and a run whose step came
+out longer than a two-thousandth of the measured period runs again. Every code
+starts from its own operating point, because the TRIM sources are altered and a
+new transient begins. For that operating point only RING is forced low, so the
+ring starts at once and its other nodes start at their own levels. The window
+opens after four periods or 0.4 µs, whichever is later, because the bias nodes
+of the ring settle in about 0.1 µs (design review, row X1).
+
+Three benches use it, and benches/ring_post.tcl, which signoff runs after each,
+turns their logs into figures:
+
+* benches/trim.sp sweeps IS over all 32 codes in one DC run (the PMOS
+  reference's drain current times four), takes the two adjacent pairs with the
+  largest current steps, and measures codes 0 and 31 and both codes of each
+  pair at its own supply. It prints fmin_mhz, fmax_mhz and step_max_pct.
+* benches/trim_ends.sp measures codes 0 and 31 at its own supply, which our
+  rows trim_range_low_ends and trim_range_high_ends set to 3.0 V and 3.6 V at
+  -40, 27 and 125 °C inside every corner (design review, row 23).
+* benches/current.sp calibrates at 3.3 V inside every corner. It places code 16
+  with a short run, walks from the code that IS^g predicts until two adjacent
+  codes bracket 10.0 MHz, and prints idd_ua, the average current from VDD and
+  VDDC together over the 20 periods of the nearer code, with 50 fF on OUT and
+  OUT_CORE.
+
+The post-processing works out from the printed sweep which points a bench must
+have measured, and fails a log with an expected point missing, repeated or not
+a number, an unexpected point, two 10-period windows more than 0.05 % apart,
+or a time step longer than a two-thousandth of the period (design review, rows
+25 and 27). The sweep and the first estimate are shared by trim and trim_ends
+(benches/trim_sweep.inc and trim_points.inc).
+
+Figures from the CI run at @REV@:
+
+@FREQ_TABLE@
+
+The two ends of the trim window hold at every point: the highest f(0) is
+@F0MAX@ and the lowest f(31) @F31MIN@. The largest frequency step is
+@STEPMAX@, and the two 10-period windows agreed within @WINDOW@ at every
+point. The supply current at 10 MHz is @IDD_RANGE@, against 40 µA.
 
 The chain ratio
 ---------------
@@ -194,71 +339,78 @@ as they are until the cascode study of the summing mirrors decides them
 Hand checks
 -----------
 
-Ratio at code 0, tt: the trim input is the copy ratio times IN + IP times the
-copy error, 0.6154 × 2.777 µA × 1.1170 = 1.909 µA. The trim output reads
-1.561 µA, so the ratio is 0.8175 against 136/167 = 0.8144, which is +0.38 %
-against the bench's +0.37 %.
+Frequency at tt, 27 °C, 3.3 V and code 0, against T = N·CN·VSW/IS: the DC
+sweep gives IS = @IS0@ and bias_ir gives VGS(M2N) = @VGS@ and
+VSG(M2P) = @VSG@, which stand in for the two trip voltages, so
+VSW = 6.6 V - @VGS@ - @VSG@ = @VSW@. With the cap_cmim alone (30.0 fF) the
+equation gives @FHAND30@, and with the budget's 40 fF @FHAND40@, against
+@F0TT@ simulated. The simulated frequency means @CEFF@ a node, so the devices,
+the output stage's gate on RING and the wiring of the schematic add about
+@CDEV@ to the cap_cmim. Both readings are well inside a factor of 2.
 
-Step at code 0: (137/166)/(136/167) = 1.01342, a step of 1.342 % in current and
-1.01342^1.167 - 1 = 1.569 % in frequency. The bench's largest current step is
-1.331 % (1.555 % scaled), a little below, because the output's ratio error
-falls from +0.37 % at code 0 to +0.05 % at code 31.
+Step at codes 30 to 31, tt: (167/136)/(166/137) = 1.01342 in current, and
+1.01342^1.126 - 1 = 1.512 % in frequency with the study's g at that point.
+The bench reads @STEP_TT@.
 
-IN + IP, tt: (6.6 - 0.7756 - 0.8734) V / 1.7805 MΩ = 2.7807 µA against
-2.7772 µA simulated, -0.13 %, which is the switches' 6.3 mV over the 4.95 V of
-the formula.
+Ratio at code 0, tt: the trim output over the trim input against 136/167 is
+the lower end of trim_ratio's range in the table above.
 
-Mismatch: the sizing script's unit sigma of 1.76 % gives a three-sigma spread of
-0.32 % at the carry from 15 to 16 on a nominal step of 1.553 %, so 1.87 % at
-worst. The bench's mean plus three sigma of each seed's largest step is
-1.49 % to 1.75 %, inside that bound.
+IN + IP, tt: (6.6 V - VGS - VSG)/1.7196 MΩ against the simulated sum is row
+bias_current, -0.13 %, which is the switches' drop over the 4.95 V of the
+formula.
+
+Mismatch: the sizing script's unit sigma of 1.73 % gives a three-sigma spread
+of 0.32 % at the carry from 15 to 16 on a nominal step of 1.552 %, so 1.87 %
+at worst. The bench's mean plus three sigma of each seed's largest step is
+@MISMATCH_RANGE@.
 
 Crossings
 ---------
 
-Outside CI, benches/crossings_ringosc.sh runs the three benches on the tt deck
-with the models, temperature and supply changed, at ss with wcs passives at
--40 °C, ff with bcs passives at 125 °C, and sf and fs against wcs and bcs
-passives at -40 °C and 125 °C, all at 3.0 V. At bca8928:
+Outside CI, benches/crossings_trim.sh runs the trim bench at 3.0 V with ss
+against bcs passives, ff against wcs passives, and sf and fs against both, each
+at -40 °C and 125 °C, and the current bench at ff with wcs passives, 125 °C and
+3.3 V (design review, row 21). At @XREV@:
 
-==================  ==================  ============  ============  ==============
-point               trim_ratio          current step  bias_current  disabled
-==================  ==================  ============  ============  ==============
-ss wcs -40 C        -0.49 to -0.06 %    1.551 %       -0.124 %      0.00004 nA
-ff bcs 125 C        +0.06 to +0.31 %    1.558 %       -0.165 %      1.52 nA
-sf wcs -40 C        -0.30 to +0.11 %    1.551 %       -0.097 %      0.001 nA
-sf wcs 125 C        +0.01 to +0.24 %    1.558 %       -0.147 %      0.81 nA
-sf bcs -40 C        -0.43 to -0.02 %    1.552 %       -0.118 %      0.001 nA
-sf bcs 125 C        -0.11 to +0.14 %    1.558 %       -0.179 %      0.81 nA
-fs wcs -40 C        -0.22 to +0.19 %    1.551 %       -0.110 %      0.00005 nA
-fs wcs 125 C        +0.06 to +0.29 %    1.557 %       -0.160 %      0.48 nA
-fs bcs -40 C        -0.36 to +0.06 %    1.551 %       -0.134 %      0.00005 nA
-fs bcs 125 C        -0.06 to +0.20 %    1.556 %       -0.195 %      0.48 nA
-==================  ==================  ============  ============  ==============
+@CROSS_TABLE@
 
-Every crossing holds every row that holds at the corners. The chain ratio
-reads +7.9 % to +12.4 % there.
+@CROSS_TEXT@
+
+benches/crossings_ringosc.sh ran the bias and trim DC benches at the crossings
+at bca8928, before the units became stacks of two and R1 was scaled, and was
+not run again. Its table is in the history of this document.
 
 Simulation cost
 ---------------
 
-benches/trim_cost.sh runs 1 µs of the sizing study's ring at tt, 27 °C,
-3.3 V and code 16 at 50 ps steps on one thread, once with the study's own trim
-(each stack one long device) and once with the drawn trim_mirror in its place.
-At bca8928 the first took 15.2 s and the second 37.8 s, 2.5 times as long, and
-the ring ran at 9.972 MHz and 9.892 MHz. The drawn trim mirror adds 66 stack
-devices, 10 switches, 13 logic and pull-down devices, the level shift and
-four dummies. The 0.8 % lower frequency is mostly the level shift, which
-takes a little of the output's channel-length modulation away, so the ring's
-schematic will need the sizing study run again on it.
+A transient of the whole oscillator at the measurement's step costs about
+2,000 time points a period for 26 periods, and every one of the 116 devices is
+evaluated about three times a point. One code of the trim bench took about
+@TRANSIENT@ on one thread, with the machine otherwise idle. The trim units
+were made stacks of two (from six) for this, which took the trim mirror from
+94 devices to 50.
+
+The CI run at @REV@ took @CIWALL@ on eight cores. The oscillator's
+configuration alone used @CPU@ of processor time: the trim bench 12 runs
+(signoff runs each corner's own temperature twice, design review row X6), the
+trim_ends bench 18, the current bench 3, and the two range faults 9 trim runs
+each. On two cores that is about @TWO@, over the 60 minutes that CI must
+end in. This is a miss that this issue does not mend: the rows, corners,
+temperatures and codes are the plan's, and the planted faults each run their
+row at every point. It is listed here and in the design review (rows 9 and
+20).
 
 What was not run
 ----------------
 
 No layout, extraction or LVS exists for these cells yet. The bias_ir and
 trim_dc benches read IN and IP from the rppd instances of the schematic
-(``@n.xbias.xr1n.nr1[ibody]``), and an extracted netlist renumbers its devices,
-so both must find the resistors' currents another way before they run on the
-layout. The disabled figures were not compared with a hand calculation, because
-they are leakage currents of the kit's models. No transient runs the whole chain at more than one code yet; that
-comes with the ring and its trim bench.
+(``@n.xbias.xr1n.nr1[ibody]``), and the trim, trim_ends and current benches
+read IS from the PMOS reference's drain current
+(``@n.xosc.xring.xmrp.nsg13_hv_pmos[ids]``). An extracted netlist renumbers
+its devices, so these must find the currents another way before they run on
+the layout (design review, row R4). The disabled figures were not compared
+with a hand calculation, because they are leakage currents of the kit's
+models. The output stage's duty cycle, the disabled state of the whole
+oscillator and its start-up have no bench yet. The frequency was not checked
+against an FFT of the same record.
