@@ -274,7 +274,7 @@ These cases were found while the sizing script and its study were built. Each wa
    * - S2
      - A base drawn as one wide device in a stack of two, beside units in stacks of six, compressed the step at code 0 from 1.78 % to 1.42 % in current, because the shorter base has more channel-length modulation at the output's drain voltage.
      - Moves every step and the range away from the formula.
-     - The base is fingers of the unit's width in a stack of three, and its count is A·3/6, so A is even. The step check uses the formula's ratio with the largest simulated g, which is the larger of the two while the simulated current steps stay below the formula's.
+     - The base was made fingers of the unit's width in a stack of three, with a count of A·3/6, so A is even. The step check uses the formula's ratio with the largest simulated g, which is the larger of the two while the simulated current steps stay below the formula's. Since the units became stacks of two 0.5/22 µm devices (row 20), the base is one device of 68 fingers of 0.5/22 µm, and the study at 905f879 measures the steps with that base (*Sizing of the ring oscillator*, section Trim step).
      - The main study's current steps, and test sizing-3.2.
    * - S3
      - The drift study alone chose a replica density (2 times the matched W/L) whose line sensitivity was +3.19 %/V at tt in the later drift and line study, and about +6.7 %/V at ss and -40 °C in a main study run at that density, which was stopped once this was seen.
@@ -349,7 +349,7 @@ These cases were found while starved_ring, out_stage and the top cell were drawn
    * - X1
      - With every ring node forced to 0 or VDD for the operating point, the first periods ran up to 7.6 % short and settled over about eight periods, so the two 10-period windows differed by 0.05 % to 0.15 % after a start of 2.5 periods, most where the supply differed from the forced levels.
      - The bench would fail its own settling check at some points, or read f(31) high.
-     - Only RING is forced low for the operating point, and every other node starts at its own level. The first period is then 1.9 % short and the fourth within 0.03 %, and the window opens after four periods or 0.4 µs.
+     - RING is forced low for the operating point, and the other nodes start at the levels that RING low gives them at the run's own supply. With RING alone forced, the first period was 1.9 % short and the fourth within 0.03 %. N1 to N4 are now forced to those same levels as well (row X7), which moves the operating point by 6 µV at most. The window opens after four periods or 0.4 µs.
      - The window check of every point (benches/ring_post.tcl).
    * - X2
      - The output stage's first gate loads RING. With a 0.5/2 µm gate the ring ran 4.2 % slower at tt and code 16, and with the level shift of the trim output the sizing study's window no longer fitted the drawn ring.
@@ -376,3 +376,18 @@ These cases were found while starved_ring, out_stage and the top cell were drawn
      - Costs about a quarter of the trim bench's time in CI.
      - None in the project, because the rows are locked and the deck cannot tell the two runs apart. Counted in the simulation cost.
      - *Ring oscillator*, section Simulation cost.
+   * - X7
+     - With RING alone forced low, the transient's operating point did not converge at ff, -40 °C and 3.0 V (gmin and source stepping failed, at codes 0 and 31). The trim_ends runs there and the crossing run at ff, wcs, -40 °C and 3.0 V gave no value, and the CI run at 342ea74 failed on rows trim_range_low_ends and trim_range_high_ends.
+     - Both ends rows had no value at that point.
+     - The three benches also force N1 to N4 to the levels that RING low gives them (VDD or 0 of the run's supply). The operating point then converges at codes 0 and 31 there, and at tt 27 °C 3.3 V, ss -40 °C 3.6 V and ff 125 °C 3.0 V it moves by 6 µV at most against RING alone.
+     - Rows trim_range_low_ends and trim_range_high_ends at fast_hot, -40 °C, 3.0 V (the CI run at @REV@), and the crossing at ff, wcs, -40 °C, 3.0 V.
+   * - X8
+     - The ends mode of the post-processing gives f(0) and f(31) without checking that f(0) is the lower.
+     - None in effect.
+     - None, because rows trim_range_low_ends and trim_range_high_ends ask for f(0) of at most 10.0 MHz and f(31) of at least 10.0 MHz, which together hold only with f(0) at or below f(31). A trim that runs the wrong way fails both rows.
+     - Rows trim_range_low_ends and trim_range_high_ends.
+   * - X9
+     - The architecture's budget gives the output stage 3.0 µA at tt and 10 MHz. In the sizing study at 905f879 the supply current at tt is about 8.5 µA above the sum of the ring's and the bias branches, and the studies at dbd422a and 479b611 give the same difference. The output stage's own current was not measured apart from the rest, so how much of the difference is its crowbar current on RING's slow edges is not known.
+     - The total stays inside the 40 µA limit (row supply_current).
+     - None yet. The output stage's own current is to be measured with its duty-cycle bench, and the first gate's length chosen again if it is the output stage.
+     - Row supply_current on the schematic (the CI run at @REV@).

@@ -90,9 +90,9 @@ which has the same W/L as 136 units. Every stack takes its gate from IIN, which
 is also the drain of the input base.
 
 The units were first stacks of six 0.5/7.5 µm devices. Two devices of three
-times the length keep the gate area and the threshold term of the unit's
-mismatch, and the width term grows from 0.25 % to 0.42 %, so the sizing script
-predicts a unit sigma of 1.79 % instead of 1.76 % against the 1.91 % that the
+times the length keep the gate area, and the width term of the unit's
+mismatch grows from 0.25 % to 0.42 %. The sizing script predicts a unit sigma
+of 1.73 % at the new unit current (1.76 % before) against the 1.91 % that the
 step allows. The trim mirror falls from 94 to 50 devices, and every one of them
 is evaluated at every time point of a transient (section Simulation cost).
 
@@ -280,8 +280,11 @@ time points, with the two halves of the window reported as well. The time step
 is held to a two-thousandth of the expected period, and a run whose step came
 out longer than a two-thousandth of the measured period runs again. Every code
 starts from its own operating point, because the TRIM sources are altered and a
-new transient begins. For that operating point only RING is forced low, so the
-ring starts at once and its other nodes start at their own levels. The window
+new transient begins. For that operating point RING is forced low, so the
+ring starts at once, and N1 to N4 are forced to the levels that RING low gives
+them at the run's own supply (VDD or 0). Against RING alone the operating
+point moves by 6 µV at most at tt, ss and ff, and with RING alone it did not
+converge at ff, -40 °C and 3.0 V (design review, row X7). The window
 opens after four periods or 0.4 µs, whichever is later, because the bias nodes
 of the ring settle in about 0.1 µs (design review, row X1).
 

@@ -13,13 +13,13 @@ make test
 
 `bash .ci/run` installs what it uses, builds every layout and netlist from source (the oscillator's netlists with `make schematics`), runs the tests, checks that the sizing script still writes the committed parameter file, and runs `signoff` on each configuration. `make test` writes the oscillator's netlists and runs the tcltest suite (`tclsh tests/all.tcl`).
 
-The ring's sizes come from the sizing script (`make sizing`, described in *Sizing of the ring oscillator*), which writes potarc/sizing/params.spice and params.tcl from the specification, the kit's device facts and the committed tables of the sizing study. `make study` reruns the study (about an hour on eight cores, outside CI).
+The ring's sizes come from the sizing script (`make sizing`, described in *Sizing of the ring oscillator*), which writes potarc/sizing/params.spice and params.tcl from the specification, the kit's device facts and the committed tables of the sizing study. `make study` reruns the study (about an hour on eight cores, outside CI). `bash benches/crossings_trim.sh 4` runs the trim and current benches of the whole oscillator at the crossings of passives against transistors, four at a time, outside CI (*Ring oscillator*, section Crossings).
 
 A test of a known product bug is listed in tests/misses.txt with its reason. It runs in every run and is printed as a miss, with what it returned against what was expected, without failing the suite. A listed test that starts to pass fails the suite until its line is dropped.
 
 ## Sign-off
 
-The project needs `signoff`, a tool installed on the machine that is not part of this repository. It builds nothing itself and judges what the Makefile builds (`make signoff` builds the layouts and runs it on the primitives configuration). The oscillator's configuration, signoff/ringosc.toml, holds the bias cell and the trim mirror to their rows on the schematic until their layout exists. A run is signed off only if its last line is `SIGNOFF PASS`. Nothing else is signed off, including a run that ends in SIGNOFF OPEN.
+The project needs `signoff`, a tool installed on the machine that is not part of this repository. It builds nothing itself and judges what the Makefile builds (`make signoff` builds the layouts and runs it on the primitives configuration). The oscillator's configuration, signoff/ringosc.toml, holds its five cells (bias_res, trim_mirror, starved_ring, out_stage and the top cell ringosc) to their rows on the schematic until their layout exists. A run is signed off only if its last line is `SIGNOFF PASS`. Nothing else is signed off, including a run that ends in SIGNOFF OPEN.
 
 What is not met or not built yet is listed in signoff/pending, one row per item. CI prints this list at the end of every run.
 
