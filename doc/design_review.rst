@@ -23,22 +23,22 @@ The primitives (inv_starved, mirror_cc, pair_id, res_array, cap_array, ring_ptap
      - A linear 5-bit trim cannot span the corner spread. The spread to cover was estimated at 1.65 (R·C 1.494, temperature 1.06, MOS 1.03, supply 1.01), while a linear binary trim whose largest step is 2 % reaches at most 1.62, and the planned 1.9 % step reached 1.59.
      - Blocks trim_range_low or trim_range_high in both oscillators.
      - The trim mirror is binary-weighted on its input and its output, which gives a range of 1.72 at a largest nominal step of 1.78 %. That covers the spread of 1.42 simulated for the ring on VDD, and coverage is checked directly at every corner (row 15). A second output that lowered VRING was tried first and gave only 1.55. The relaxation oscillator keeps a two-output trim, because there the two terms multiply exactly (the architecture, section The relaxation oscillator).
-     - Rows trim_range_low and trim_range_high on the schematic at the three corners and -40, 27 and 125 °C (the CI run at @REV@, *Ring oscillator*, section Frequency and current), with rows trim_range_low_ends and trim_range_high_ends at 3.0 V and 3.6 V. The sizing study (the sizing study run at 905f879) checks coverage directly at all 45 corner, temperature and supply points (*Sizing of the ring oscillator*, section Coverage), and tests sizing-3.1, sizing-4.1 to sizing-4.5 and sizing-7.3 hold the range, the coverage check and the committed study's result.
+     - Rows trim_range_low and trim_range_high on the schematic at the three corners and -40, 27 and 125 °C (the CI run at b5c42b8, *Ring oscillator*, section Frequency and current), with rows trim_range_low_ends and trim_range_high_ends at 3.0 V and 3.6 V. The sizing study (the sizing study run at 905f879) checks coverage directly at all 45 corner, temperature and supply points (*Sizing of the ring oscillator*, section Coverage), and tests sizing-3.1, sizing-4.1 to sizing-4.5 and sizing-7.3 hold the range, the coverage check and the committed study's result.
    * - 3
      - The step at code 0 is larger than the unit current over the base current. Trip voltages rise with IS, so f goes as IS to a power g of about 1.07 at tt and 1.10 at fast_hot. A 1.9 % unit then gives a step of 2.04 % at tt and 2.10 % at fast_hot.
      - Blocks trim_step.
      - The sizing script takes g from simulation at each point and sizes the step where it is largest. The exploratory runs gave g between 0.9 and 1.0, but the extracted design decides.
-     - Row trim_step on the schematic (the CI run at @REV@), from transients at the two pairs with the largest current steps. The sizing study (the sizing study run at 905f879) gives g at every point from three code pairs, and the largest step uses the largest g (*Sizing of the ring oscillator*, section Trim step). Tests sizing-2.1 (known exponents 1.0 and 0.9), sizing-2.2 and sizing-3.4.
+     - Row trim_step on the schematic (the CI run at b5c42b8), from transients at the two pairs with the largest current steps. The sizing study (the sizing study run at 905f879) gives g at every point from three code pairs, and the largest step uses the largest g (*Sizing of the ring oscillator*, section Trim step). Tests sizing-2.1 (known exponents 1.0 and 0.9), sizing-2.2 and sizing-3.4.
    * - 4
      - A starving mirror cut to half width cannot fail supply_current. With the output device halved, calibration ends at code 31 near 6 MHz and about 15 µA. With the input device halved it ends at code 0, still well below 40 µA. A planted fault judged on supply_current alone would never be caught.
      - The faults check fails.
      - The fault halves the trim mirror's input device. Coverage catches it through trim_range_low at fast_hot, and our own mirror ratio row (IS at code 0 over IN + IP, against the sizing script's ratio) catches the current. A fault that is not caught on the schematic first is listed as a miss (the architecture, section Planted faults).
-     - Faults trim_input_halved_range (judged by trim_range_low) and trim_input_halved_ratio (judged by trim_ratio) of signoff/ringosc.toml, both from tests/faults/trim_input_halved.patch (the CI run at @REV@).
+     - Faults trim_input_halved_range (judged by trim_range_low) and trim_input_halved_ratio (judged by trim_ratio) of signoff/ringosc.toml, both from tests/faults/trim_input_halved.patch (the CI run at b5c42b8).
    * - 5
      - The supply budget left branches out. With the trim output, a 1:1 PMOS reference and crowbar current counted, the total came to about 34 µA at tt and 39 µA at slow_cold, not the 20 µA claimed.
      - Margin on supply_current.
      - The starving references carry IS/4, and crowbar current and every branch are in the budget, now 29 µA at tt against 40 µA (the architecture, section Budgets at the typical corner, 10 MHz). Of that, 22.3 µA was simulated at 10.6 MHz with ideal summing.
-     - Row supply_current on the schematic at the three corners (the CI run at @REV@, see row 21). The sizing study (the sizing study run at 905f879) gives the supply current at 10 MHz at tt, slow_cold and fast_hot with every branch (*Sizing of the ring oscillator*, section Supply and line).
+     - Row supply_current on the schematic at the three corners (the CI run at b5c42b8, see row 21). The sizing study (the sizing study run at 905f879) gives the supply current at 10 MHz at tt, slow_cold and fast_hot with every branch (*Sizing of the ring oscillator*, section Supply and line).
    * - 6
      - EN low was not a defined state. The start-up branch stayed on and fought the EN switch while the loop sat at zero current. VRING collapsed, both level-shifter inputs fell, and the cross-coupled latch kept OUT high if EN fell while OUT was high.
      - Breaks the port table's promise that OUT is low with EN low.
@@ -58,7 +58,7 @@ The primitives (inv_starved, mirror_cc, pair_id, res_array, cap_array, ring_ptap
      - CI would not finish in 60 minutes on two cores. About 730 transients of 10 µs or more would leave under 10 s for each.
      - Blocks the CI time limit.
      - Each bench steps the code inside one transient, calcheck is one stepped transient, the supply current comes from the calibration run, and the FFT cross-check runs once per bench. One extracted transient is timed before the bench list is settled, and the short forms are cut by codes and temperatures, never by dropping a row.
-     - The run time that CI prints at the end of every run. The CI run at @REV@ took @CIWALL@ on eight cores, and the oscillator's configuration alone @CPU@ of processor time, which is about @TWO@ on two cores, over the 60 minutes (row 20). The timed extracted transient comes with the oscillator layout (not built yet).
+     - The run time that CI prints at the end of every run. The CI run at b5c42b8 took @CIWALL@ on eight cores, and the oscillator's configuration alone @CPU@ of processor time, which is about @TWO@ on two cores, over the 60 minutes (row 20). The timed extracted transient comes with the oscillator layout (not built yet).
    * - 10
      - The relaxation oscillator's comparator delay is too large to leave uncompensated. At a few µA it takes about 8 ns at fast and cold and 13 ns at slow and hot. That is a tenth of the 100 ns period, and it moves the frequency by 5 % across corners, which uses up the trim window.
      - Blocks the relaxation oscillator's trim_range rows.
@@ -114,22 +114,22 @@ The primitives (inv_starved, mirror_cc, pair_id, res_array, cap_array, ring_ptap
      - CI cannot run the planned transients with the stacked trim array in the netlist. Every PSP device of the trim array is evaluated at every time point, and a 1 µs transient at 50 ps steps took 1.8 s for a bare five-stage ring and 108 s with 600 biased devices added. Eleven codes of 3 µs on each of 40 seeds would take about 40 hours on one core at the step that the measurement needs.
      - Blocks the CI time limit.
      - IS is swept over all 32 codes in one DC run, transients run only at codes 0 and 31 and at the two adjacent pairs with the largest current steps, and the Monte Carlo step row is judged from the DC sweep on each seed, scaled by g. The trim units are stacks of two instead of six, which takes the whole oscillator from 160 to 116 devices. The case is not closed: the oscillator's configuration now costs @CPU@ of processor time, @TWO@ on two cores, over the 60-minute limit (*Ring oscillator*, section Simulation cost).
-     - The timing of the oscillator's configuration in the CI run at @REV@ and of one whole-oscillator transient (*Ring oscillator*, section Simulation cost). Listed as a miss in that section.
+     - The timing of the oscillator's configuration in the CI run at b5c42b8 and of one whole-oscillator transient (*Ring oscillator*, section Simulation cost). Listed as a miss in that section.
    * - 21
      - The starving current was budgeted with a swing of 3.6 V, while VSW = 2·VDD - VTRIP,N - VTRIP,P is about 4.8 V. At the planned 50 fF a node, IS and the total would have been higher than budgeted, about 38 µA to 39 µA at ff, 125 °C and wcs capacitance at 3.3 V.
      - Margin on supply_current.
-     - CN is 30 fF of cap_cmim plus the devices, and R1 is set from the sizing study, so IS follows the simulated node. The drawn oscillator draws @IDD_TT@ at tt, @IDD_SC@ at slow_cold and @IDD_FH@ at fast_hot at 10 MHz and 3.3 V, VDD and VDDC together.
-     - Row supply_current on the schematic (the CI run at @REV@), and the current bench at ff, wcs, 125 °C and 3.3 V outside CI: @IDD_X@ (benches/crossings_trim.sh, *Ring oscillator*, section Crossings).
+     - CN is 30 fF of cap_cmim plus the devices, and R1 is set from the sizing study, so IS follows the simulated node. The drawn oscillator draws 30.71 µA at tt, 29.47 µA at slow_cold and 32.69 µA at fast_hot at 10 MHz and 3.3 V, VDD and VDDC together.
+     - Row supply_current on the schematic (the CI run at b5c42b8), and the current bench at ff, wcs, 125 °C and 3.3 V outside CI: 33.22 µA at code 26 (benches/crossings_trim.sh, *Ring oscillator*, section Crossings).
    * - 22
      - Taken from the calibration run, the supply current would be read at 3.0 V at slow_cold and at 3.6 V at fast_hot, while the row asks for 3.3 V. At fast_hot the 3.6 V reading is about 11 % high.
      - A false fail, or a false pass at slow_cold.
      - benches/current.sp calibrates at its own supply, which the row's ``at = {vdd = 3.3}`` sets to 3.3 V at every corner. It sweeps IS over the codes, places code 16 with a short run, walks from the code that IS^g predicts until two adjacent codes bracket 10.0 MHz, and reads the current of the nearer one (the lower on a tie).
-     - Row supply_current (the CI run at @REV@), and tests ringosc_trim_bench (the walk from both sides, both orders of nearness, a tie, the ends) and ring_post (the code picked from a log).
+     - Row supply_current (the CI run at b5c42b8), and tests ringosc_trim_bench (the walk from both sides, both orders of nearness, a tie, the ends) and ring_post (the code picked from a log).
    * - 23
      - Trim coverage at the extremes is judged only at the corner's own supply, so a design with f(0) above 10.0 MHz at 3.0 V passes at fast_hot, which runs at 3.6 V.
      - A false pass on trim_range_low or trim_range_high.
      - Rows trim_range_low_ends and trim_range_high_ends of our own run benches/trim_ends.sp (codes 0 and 31) at 3.0 V and 3.6 V and at -40, 27 and 125 °C inside each corner.
-     - The two rows on the schematic (the CI run at @REV@): the highest f(0) @ENDS_F0@ and the lowest f(31) @ENDS_F31@.
+     - The two rows on the schematic (the CI run at b5c42b8): the highest f(0) 9.522 MHz (fast_hot, -40 °C, 3.6 V) and the lowest f(31) 10.37 MHz (slow_cold, -40 °C, 3.0 V).
    * - 24
      - A trim array of separate stacked units cannot be simulated in CI. The 62 units, each a stack of six narrow long devices, reach the netlist as 372 devices with 310 inner nodes, and such an array added to the ring did not finish 1 µs of transient in 22 minutes.
      - Blocks the CI time limit for every transient row.
@@ -139,7 +139,7 @@ The primitives (inv_starved, mirror_cc, pair_id, res_array, cap_array, ring_ptap
      - A code stepped inside one transient is read before the trim gate settles (time constant near 0.5 µs), so steps read small and f(31) reads low.
      - False fails of the range rows and a false pass of trim_step.
      - Every code is measured from its own operating point (the TRIM sources are altered and a new transient starts with its own operating point). Every measurement checks itself: its two successive 10-period windows must agree within 0.05 %, or the post-processing (benches/ring_post.tcl) gives no figure. The window opens after four periods or 0.4 µs, whichever is later, because the ring's bias nodes settle in about 0.1 µs after the start (row X1).
-     - Tests freq_meas-2.1 to 2.4 (a source that steps from 9 MHz to 10 MHz and approaches exponentially with a 0.6 µs time constant reads windows 2.3 % apart 0.3 µs after the step and fails, and 0.00016 % apart 6 µs after and passes) and the window cases of ring_post. In the CI run at @REV@ the windows agreed within @WINDOW@ at every point.
+     - Tests freq_meas-2.1 to 2.4 (a source that steps from 9 MHz to 10 MHz and approaches exponentially with a 0.6 µs time constant reads windows 2.3 % apart 0.3 µs after the step and fails, and 0.00016 % apart 6 µs after and passes) and the window cases of ring_post. In the CI run at b5c42b8 the windows agreed within 0.0028 % at every point.
    * - 27
      - A worst over several points passes when a point is missing, so a trim range without its -40 °C run, or a step without one of its pairs, would pass.
      - trim_range_low, trim_range_high and trim_step can pass with a point never judged.
@@ -370,7 +370,7 @@ These cases were found while starved_ring, out_stage and the top cell were drawn
      - In the planted fault with the trim input halved, the ring runs near 20 MHz at fast_hot and 125 °C, and four periods (0.2 µs) did not settle its bias nodes: the windows differed by 0.051 %, the run gave no value, and signoff did not count the fault as caught.
      - The fault check failed on a fault that the row does catch.
      - The window opens after four periods or 0.4 µs, whichever is later.
-     - Fault trim_input_halved_range (the CI run at @REV@).
+     - Fault trim_input_halved_range (the CI run at b5c42b8).
    * - X6
      - signoff runs the trim deck at each corner's own temperature twice, once for trim_step, which has no ``at``, and once among the temperatures of the range rows. The two runs are the same deck.
      - Costs about a quarter of the trim bench's time in CI.
@@ -380,7 +380,7 @@ These cases were found while starved_ring, out_stage and the top cell were drawn
      - With RING alone forced low, the transient's operating point did not converge at ff, -40 °C and 3.0 V (gmin and source stepping failed, at codes 0 and 31). The trim_ends runs there and the crossing run at ff, wcs, -40 °C and 3.0 V gave no value, and the CI run at 342ea74 failed on rows trim_range_low_ends and trim_range_high_ends.
      - Both ends rows had no value at that point.
      - The three benches also force N1 to N4 to the levels that RING low gives them (VDD or 0 of the run's supply). The operating point then converges at codes 0 and 31 there, and at tt 27 °C 3.3 V, ss -40 °C 3.6 V and ff 125 °C 3.0 V it moves by 6 µV at most against RING alone.
-     - Rows trim_range_low_ends and trim_range_high_ends at fast_hot, -40 °C, 3.0 V (the CI run at @REV@), and the crossing at ff, wcs, -40 °C, 3.0 V.
+     - Rows trim_range_low_ends and trim_range_high_ends at fast_hot, -40 °C, 3.0 V (the CI run at b5c42b8), and the crossing at ff, wcs, -40 °C, 3.0 V.
    * - X8
      - The ends mode of the post-processing gives f(0) and f(31) without checking that f(0) is the lower.
      - None in effect.
@@ -390,4 +390,4 @@ These cases were found while starved_ring, out_stage and the top cell were drawn
      - The architecture's budget gives the output stage 3.0 µA at tt and 10 MHz. In the sizing study at 905f879 the supply current at tt is about 8.5 µA above the sum of the ring's and the bias branches, and the studies at dbd422a and 479b611 give the same difference. The output stage's own current was not measured apart from the rest, so how much of the difference is its crowbar current on RING's slow edges is not known.
      - The total stays inside the 40 µA limit (row supply_current).
      - None yet. The output stage's own current is to be measured with its duty-cycle bench, and the first gate's length chosen again if it is the output stage.
-     - Row supply_current on the schematic (the CI run at @REV@).
+     - Row supply_current on the schematic (the CI run at b5c42b8).

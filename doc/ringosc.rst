@@ -249,9 +249,20 @@ into the five bits. benches/bias_ir.sp compares IN + IP with the formula, and
 benches/bias_off.sp holds EN low. The frequency rows have benches of their own
 (section Frequency and current).
 
-Figures of the bias and trim rows from the CI run at @REV@:
+Figures of the bias and trim rows from the CI run at b5c42b8:
 
-@BIAS_TABLE@
+=====================  ====  =====  =================  ==================  ================
+row                    unit  limit  tt                 slow_cold           fast_hot
+=====================  ====  =====  =================  ==================  ================
+trim_ratio             %     ±1     0.04307 to 0.3336  -0.4338 to -0.1202  0.3474 to 0.5769
+trim_chain_ratio       %     ±1     11.59 to 11.89     7.864 to 8.175      13.54 to 13.77
+trim_monotonic         %     ≥ 0    1.337              1.338               1.333
+trim_current_step      %     ≤ 1.9  1.58               1.581               1.575
+trim_step_mismatch     %     ≤ 2    1.766              1.805               1.736
+bias_current           %     ±2     -0.1305            -0.1284             -0.1491
+disabled_bias_current  nA    ≤ 10   0.003454           4.461e-05           1.802
+disabled_gates         mV    ≤ 10   7.888e-07          1.128e-08           0.0004514
+=====================  ====  =====  =================  ==================  ================
 
 trim_ratio is the trim output over the trim input against
 (A + code)/(B + 31 - code), and the range given is its lowest and highest over
@@ -268,7 +279,7 @@ ends and the kit's temperature coefficients. The two disabled rows hold EN low
 at codes 0 and 31.
 
 With the units in stacks of two, trim_step_mismatch rose from 1.75 % to
-@MISMATCH_SC@ at slow_cold, against the sizing script's bound of 1.87 %
+1.805 % at slow_cold, against the sizing script's bound of 1.87 %
 (section Hand checks).
 
 Frequency and current
@@ -311,14 +322,23 @@ or a time step longer than a two-thousandth of the period (design review, rows
 25 and 27). The sweep and the first estimate are shared by trim and trim_ends
 (benches/trim_sweep.inc and trim_points.inc).
 
-Figures from the CI run at @REV@:
+Figures from the CI run at b5c42b8:
 
-@FREQ_TABLE@
+====================  ====  =====  =====================  =====================  =====================
+row                   unit  limit  tt                     slow_cold              fast_hot
+====================  ====  =====  =====================  =====================  =====================
+trim_range_low        MHz   ≤ 10   7.899 (125 °C)         6.68 (125 °C)          9.522 (-40 °C)
+trim_range_high       MHz   ≥ 10   12.48 (-40 °C)         10.37 (-40 °C)         15.12 (-40 °C)
+trim_range_low_ends   MHz   ≤ 10   7.919 (-40 °C, 3.6 V)  6.68 (125 °C, 3.0 V)   9.522 (-40 °C, 3.6 V)
+trim_range_high_ends  MHz   ≥ 10   12.41 (-40 °C, 3.0 V)  10.37 (-40 °C, 3.0 V)  15.02 (-40 °C, 3.0 V)
+trim_step             %     ≤ 2    1.539                  1.511                  1.57
+supply_current        µA    ≤ 40   30.71                  29.47                  32.69
+====================  ====  =====  =====================  =====================  =====================
 
 The two ends of the trim window hold at every point: the highest f(0) is
-@F0MAX@ and the lowest f(31) @F31MIN@. The largest frequency step is
-@STEPMAX@, and the two 10-period windows agreed within @WINDOW@ at every
-point. The supply current at 10 MHz is @IDD_RANGE@, against 40 µA.
+9.522 MHz (fast_hot, -40 °C) and the lowest f(31) 10.37 MHz (slow_cold, -40 °C, 3.0 V). The largest frequency step is
+1.570 % (fast_hot), and the two 10-period windows agreed within 0.0028 % at every
+point. The supply current at 10 MHz is 29.47 µA (slow_cold) to 32.69 µA (fast_hot), against 40 µA.
 
 The chain ratio
 ---------------
@@ -343,29 +363,38 @@ Hand checks
 -----------
 
 Frequency at tt, 27 °C, 3.3 V and code 0, against T = N·CN·VSW/IS: the DC
-sweep gives IS = @IS0@ and bias_ir gives VGS(M2N) = @VGS@ and
-VSG(M2P) = @VSG@, which stand in for the two trip voltages, so
-VSW = 6.6 V - @VGS@ - @VSG@ = @VSW@. With the cap_cmim alone (30.0 fF) the
-equation gives @FHAND30@, and with the budget's 40 fF @FHAND40@, against
-@F0TT@ simulated. The simulated frequency means @CEFF@ a node, so the devices,
+sweep gives IS = 6.422 µA and bias_ir gives VGS(M2N) = 0.779 V and
+VSG(M2P) = 0.878 V, which stand in for the two trip voltages, so
+VSW = 6.6 V - 0.779 V - 0.878 V = 4.943 V. With the cap_cmim alone (30.0 fF) the
+equation gives 8.66 MHz, and with the budget's 40 fF 6.50 MHz, against
+7.894 MHz simulated (the trim bench at tt in the CI run at b5c42b8). The
+simulated frequency means 32.9 fF a node, so the devices,
 the output stage's gate on RING and the wiring of the schematic add about
-@CDEV@ to the cap_cmim. Both readings are well inside a factor of 2.
+2.9 fF to the cap_cmim. Both readings are well inside a factor of 2.
 
-Step at codes 30 to 31, tt: (167/136)/(166/137) = 1.01342 in current, and
-1.01342^1.126 - 1 = 1.512 % in frequency with the study's g at that point.
-The bench reads @STEP_TT@.
+Step at codes 30 to 31, tt, 27 °C, 3.3 V: (167/136)/(166/137) = 1.01342 in
+current, and 1.01342^1.137 - 1 = 1.528 % in frequency with the g that the
+sizing study at 905f879 reads between those two codes. The bench reads
+1.539 %.
 
-Ratio at code 0, tt: the trim output over the trim input against 136/167 is
-the lower end of trim_ratio's range in the table above.
+The sizing study at 905f879 is a second simulation of the same point with its
+own netlist of the ring. It gives 7.954 MHz at code 0 and 12.504 MHz at
+code 31, against 7.894 MHz and 12.579 MHz from the trim bench.
+
+Range of the trim, tt: the formula gives IS(31)/IS(0) = (167/136)^2 = 1.5078
+with the input current held. The trim_dc bench reads 2.4271 µA over
+1.6054 µA into its reference diode, and the trim bench's sweep of the whole
+oscillator 9.7086 µA over 6.4217 µA, both 1.5118, which is 0.27 % above the
+formula.
 
 IN + IP, tt: (6.6 V - VGS - VSG)/1.7196 MΩ against the simulated sum is row
-bias_current, -0.13 %, which is the switches' drop over the 4.95 V of the
+bias_current, -0.13 %, which is the switches' 6.3 mV over the 4.94 V of the
 formula.
 
 Mismatch: the sizing script's unit sigma of 1.73 % gives a three-sigma spread
 of 0.32 % at the carry from 15 to 16 on a nominal step of 1.552 %, so 1.87 %
 at worst. The bench's mean plus three sigma of each seed's largest step is
-@MISMATCH_RANGE@.
+1.736 % (fast_hot) to 1.805 % (slow_cold).
 
 Crossings
 ---------
@@ -373,11 +402,31 @@ Crossings
 Outside CI, benches/crossings_trim.sh runs the trim bench at 3.0 V with ss
 against bcs passives, ff against wcs passives, and sf and fs against both, each
 at -40 °C and 125 °C, and the current bench at ff with wcs passives, 125 °C and
-3.3 V (design review, row 21). At @XREV@:
+3.3 V (design review, row 21). At b5c42b8:
 
-@CROSS_TABLE@
+===  ========  ===  ========  ========  =========  ========  ======  =========
+MOS  passives  °C   f(0) MHz  margin %  f(31) MHz  margin %  step %  windows %
+===  ========  ===  ========  ========  =========  ========  ======  =========
+ss   bcs       -40  9.322     +7.3      14.808     +48.1     1.525   0.0007
+ss   bcs       125  9.495     +5.3      15.246     +52.5     1.543   0.0026
+ff   wcs       -40  6.693     +49.4     10.590     +5.9      1.520   0.0012
+ff   wcs       125  6.718     +48.9     10.767     +7.7      1.552   0.0037
+sf   wcs       -40  6.659     +50.2     10.539     +5.4      1.516   0.0010
+sf   wcs       125  6.720     +48.8     10.766     +7.7      1.550   0.0028
+sf   bcs       -40  9.424     +6.1      14.995     +49.9     1.535   0.0013
+sf   bcs       125  9.522     +5.0      15.335     +53.3     1.565   0.0033
+fs   wcs       -40  6.596     +51.6     10.429     +4.3      1.513   0.0010
+fs   wcs       125  6.682     +49.7     10.700     +7.0      1.548   0.0029
+fs   bcs       -40  9.341     +7.1      14.850     +48.5     1.531   0.0014
+fs   bcs       125  9.475     +5.5      15.250     +52.5     1.546   0.0033
+===  ========  ===  ========  ========  =========  ========  ======  =========
 
-@CROSS_TEXT@
+The margins are 10.0 MHz over f(0) and f(31) over 10.0 MHz, less one, as in
+the sizing study. Every crossing closes. The highest f(0) is 9.522 MHz (sf,
+bcs, 125 °C), 5.0 % below 10.0 MHz, and the lowest f(31) is 10.429 MHz (fs,
+wcs, -40 °C), 4.3 % above it. No crossing is worse than the worst corner of
+the CI run (9.522 MHz and 10.37 MHz). The current bench at ff, wcs, 125 °C and
+3.3 V calibrated to code 26 (9.945 MHz) and read 33.22 µA, against 40 µA.
 
 benches/crossings_ringosc.sh ran the bias and trim DC benches at the crossings
 at bca8928, before the units became stacks of two and R1 was scaled, and was
@@ -393,7 +442,7 @@ evaluated about three times a point. One code of the trim bench took about
 were made stacks of two (from six) for this, which took the trim mirror from
 94 devices to 50.
 
-The CI run at @REV@ took @CIWALL@ on eight cores. The oscillator's
+The CI run at b5c42b8 took @CIWALL@ on eight cores. The oscillator's
 configuration alone used @CPU@ of processor time: the trim bench 12 runs
 (signoff runs each corner's own temperature twice, design review row X6), the
 trim_ends bench 18, the current bench 3, and the two range faults 9 trim runs
