@@ -58,7 +58,7 @@ The primitives (inv_starved, mirror_cc, pair_id, res_array, cap_array, ring_ptap
      - CI would not finish in 60 minutes on two cores. About 730 transients of 10 µs or more would leave under 10 s for each.
      - Blocks the CI time limit.
      - Each bench steps the code inside one transient, calcheck is one stepped transient, the supply current comes from the calibration run, and the FFT cross-check runs once per bench. One extracted transient is timed before the bench list is settled, and the short forms are cut by codes and temperatures, never by dropping a row.
-     - The run time that CI prints at the end of every run. The CI run at b5c42b8 took @CIWALL@ on eight cores, and the oscillator's configuration alone @CPU@ of processor time, which is about @TWO@ on two cores, over the 60 minutes (row 20). The timed extracted transient comes with the oscillator layout (not built yet).
+     - The run time that CI prints at the end of every run. The CI run at b5c42b8 took 68 minutes on eight cores, and the oscillator's ngspice runs alone about 20,460 s, which is about 2.8 hours on two cores, over the 60 minutes (row 20). The timed extracted transient comes with the oscillator layout (not built yet).
    * - 10
      - The relaxation oscillator's comparator delay is too large to leave uncompensated. At a few µA it takes about 8 ns at fast and cold and 13 ns at slow and hot. That is a tenth of the 100 ns period, and it moves the frequency by 5 % across corners, which uses up the trim window.
      - Blocks the relaxation oscillator's trim_range rows.
@@ -113,7 +113,7 @@ The primitives (inv_starved, mirror_cc, pair_id, res_array, cap_array, ring_ptap
    * - 20
      - CI cannot run the planned transients with the stacked trim array in the netlist. Every PSP device of the trim array is evaluated at every time point, and a 1 µs transient at 50 ps steps took 1.8 s for a bare five-stage ring and 108 s with 600 biased devices added. Eleven codes of 3 µs on each of 40 seeds would take about 40 hours on one core at the step that the measurement needs.
      - Blocks the CI time limit.
-     - IS is swept over all 32 codes in one DC run, transients run only at codes 0 and 31 and at the two adjacent pairs with the largest current steps, and the Monte Carlo step row is judged from the DC sweep on each seed, scaled by g. The trim units are stacks of two instead of six, which takes the whole oscillator from 160 to 116 devices. The case is not closed: the oscillator's configuration now costs @CPU@ of processor time, @TWO@ on two cores, over the 60-minute limit (*Ring oscillator*, section Simulation cost).
+     - IS is swept over all 32 codes in one DC run, transients run only at codes 0 and 31 and at the two adjacent pairs with the largest current steps, and the Monte Carlo step row is judged from the DC sweep on each seed, scaled by g. The trim units are stacks of two instead of six, which takes the whole oscillator from 160 to 116 devices. The case is not closed: the oscillator's ngspice runs now take about 20,460 s, 2.8 hours on two cores, over the 60-minute limit (*Ring oscillator*, section Simulation cost).
      - The timing of the oscillator's configuration in the CI run at b5c42b8 and of one whole-oscillator transient (*Ring oscillator*, section Simulation cost). Listed as a miss in that section.
    * - 21
      - The starving current was budgeted with a swing of 3.6 V, while VSW = 2·VDD - VTRIP,N - VTRIP,P is about 4.8 V. At the planned 50 fF a node, IS and the total would have been higher than budgeted, about 38 µA to 39 µA at ff, 125 °C and wcs capacitance at 3.3 V.

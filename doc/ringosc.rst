@@ -437,20 +437,24 @@ Simulation cost
 
 A transient of the whole oscillator at the measurement's step costs about
 2,000 time points a period for 26 periods, and every one of the 116 devices is
-evaluated about three times a point. One code of the trim bench took about
-@TRANSIENT@ on one thread, with the machine otherwise idle. The trim units
-were made stacks of two (from six) for this, which took the trim mirror from
-94 devices to 50.
+evaluated about three times a point. The trim_ends deck at tt, 27 °C and 3.0 V
+(the DC sweep, the short first run and codes 0 and 31) took 155 s on one
+thread with the machine otherwise idle (a timing run of the deck of the CI run
+at b5c42b8), so a code costs about 75 s. The trim units were made stacks of
+two (from six) for this, which took the trim mirror from 94 devices to 50.
 
-The CI run at b5c42b8 took @CIWALL@ on eight cores. The oscillator's
-configuration alone used @CPU@ of processor time: the trim bench 12 runs
-(signoff runs each corner's own temperature twice, design review row X6), the
-trim_ends bench 18, the current bench 3, and the two range faults 9 trim runs
-each. On two cores that is about @TWO@, over the 60 minutes that CI must
-end in. This is a miss that this issue does not mend: the rows, corners,
-temperatures and codes are the plan's, and the planted faults each run their
-row at every point. It is listed here and in the design review (rows 9 and
-20).
+The CI run at b5c42b8 took 68 minutes (4087 s) on eight cores, with two
+crossing runs sharing the machine. The oscillator's ngspice runs took 20,460 s
+between them (the sum of each run's own duration, so somewhat more than their
+processor time on a loaded machine): 7,100 s for the trim bench's 12 runs
+(signoff runs each corner's own temperature twice, design review row X6),
+4,460 s for the trim_ends bench's 18, 780 s for the current bench's 3, and
+4,260 s and 3,570 s for the two range faults, 9 trim runs each. The DC benches
+took under 300 s together. On two cores that is about 2.8 hours, over the 60
+minutes that CI must end in. This is a miss that this issue does not mend: the
+rows, corners, temperatures and codes are the plan's, and the planted faults
+each run their row at every point. It is listed here and in the design review
+(rows 9 and 20).
 
 What was not run
 ----------------
