@@ -312,7 +312,7 @@ These cases were found while bias_res and trim_mirror were drawn and held to the
      - Fix, or reason for none
      - Covered by
    * - R1
-     - The trim output over IN + IP misses the sizing script's formula by +7.9 % to +14.0 % over the three corners. Nearly all of it is the copies MCN and MCP, which run at the replicas' short lengths with 1.4 V to 2.5 V more drain voltage than the replicas, so channel-length modulation raises their currents by 8.4 % to 13.3 %, and the error grows by about 3.5 %/V with supply.
+     - The trim output over IN + IP misses the sizing script's formula by +7.9 % to +14.0 % over the three corners in the signoff run at bca8928, and by +7.9 % to +13.8 % in the CI run at b5c42b8. Nearly all of it is the copies MCN and MCP, which run at the replicas' short lengths with 1.4 V to 2.5 V more drain voltage than the replicas, so channel-length modulation raises their currents by 8.4 % to 13.3 %, and the error grows by about 3.5 %/V with supply.
      - Row trim_chain_ratio is unmet. No locked row is affected yet, because the sizing study ran with the same copies.
      - None for now. The study's window, drift and line figures contain this error, and its supply term is part of the line balance (+0.31 %/V at tt would become about -3.6 %/V without it, estimated with g = 1.12). The row stays listed in signoff/pending with its best figure, and the cascode study of the summing mirrors decides the copies.
      - Row trim_chain_ratio on the schematic (the signoff run at bca8928), listed in signoff/pending.
