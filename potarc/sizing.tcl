@@ -438,26 +438,42 @@ proc potarc::sizing::write_params {dir params sources} {
     }
 }
 
-# The whole sizing, returning the params; says each value with its equation
-proc potarc::sizing::run {dir} {
+# Sizing steps
+
+# Each step unpacks the sizing so far into its locals with dict with and
+# returns the sizing with what it has added or changed.
+
+# The sizing with the caller's variables of these names put in
+proc potarc::sizing::extend {sizing names} {
+    foreach name $names {dict set sizing $name [uplevel 1 [list set $name]]}
+    return $sizing
+}
+
+# Specification, kit facts, design choices and the study tables
+proc potarc::sizing::inputs {dir} {
     variable spec_keys
     variable device_keys
     variable choice
-    variable first
-    variable verdict
-    set verdict [dict create]
 
     set spec [read_facts [file join $dir spec.txt] $spec_keys]
     set dev [read_facts [file join $dir devices.txt] $device_keys]
-    foreach name [dict keys $spec] {set $name [value $spec $name]}
-    foreach name [dict keys $dev] {set $name [value $dev $name]}
-    dict with choice {}
-    set top [expr {(1 << $code_bits) - 1}]
+    set sizing [dict create dir $dir]
+    foreach facts [list $spec $dev] {
+        foreach name [dict keys $facts] {dict set sizing $name [value $facts $name]}
+    }
+    set sizing [dict merge $sizing $choice]
+    dict set sizing top [expr {(1 << [dict get $sizing code_bits]) - 1}]
 
     set drift_file [find_table $dir drift]
     set study_file [find_table $dir study]
-    set drift [expr {$drift_file eq "" ? "" : [read_table $drift_file]}]
-    set study [expr {$study_file eq "" ? "" : [read_table $study_file]}]
+    dict set sizing drift [expr {$drift_file eq "" ? "" : [read_table $drift_file]}]
+    dict set sizing study [expr {$study_file eq "" ? "" : [read_table $study_file]}]
+    return $sizing
+}
+
+# Ring
+proc potarc::sizing::size_ring {sizing} {
+    dict with sizing {}
 
     say "== Ring"
     set vsw [expr {2.0 * $vdd_nom - $vtn_nom - $vtp_nom - 2.0 * $vov_trip}]
@@ -479,6 +495,13 @@ proc potarc::sizing::run {dir} {
     set cn_side [mim_side [expr {$mim * 1e15}] [expr {$cmim_density * 1e15}] [expr {$cmim_perimeter * 1e15}]]
     set cn_side [expr {floor($cn_side / 0.005) * 0.005}]
     say "cap_cmim = CN - Cdev = [fmt [expr {$mim * 1e15}]] fF: square side [format %.3f $cn_side] um from density*s^2 + 4*perimeter*s"
+    extend $sizing {vsw stages is cn_side}
+}
+
+# Replicas: R1, its segments and the replicas' W/L
+proc potarc::sizing::size_replicas {sizing} {
+    variable first
+    dict with sizing {}
 
     say "\n== Replicas"
     set ir [expr {$ir_budget}]
@@ -539,8 +562,14 @@ proc potarc::sizing::run {dir} {
     set m2n_wl [expr {$sw_n_w / $sw_n_l * $in_eq / $is}]
     set m2p_wl [expr {$sw_p_w / $sw_p_l * $ip_eq / $is}]
     say "M2N W/L = (W/L)sw,N * IN/IS = [fmt $m2n_wl], M2P W/L = (W/L)sw,P * IP/IS = [fmt $m2p_wl], with IN and IP at the equation's R1 (the switches' density at their trip points)"
+    extend $sizing {r1 copy_ratio g_all cover base seg_l in ip m2n_wl m2p_wl}
+}
 
-    # drift choice
+# Density and starving length from the drift study, then the replicas
+proc potarc::sizing::size_replica_devices {sizing} {
+    variable first
+    dict with sizing {}
+
     set density [dict get $first density]
     set starve_l [dict get $first starve_l]
     if {$drift ne ""} {
@@ -558,6 +587,12 @@ proc potarc::sizing::run {dir} {
     lassign [replica_size $m2n_wl $sw_n_l $replica_wmin $copy_ratio] m2n_w m2n_l
     lassign [replica_size $m2p_wl $sw_p_l $replica_wmin $copy_ratio] m2p_w m2p_l
     say "M2N $m2n_w/$m2n_l um, M2P $m2p_w/$m2p_l um: L is the switch's while W stays at least $replica_wmin um and the copy's W at least $replica_wmin um"
+    extend $sizing {density starve_l m2n_wl m2p_wl m2n_w m2n_l m2p_w m2p_l}
+}
+
+# References and summing
+proc potarc::sizing::size_references {sizing} {
+    dict with sizing {}
 
     say "\n== References and summing"
     say "reference scaling IS/$ref_scale = [fmt [expr {$is / $ref_scale * 1e6}]] uA; copy ratio (IS/$ref_scale)/(IN + IP) = [fmt $copy_ratio] at the equation's R1, so the trim's mid-code ratio is 1 there"
@@ -565,6 +600,13 @@ proc potarc::sizing::run {dir} {
     set copy_p_w [format %.3f [expr {$m2p_w * $copy_ratio}]]
     say "N copy $copy_n_w/$m2n_l um into the fold $fold_w/$fold_l um, P copy $copy_p_w/$m2p_l um"
     say "references: N $ref_n_w/$starve_l um, P $ref_p_w/$starve_l um; starving devices $ref_scale times as wide"
+    extend $sizing {copy_n_w copy_p_w}
+}
+
+# Trim: g and the base count
+proc potarc::sizing::size_trim {sizing} {
+    variable first
+    dict with sizing {}
 
     say "\n== Trim"
     set iin [expr {($in + $ip) * $copy_ratio}]
@@ -605,54 +647,69 @@ proc potarc::sizing::run {dir} {
             say "base A = B = $best: the largest even count whose centred coverage margin stays at least $cover_margin %, predicted with g"
             set base $best
         }
-
-        # unit sigma the step allows, then the unit's length for it
-        set allowed ""
-        for {set code 0} {$code < $top} {incr code} {
-            set room [expr {$step_max - $step_reserve - [step_pct $code $base $code_bits $g]}]
-            set per [expr {3.0 * [step_sigma_pct $code $base $code_bits $g 1.0]}]
-            set s [expr {$room / $per}]
-            if {$allowed eq "" || $s < $allowed} {set allowed $s}
-        }
-        say "unit sigma allowed: the least over codes of (step_max - $step_reserve % - step)/(3*g*sqrt(n/(A+code)^2 + n/(B+$top-code)^2)) = [fmt $allowed 3] %"
-        if {![dict exists $study unit gm_id]} {error "sizing: the study table has no unit gm/ID line"}
-        set gm_id [dict get $study unit gm_id]
-        set l_table [expr {$trim_l * [dict get $study params trim_stack]}]
-        set sigma_table [unit_sigma $gm_id $trim_w $l_table $trim_stack $avt_n $abeta_n $sigma_w_n $stack_vt_factor]
-        say "unit stack [dict get $study params trim_stack] x $trim_w/$trim_l um at gm/ID [fmt $gm_id 3] /V (tt, 27 C): sigma = sqrt(($stack_vt_factor*gm/ID*AVT)^2 + Abeta^2)/sqrt(W*L) (+) sigma_W/(W*sqrt(k)) = [fmt $sigma_table 3] %"
-        # Strong inversion: gm/ID goes as 1/sqrt(I*L), so sigma nearly as
-        # 1/L. The table's length is kept while it meets the allowed sigma
-        # without being more than 30 % better than needed.
-        set iu_table [dict get $study params iu]
-        set iu_next [expr {$iin / ($base + $top / 2.0)}]
-        set same [expr {abs($iu_next / $iu_table - 1.0) < 1e-3 && [dict get $study params trim_stack] == $trim_stack}]
-        if {$same && $sigma_table <= $allowed && $sigma_table >= 0.7 * $allowed} {
-            set sigma $sigma_table
-        } else {
-            set sigma ""
-            for {set lnew 2.0} {$lnew <= 40.0} {set lnew [expr {$lnew + $trim_l_step}]} {
-                set gm [expr {$gm_id * sqrt($l_table * $iu_table / ($lnew * $trim_stack * $iu_next))}]
-                set s [unit_sigma $gm $trim_w [expr {$lnew * $trim_stack}] $trim_stack $avt_n $abeta_n $sigma_w_n $stack_vt_factor]
-                if {$s <= 0.95 * $allowed} {
-                    set sigma $s
-                    break
-                }
-            }
-            if {$sigma eq ""} {
-                say "NO UNIT LENGTH UP TO 40 UM MEETS THE ALLOWED SIGMA"
-                set lnew 40.0
-                set sigma $s
-            }
-            say "next unit: $trim_stack x $trim_w/[format %.1f $lnew] um, predicted sigma [fmt $sigma 3] % at [fmt [expr {$iu_next * 1e9}]] nA"
-            set trim_l [format %.1f $lnew]
-        }
-        lassign [largest_step $base $code_bits $g $sigma] code nominal spread worst_step
-        dict set verdict step $worst_step
-        dict set verdict step_ok [step_ok $worst_step $step_max]
-        say "largest step: code $code to [expr {$code + 1}], [format %.3f $nominal] % nominal + 3*[format %.3f $spread] % = [format %.3f $worst_step] % (limit $step_max %, [expr {[step_ok $worst_step $step_max] ? "met" : "NOT MET"}])"
-        set carry [expr {$top / 2}]
-        say "  at the carry $carry to [expr {$carry + 1}]: sqrt([expr {2 * [units_switched $carry]}]) unit sigmas of a half step: [format %.3f [step_sigma_pct $carry $base $code_bits $g $sigma]] %"
     }
+    extend $sizing {iin trim_l sigma g base}
+}
+
+# Trim unit: its sigma, its length and the largest step
+proc potarc::sizing::size_trim_unit {sizing} {
+    variable verdict
+    dict with sizing {}
+    if {$study eq ""} {return $sizing}
+
+    # unit sigma the step allows, then the unit's length for it
+    set allowed ""
+    for {set code 0} {$code < $top} {incr code} {
+        set room [expr {$step_max - $step_reserve - [step_pct $code $base $code_bits $g]}]
+        set per [expr {3.0 * [step_sigma_pct $code $base $code_bits $g 1.0]}]
+        set s [expr {$room / $per}]
+        if {$allowed eq "" || $s < $allowed} {set allowed $s}
+    }
+    say "unit sigma allowed: the least over codes of (step_max - $step_reserve % - step)/(3*g*sqrt(n/(A+code)^2 + n/(B+$top-code)^2)) = [fmt $allowed 3] %"
+    if {![dict exists $study unit gm_id]} {error "sizing: the study table has no unit gm/ID line"}
+    set gm_id [dict get $study unit gm_id]
+    set l_table [expr {$trim_l * [dict get $study params trim_stack]}]
+    set sigma_table [unit_sigma $gm_id $trim_w $l_table $trim_stack $avt_n $abeta_n $sigma_w_n $stack_vt_factor]
+    say "unit stack [dict get $study params trim_stack] x $trim_w/$trim_l um at gm/ID [fmt $gm_id 3] /V (tt, 27 C): sigma = sqrt(($stack_vt_factor*gm/ID*AVT)^2 + Abeta^2)/sqrt(W*L) (+) sigma_W/(W*sqrt(k)) = [fmt $sigma_table 3] %"
+    # Strong inversion: gm/ID goes as 1/sqrt(I*L), so sigma nearly as
+    # 1/L. The table's length is kept while it meets the allowed sigma
+    # without being more than 30 % better than needed.
+    set iu_table [dict get $study params iu]
+    set iu_next [expr {$iin / ($base + $top / 2.0)}]
+    set same [expr {abs($iu_next / $iu_table - 1.0) < 1e-3 && [dict get $study params trim_stack] == $trim_stack}]
+    if {$same && $sigma_table <= $allowed && $sigma_table >= 0.7 * $allowed} {
+        set sigma $sigma_table
+    } else {
+        set sigma ""
+        for {set lnew 2.0} {$lnew <= 40.0} {set lnew [expr {$lnew + $trim_l_step}]} {
+            set gm [expr {$gm_id * sqrt($l_table * $iu_table / ($lnew * $trim_stack * $iu_next))}]
+            set s [unit_sigma $gm $trim_w [expr {$lnew * $trim_stack}] $trim_stack $avt_n $abeta_n $sigma_w_n $stack_vt_factor]
+            if {$s <= 0.95 * $allowed} {
+                set sigma $s
+                break
+            }
+        }
+        if {$sigma eq ""} {
+            say "NO UNIT LENGTH UP TO 40 UM MEETS THE ALLOWED SIGMA"
+            set lnew 40.0
+            set sigma $s
+        }
+        say "next unit: $trim_stack x $trim_w/[format %.1f $lnew] um, predicted sigma [fmt $sigma 3] % at [fmt [expr {$iu_next * 1e9}]] nA"
+        set trim_l [format %.1f $lnew]
+    }
+    lassign [largest_step $base $code_bits $g $sigma] code nominal spread worst_step
+    dict set verdict step $worst_step
+    dict set verdict step_ok [step_ok $worst_step $step_max]
+    say "largest step: code $code to [expr {$code + 1}], [format %.3f $nominal] % nominal + 3*[format %.3f $spread] % = [format %.3f $worst_step] % (limit $step_max %, [expr {[step_ok $worst_step $step_max] ? "met" : "NOT MET"}])"
+    set carry [expr {$top / 2}]
+    say "  at the carry $carry to [expr {$carry + 1}]: sqrt([expr {2 * [units_switched $carry]}]) unit sigmas of a half step: [format %.3f [step_sigma_pct $carry $base $code_bits $g $sigma]] %"
+    extend $sizing {trim_l sigma}
+}
+
+# Trim range, unit current and gate area
+proc potarc::sizing::size_trim_area {sizing} {
+    dict with sizing {}
+
     say "range (1 + $top/A)*(1 + $top/B) = [fmt [trim_range $base $code_bits] 5] at A = B = $base"
     set iu [expr {$iin / ($base + $top / 2.0)}]
     say "unit current Iu = (IN + IP)*copy/(B + $top/2) = [fmt [expr {$iu * 1e9}]] nA"
@@ -669,6 +726,12 @@ proc potarc::sizing::run {dir} {
     say "each base: A*kb/k = $base_fingers fingers of $trim_w/$trim_l um in a stack of $trim_base_stack, [fmt $base_area] um2"
     say "trim gate area 2*($top units + base) = [fmt $gate_area] um2"
     say "trim output level shift: a diode-connected $shift_w/$shift_l um NMOS above the output stacks, so that their drains sit near the input's gate voltage"
+    extend $sizing {iu base_fingers gate_area}
+}
+
+# The sizes that the study runs at
+proc potarc::sizing::parameters {sizing} {
+    dict with sizing {}
 
     set params [dict create \
         stages $stages cn_w [format %.3f $cn_side] cn_l [format %.3f $cn_side] \
@@ -682,140 +745,200 @@ proc potarc::sizing::run {dir} {
         trim_base $base trim_w $trim_w trim_l $trim_l trim_stack $trim_stack \
         trim_base_stack $trim_base_stack trim_base_fingers $base_fingers iu [format %.4g $iu] \
         shift_w $shift_w shift_l $shift_l]
+    return $params
+}
 
-    # Values that only the schematics and benches use. The study does not
-    # model them, so they stay out of the comparison with its table, and a
-    # stale table still gets them so that the schematics build meanwhile.
+# Values that only the schematics and benches use. The study does not
+# model them, so they stay out of the comparison with its table, and a
+# stale table still gets them so that the schematics build meanwhile.
+proc potarc::sizing::schematic_values {sizing} {
+    dict with sizing {}
+
     say "\n== Schematic"
     set r1_l [format %.2f [potarc::check::segment_length rppd $r1_w 1 series $r1]]
     say "R1 drawn in the schematic as one rppd of the same value: $r1_w x $r1_l um, which LVS merges with the layout's $r1_segments segments ([fmt [expr {$r1_segments * $seg_l}] 6] um)"
     say "largest g of the study, for the step benches: [format %.3f $g]"
     set schematic [dict create r1_l $r1_l g_max [format %.3f $g]]
+    return $schematic
+}
 
-    # the study must have run at exactly these sizes
-    if {$study ne ""} {
-        set stale {}
-        dict for {name v} $params {
-            if {![dict exists $study params $name]} {
-                lappend stale "$name (not in the table)"
-            } elseif {[dict get $study params $name] ne $v} {
-                lappend stale "$name [dict get $study params $name] -> $v"
-            }
-        }
-        if {[llength $stale]} {
-            say "\nTHE STUDY TABLE RAN AT OTHER SIZES: [join $stale {, }]"
-            return -code error -errorcode {SIZING STALE} [list [dict merge $params $schematic] "sizing: the study table ran at other sizes ([join $stale {, }]); run make study-main"]
+# Sizes at which the study table did not run
+proc potarc::sizing::stale_params {study params} {
+    set stale {}
+    if {$study eq ""} {return $stale}
+
+    dict for {name v} $params {
+        if {![dict exists $study params $name]} {
+            lappend stale "$name (not in the table)"
+        } elseif {[dict get $study params $name] ne $v} {
+            lappend stale "$name [dict get $study params $name] -> $v"
         }
     }
+    return $stale
+}
 
+# Coverage, with the product of terms as a cross-check
+proc potarc::sizing::report_coverage {sizing} {
+    variable verdict
+    dict with sizing {}
+
+    say "\n== Coverage at every corner, temperature and supply (codes 0 and 31)"
+    foreach point [points $study] {
+        lassign $point corner temp vdd
+        set f0 [dict get [one $study corner $corner temp $temp vdd $vdd code 0] f_mhz]
+        set f31 [dict get [one $study corner $corner temp $temp vdd $vdd code 31] f_mhz]
+        set gp [point_exponent $study $corner $temp $vdd]
+        say [format "  %-3s %4s C %s V: f(0) %7.4f MHz, margin %+6.2f %%; f(31) %7.4f MHz, margin %+6.2f %%; g %s" \
+            $corner $temp $vdd $f0 [expr {100.0 * ($frequency / 1e6 / $f0 - 1)}] $f31 [expr {100.0 * ($f31 / ($frequency / 1e6) - 1)}] [join [lmap x $gp {format %.3f $x}] /]]
+    }
+    say "largest f(0) [format %.4f [dict get $cover f0]] MHz at [dict get $cover f0_at], margin [format %+.2f [dict get $cover margin_low]] %"
+    say "smallest f(31) [format %.4f [dict get $cover f31]] MHz at [dict get $cover f31_at], margin [format %+.2f [dict get $cover margin_high]] %"
+    say "common scale to centre the window k = 10 MHz/sqrt(f0*f31) = [format %.4f [dict get $cover scale]]; centred margin [format %+.2f [dict get $cover centred]] % a side"
+    say [expr {[dict get $cover closes] ? "The trim window closes at every point." : "THE TRIM WINDOW DOES NOT CLOSE."}]
+    dict set verdict closes [dict get $cover closes]
+    dict set verdict margin_low [dict get $cover margin_low]
+    dict set verdict margin_high [dict get $cover margin_high]
+
+    # product of terms, a cross-check only
+    set rc [expr {(double($rppd_rsh_wcs) / $rppd_rsh_bcs) * (double($cmim_wcs) / $cmim_bcs)}]
+    set spread0 [expr {[dict get $cover f0] / [tcl::mathfunc::min {*}[lmap r [rows $study code 0] {dict get $r f_mhz}]]}]
+    set tterm 1.0
+    set vterm 1.0
+    set mterm 1.0
+    foreach corner {ss tt ff sf fs} {
+        set ft [lmap t {-40 27 125} {dict get [one $study corner $corner temp $t vdd $vdd_nom code 0] f_mhz}]
+        set tterm [expr {max($tterm, [tcl::mathfunc::max {*}$ft] / [tcl::mathfunc::min {*}$ft])}]
+        set fv [lmap v {3.0 3.3 3.6} {dict get [one $study corner $corner temp 27 vdd $v code 0] f_mhz}]
+        set vterm [expr {max($vterm, [tcl::mathfunc::max {*}$fv] / [tcl::mathfunc::min {*}$fv])}]
+    }
+    set fm [lmap c {tt sf fs} {dict get [one $study corner $c temp 27 vdd $vdd_nom code 0] f_mhz}]
+    set mterm [expr {[tcl::mathfunc::max {*}$fm] / [tcl::mathfunc::min {*}$fm]}]
+    set product [coverage_product [list $rc $tterm $mterm $vterm] [trim_range [dict get $study params trim_base] $code_bits]]
+    say "cross-check: R*C [fmt $rc] x temperature [fmt $tterm] x MOS [fmt $mterm] x supply [fmt $vterm] = [fmt [dict get $product product]] against the simulated spread at code 0 of [fmt $spread0] and a range of [fmt [trim_range [dict get $study params trim_base] $code_bits]]"
+}
+
+# Drift and line
+proc potarc::sizing::report_drift_line {sizing} {
+    dict with sizing {}
+
+    say "\n== Drift and line at fixed codes"
+    set drifts {}
+    set lines {}
+    foreach corner {ss tt ff sf fs} {
+        foreach code {0 16 31} {
+            foreach vdd {3.0 3.3 3.6} {
+                set f27 [dict get [one $study corner $corner temp 27 vdd $vdd code $code] f_mhz]
+                foreach temp {-40 125} {
+                    set f [dict get [one $study corner $corner temp $temp vdd $vdd code $code] f_mhz]
+                    lappend drifts [dict create at "$corner code $code $vdd V $temp C" v [expr {100.0 * ($f / $f27 - 1)}]]
+                }
+            }
+            foreach temp {-40 27 125} {
+                set f30 [dict get [one $study corner $corner temp $temp vdd 3.0 code $code] f_mhz]
+                set f33 [dict get [one $study corner $corner temp $temp vdd 3.3 code $code] f_mhz]
+                set f36 [dict get [one $study corner $corner temp $temp vdd 3.6 code $code] f_mhz]
+                lappend lines [dict create at "$corner code $code $temp C" v [expr {100.0 * ($f36 - $f30) / 0.6 / $f33}]]
+            }
+        }
+    }
+    foreach {label list} [list drift $drifts "line (%/V)" $lines] {
+        set lo [worst $list v least]
+        set hi [worst $list v greatest]
+        say "$label: [format %+.2f [dict get $lo v]] at [dict get $lo at], [format %+.2f [dict get $hi v]] at [dict get $hi at]"
+    }
+}
+
+# Crossings, where the crossing table is there
+proc potarc::sizing::report_crossings {sizing} {
+    dict with sizing {}
+
+    set cross_file [find_table $dir cross]
+    if {$cross_file ne ""} {
+        set cross [read_table $cross_file]
+        set same [expr {[dict get $cross params] eq [dict get $study params]}]
+        say "\n== Crossings of passives against transistors at 3.0 V ([file tail $cross_file], [expr {$same ? "at these sizes" : "AT OTHER SIZES"}])"
+        foreach point [points $cross] {
+            lassign $point corner temp vdd
+            set row [one $cross corner $corner temp $temp vdd $vdd code 0]
+            set f0 [dict get $row f_mhz]
+            set f31 [dict get [one $cross corner $corner temp $temp vdd $vdd code 31] f_mhz]
+            say [format "  %-3s (%s %s %s) %4s C: f(0) %7.4f MHz, margin %+6.2f %%; f(31) %7.4f MHz, margin %+6.2f %%" \
+                $corner [dict get $row mos] [dict get $row res] [dict get $row cap] $temp $f0 [expr {100.0 * ($frequency / 1e6 / $f0 - 1)}] $f31 [expr {100.0 * ($f31 / ($frequency / 1e6) - 1)}]]
+        }
+    }
+}
+
+# Start-up
+proc potarc::sizing::report_startup {sizing} {
+    dict with sizing {}
+
+    say "\n== Start-up from the trim array's gate charge"
+    set cox [expr {$eps0 * $eps_ox / ($tox_n * 1e-6) * 1e-12}]
+    set cold [one $study corner ss temp -40 vdd $vdd_min code 0]
+    set vgate [dict get $cold vgate]
+    set charge [expr {$cox * $gate_area * $vgate}]
+    set icharge [expr {[dict get $cold iin_ua] * 1e-6}]
+    set tstart [expr {$charge / $icharge}]
+    say "Cox = eps0*eps_ox/tox = [fmt [expr {$cox * 1e15}] 3] fF/um2; Q = Cox*area*V(gate) = [fmt [expr {$cox * 1e15}] 3] fF/um2*[fmt $gate_area] um2*[fmt $vgate 3] V = [fmt [expr {$charge * 1e12}] 3] pC"
+    say "t = Q/(IN + IP)*copy at slow_cold = [fmt [expr {$charge * 1e12}] 3] pC/[fmt [expr {$icharge * 1e6}] 3] uA = [fmt [expr {$tstart * 1e6}] 3] us (budget [expr {$startup_budget * 1e6}] us[expr {$tstart > $startup_budget ? ", so EN needs a precharge pulse" : ""}])"
+}
+
+# Supply current
+proc potarc::sizing::report_supply {sizing} {
+    dict with sizing {}
+
+    say "\n== Supply current at 3.3 V and 10 MHz, with [fmt [expr {$out_allowance * 1e6}]] uA for the level shift on VDDC"
+    foreach {name corner temp} {tt tt 27 slow_cold ss -40 fast_hot ff 125} {
+        # the two studied codes around 10 MHz, or the nearest end
+        set sorted [lsort -real -index 1 [lmap r [rows $study corner $corner temp $temp vdd $vdd_nom] {list $r [dict get $r f_mhz]}]]
+        set below [lindex $sorted 0 0]
+        set above [lindex $sorted end 0]
+        foreach pair $sorted {
+            if {[lindex $pair 1] <= $frequency / 1e6} {set below [lindex $pair 0]}
+        }
+        foreach pair [lreverse $sorted] {
+            if {[lindex $pair 1] >= $frequency / 1e6} {set above [lindex $pair 0]}
+        }
+        set fa [dict get $below f_mhz]
+        set fb [dict get $above f_mhz]
+        set t [expr {$fb == $fa ? 0.0 : max(0.0, min(1.0, ($frequency / 1e6 - $fa) / ($fb - $fa)))}]
+        set idd [expr {[dict get $below idd_ua] + $t * ([dict get $above idd_ua] - [dict get $below idd_ua])}]
+        set ring [expr {[dict get $below iring_ua] + $t * ([dict get $above iring_ua] - [dict get $below iring_ua])}]
+        set total [expr {$idd + $out_allowance * 1e6}]
+        say [format "  %-9s ring %5.2f uA, bias and references %5.2f uA, total %5.2f uA (limit %.0f uA)" $name $ring [expr {$idd - $ring}] $total [expr {$idd_max * 1e6}]]
+    }
+}
+
+# The whole sizing, returning the params; says each value with its equation
+proc potarc::sizing::run {dir} {
+    variable verdict
+    set verdict [dict create]
+
+    set sizing [inputs $dir]
+    set sizing [size_ring $sizing]
+    set sizing [size_replicas $sizing]
+    set sizing [size_replica_devices $sizing]
+    set sizing [size_references $sizing]
+    set sizing [size_trim $sizing]
+    set sizing [size_trim_unit $sizing]
+    set sizing [size_trim_area $sizing]
+    set params [parameters $sizing]
+    set schematic [schematic_values $sizing]
+
+    set study [dict get $sizing study]
+    set stale [stale_params $study $params]
+    if {[llength $stale]} {
+        say "\nTHE STUDY TABLE RAN AT OTHER SIZES: [join $stale {, }]"
+        return -code error -errorcode {SIZING STALE} [list [dict merge $params $schematic] "sizing: the study table ran at other sizes ([join $stale {, }]); run make study-main"]
+    }
     set params [dict merge $params $schematic]
 
     if {$study ne ""} {
-        say "\n== Coverage at every corner, temperature and supply (codes 0 and 31)"
-        foreach point [points $study] {
-            lassign $point corner temp vdd
-            set f0 [dict get [one $study corner $corner temp $temp vdd $vdd code 0] f_mhz]
-            set f31 [dict get [one $study corner $corner temp $temp vdd $vdd code 31] f_mhz]
-            set gp [point_exponent $study $corner $temp $vdd]
-            say [format "  %-3s %4s C %s V: f(0) %7.4f MHz, margin %+6.2f %%; f(31) %7.4f MHz, margin %+6.2f %%; g %s" \
-                $corner $temp $vdd $f0 [expr {100.0 * ($frequency / 1e6 / $f0 - 1)}] $f31 [expr {100.0 * ($f31 / ($frequency / 1e6) - 1)}] [join [lmap x $gp {format %.3f $x}] /]]
-        }
-        say "largest f(0) [format %.4f [dict get $cover f0]] MHz at [dict get $cover f0_at], margin [format %+.2f [dict get $cover margin_low]] %"
-        say "smallest f(31) [format %.4f [dict get $cover f31]] MHz at [dict get $cover f31_at], margin [format %+.2f [dict get $cover margin_high]] %"
-        say "common scale to centre the window k = 10 MHz/sqrt(f0*f31) = [format %.4f [dict get $cover scale]]; centred margin [format %+.2f [dict get $cover centred]] % a side"
-        say [expr {[dict get $cover closes] ? "The trim window closes at every point." : "THE TRIM WINDOW DOES NOT CLOSE."}]
-        dict set verdict closes [dict get $cover closes]
-        dict set verdict margin_low [dict get $cover margin_low]
-        dict set verdict margin_high [dict get $cover margin_high]
-
-        # product of terms, a cross-check only
-        set rc [expr {(double($rppd_rsh_wcs) / $rppd_rsh_bcs) * (double($cmim_wcs) / $cmim_bcs)}]
-        set spread0 [expr {[dict get $cover f0] / [tcl::mathfunc::min {*}[lmap r [rows $study code 0] {dict get $r f_mhz}]]}]
-        set tterm 1.0
-        set vterm 1.0
-        set mterm 1.0
-        foreach corner {ss tt ff sf fs} {
-            set ft [lmap t {-40 27 125} {dict get [one $study corner $corner temp $t vdd $vdd_nom code 0] f_mhz}]
-            set tterm [expr {max($tterm, [tcl::mathfunc::max {*}$ft] / [tcl::mathfunc::min {*}$ft])}]
-            set fv [lmap v {3.0 3.3 3.6} {dict get [one $study corner $corner temp 27 vdd $v code 0] f_mhz}]
-            set vterm [expr {max($vterm, [tcl::mathfunc::max {*}$fv] / [tcl::mathfunc::min {*}$fv])}]
-        }
-        set fm [lmap c {tt sf fs} {dict get [one $study corner $c temp 27 vdd $vdd_nom code 0] f_mhz}]
-        set mterm [expr {[tcl::mathfunc::max {*}$fm] / [tcl::mathfunc::min {*}$fm]}]
-        set product [coverage_product [list $rc $tterm $mterm $vterm] [trim_range [dict get $study params trim_base] $code_bits]]
-        say "cross-check: R*C [fmt $rc] x temperature [fmt $tterm] x MOS [fmt $mterm] x supply [fmt $vterm] = [fmt [dict get $product product]] against the simulated spread at code 0 of [fmt $spread0] and a range of [fmt [trim_range [dict get $study params trim_base] $code_bits]]"
-
-        say "\n== Drift and line at fixed codes"
-        set drifts {}
-        set lines {}
-        foreach corner {ss tt ff sf fs} {
-            foreach code {0 16 31} {
-                foreach vdd {3.0 3.3 3.6} {
-                    set f27 [dict get [one $study corner $corner temp 27 vdd $vdd code $code] f_mhz]
-                    foreach temp {-40 125} {
-                        set f [dict get [one $study corner $corner temp $temp vdd $vdd code $code] f_mhz]
-                        lappend drifts [dict create at "$corner code $code $vdd V $temp C" v [expr {100.0 * ($f / $f27 - 1)}]]
-                    }
-                }
-                foreach temp {-40 27 125} {
-                    set f30 [dict get [one $study corner $corner temp $temp vdd 3.0 code $code] f_mhz]
-                    set f33 [dict get [one $study corner $corner temp $temp vdd 3.3 code $code] f_mhz]
-                    set f36 [dict get [one $study corner $corner temp $temp vdd 3.6 code $code] f_mhz]
-                    lappend lines [dict create at "$corner code $code $temp C" v [expr {100.0 * ($f36 - $f30) / 0.6 / $f33}]]
-                }
-            }
-        }
-        foreach {label list} [list drift $drifts "line (%/V)" $lines] {
-            set lo [worst $list v least]
-            set hi [worst $list v greatest]
-            say "$label: [format %+.2f [dict get $lo v]] at [dict get $lo at], [format %+.2f [dict get $hi v]] at [dict get $hi at]"
-        }
-
-        set cross_file [find_table $dir cross]
-        if {$cross_file ne ""} {
-            set cross [read_table $cross_file]
-            set same [expr {[dict get $cross params] eq [dict get $study params]}]
-            say "\n== Crossings of passives against transistors at 3.0 V ([file tail $cross_file], [expr {$same ? "at these sizes" : "AT OTHER SIZES"}])"
-            foreach point [points $cross] {
-                lassign $point corner temp vdd
-                set row [one $cross corner $corner temp $temp vdd $vdd code 0]
-                set f0 [dict get $row f_mhz]
-                set f31 [dict get [one $cross corner $corner temp $temp vdd $vdd code 31] f_mhz]
-                say [format "  %-3s (%s %s %s) %4s C: f(0) %7.4f MHz, margin %+6.2f %%; f(31) %7.4f MHz, margin %+6.2f %%" \
-                    $corner [dict get $row mos] [dict get $row res] [dict get $row cap] $temp $f0 [expr {100.0 * ($frequency / 1e6 / $f0 - 1)}] $f31 [expr {100.0 * ($f31 / ($frequency / 1e6) - 1)}]]
-            }
-        }
-
-        say "\n== Start-up from the trim array's gate charge"
-        set cox [expr {$eps0 * $eps_ox / ($tox_n * 1e-6) * 1e-12}]
-        set cold [one $study corner ss temp -40 vdd $vdd_min code 0]
-        set vgate [dict get $cold vgate]
-        set charge [expr {$cox * $gate_area * $vgate}]
-        set icharge [expr {[dict get $cold iin_ua] * 1e-6}]
-        set tstart [expr {$charge / $icharge}]
-        say "Cox = eps0*eps_ox/tox = [fmt [expr {$cox * 1e15}] 3] fF/um2; Q = Cox*area*V(gate) = [fmt [expr {$cox * 1e15}] 3] fF/um2*[fmt $gate_area] um2*[fmt $vgate 3] V = [fmt [expr {$charge * 1e12}] 3] pC"
-        say "t = Q/(IN + IP)*copy at slow_cold = [fmt [expr {$charge * 1e12}] 3] pC/[fmt [expr {$icharge * 1e6}] 3] uA = [fmt [expr {$tstart * 1e6}] 3] us (budget [expr {$startup_budget * 1e6}] us[expr {$tstart > $startup_budget ? ", so EN needs a precharge pulse" : ""}])"
-
-        say "\n== Supply current at 3.3 V and 10 MHz, with [fmt [expr {$out_allowance * 1e6}]] uA for the level shift on VDDC"
-        foreach {name corner temp} {tt tt 27 slow_cold ss -40 fast_hot ff 125} {
-            # the two studied codes around 10 MHz, or the nearest end
-            set sorted [lsort -real -index 1 [lmap r [rows $study corner $corner temp $temp vdd $vdd_nom] {list $r [dict get $r f_mhz]}]]
-            set below [lindex $sorted 0 0]
-            set above [lindex $sorted end 0]
-            foreach pair $sorted {
-                if {[lindex $pair 1] <= $frequency / 1e6} {set below [lindex $pair 0]}
-            }
-            foreach pair [lreverse $sorted] {
-                if {[lindex $pair 1] >= $frequency / 1e6} {set above [lindex $pair 0]}
-            }
-            set fa [dict get $below f_mhz]
-            set fb [dict get $above f_mhz]
-            set t [expr {$fb == $fa ? 0.0 : max(0.0, min(1.0, ($frequency / 1e6 - $fa) / ($fb - $fa)))}]
-            set idd [expr {[dict get $below idd_ua] + $t * ([dict get $above idd_ua] - [dict get $below idd_ua])}]
-            set ring [expr {[dict get $below iring_ua] + $t * ([dict get $above iring_ua] - [dict get $below iring_ua])}]
-            set total [expr {$idd + $out_allowance * 1e6}]
-            say [format "  %-9s ring %5.2f uA, bias and references %5.2f uA, total %5.2f uA (limit %.0f uA)" $name $ring [expr {$idd - $ring}] $total [expr {$idd_max * 1e6}]]
-        }
+        report_coverage $sizing
+        report_drift_line $sizing
+        report_crossings $sizing
+        report_startup $sizing
+        report_supply $sizing
     }
     return $params
 }

@@ -270,4 +270,39 @@ test sizing-7.3 "the committed study closes the window at every point with every
     list [dict get $v closes] [expr {[dict get $v margin_low] > 0}] [expr {[dict get $v margin_high] > 0}] [dict get $v step_ok]
 } -output * -match glob -result {1 1 1 1}
 
+# 8. the script as a program
+
+# Exit status and output of a sizing.tcl run as a program
+proc run_sizing {script args} {
+    set failed [catch {exec [info nameofexecutable] $script {*}$args 2>@1} output options]
+    set status 0
+    if {$failed} {
+        lassign [dict get $options -errorcode] kind - code
+        if {$kind ne "CHILDSTATUS"} {return -options $options $output}
+        set status $code
+        # exec adds this line of its own to the output
+        regsub {\n?child process exited abnormally$} $output {} output
+    }
+    list $status $output
+}
+
+test sizing-8.1 "without a study table the script fails, names the table and writes nothing" -setup {
+    # The script reads the tables in the sizing folder next to itself, so
+    # it runs from a copy of the package with the study table left out.
+    set copy [makeDirectory sizing_no_study]
+    set package [file join $copy potarc]
+    file mkdir [file join $package sizing]
+    foreach file [glob -directory $potarc_dir *.tcl] {file copy $file $package}
+    foreach file [glob -directory $inputs *] {
+        if {![string match study.*.txt [file tail $file]]} {
+            file copy $file [file join $package sizing]
+        }
+    }
+} -body {
+    set out [file join $copy out]
+    list {*}[run_sizing [file join $package sizing.tcl] $out] [file exists $out]
+} -cleanup {
+    removeDirectory sizing_no_study
+} -result {1 {sizing: there is no study table in potarc/sizing; make study runs it} 0}
+
 cleanupTests
