@@ -2,7 +2,9 @@ Supply current at the code nearest 10.0 MHz, calibrated at the bench's own suppl
 
 VDD vdd 0 {vdd}
 VDDC vddc 0 1.2
+Ven en_level 0 1
 .include $ROOT/benches/ringosc_drive.inc
+.include $ROOT/benches/ringosc_ring_low.inc
 
 .csparam vdd_bench = {vdd}
 .csparam g = {sz_g_max}

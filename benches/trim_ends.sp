@@ -2,7 +2,9 @@ Trim range at the ends of the supply range: the frequency at codes 0 and 31
 
 VDD vdd 0 {vdd}
 VDDC vddc 0 {vdd < 3.15 ? 1.08 : (vdd > 3.45 ? 1.32 : 1.2)}
+Ven en_level 0 1
 .include $ROOT/benches/ringosc_drive.inc
+.include $ROOT/benches/ringosc_ring_low.inc
 
 .csparam vdd_corner = {vdd}
 .csparam stages = {sz_stages}

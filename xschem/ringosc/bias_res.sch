@@ -186,3 +186,233 @@ C {devices/iopin.sym} -600 -300 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -600 -260 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -600 -220 0 0 {name=p3 lab=EN}
 C {devices/opin.sym} -600 -180 0 0 {name=p4 lab=IOUT}
+C {sg13g2_pr/rppd.sym} -400 300 0 0 {name=RD
+w=0.5u
+l=2400u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} -400 270 0 0 {name=l57 lab=EN}
+C {devices/lab_pin.sym} -400 330 0 0 {name=l58 lab=D}
+C {sg13g2_pr/cap_cmim.sym} -260 300 0 0 {name=CD
+model=cap_cmim
+w=25.8u
+l=25.8u
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -260 270 0 0 {name=l59 lab=D}
+C {devices/lab_pin.sym} -260 330 0 0 {name=l60 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} -140 300 0 0 {name=MRD
+l=0.5u
+w=1.0u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -120 270 0 0 {name=l61 lab=D}
+C {devices/lab_pin.sym} -120 330 0 0 {name=l62 lab=VSS}
+C {devices/lab_pin.sym} -160 300 0 0 {name=l63 lab=ENB}
+C {devices/lab_pin.sym} -120 300 0 0 {name=l64 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MD1P
+l=2.0u
+w=1.0u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 270 0 0 {name=l65 lab=VDD}
+C {devices/lab_pin.sym} 20 330 0 0 {name=l66 lab=DB}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l67 lab=D}
+C {devices/lab_pin.sym} 20 300 0 0 {name=l68 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 500 0 0 {name=MD1N
+l=2.0u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 470 0 0 {name=l69 lab=DB}
+C {devices/lab_pin.sym} 20 530 0 0 {name=l70 lab=VSS}
+C {devices/lab_pin.sym} -20 500 0 0 {name=l71 lab=D}
+C {devices/lab_pin.sym} 20 500 0 0 {name=l72 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 140 300 0 0 {name=MNAP1
+l=0.5u
+w=1.0u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 160 270 0 0 {name=l73 lab=VDD}
+C {devices/lab_pin.sym} 160 330 0 0 {name=l74 lab=PB}
+C {devices/lab_pin.sym} 120 300 0 0 {name=l75 lab=EN}
+C {devices/lab_pin.sym} 160 300 0 0 {name=l76 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 280 300 0 0 {name=MNAP2
+l=0.5u
+w=1.0u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 300 270 0 0 {name=l77 lab=VDD}
+C {devices/lab_pin.sym} 300 330 0 0 {name=l78 lab=PB}
+C {devices/lab_pin.sym} 260 300 0 0 {name=l79 lab=DB}
+C {devices/lab_pin.sym} 300 300 0 0 {name=l80 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 140 500 0 0 {name=MNAN1
+l=0.5u
+w=1.0u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 160 470 0 0 {name=l81 lab=PB}
+C {devices/lab_pin.sym} 160 530 0 0 {name=l82 lab=NAX}
+C {devices/lab_pin.sym} 120 500 0 0 {name=l83 lab=EN}
+C {devices/lab_pin.sym} 160 500 0 0 {name=l84 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 280 500 0 0 {name=MNAN2
+l=0.5u
+w=1.0u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 300 470 0 0 {name=l85 lab=NAX}
+C {devices/lab_pin.sym} 300 530 0 0 {name=l86 lab=VSS}
+C {devices/lab_pin.sym} 260 500 0 0 {name=l87 lab=DB}
+C {devices/lab_pin.sym} 300 500 0 0 {name=l88 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 300 0 0 {name=MONP
+l=0.5u
+w=2.0u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 440 270 0 0 {name=l89 lab=VDD}
+C {devices/lab_pin.sym} 440 330 0 0 {name=l90 lab=BON}
+C {devices/lab_pin.sym} 400 300 0 0 {name=l91 lab=PB}
+C {devices/lab_pin.sym} 440 300 0 0 {name=l92 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 500 0 0 {name=MONN
+l=0.5u
+w=1.0u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 440 470 0 0 {name=l93 lab=BON}
+C {devices/lab_pin.sym} 440 530 0 0 {name=l94 lab=VSS}
+C {devices/lab_pin.sym} 400 500 0 0 {name=l95 lab=PB}
+C {devices/lab_pin.sym} 440 500 0 0 {name=l96 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 300 0 0 {name=MGP
+l=0.5u
+w=1.0u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 270 0 0 {name=l200 lab=CP}
+C {devices/lab_pin.sym} 580 330 0 0 {name=l201 lab=BGP}
+C {devices/lab_pin.sym} 540 300 0 0 {name=l202 lab=PB}
+C {devices/lab_pin.sym} 580 300 0 0 {name=l203 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 700 0 0 {name=MUGP
+l=0.5u
+w=1.0u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 670 0 0 {name=l204 lab=VDD}
+C {devices/lab_pin.sym} 580 730 0 0 {name=l205 lab=BGP}
+C {devices/lab_pin.sym} 540 700 0 0 {name=l206 lab=BON}
+C {devices/lab_pin.sym} 580 700 0 0 {name=l207 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 500 0 0 {name=MBP
+l=0.679u
+w=2.0u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 470 0 0 {name=l208 lab=VDD}
+C {devices/lab_pin.sym} 580 530 0 0 {name=l209 lab=IOUT}
+C {devices/lab_pin.sym} 540 500 0 0 {name=l210 lab=BGP}
+C {devices/lab_pin.sym} 580 500 0 0 {name=l211 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 300 0 0 {name=MGN
+l=0.5u
+w=1.0u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 720 270 0 0 {name=l212 lab=FD}
+C {devices/lab_pin.sym} 720 330 0 0 {name=l213 lab=BGN}
+C {devices/lab_pin.sym} 680 300 0 0 {name=l214 lab=PB}
+C {devices/lab_pin.sym} 720 300 0 0 {name=l215 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 700 0 0 {name=MUGN
+l=0.5u
+w=1.0u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 720 670 0 0 {name=l216 lab=VDD}
+C {devices/lab_pin.sym} 720 730 0 0 {name=l217 lab=BGN}
+C {devices/lab_pin.sym} 680 700 0 0 {name=l218 lab=BON}
+C {devices/lab_pin.sym} 720 700 0 0 {name=l219 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 500 0 0 {name=MBN
+l=4.0u
+w=8.0u
+ng=4
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 720 470 0 0 {name=l220 lab=VDD}
+C {devices/lab_pin.sym} 720 530 0 0 {name=l221 lab=IOUT}
+C {devices/lab_pin.sym} 680 500 0 0 {name=l222 lab=BGN}
+C {devices/lab_pin.sym} 720 500 0 0 {name=l223 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 300 0 0 {name=MXS
+l=0.5u
+w=4.0u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 860 270 0 0 {name=l113 lab=IOUT}
+C {devices/lab_pin.sym} 860 330 0 0 {name=l114 lab=XD}
+C {devices/lab_pin.sym} 820 300 0 0 {name=l115 lab=BON}
+C {devices/lab_pin.sym} 860 300 0 0 {name=l116 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 500 0 0 {name=MX
+l=4.0u
+w=26.0u
+ng=8
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 860 470 0 0 {name=l117 lab=XD}
+C {devices/lab_pin.sym} 860 530 0 0 {name=l118 lab=VSS}
+C {devices/lab_pin.sym} 820 500 0 0 {name=l119 lab=IOUT}
+C {devices/lab_pin.sym} 860 500 0 0 {name=l120 lab=VSS}
+T {Start-up aid: for about 0.9 us after EN rises, MBP and MBN add four times the
+copies of IP and IN to IOUT while MX, a diode of a little under four times the
+trim input's W/L, shares it. The gate then runs about five times faster toward
+a voltage just below its final one, so the window's length is not critical.
+The window switches the boost devices' gates, not their drains, so that no
+node is left floating.} -420 800 0 0 0.3 0.3 {}

@@ -1,0 +1,58 @@
+#!/usr/bin/env bash
+# Start-up bench at the crossings of passives against transistors and at
+# the start-up aid's own pairings, outside CI: crossings_startup.sh [JOBS]
+set -euo pipefail
+cd "$(dirname "$0")/.."
+jobs=${1:-4}
+out=build/crossings_startup
+rm -rf $out
+mkdir -p $out
+make -s schematics
+
+# mos:res:cap:temp:vdd. The aid's charge is largest with ff, wcs capacitance,
+# 125 C and 3.6 V, and smallest with ss, bcs capacitance, -40 C and 3.0 V;
+# the bench runs codes 0 and 31 at every point.
+points="ff:wcs:wcs:125:3.6 ss:wcs:bcs:-40:3.0
+ss:bcs:bcs:-40:3.0 ss:bcs:bcs:125:3.0 ff:wcs:wcs:-40:3.0 ff:wcs:wcs:125:3.0
+sf:wcs:wcs:-40:3.0 sf:wcs:wcs:125:3.0 sf:bcs:bcs:-40:3.0 sf:bcs:bcs:125:3.0
+fs:wcs:wcs:-40:3.0 fs:wcs:wcs:125:3.0 fs:bcs:bcs:-40:3.0 fs:bcs:bcs:125:3.0"
+models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
+for point in $points; do
+    IFS=: read -r mos res cap temp vdd <<< "$point"
+    run=$out/${mos}_r${res}_c${cap}_${temp}_$vdd
+    mkdir -p $run
+    # the kit has diode corners for ss and ff only
+    dio=tt
+    case $mos in ss|ff) dio=$mos ;; esac
+    {
+        echo "* startup at $mos, $res resistors, $cap capacitors, $temp C, $vdd V"
+        echo ".lib $models/cornerMOSlv.lib mos_$mos"
+        echo ".lib $models/cornerMOShv.lib mos_$mos"
+        echo ".lib $models/cornerRES.lib res_$res"
+        echo ".lib $models/cornerCAP.lib cap_$cap"
+        echo ".lib $models/cornerHBT.lib hbt_typ"
+        echo ".lib $models/cornerDIO.lib dio_$dio"
+        echo ".temp $temp"
+        echo ".param vdd=$vdd"
+        echo ".include $PWD/potarc/sizing/params.spice"
+        echo ".include $PWD/build/xschem/ringosc.spice"
+        sed -e '1d' benches/startup.sp
+    } > $run/run.sp
+    cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" $run/
+    echo "set num_threads=1" >> $run/.spiceinit
+    echo $run
+done > $out/runs.list
+
+# ngspice expands $ROOT in an include path from the environment
+ROOT=$PWD PDK=ihp-sg13g2 OMP_NUM_THREADS=1 xargs -P "$jobs" -I{} sh -c 'cd {} && ngspice -b run.sp > run.log 2>&1' < $out/runs.list
+
+status=0
+while read -r run; do
+    if figures=$(tclsh benches/startup_post.tcl "$run/run.log"); then
+        echo "$(basename "$run"): $(echo "$figures" | paste -sd ' ')"
+    else
+        echo "$(basename "$run"): $figures"
+        status=1
+    fi
+done < $out/runs.list
+exit $status

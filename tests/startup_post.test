@@ -1,0 +1,288 @@
+# Figures of the startup bench from logs of known content (benches/startup_post.tcl)
+
+source [file join [file dirname [info script]] helpers.tcl]
+
+set top [file normalize [file join [file dirname [info script]] ..]]
+set post [file join $top benches startup_post.tcl]
+source $post
+
+set saved_vdd [array get env SIGNOFF_VDD]
+unset -nocomplain env(SIGNOFF_VDD)
+
+# A known source: EN rises at en, the first crossing follows d0 later, and
+# period i is P (1 + a q^i), so the frequency settles exponentially with
+# the crossing count. Crossings are printed to the 1e-9 us of the deck's
+# own lines.
+proc geometric {en d0 p a q count} {
+    set rises [list [expr {$en + $d0}]]
+    for {set i 0} {$i < $count} {incr i} {
+        lappend rises [expr {[lindex $rises end] + $p * (1 + $a * $q ** $i)}]
+    }
+    lmap r $rises {format %.9f $r}
+}
+
+# a flat run of periods P with the period at index i changed by pct
+proc flat {en d0 p count {i -1} {pct 0}} {
+    set rises [list [expr {$en + $d0}]]
+    for {set k 0} {$k < $count} {incr k} {
+        set period [expr {$k == $i ? $p * (1 + $pct / 100.0) : $p}]
+        lappend rises [expr {[lindex $rises end] + $period}]
+    }
+    lmap r $rises {format %.9f $r}
+}
+
+proc start_line {code after en end rises {step 49} {supply 3.3}} {
+    format "startup start code %d supply %s after %s en_us %s end_us %s step_ps %s pulse_us 0.4 gate_mv -12.5 rises %s" \
+        $code $supply $after $en $end $step [join $rises]
+}
+
+proc point_line {code f {supply 3.3}} {
+    format "startup point code %d supply %s f_mhz %.6g fa_mhz %.6g fb_mhz %.6g step_ps %.6g period_ps %.6g" \
+        $code $supply $f $f $f [expr {1e6 / $f / 2020}] [expr {1e6 / $f}]
+}
+
+# A whole log: the supply line, the code picked and, for each of the four
+# starts, a segment of 12 us of periods of 0.1 us after a crossing 0.3 us
+# after EN; 10 MHz steady at every code unless given. Where the code picked
+# is an end, its point and its start from the disabled state are the end's.
+proc good_log {args} {
+    set o [dict merge {pick 16 f0 10.0 f31 10.0 fpick 10.0 settle0 {} settle31 {} settlepick {} restart {}} $args]
+    set pick [dict get $o pick]
+    set lines [list "startup supply 3.3 codes 32" "startup pick $pick"]
+    lappend lines [point_line 0 [dict get $o f0]]
+    lappend lines [point_line 31 [dict get $o f31]]
+    if {$pick ni {0 31}} {lappend lines [point_line $pick [dict get $o fpick]]}
+    set starts [list 0 disabled 0.1 settle0 31 disabled 0.1 settle31]
+    if {$pick ni {0 31}} {lappend starts $pick disabled 0.1 settlepick}
+    lappend starts $pick restart 12.3 restart
+    foreach {code after en key} $starts {
+        set rises [dict get $o $key]
+        if {$rises eq ""} {set rises [flat $en 0.3 0.1 110]}
+        lappend lines [start_line $code $after $en [format %.1f [expr {$en + 12}]] $rises]
+    }
+    return "[join $lines \n]\n"
+}
+
+# Replace pieces of a log, each found exactly once
+proc edit {text args} {
+    foreach {from to} $args {
+        set count [regexp -all -- "***=$from" $text]
+        if {$count != 1} {error "the edit finds '$from' $count times"}
+        set text [string map [list $from $to] $text]
+    }
+    return $text
+}
+
+proc line_of {text pattern} {
+    if {![regexp -line "^startup $pattern.*\$" $text line]} {error "no line 'startup $pattern' in the case"}
+    return $line
+}
+
+proc without {text pattern} {
+    edit $text "[line_of $text $pattern]\n" ""
+}
+
+proc outcome {text} {
+    catch {startup_post::figures $text} result
+    return $result
+}
+
+proc settle_of {en end rises} {
+    catch {dict get [startup_post::settle $en $end $rises] settle_us} result
+    return $result
+}
+
+proc figure {output name} {
+    lmap {-> value} [regexp -all -line -inline "^$name = (\\S+)\$" $output] {set value}
+}
+
+# 1. the settle time of a known source
+
+# P = 0.1 us, a = 0.3, q = 0.9, EN at 0.1 us and the first crossing at
+# 0.15 us. Period k is outside 1 % while 0.3 * 0.9^k > 0.01, so up to
+# k = 32 (0.01030; k = 33 gives 0.00927). The settle time is the end of
+# period 32 less EN: 0.05 + 33 * 0.1 + 0.1 * 0.3 * (1 - 0.9^33) / 0.1
+# = 0.05 + 3.3 + 0.3 * (1 - 0.030903) = 3.640729 us. The final period, the mean of
+# the last third, is 0.1 us within 1e-5, which moves no period across 1 %.
+test startup_post-1.1 "the settle time of a geometric approach is the hand figure" -body {
+    format %.5f [settle_of 0.1 12.1 [geometric 0.1 0.05 0.1 0.3 0.9 115]]
+} -result 3.64073
+
+# The same approach from below (a = -0.3) leaves the same periods outside,
+# up to k = 32, which now end 0.3 * (1 - 0.9^33) early: 0.05 + 3.3 -
+# 0.290729 = 3.059271 us.
+test startup_post-1.2 "an approach from below is judged by the same periods" -body {
+    format %.5f [settle_of 0.1 12.1 [geometric 0.1 0.05 0.1 -0.3 0.9 115]]
+} -result 3.05927
+
+# One period of a flat run 1.001 % long or short is outside; 0.999 % is
+# not. Period 20 starts at 0.3 + 20 * 0.1 us after EN, so its end is 2.4
+# us after EN (2.4 us plus its excess); inside the band the settle time is
+# the first crossing, 0.3 us after EN.
+test startup_post-1.3 "a period just past 1 % on either side is outside, just inside is not" -body {
+    lmap pct {1.001 -1.001 0.999 -0.999} {
+        format %.5f [settle_of 0.1 12.1 [flat 0.1 0.3 0.1 115 20 $pct]]
+    }
+} -result {2.40100 2.39900 0.30000 0.30000}
+
+test startup_post-1.4 "a segment shorter than three times the settle time fails" -body {
+    # settle 3.64073 us: a segment of 10.9 us is 2.994 times, 11.0 us is 3.021 times
+    set rises [geometric 0.1 0.05 0.1 0.3 0.9 120]
+    set short [lmap r $rises {expr {$r <= 11.0 ? $r : [continue]}}]
+    list [settle_of 0.1 11.0 $short] [format %.5f [settle_of 0.1 11.1 $short]]
+} -result {{the segment lasts 10.900 us, less than three times the settle time of 3.641 us} 3.64073}
+
+# Periods of 0.1 us start at 0.45 + 0.1 k us. With 56 periods and the
+# segment ending at 6.06 us, the last third starts at 6.06 - 5.96 / 3 =
+# 4.073 us and holds the periods from 4.15 to 5.95 us, 19 of them; with 57
+# periods and the end at 6.16 us it starts at 4.14 us and holds 20.
+test startup_post-1.5 "a last third of 19 periods fails, one of 20 passes" -body {
+    list [settle_of 0.1 6.06 [flat 0.1 0.35 0.1 56]] [format %.5f [settle_of 0.1 6.16 [flat 0.1 0.35 0.1 57]]]
+} -result {{the segment's last third holds 19 periods, fewer than 20} 0.35000}
+
+test startup_post-1.6 "crossings out of order, outside the segment or too few fail" -body {
+    list [settle_of 0.1 5 {0.2 0.4 0.3}] [settle_of 0.1 5 {0.05 0.2}] [settle_of 0.1 5 {0.2 5.2}] \
+        [settle_of 0.1 5 {0.2}] [settle_of 5 5 {}]
+} -result {{the crossings are not in rising order at 0.3 us}\
+    {a crossing at 0.05 us lies outside the segment from 0.1 to 5 us}\
+    {a crossing at 5.2 us lies outside the segment from 0.1 to 5 us}\
+    {the segment holds 1 crossings, so OUT did not oscillate}\
+    {the segment ends at 5 us, before EN rises at 5 us}}
+
+# 2. the bench's figures
+
+# Code 0 approaches as in 1.1 (3.64071 us). Code 31 takes a = 0.2: period
+# k is outside while 0.2 * 0.9^k > 0.01, up to k = 28 (0.01047; k = 29
+# gives 0.00942), so its settle time is 0.05 + 29 * 0.1 + 0.2 * (1 -
+# 0.047101) = 2.95 + 0.190580 = 3.14058 us. The code nearest 10.0 MHz and
+# its restart keep the flat run, 0.3 us. The final frequency that agrees
+# least is code 0's: its last third (periods 77 to 114, from 8.1 us) runs
+# long by 0.3 * 0.9^77 * (1 - 0.9^38) / (0.1 * 38) = 2.32e-5 on average,
+# so it reads 0.0023 % below 10 MHz. The boost's figures are the log's.
+test startup_post-2.1 "the figures of a log are those worked by hand, the worst end in both orders" -body {
+    set slow [geometric 0.1 0.05 0.1 0.3 0.9 115]
+    set fast [geometric 0.1 0.05 0.1 0.2 0.9 115]
+    set a [startup_post::figures [good_log settle0 $slow settle31 $fast]]
+    set b [startup_post::figures [good_log settle0 $fast settle31 $slow]]
+    list [split $a \n] [figure $b settle_ends_us] [figure $b settle_0_us] [figure $b settle_31_us]
+} -result {{{settle_us = 0.3} {settle_ends_us = 3.641} {settle_restart_us = 0.3} {settle_0_us = 3.641}\
+    {settle_31_us = 3.141} {code_start = 16} {pulse_us = 0.4} {pulse_gate_mv = -12.5} {pulse_0_us = 0.4}\
+    {pulse_gate_0_mv = -12.5} {pulse_31_us = 0.4} {pulse_gate_31_mv = -12.5} {pulse_restart_us = 0.4}\
+    {pulse_gate_restart_mv = -12.5} {final_agree_pct = -0.0023}} 3.641 3.141 3.641}
+
+test startup_post-2.2 "the code nearest 10.0 MHz and the restart are judged apart from the ends" -body {
+    set slow [geometric 0.1 0.05 0.1 0.3 0.9 115]
+    set late [geometric 12.3 0.05 0.1 0.2 0.9 115]
+    set out [startup_post::figures [good_log settlepick $slow restart $late]]
+    list [figure $out settle_us] [figure $out settle_restart_us] [figure $out settle_ends_us]
+} -result {3.641 3.141 0.3}
+
+# 10 MHz steady: 10 / 10.051 - 1 = -0.507 %, 10 / 9.949 - 1 = +0.513 %,
+# 10 / 10.049 - 1 = -0.488 % and 10 / 9.951 - 1 = +0.492 %
+test startup_post-2.3 "a final frequency just past 0.5 % of the steady one fails on either side" -body {
+    lmap f {10.051 9.949 10.049 9.951} {
+        set out [outcome [good_log f31 $f]]
+        if {[string match "code 31 after disabled: *" $out]} {
+            regsub {.*by ([-+.0-9]+ %).*} $out {\1}
+        } else {
+            figure $out final_agree_pct
+        }
+    }
+} -result {{-0.507 %} {+0.513 %} -0.4876 +0.4924}
+
+test startup_post-2.4 "a time step just over a two-thousandth of the final period fails" -body {
+    set text [good_log]
+    set line [line_of $text {start code 31 }]
+    list [outcome [edit $text $line [string map {"step_ps 49 " "step_ps 50.01 "} $line]]] \
+        [figure [outcome [edit $text $line [string map {"step_ps 49 " "step_ps 49.99 "} $line]]] settle_us]
+} -result {{code 31 after disabled: time step 50.01 ps is longer than a two-thousandth of the 100000.0 ps period} 0.3}
+
+test startup_post-2.5 "every expected start, left out in turn, fails" -body {
+    set text [good_log]
+    lmap pattern {{start code 0 } {start code 31 } {start code 16 supply 3.3 after disabled} {start code 16 supply 3.3 after restart}} {
+        outcome [without $text $pattern]
+    }
+} -result {{no start at code 0 after disabled} {no start at code 31 after disabled}\
+    {no start at code 16 after disabled} {no start at code 16 after restart}}
+
+test startup_post-2.6 "every expected point, left out in turn, fails" -body {
+    set text [good_log]
+    lmap code {0 31 16} {outcome [without $text "point code $code "]}
+} -result {{no point at code 0, 3.30 V} {no point at code 31, 3.30 V} {no point at code 16, 3.30 V}}
+
+test startup_post-2.7 "a start repeated or not expected fails" -body {
+    set text [good_log]
+    set line [line_of $text {start code 31 }]
+    list [outcome [edit $text $line "$line\n$line"]] \
+        [outcome [edit $text $line "$line\n[string map {"code 31 " "code 5 "} $line]"]] \
+        [outcome [edit $text $line "$line\n[string map {"code 31 supply 3.3 after disabled" "code 31 supply 3.3 after restart"} $line]"]]
+} -result {{the start at code 31 after disabled appears twice}\
+    {a start at code 5 after disabled that the bench does not expect}\
+    {a start at code 31 after restart that the bench does not expect}}
+
+test startup_post-2.8 "where the code nearest 10.0 MHz is an end, its starts are the end's" -body {
+    lmap pick {0 31} {figure [startup_post::figures [good_log pick $pick]] code_start}
+} -result {0 31}
+
+test startup_post-2.9 "a missing, repeated or garbled pick fails" -body {
+    set text [good_log]
+    list [outcome [without $text pick]] [outcome [edit $text "startup pick 16" "startup pick 16\nstartup pick 16"]] \
+        [outcome [edit $text "startup pick 16" "startup pick 16.5"]] [outcome [edit $text "startup pick 16" "startup pick 32"]]
+} -result {{the log names 0 codes nearest 10.0 MHz, not one} {the log names 2 codes nearest 10.0 MHz, not one}\
+    {the code nearest 10.0 MHz, '16.5', is not a code} {the code nearest 10.0 MHz, '32', is not a code}}
+
+test startup_post-2.10 "garbled start lines fail" -body {
+    set text [good_log]
+    set line [line_of $text {start code 31 }]
+    lmap {from to} {
+        "rises 0.400000000 " "rises nan "
+        "rises 0.400000000 " "0.400000000 "
+        "en_us 0.1 end_us" "end_us 0.1 en_us"
+        "after disabled" "after sleeping"
+        "supply 3.3 " "supply 3.6 "
+        "code 31 " "code 31.5 "
+        "step_ps 49 " "step_ps x "
+    } {
+        if {[string first $from $line] < 0} {error "no '$from' in the line"}
+        outcome [edit $text $line [string map [list $from $to] $line]]
+    }
+} -result {{crossing: 'nan' is not a number}\
+    {start line 'start code 31 supply 3.3 after disabled en_us 0.1 end_us 12.1 step_ps 49 pulse_us 0.4 gate_mv -12.5 0.400000000 0.500000000 0.600000000 ...' does not end in its list of rises}\
+    {start line 'start code 31 supply 3.3 after disabled end_us 0.1 en_us 12.1 step_ps 49 pulse_us 0.4 gate_mv -12.5 rises 0.400000000 0.500000000 ...': 'end_us' where en_us is expected}\
+    {start line 'start code 31 supply 3.3 after sleeping en_us 0.1 end_us 12.1 step_ps 49 pulse_us 0.4 gate_mv -12.5 rises 0.400000000 0.500000000 ...': after 'sleeping' is neither disabled nor restart}\
+    {a start at 3.6 V, the bench runs at 3.3 V}\
+    {a start at code 31.5: not a code}\
+    {start step_ps: 'x' is not a number}}
+
+test startup_post-2.11 "an empty log or one without its supply line fails" -body {
+    list [outcome ""] [outcome [without [good_log] supply]]
+} -result {{the log holds 0 supply lines, not one} {the log holds 0 supply lines, not one}}
+
+# Exit status and output of startup_post.tcl run as a program
+proc run_post {args} {
+    set failed [catch {exec [info nameofexecutable] $::post {*}$args 2>@1} output options]
+    set status 0
+    if {$failed} {
+        lassign [dict get $options -errorcode] kind - code
+        if {$kind ne "CHILDSTATUS"} {return -options $options $output}
+        set status $code
+        regsub {\n?child process exited abnormally$} $output {} output
+    }
+    list $status $output
+}
+
+test startup_post-3.1 "run as a program: a good log exits 0, a missing or garbled one exits 1" -setup {
+    set dir [makeDirectory startup_post_logs]
+    set good [file join $dir good.log]
+    set bad [file join $dir bad.log]
+    set channel [open $good w]; puts $channel [good_log]; close $channel
+    set channel [open $bad w]; puts $channel [without [good_log] {start code 0 }]; close $channel
+} -body {
+    set none [run_post [file join $dir none.log]]
+    list [lindex [run_post $good] 0] [list [lindex $none 0] [string map [list $dir/ ""] [lindex $none 1]]] [run_post $bad]
+} -cleanup {
+    removeDirectory startup_post_logs
+} -result {0 {1 {startup_post: none.log cannot be read}} {1 {startup_post: no start at code 0 after disabled}}}
+
+array set env $saved_vdd
+cleanupTests
