@@ -9,10 +9,11 @@ rm -rf $out
 mkdir -p $out
 make -s schematics
 
-# mos:res:cap:temp:vdd. The aid's charge is largest with ff, wcs capacitance,
-# 125 C and 3.6 V, and smallest with ss, bcs capacitance, -40 C and 3.0 V;
-# the bench runs codes 0 and 31 at every point.
-points="ff:wcs:wcs:125:3.6 ss:wcs:bcs:-40:3.0
+# mos:res:cap:temp:vdd. The pairings of finding 26 come first, then the
+# aid's own extremes: the window's equilibrium is highest against the final
+# gate voltage at ss, 125 C and 3.6 V, and lowest at ss, bcs, -40 C and 3.0 V
+# (also a crossing below). The bench runs codes 0 and 31 at every point.
+points="ff:wcs:wcs:125:3.6 ss:wcs:bcs:-40:3.0 ss:wcs:wcs:125:3.6
 ss:bcs:bcs:-40:3.0 ss:bcs:bcs:125:3.0 ff:wcs:wcs:-40:3.0 ff:wcs:wcs:125:3.0
 sf:wcs:wcs:-40:3.0 sf:wcs:wcs:125:3.0 sf:bcs:bcs:-40:3.0 sf:bcs:bcs:125:3.0
 fs:wcs:wcs:-40:3.0 fs:wcs:wcs:125:3.0 fs:bcs:bcs:-40:3.0 fs:bcs:bcs:125:3.0"

@@ -65,9 +65,9 @@ end
 
 * The starts: codes 0 and 31 from the disabled state, then the code nearest
 * 10.0 MHz from the disabled state and again after 200 ns of EN low. A
-* segment lasts 7 us, or 3.3 times the settle time that a first run
+* segment lasts 11 us, or 3.3 times the settle time that a first run
 * estimates where that is longer, up to 30 us.
-let seg_us = 7
+let seg_us = 11
 let en_us = 0.1
 let est_us = 0
 let start_code = 0
@@ -85,7 +85,7 @@ while runs < 2
 end
 let seg_0 = seg_us
 
-let seg_us = 7
+let seg_us = 11
 let start_code = 31
 let start_f = f_code31
 let runs = 0

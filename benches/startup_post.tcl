@@ -23,6 +23,8 @@ namespace eval startup_post {
     variable final_min 20
     # the final frequency against the frequency from the code's own operating point
     variable agree_limit 0.005
+    # the aid's window closes this long after EN rises, in us
+    variable window_band {0.3 2.0}
     variable start_keys {code supply after en_us end_us step_ps pulse_us gate_mv rises}
 }
 
@@ -123,7 +125,13 @@ proc startup_post::starts {lines vdd} {
 # frequency that the code has from its own operating point
 proc startup_post::judge {start point} {
     variable agree_limit
+    variable window_band
     set where "code [dict get $start code] after [dict get $start after]"
+    lassign $window_band shortest longest
+    set window [dict get $start pulse_us]
+    if {$window < $shortest || $window > $longest} {
+        error "$where: the start-up aid's window closed [format %.4g $window] us after EN rose, outside $shortest to $longest us"
+    }
     if {[catch {settle [dict get $start en_us] [dict get $start end_us] [dict get $start rises]} result]} {
         error "$where: $result"
     }
@@ -188,6 +196,9 @@ proc startup_post::figures {text} {
         lappend out "pulse${suffix}_us = [format %.4g [dict get $start pulse_us]]"
         lappend out "pulse_gate${suffix}_mv = [format %.4g [dict get $start gate_mv]]"
     }
+    # the trim gate where a window closes, least short of its final voltage
+    set short [tcl::mathfunc::min {*}[lmap name $expected {expr {-[dict get $starts $name gate_mv]}}]]
+    lappend out "gate_short_mv = [format %.4g $short]"
     # the largest disagreement, shown as zero below the print's resolution
     if {abs($agree) < 5e-7} {set agree 0.0}
     lappend out "final_agree_pct = [format %+.4f [expr {100 * $agree}]]"

@@ -47,6 +47,8 @@ while seg <= restart
   let k = 1
   while k < n_rise
     set k_s = "$&k"
+    * a meas that fails keeps the old vector, so it is removed first
+    unlet rise_t
     meas tran rise_t when v(out)=$vth_s rise=$k_s td=$seg_a_s
     let rises_us[k - 1] = rise_t * 1e6
     let k = k + 1
@@ -54,6 +56,7 @@ while seg <= restart
 
   * the pulse ends where its gate rises through mid-supply; the trim gate
   * there against the segment's end, in mV
+  unlet pulse_t gate_pulse gate_end
   meas tran pulse_t when v(xosc.xbias.pb)=$vth_s rise=1 td=$seg_a_s
   set pulse_s = "$&pulse_t"
   meas tran gate_pulse find v(xosc.isum) at=$pulse_s

@@ -31,9 +31,9 @@ proc flat {en d0 p count {i -1} {pct 0}} {
     lmap r $rises {format %.9f $r}
 }
 
-proc start_line {code after en end rises {step 49} {supply 3.3}} {
-    format "startup start code %d supply %s after %s en_us %s end_us %s step_ps %s pulse_us 0.4 gate_mv -12.5 rises %s" \
-        $code $supply $after $en $end $step [join $rises]
+proc start_line {code after en end rises {step 49} {supply 3.3} {pulse 0.4} {gate -12.5}} {
+    format "startup start code %d supply %s after %s en_us %s end_us %s step_ps %s pulse_us %s gate_mv %s rises %s" \
+        $code $supply $after $en $end $step $pulse $gate [join $rises]
 }
 
 proc point_line {code f {supply 3.3}} {
@@ -46,7 +46,8 @@ proc point_line {code f {supply 3.3}} {
 # after EN; 10 MHz steady at every code unless given. Where the code picked
 # is an end, its point and its start from the disabled state are the end's.
 proc good_log {args} {
-    set o [dict merge {pick 16 f0 10.0 f31 10.0 fpick 10.0 settle0 {} settle31 {} settlepick {} restart {}} $args]
+    set o [dict merge {pick 16 f0 10.0 f31 10.0 fpick 10.0 settle0 {} settle31 {} settlepick {} restart {}
+        gate {} pulse {}} $args]
     set pick [dict get $o pick]
     set lines [list "startup supply 3.3 codes 32" "startup pick $pick"]
     lappend lines [point_line 0 [dict get $o f0]]
@@ -58,7 +59,11 @@ proc good_log {args} {
     foreach {code after en key} $starts {
         set rises [dict get $o $key]
         if {$rises eq ""} {set rises [flat $en 0.3 0.1 110]}
-        lappend lines [start_line $code $after $en [format %.1f [expr {$en + 12}]] $rises]
+        set gate -12.5
+        set pulse 0.4
+        if {[dict exists $o gate $key]} {set gate [dict get $o gate $key]}
+        if {[dict exists $o pulse $key]} {set pulse [dict get $o pulse $key]}
+        lappend lines [start_line $code $after $en [format %.1f [expr {$en + 12}]] $rises 49 3.3 $pulse $gate]
     }
     return "[join $lines \n]\n"
 }
@@ -168,7 +173,7 @@ test startup_post-2.1 "the figures of a log are those worked by hand, the worst 
 } -result {{{settle_us = 0.3} {settle_ends_us = 3.641} {settle_restart_us = 0.3} {settle_0_us = 3.641}\
     {settle_31_us = 3.141} {code_start = 16} {pulse_us = 0.4} {pulse_gate_mv = -12.5} {pulse_0_us = 0.4}\
     {pulse_gate_0_mv = -12.5} {pulse_31_us = 0.4} {pulse_gate_31_mv = -12.5} {pulse_restart_us = 0.4}\
-    {pulse_gate_restart_mv = -12.5} {final_agree_pct = -0.0023}} 3.641 3.141 3.641}
+    {pulse_gate_restart_mv = -12.5} {gate_short_mv = 12.5} {final_agree_pct = -0.0023}} 3.641 3.141 3.641}
 
 test startup_post-2.2 "the code nearest 10.0 MHz and the restart are judged apart from the ends" -body {
     set slow [geometric 0.1 0.05 0.1 0.3 0.9 115]
@@ -253,6 +258,23 @@ test startup_post-2.10 "garbled start lines fail" -body {
     {a start at 3.6 V, the bench runs at 3.3 V}\
     {a start at code 31.5: not a code}\
     {start step_ps: 'x' is not a number}}
+
+# The window must close 0.3 us to 2.0 us after EN; a failed measure in the
+# deck would leave another segment's value or a negative one
+test startup_post-2.12 "a window closing just outside 0.3 us to 2.0 us fails" -body {
+    lmap pulse {0.29 2.01 0.31 1.99 -11.2} {
+        set out [outcome [good_log pulse [list restart $pulse]]]
+        expr {[string match "code 16 after restart: *" $out] ? [string range $out 23 end] : [figure $out pulse_restart_us]}
+    }
+} -result {{the start-up aid's window closed 0.29 us after EN rose, outside 0.3 to 2.0 us}\
+    {the start-up aid's window closed 2.01 us after EN rose, outside 0.3 to 2.0 us} 0.31 1.99\
+    {the start-up aid's window closed -11.2 us after EN rose, outside 0.3 to 2.0 us}}
+
+test startup_post-2.13 "the start whose gate ends nearest its final voltage sets gate_short_mv, in both orders" -body {
+    list [figure [outcome [good_log gate {settle0 -3.25 restart -40}]] gate_short_mv] \
+        [figure [outcome [good_log gate {settle0 -40 restart -3.25}]] gate_short_mv] \
+        [figure [outcome [good_log gate {settle31 2.5}]] gate_short_mv]
+} -result {3.25 3.25 -2.5}
 
 test startup_post-2.11 "an empty log or one without its supply line fails" -body {
     list [outcome ""] [outcome [without [good_log] supply]]

@@ -411,8 +411,9 @@ C {devices/lab_pin.sym} 860 530 0 0 {name=l118 lab=VSS}
 C {devices/lab_pin.sym} 820 500 0 0 {name=l119 lab=IOUT}
 C {devices/lab_pin.sym} 860 500 0 0 {name=l120 lab=VSS}
 T {Start-up aid: for about 0.9 us after EN rises, MBP and MBN add four times the
-copies of IP and IN to IOUT while MX, a diode of a little under four times the
-trim input's W/L, shares it. The gate then runs about five times faster toward
-a voltage just below its final one, so the window's length is not critical.
+copies of IP and IN to IOUT while MX, whose short channel carries about four
+times the trim input's current at the same gate voltage, shares it. The gate
+then runs about five times faster toward a voltage near its final one, so the
+window's length is not critical.
 The window switches the boost devices' gates, not their drains, so that no
 node is left floating.} -420 800 0 0 0.3 0.3 {}
