@@ -1,10 +1,13 @@
 #!/usr/bin/env bash
-# Start-up bench at the crossings of passives against transistors and at
-# the start-up aid's own pairings, outside CI: crossings_startup.sh [JOBS]
+# Start-up at codes 0 and 31 (the startup_ends bench) at the crossings of
+# passives against transistors and at the start-up aid's own pairings,
+# outside CI: crossings_startup.sh [JOBS] [POINT ...], into $CROSSINGS_OUT
+# (build/crossings_startup unless set)
 set -euo pipefail
 cd "$(dirname "$0")/.."
 jobs=${1:-4}
-out=build/crossings_startup
+shift || true
+out=${CROSSINGS_OUT:-build/crossings_startup}
 rm -rf $out
 mkdir -p $out
 make -s schematics
@@ -17,6 +20,8 @@ points="ff:wcs:wcs:125:3.6 ss:wcs:bcs:-40:3.0 ss:wcs:wcs:125:3.6
 ss:bcs:bcs:-40:3.0 ss:bcs:bcs:125:3.0 ff:wcs:wcs:-40:3.0 ff:wcs:wcs:125:3.0
 sf:wcs:wcs:-40:3.0 sf:wcs:wcs:125:3.0 sf:bcs:bcs:-40:3.0 sf:bcs:bcs:125:3.0
 fs:wcs:wcs:-40:3.0 fs:wcs:wcs:125:3.0 fs:bcs:bcs:-40:3.0 fs:bcs:bcs:125:3.0"
+# points given on the command line replace the list
+if [ $# -gt 0 ]; then points="$*"; fi
 models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
 for point in $points; do
     IFS=: read -r mos res cap temp vdd <<< "$point"
@@ -37,7 +42,7 @@ for point in $points; do
         echo ".param vdd=$vdd"
         echo ".include $PWD/potarc/sizing/params.spice"
         echo ".include $PWD/build/xschem/ringosc.spice"
-        sed -e '1d' benches/startup.sp
+        sed -e '1d' benches/startup_ends.sp
     } > $run/run.sp
     cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" $run/
     echo "set num_threads=1" >> $run/.spiceinit
@@ -49,7 +54,7 @@ ROOT=$PWD PDK=ihp-sg13g2 OMP_NUM_THREADS=1 xargs -P "$jobs" -I{} sh -c 'cd {} &&
 
 status=0
 while read -r run; do
-    if figures=$(tclsh benches/startup_post.tcl "$run/run.log"); then
+    if figures=$(tclsh benches/startup_post.tcl ends "$run/run.log"); then
         echo "$(basename "$run"): $(echo "$figures" | paste -sd ' ')"
     else
         echo "$(basename "$run"): $figures"

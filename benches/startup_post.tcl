@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Figures of the startup bench from the starts and points its deck prints
-#   tclsh benches/startup_post.tcl ?LOG?
+#   tclsh benches/startup_post.tcl pick|ends ?LOG?
 # LOG defaults to $SIGNOFF_DIR/run.log; the corner's supply is SIGNOFF_VDD.
 #
 # A start line gives the time EN rose, the end of the segment that follows
@@ -149,30 +149,42 @@ proc startup_post::judge {start point} {
     return $result
 }
 
-# The bench's starts: code 0, code 31 and the code nearest 10.0 MHz from the
-# disabled state, and the restart at that code; the figures are the settle
-# times, their worst at the two ends, and the code used
-proc startup_post::figures {text} {
+# The figures of a mode's starts. pick: the code nearest 10.0 MHz from the
+# disabled state and again after 200 ns of EN low (bench startup); ends:
+# codes 0 and 31 from the disabled state (bench startup_ends). Every start
+# and steady point the mode expects must be there, and nothing else.
+proc startup_post::figures {mode text} {
     set lines [ring_post::lines $text startup]
     set vdd [ring_post::supply $lines]
     set picks {}
     foreach words $lines {
         if {[lindex $words 0] eq "pick"} {lappend picks [lindex $words 1]}
     }
-    if {[llength $picks] != 1} {error "the log names [llength $picks] codes nearest 10.0 MHz, not one"}
-    set pick [lindex $picks 0]
-    if {![string is integer -strict $pick] || $pick < 0 || $pick > 31} {error "the code nearest 10.0 MHz, '$pick', is not a code"}
+    switch -- $mode {
+        pick {
+            if {[llength $picks] != 1} {error "the log names [llength $picks] codes nearest 10.0 MHz, not one"}
+            set pick [lindex $picks 0]
+            if {![string is integer -strict $pick] || $pick < 0 || $pick > 31} {
+                error "the code nearest 10.0 MHz, '$pick', is not a code"
+            }
+            set expected [list [list $pick disabled] [list $pick restart]]
+            set codes [lsort -unique -integer [list 0 31 $pick]]
+        }
+        ends {
+            if {[llength $picks]} {error "the log of codes 0 and 31 names a code nearest 10.0 MHz"}
+            set expected {{0 disabled} {31 disabled}}
+            set codes {0 31}
+        }
+        default {error "the mode must be pick or ends, not '$mode'"}
+    }
 
     set starts [starts $lines $vdd]
-    set expected [list [list 0 disabled] [list 31 disabled] [list $pick disabled] [list $pick restart]]
-    set expected [lsort -unique $expected]
     foreach name $expected {
         if {![dict exists $starts $name]} {error "no start at code [lindex $name 0] after [lindex $name 1]"}
     }
     foreach name [dict keys $starts] {
         if {$name ni $expected} {error "a start at code [lindex $name 0] after [lindex $name 1] that the bench does not expect"}
     }
-    set codes [lsort -unique -integer [list 0 31 $pick]]
     set points [ring_post::points $lines {}]
     ring_post::measured $points [lmap code $codes {list $code [format %.2f $vdd]}]
 
@@ -185,20 +197,27 @@ proc startup_post::figures {text} {
         if {abs([dict get $result agree]) > abs($agree)} {set agree [dict get $result agree]}
     }
     set out {}
-    lappend out "settle_us = [format %.4g [dict get $settle [list $pick disabled]]]"
-    lappend out "settle_ends_us = [format %.4g [tcl::mathfunc::max [dict get $settle {0 disabled}] [dict get $settle {31 disabled}]]]"
-    lappend out "settle_restart_us = [format %.4g [dict get $settle [list $pick restart]]]"
-    lappend out "settle_0_us = [format %.4g [dict get $settle {0 disabled}]]"
-    lappend out "settle_31_us = [format %.4g [dict get $settle {31 disabled}]]"
-    lappend out "code_start = $pick"
-    foreach {name suffix} [list [list $pick disabled] "" {0 disabled} _0 {31 disabled} _31 [list $pick restart] _restart] {
+    if {$mode eq "pick"} {
+        lappend out "settle_us = [format %.4g [dict get $settle [list $pick disabled]]]"
+        lappend out "settle_restart_us = [format %.4g [dict get $settle [list $pick restart]]]"
+        lappend out "code_start = $pick"
+        set shown [list [list $pick disabled] "" [list $pick restart] _restart]
+    } else {
+        lappend out "settle_ends_us = [format %.4g [tcl::mathfunc::max [dict get $settle {0 disabled}] [dict get $settle {31 disabled}]]]"
+        lappend out "settle_0_us = [format %.4g [dict get $settle {0 disabled}]]"
+        lappend out "settle_31_us = [format %.4g [dict get $settle {31 disabled}]]"
+        set shown {{0 disabled} _0 {31 disabled} _31}
+    }
+    foreach {name suffix} $shown {
         set start [dict get $starts $name]
         lappend out "pulse${suffix}_us = [format %.4g [dict get $start pulse_us]]"
         lappend out "pulse_gate${suffix}_mv = [format %.4g [dict get $start gate_mv]]"
     }
+
     # the trim gate where a window closes, least short of its final voltage
     set short [tcl::mathfunc::min {*}[lmap name $expected {expr {-[dict get $starts $name gate_mv]}}]]
     lappend out "gate_short_mv = [format %.4g $short]"
+
     # the largest disagreement, shown as zero below the print's resolution
     if {abs($agree) < 5e-7} {set agree 0.0}
     lappend out "final_agree_pct = [format %+.4f [expr {100 * $agree}]]"
@@ -206,7 +225,11 @@ proc startup_post::figures {text} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    lassign $argv log
+    lassign $argv mode log
+    if {$mode ni {pick ends}} {
+        puts stderr "startup_post: the mode must be pick or ends"
+        exit 2
+    }
     if {$log eq ""} {
         if {![info exists env(SIGNOFF_DIR)]} {
             puts stderr "startup_post: no log given and SIGNOFF_DIR is not set"
@@ -220,7 +243,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
     set text [read $channel]
     close $channel
-    if {[catch {startup_post::figures $text} result]} {
+    if {[catch {startup_post::figures $mode $text} result]} {
         puts "startup_post: $result"
         exit 1
     }

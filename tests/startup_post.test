@@ -41,21 +41,15 @@ proc point_line {code f {supply 3.3}} {
         $code $supply $f $f $f [expr {1e6 / $f / 2020}] [expr {1e6 / $f}]
 }
 
-# A whole log: the supply line, the code picked and, for each of the four
-# starts, a segment of 12 us of periods of 0.1 us after a crossing 0.3 us
-# after EN; 10 MHz steady at every code unless given. Where the code picked
-# is an end, its point and its start from the disabled state are the end's.
-proc good_log {args} {
-    set o [dict merge {pick 16 f0 10.0 f31 10.0 fpick 10.0 settle0 {} settle31 {} settlepick {} restart {}
-        gate {} pulse {}} $args]
-    set pick [dict get $o pick]
-    set lines [list "startup supply 3.3 codes 32" "startup pick $pick"]
-    lappend lines [point_line 0 [dict get $o f0]]
-    lappend lines [point_line 31 [dict get $o f31]]
-    if {$pick ni {0 31}} {lappend lines [point_line $pick [dict get $o fpick]]}
-    set starts [list 0 disabled 0.1 settle0 31 disabled 0.1 settle31]
-    if {$pick ni {0 31}} {lappend starts $pick disabled 0.1 settlepick}
-    lappend starts $pick restart 12.3 restart
+# Whole logs: the supply line, then for each start a segment of 12 us of
+# periods of 0.1 us after a crossing 0.3 us after EN, 10 MHz steady at every
+# code unless given. The pick log holds the code nearest 10.0 MHz and its
+# two starts (with its point unless it is an end), the ends log codes 0 and
+# 31.
+proc log_of {starts codes o} {
+    set lines [list "startup supply 3.3 codes 32"]
+    if {[dict exists $o pick]} {lappend lines "startup pick [dict get $o pick]"}
+    foreach {code f} $codes {lappend lines [point_line $code $f]}
     foreach {code after en key} $starts {
         set rises [dict get $o $key]
         if {$rises eq ""} {set rises [flat $en 0.3 0.1 110]}
@@ -66,6 +60,19 @@ proc good_log {args} {
         lappend lines [start_line $code $after $en [format %.1f [expr {$en + 12}]] $rises 49 3.3 $pulse $gate]
     }
     return "[join $lines \n]\n"
+}
+
+proc pick_log {args} {
+    set o [dict merge {pick 16 f0 10.0 f31 10.0 fpick 10.0 settlepick {} restart {} gate {} pulse {}} $args]
+    set pick [dict get $o pick]
+    set codes [list 0 [dict get $o f0] 31 [dict get $o f31]]
+    if {$pick ni {0 31}} {lappend codes $pick [dict get $o fpick]}
+    log_of [list $pick disabled 0.1 settlepick $pick restart 12.3 restart] $codes $o
+}
+
+proc ends_log {args} {
+    set o [dict merge {f0 10.0 f31 10.0 settle0 {} settle31 {} gate {} pulse {}} $args]
+    log_of {0 disabled 0.1 settle0 31 disabled 0.1 settle31} [list 0 [dict get $o f0] 31 [dict get $o f31]] $o
 }
 
 # Replace pieces of a log, each found exactly once
@@ -87,8 +94,8 @@ proc without {text pattern} {
     edit $text "[line_of $text $pattern]\n" ""
 }
 
-proc outcome {text} {
-    catch {startup_post::figures $text} result
+proc outcome {mode text} {
+    catch {startup_post::figures $mode $text} result
     return $result
 }
 
@@ -154,39 +161,37 @@ test startup_post-1.6 "crossings out of order, outside the segment or too few fa
     {the segment holds 1 crossings, so OUT did not oscillate}\
     {the segment ends at 5 us, before EN rises at 5 us}}
 
-# 2. the bench's figures
+# 2. the benches' figures
 
-# Code 0 approaches as in 1.1 (3.64071 us). Code 31 takes a = 0.2: period
+# Code 0 approaches as in 1.1 (3.64073 us). Code 31 takes a = 0.2: period
 # k is outside while 0.2 * 0.9^k > 0.01, up to k = 28 (0.01047; k = 29
 # gives 0.00942), so its settle time is 0.05 + 29 * 0.1 + 0.2 * (1 -
-# 0.047101) = 2.95 + 0.190580 = 3.14058 us. The code nearest 10.0 MHz and
-# its restart keep the flat run, 0.3 us. The final frequency that agrees
+# 0.047101) = 2.95 + 0.190580 = 3.14058 us. The final frequency that agrees
 # least is code 0's: its last third (periods 77 to 114, from 8.1 us) runs
 # long by 0.3 * 0.9^77 * (1 - 0.9^38) / (0.1 * 38) = 2.32e-5 on average,
-# so it reads 0.0023 % below 10 MHz. The boost's figures are the log's.
-test startup_post-2.1 "the figures of a log are those worked by hand, the worst end in both orders" -body {
+# so it reads 0.0023 % below 10 MHz. The aid's figures are the log's.
+test startup_post-2.1 "the ends figures are those worked by hand, the worse end in both orders" -body {
     set slow [geometric 0.1 0.05 0.1 0.3 0.9 115]
     set fast [geometric 0.1 0.05 0.1 0.2 0.9 115]
-    set a [startup_post::figures [good_log settle0 $slow settle31 $fast]]
-    set b [startup_post::figures [good_log settle0 $fast settle31 $slow]]
+    set a [startup_post::figures ends [ends_log settle0 $slow settle31 $fast]]
+    set b [startup_post::figures ends [ends_log settle0 $fast settle31 $slow]]
     list [split $a \n] [figure $b settle_ends_us] [figure $b settle_0_us] [figure $b settle_31_us]
-} -result {{{settle_us = 0.3} {settle_ends_us = 3.641} {settle_restart_us = 0.3} {settle_0_us = 3.641}\
-    {settle_31_us = 3.141} {code_start = 16} {pulse_us = 0.4} {pulse_gate_mv = -12.5} {pulse_0_us = 0.4}\
-    {pulse_gate_0_mv = -12.5} {pulse_31_us = 0.4} {pulse_gate_31_mv = -12.5} {pulse_restart_us = 0.4}\
-    {pulse_gate_restart_mv = -12.5} {gate_short_mv = 12.5} {final_agree_pct = -0.0023}} 3.641 3.141 3.641}
+} -result {{{settle_ends_us = 3.641} {settle_0_us = 3.641} {settle_31_us = 3.141} {pulse_0_us = 0.4}\
+    {pulse_gate_0_mv = -12.5} {pulse_31_us = 0.4} {pulse_gate_31_mv = -12.5} {gate_short_mv = 12.5}\
+    {final_agree_pct = -0.0023}} 3.641 3.141 3.641}
 
-test startup_post-2.2 "the code nearest 10.0 MHz and the restart are judged apart from the ends" -body {
+test startup_post-2.2 "the pick figures are those of its two starts" -body {
     set slow [geometric 0.1 0.05 0.1 0.3 0.9 115]
     set late [geometric 12.3 0.05 0.1 0.2 0.9 115]
-    set out [startup_post::figures [good_log settlepick $slow restart $late]]
-    list [figure $out settle_us] [figure $out settle_restart_us] [figure $out settle_ends_us]
-} -result {3.641 3.141 0.3}
+    split [startup_post::figures pick [pick_log settlepick $slow restart $late]] \n
+} -result {{settle_us = 3.641} {settle_restart_us = 3.141} {code_start = 16} {pulse_us = 0.4} {pulse_gate_mv = -12.5}\
+    {pulse_restart_us = 0.4} {pulse_gate_restart_mv = -12.5} {gate_short_mv = 12.5} {final_agree_pct = -0.0023}}
 
 # 10 MHz steady: 10 / 10.051 - 1 = -0.507 %, 10 / 9.949 - 1 = +0.513 %,
 # 10 / 10.049 - 1 = -0.488 % and 10 / 9.951 - 1 = +0.492 %
 test startup_post-2.3 "a final frequency just past 0.5 % of the steady one fails on either side" -body {
     lmap f {10.051 9.949 10.049 9.951} {
-        set out [outcome [good_log f31 $f]]
+        set out [outcome ends [ends_log f31 $f]]
         if {[string match "code 31 after disabled: *" $out]} {
             regsub {.*by ([-+.0-9]+ %).*} $out {\1}
         } else {
@@ -196,48 +201,55 @@ test startup_post-2.3 "a final frequency just past 0.5 % of the steady one fails
 } -result {{-0.507 %} {+0.513 %} -0.4876 +0.4924}
 
 test startup_post-2.4 "a time step just over a two-thousandth of the final period fails" -body {
-    set text [good_log]
+    set text [ends_log]
     set line [line_of $text {start code 31 }]
-    list [outcome [edit $text $line [string map {"step_ps 49 " "step_ps 50.01 "} $line]]] \
-        [figure [outcome [edit $text $line [string map {"step_ps 49 " "step_ps 49.99 "} $line]]] settle_us]
+    list [outcome ends [edit $text $line [string map {"step_ps 49 " "step_ps 50.01 "} $line]]] \
+        [figure [outcome ends [edit $text $line [string map {"step_ps 49 " "step_ps 49.99 "} $line]]] settle_ends_us]
 } -result {{code 31 after disabled: time step 50.01 ps is longer than a two-thousandth of the 100000.0 ps period} 0.3}
 
 test startup_post-2.5 "every expected start, left out in turn, fails" -body {
-    set text [good_log]
-    lmap pattern {{start code 0 } {start code 31 } {start code 16 supply 3.3 after disabled} {start code 16 supply 3.3 after restart}} {
-        outcome [without $text $pattern]
-    }
+    set ends [ends_log]
+    set pick [pick_log]
+    list [outcome ends [without $ends {start code 0 }]] [outcome ends [without $ends {start code 31 }]] \
+        [outcome pick [without $pick {start code 16 supply 3.3 after disabled}]] \
+        [outcome pick [without $pick {start code 16 supply 3.3 after restart}]]
 } -result {{no start at code 0 after disabled} {no start at code 31 after disabled}\
     {no start at code 16 after disabled} {no start at code 16 after restart}}
 
 test startup_post-2.6 "every expected point, left out in turn, fails" -body {
-    set text [good_log]
-    lmap code {0 31 16} {outcome [without $text "point code $code "]}
-} -result {{no point at code 0, 3.30 V} {no point at code 31, 3.30 V} {no point at code 16, 3.30 V}}
+    set pick [pick_log]
+    list {*}[lmap code {0 31 16} {outcome pick [without $pick "point code $code "]}] \
+        {*}[lmap code {0 31} {outcome ends [without [ends_log] "point code $code "]}]
+} -result {{no point at code 0, 3.30 V} {no point at code 31, 3.30 V} {no point at code 16, 3.30 V}\
+    {no point at code 0, 3.30 V} {no point at code 31, 3.30 V}}
 
 test startup_post-2.7 "a start repeated or not expected fails" -body {
-    set text [good_log]
+    set text [ends_log]
     set line [line_of $text {start code 31 }]
-    list [outcome [edit $text $line "$line\n$line"]] \
-        [outcome [edit $text $line "$line\n[string map {"code 31 " "code 5 "} $line]"]] \
-        [outcome [edit $text $line "$line\n[string map {"code 31 supply 3.3 after disabled" "code 31 supply 3.3 after restart"} $line]"]]
+    list [outcome ends [edit $text $line "$line\n$line"]] \
+        [outcome ends [edit $text $line "$line\n[string map {"code 31 " "code 5 "} $line]"]] \
+        [outcome ends [edit $text $line "$line\n[string map {"code 31 supply 3.3 after disabled" "code 31 supply 3.3 after restart"} $line]"]] \
+        [outcome pick [edit [pick_log] "startup pick 16\n" "startup pick 16\n$line\n"]]
 } -result {{the start at code 31 after disabled appears twice}\
     {a start at code 5 after disabled that the bench does not expect}\
-    {a start at code 31 after restart that the bench does not expect}}
+    {a start at code 31 after restart that the bench does not expect}\
+    {a start at code 31 after disabled that the bench does not expect}}
 
-test startup_post-2.8 "where the code nearest 10.0 MHz is an end, its starts are the end's" -body {
-    lmap pick {0 31} {figure [startup_post::figures [good_log pick $pick]] code_start}
+test startup_post-2.8 "where the code nearest 10.0 MHz is an end, its point is the end's" -body {
+    lmap pick {0 31} {figure [startup_post::figures pick [pick_log pick $pick]] code_start}
 } -result {0 31}
 
-test startup_post-2.9 "a missing, repeated or garbled pick fails" -body {
-    set text [good_log]
-    list [outcome [without $text pick]] [outcome [edit $text "startup pick 16" "startup pick 16\nstartup pick 16"]] \
-        [outcome [edit $text "startup pick 16" "startup pick 16.5"]] [outcome [edit $text "startup pick 16" "startup pick 32"]]
+test startup_post-2.9 "a missing, repeated or garbled pick fails, and a pick in the ends log" -body {
+    set text [pick_log]
+    list [outcome pick [without $text pick]] [outcome pick [edit $text "startup pick 16" "startup pick 16\nstartup pick 16"]] \
+        [outcome pick [edit $text "startup pick 16" "startup pick 16.5"]] [outcome pick [edit $text "startup pick 16" "startup pick 32"]] \
+        [outcome ends [edit [ends_log] "codes 32\n" "codes 32\nstartup pick 16\n"]] [outcome both [ends_log]]
 } -result {{the log names 0 codes nearest 10.0 MHz, not one} {the log names 2 codes nearest 10.0 MHz, not one}\
-    {the code nearest 10.0 MHz, '16.5', is not a code} {the code nearest 10.0 MHz, '32', is not a code}}
+    {the code nearest 10.0 MHz, '16.5', is not a code} {the code nearest 10.0 MHz, '32', is not a code}\
+    {the log of codes 0 and 31 names a code nearest 10.0 MHz} {the mode must be pick or ends, not 'both'}}
 
 test startup_post-2.10 "garbled start lines fail" -body {
-    set text [good_log]
+    set text [ends_log]
     set line [line_of $text {start code 31 }]
     lmap {from to} {
         "rises 0.400000000 " "rises nan "
@@ -249,7 +261,7 @@ test startup_post-2.10 "garbled start lines fail" -body {
         "step_ps 49 " "step_ps x "
     } {
         if {[string first $from $line] < 0} {error "no '$from' in the line"}
-        outcome [edit $text $line [string map [list $from $to] $line]]
+        outcome ends [edit $text $line [string map [list $from $to] $line]]
     }
 } -result {{crossing: 'nan' is not a number}\
     {start line 'start code 31 supply 3.3 after disabled en_us 0.1 end_us 12.1 step_ps 49 pulse_us 0.4 gate_mv -12.5 0.400000000 0.500000000 0.600000000 ...' does not end in its list of rises}\
@@ -259,11 +271,15 @@ test startup_post-2.10 "garbled start lines fail" -body {
     {a start at code 31.5: not a code}\
     {start step_ps: 'x' is not a number}}
 
+test startup_post-2.11 "an empty log or one without its supply line fails" -body {
+    list [outcome ends ""] [outcome pick [without [pick_log] supply]]
+} -result {{the log holds 0 supply lines, not one} {the log holds 0 supply lines, not one}}
+
 # The window must close 0.3 us to 2.0 us after EN; a failed measure in the
 # deck would leave another segment's value or a negative one
 test startup_post-2.12 "a window closing just outside 0.3 us to 2.0 us fails" -body {
     lmap pulse {0.29 2.01 0.31 1.99 -11.2} {
-        set out [outcome [good_log pulse [list restart $pulse]]]
+        set out [outcome pick [pick_log pulse [list restart $pulse]]]
         expr {[string match "code 16 after restart: *" $out] ? [string range $out 23 end] : [figure $out pulse_restart_us]}
     }
 } -result {{the start-up aid's window closed 0.29 us after EN rose, outside 0.3 to 2.0 us}\
@@ -271,14 +287,11 @@ test startup_post-2.12 "a window closing just outside 0.3 us to 2.0 us fails" -b
     {the start-up aid's window closed -11.2 us after EN rose, outside 0.3 to 2.0 us}}
 
 test startup_post-2.13 "the start whose gate ends nearest its final voltage sets gate_short_mv, in both orders" -body {
-    list [figure [outcome [good_log gate {settle0 -3.25 restart -40}]] gate_short_mv] \
-        [figure [outcome [good_log gate {settle0 -40 restart -3.25}]] gate_short_mv] \
-        [figure [outcome [good_log gate {settle31 2.5}]] gate_short_mv]
-} -result {3.25 3.25 -2.5}
-
-test startup_post-2.11 "an empty log or one without its supply line fails" -body {
-    list [outcome ""] [outcome [without [good_log] supply]]
-} -result {{the log holds 0 supply lines, not one} {the log holds 0 supply lines, not one}}
+    list [figure [outcome pick [pick_log gate {settlepick -3.25 restart -40}]] gate_short_mv] \
+        [figure [outcome pick [pick_log gate {settlepick -40 restart -3.25}]] gate_short_mv] \
+        [figure [outcome ends [ends_log gate {settle0 -40 settle31 2.5}]] gate_short_mv] \
+        [figure [outcome ends [ends_log gate {settle0 2.5 settle31 -40}]] gate_short_mv]
+} -result {3.25 3.25 -2.5 -2.5}
 
 # Exit status and output of startup_post.tcl run as a program
 proc run_post {args} {
@@ -297,14 +310,16 @@ test startup_post-3.1 "run as a program: a good log exits 0, a missing or garble
     set dir [makeDirectory startup_post_logs]
     set good [file join $dir good.log]
     set bad [file join $dir bad.log]
-    set channel [open $good w]; puts $channel [good_log]; close $channel
-    set channel [open $bad w]; puts $channel [without [good_log] {start code 0 }]; close $channel
+    set channel [open $good w]; puts $channel [ends_log]; close $channel
+    set channel [open $bad w]; puts $channel [without [ends_log] {start code 0 }]; close $channel
 } -body {
-    set none [run_post [file join $dir none.log]]
-    list [lindex [run_post $good] 0] [list [lindex $none 0] [string map [list $dir/ ""] [lindex $none 1]]] [run_post $bad]
+    set none [run_post ends [file join $dir none.log]]
+    list [lindex [run_post ends $good] 0] [list [lindex $none 0] [string map [list $dir/ ""] [lindex $none 1]]] \
+        [run_post ends $bad] [run_post pick $bad] [run_post $good]
 } -cleanup {
     removeDirectory startup_post_logs
-} -result {0 {1 {startup_post: none.log cannot be read}} {1 {startup_post: no start at code 0 after disabled}}}
+} -result {0 {1 {startup_post: none.log cannot be read}} {1 {startup_post: no start at code 0 after disabled}}\
+    {1 {startup_post: the log names 0 codes nearest 10.0 MHz, not one}} {2 {startup_post: the mode must be pick or ends}}}
 
 array set env $saved_vdd
 cleanupTests
