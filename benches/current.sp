@@ -12,14 +12,20 @@ Ven en_level 0 1
 .control
 set num_threads=1
 
-* IS against code, from the PMOS reference's drain current
-save @n.xosc.xring.xmrp.nsg13_hv_pmos[ids]
-dc vcode 0 31 1
-let is_dc = abs(@n.xosc.xring.xmrp.nsg13_hv_pmos[ids])
-
+* IS against code, from the PMOS reference's drain current, each code at the
+* operating point of a one-step transient, which holds the ring's nodes
 setplot const
-let is_a = dc1.is_dc
-let count = length(is_a)
+let is_a = vector(32) * 0
+let count = 0
+while count < 32
+  set code_s = "$&count"
+  alter vcode dc = $code_s
+  save @n.xosc.xring.xmrp.nsg13_hv_pmos[ids]
+  tran 1n 1n
+  let is_a[count] = abs(@n.xosc.xring.xmrp.nsg13_hv_pmos[ids][0])
+  destroy all
+  let count = count + 1
+end
 let f_est = 0
 let code = 16
 let next = 0
@@ -29,6 +35,9 @@ let f_low = 0
 let f_high = 0
 let tries = 0
 let runs = 0
+* a code whose reference carried no current is not counted, so that the post
+* script fails the sweep
+let count = count * (vecmin(is_a) gt 0)
 echo "current supply $&vdd_bench codes $&count"
 
 set freq_node = out

@@ -1,4 +1,4 @@
-Trim range and step: IS over all 32 codes in one DC sweep, then the frequency at codes 0 and 31 and at the two adjacent pairs with the largest current steps
+Trim range and step: IS over all 32 codes, then the frequency at codes 0 and 31 and at the two adjacent pairs with the largest current steps
 
 VDD vdd 0 {vdd}
 VDDC vddc 0 {vdd < 3.15 ? 1.08 : (vdd > 3.45 ? 1.32 : 1.2)}

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every case found against the plan of the ring oscillator, with its fix (or the reason there is none) and the bench or test that covers it. Rows 1 to 18 are findings 1 to 18 of *Design review of the architecture*, row 19 comes from a second review of the plan, filed as an issue, and rows 20 to 25 and 27 are findings 20 to 25 and 27. The figures in rows 1 to 18 were worked out from the kit's model files without simulation, unless a row says they were simulated.
+This table holds every case found against the plan of the ring oscillator, with its fix (or the reason there is none) and the bench or test that covers it. Rows 1 to 18 are findings 1 to 18 of *Design review of the architecture*, row 19 comes from a second review of the plan, filed as an issue, and rows 20 to 27 are findings 20 to 27. The figures in rows 1 to 18 were worked out from the kit's model files without simulation, unless a row says they were simulated.
 
 The primitives (inv_starved, mirror_cc, pair_id, res_array, cap_array, ring_ptap and ring_ntap) are covered by the primitives configuration. Its sample cells are judged by DRC, LVS and extraction. Its own bench rows require the mirror ratio to be within 2 %, the starved inverter's slewing current within 10 % of its starving current, each resistor array within 1 % of its expected value and two matched halves within 0.5 % of each other, and each capacitor array within 5 % of its expected capacitance.
 
@@ -43,7 +43,7 @@ The primitives (inv_starved, mirror_cc, pair_id, res_array, cap_array, ring_ptap
      - EN low was not a defined state. The start-up branch stayed on and fought the EN switch while the loop sat at zero current. VRING collapsed, both level-shifter inputs fell, and the cross-coupled latch kept OUT high if EN fell while OUT was high.
      - Breaks the port table's promise that OUT is low with EN low.
      - Superseded by the ring on VDD. There is no start-up branch and no cross-coupled level shifter. EN opens both replica branches, and a NOR with the inverted EN drives OUT in the VDD domain. The level shift into the core domain is two inverters on VDDC after the NOR, so OUT_CORE follows OUT and is low with EN low (xschem/ringosc/out_stage.sch, *Ring oscillator*, section Output stage). See also row 19.
-     - Disabled bench (EN falls while OUT is high, then OUT, OUT_CORE and the supply current are measured with EN low), with the start-up and disabled benches (listed in signoff/pending).
+     - Disabled bench (benches/disabled.sp): EN falls a quarter period after a rising edge of OUT, and row disabled_outputs holds OUT and OUT_CORE low within 0.026 periods at the three corners, row disabled_current the supply current with EN low at 3.9 nA at most (signoff sim runs at 3c1592f, *Ring oscillator*, section Disabled state). Tests disabled_post-1.1 to 1.7.
    * - 7
      - The calibration and trim benches looked at the wrong codes. A binary search stops on the lower bracketing code, so with f(15) = 9.91 MHz and f(16) = 10.06 MHz it returns 15 although 16 is nearer, and code_error is 1. The short trim form ran codes up to 16 only, so fmax_mhz was f(16), about 0.82 of f(31), and a correct design failed trim_range_high at slow_cold.
      - Blocks calibration and trim_range_high on a correct design.
@@ -78,7 +78,7 @@ The primitives (inv_starved, mirror_cc, pair_id, res_array, cap_array, ring_ptap
      - The rail's loop had about 3° of phase margin. The pass-gate pole near 0.5 MHz and the VRING pole near 2 MHz were both far below a unity-gain frequency of 35 MHz to 50 MHz, which is also where the ring's charging pulses fall. A 1 µA stage would take 4.6 µs to slew 2.3 pF to 2.0 V.
      - Breaks the promised 45° margin and the start-up budget.
      - Superseded by the ring on VDD, which has no loop. Each replica branch has one operating point and needs no start-up circuit.
-     - Start-up bench at all three corners, with the ring's benches (not built yet).
+     - Rows startup, startup_ends and startup_restart on the schematic at the three corners (*Ring oscillator*, section Start-up, figures of the aid's second version, and the CI run for the cell as drawn). The bias cell has no loop, and its start-up is the trim gate's charge (row 17).
    * - 14
      - The trim step had no room for mismatch. With a one-sided trim at 1.95 % per code, the smallest unit carries about 27 nA with a current sigma near 4 %. The step at code 0 then fails in about 35 % of dies, and the carry from 15 to 16 has a sigma near 22 %, which fails another 8 %. The Monte Carlo bench ran at one code only, so nothing measured this.
      - trim_step on silicon.
@@ -98,7 +98,7 @@ The primitives (inv_starved, mirror_cc, pair_id, res_array, cap_array, ring_ptap
      - Start-up misses 5 µs at slow_cold. Weak-inversion units of about 100 µm² each put about 23,000 µm² of gate on the trim array's gate, which EN holds at VSS. Raising it by 0.15 V takes about 16 pC from 3.5 µA, or 4.6 µs, and settling adds about 1 µs, so start-up takes 5.6 µs at slow_cold and 4 µs at tt.
      - Blocks startup at slow_cold, and strains the 2 µs budget and the area row.
      - Stacked units cut the gate charge to about 3 pC, or about 2 µs. Start-up is budgeted from the gate charge, and a precharge pulse on the rising edge of EN is added if it is still over 2 µs (the architecture, section Resilient bias cell).
-     - Start-up bench at all three corners, with the ring's benches (not built yet). The sizing script prints the trim gate's charge and its charging time at slow_cold (the sizing study run at 479b611, *Sizing of the ring oscillator*, section Start-up).
+     - The cell as drawn took 4.5 µs at tt and 5.4 µs at slow_cold at code 16 (trials of the start-up aid), so the aid was added to bias_res: a window of about 0.9 µs after EN rises, four times the copies and an extra diode MX of a little under four times the input side's W/L (*Ring oscillator*, section Start-up, with four schemes tried). Rows startup, startup_ends and startup_restart on the schematic at the three corners: with the aid's second version the starts at codes 0 and 31 took 2.50 µs to 3.91 µs at the corners and 2.58 µs to 4.00 µs at the crossings (signoff sim runs at 3c1592f and crossing runs at ce02e4d, *Ring oscillator*, section Start-up), and the CI run judges the cell as drawn. The 2 µs target is missed, and the section says what limits it. The sizing script still prints the gate's charge at Cox, 7.2 µs at slow_cold (*Sizing of the ring oscillator*, section Start-up), which the bench replaces.
    * - 18
      - The N replica's current density would be set by trim matching. If M2N were the trim mirror's input array, its units would run at an inversion coefficient near 0.1 against about 13 for the ring's switching NMOS. VGS would then be 0.54 V instead of about 0.75 V, the sum's supply slope would fall by 1.6 %/V, and the line sensitivity would come to about -2.3 %/V against the 3 %/V limit.
      - Margin on line_sensitivity.
@@ -108,7 +108,7 @@ The primitives (inv_starved, mirror_cc, pair_id, res_array, cap_array, ring_ptap
      - With EN low, the output stage's input can float to mid-supply and draw crowbar current. When EN falls, the bias gates go to their off rails and no starving device conducts. EN holds one ring node low, and the other four float on about 50 fF each. If out_stage takes its input from one of those four, leakage can pull it to mid-supply within tens of milliseconds. The first squaring inverter then conducts continuously while OUT stays low, and the disabled bench, which measures within microseconds of EN falling, still passes.
      - Breaks the port table's promise of leakage only with EN low (the architecture, section The ring oscillator).
      - Either the node that EN holds low is the one that drives out_stage, or the first squaring inverter is gated by EN. The disabled bench also measures idd_off_na with each floating node forced to mid-supply in turn. The case holds. The ring and out_stage are not drawn yet, so ``benches/study_en_low.sh`` builds five inv_ring stages from their schematic with the starving gates at their off rails and node 1 held low. At tt the other nodes settle at 1.69 V to 2.76 V, and a 0.5/2 um and 1/2 um inverter on node 3 draws 4.8 uA. At ss, -40 C and 3.0 V the nodes sit at 1.34 V to 1.82 V and the inverter on node 2 draws 2.9 uA. At ff, 125 C and 3.6 V junction leakage pulls every node to VDD, and the inverter draws 22 pA (run at commit 5324e24).
-     - Disabled bench (not built yet), with the ring schematic (starved_ring and out_stage, listed in signoff/pending).
+     - Disabled bench (benches/disabled.sp): with EN low at codes 0 and 31, each of N1 to N4 at mid-supply in turn moves the supply current by 6 % at most, and row disabled_current holds it at 0.0076 nA at tt, 9.6e-05 nA at slow_cold and 3.9 nA at fast_hot (signoff sim runs at 3c1592f, *Ring oscillator*, section Disabled state).
 
    * - 20
      - CI cannot run the planned transients with the stacked trim array in the netlist. Every PSP device of the trim array is evaluated at every time point, and a 1 µs transient at 50 ps steps took 1.8 s for a bare five-stage ring and 108 s with 600 biased devices added. Eleven codes of 3 µs on each of 40 seeds would take about 40 hours on one core at the step that the measurement needs.
@@ -140,11 +140,16 @@ The primitives (inv_starved, mirror_cc, pair_id, res_array, cap_array, ring_ptap
      - False fails of the range rows and a false pass of trim_step.
      - Every code is measured from its own operating point (the TRIM sources are altered and a new transient starts with its own operating point). Every measurement checks itself: its two successive 10-period windows must agree within 0.05 %, or the post-processing (benches/ring_post.tcl) gives no figure. The window opens after four periods or 0.4 µs, whichever is later, because the ring's bias nodes settle in about 0.1 µs after the start (row X1).
      - Tests freq_meas-2.1 to 2.4 (a source that steps from 9 MHz to 10 MHz and approaches exponentially with a 0.6 µs time constant reads windows 2.3 % apart 0.3 µs after the step and fails, and 0.00016 % apart 6 µs after and passes) and the window cases of ring_post. In the CI run at b5c42b8 the windows agreed within 0.0028 % at every point.
+   * - 26
+     - The start-up aid is never run where it fails. A fixed boost's charge goes as its delay capacitor times the swing, so it is largest with ff, wcs capacitance, 125 °C and 3.6 V, where it can overshoot, and least with ss, bcs capacitance, -40 °C and 3.0 V at code 31, where it falls short. The CI corners pair the benign ones.
+     - startup could be missed at a pairing no bench runs, and the promise that the boost stops short of the final voltage would never be measured.
+     - The trials of a fixed pulse showed the case: the longest pulse that stopped short at the most-charge pairing left the gate 460 mV short at the least (4.91 µs). The drawn aid's boost runs toward an equilibrium set by MX's density, so it stops short by construction, and its window's length matters little. The bench prints the trim gate at the window's end against its final value at every start (pulse_gate_mv), and benches/crossings_startup.sh runs the bench at both pairings and at the sizing study's crossings.
+     - Rows startup_aid_short and startup_aid_short_ends at the three corners, and the crossings of benches/crossings_startup.sh at ce02e4d: with the aid's second version every window closed with the gate below its final voltage, by 0.4 mV at the least (ss, wcs, 125 °C, 3.6 V, code 0), and every start settled within 4.0 µs. The crossings with sf and bcs passives were not run.
    * - 27
      - A worst over several points passes when a point is missing, so a trim range without its -40 °C run, or a step without one of its pairs, would pass.
      - trim_range_low, trim_range_high and trim_step can pass with a point never judged.
      - benches/ring_post.tcl recomputes from the printed IS sweep which points the bench must have measured (codes 0 and 31 and the two pairs, or codes 0 and 31 for trim_ends, or a bracketing pair for the current), and fails on a point that is missing, repeated, unexpected or not a number. The temperatures and supplies are signoff's runs, and a run that gives no value fails its row.
-     - Tests ring_post (each expected point left out in turn, a repeated and an unexpected point, garbled numbers) and ringosc_trim_bench (the decks on a stub oscillator of known frequency).
+     - Tests ring_post (each expected point left out in turn, a repeated and an unexpected point, garbled numbers) and ringosc_trim_bench (the decks on a stub oscillator of known frequency). For the start-up bench, benches/startup_post.tcl fails a segment shorter than three times its settle time, one with fewer than 20 periods in its last third, and one whose final frequency is more than 0.5 % from the code's steady frequency, and it expects the four starts and three steady points by name. Tests startup_post-1.1 to 1.6 (a geometric approach with its settle time worked by hand, from above and below, a period just past 1 % either way, 2.994 and 3.021 times the settle time, 19 and 20 periods), 2.1 to 2.11 (the worst end in both orders, 0.5 % on both sides, every start and point left out in turn, repeated and garbled lines) and 3.1. For the disabled bench, tests disabled_post-1.2 (the worst in both orders) and 1.4 to 1.6.
 
 Review of the first primitives
 ------------------------------
@@ -391,3 +396,43 @@ These cases were found while starved_ring, out_stage and the top cell were drawn
      - The total stays inside the 40 µA limit (row supply_current).
      - None yet. The output stage's own current is to be measured with its duty-cycle bench, and the first gate's length chosen again if it is the output stage.
      - Row supply_current on the schematic (the CI run at b5c42b8).
+   * - X10
+     - The first drawn start-up aid switched its boost devices with PMOS switches in series from VDD. Outside the window the node between switch and boost device floated, held only by leakage, and the operating point with EN high failed at tt (gmin and source stepping, then the transient op), so the DC sweep of the start-up bench stopped at code 2.
+     - Every bench of the oscillator would have lost its operating point.
+     - The window switches the boost devices' gates instead (MGP and MGN to CP and FD, MUGP and MUGN to VDD outside it). Row X17 found the same fault in MX's drain switch.
+     - The startup and disabled benches at the three corners (signoff sim runs at 3c1592f) and the CI run.
+   * - X11
+     - With EN low and the ring's nodes free, the operating point of the whole oscillator did not converge at tt (gmin and source stepping failed) and ngspice fell back to a transient operating point, which left 10 µA flowing through the node capacitors' series resistors. A disabled bench on that operating point would have read a false current.
+     - A false fail of disabled_current, or a start from a state that is not settled.
+     - The startup and disabled benches force the ring's nodes for the operating point (to the levels that RING low gives them, or one at mid-supply), and the operating point then converges directly. The trials of the start-up aid ran without that and began from the transient operating point, whose trim gate was within 0.2 mV of VSS, so their settle times stand.
+     - The disabled bench at the three corners (0.0076 nA at tt).
+   * - X17
+     - The aid's second version switched the extra diode MX at its drain (MXS from IOUT to MX's drain, MX's gate on IOUT). Outside the window MX's drain was held only by leakage, and the DC sweep of IS over the codes stopped part way (trouble at the trim mirror's drain nodes, ENB or ISUM) at tt and -40 °C at 3.0 V, 3.3 V and 3.6 V and at ff, wcs, -40 °C; sf, wcs, -40 °C and fs, bcs, -40 °C at 3.0 V. The trim, trim_ends, current and start-up benches all begin with that sweep, and the first three ran without the aid at every one of those points. Holding the drain with a pull-down or making MX a diode of its own moved the failures to other points.
+     - The trim rows at tt and -40 °C would have had no value in CI.
+     - MX's drain now sits on IOUT, and the window switches its gate: MXS connects it to IOUT during the window and MXP holds it at VSS outside. That alone did not mend the sweep, which then stopped at ff, bcs, -40 °C at 3.3 V and 3.6 V, ss, wcs, -40 °C, 3.6 V and sf, bcs, -40 °C, 3.0 V, and neither did gmin, rshunt, KLU or more iterations. The sweep solves the ring at its metastable point, where five inverters sit at their trip points, and any change to the circuit moved the points where it failed. The trim, trim_ends, current and start-up benches therefore take IS at each code from the operating point of a one-step transient, which holds the ring's nodes as every measured point does, and that reached all 32 codes at the five points above and at tt, -40 °C, 3.3 V (probes of the netlist, outside the repository). The trim_dc bench sweeps bias_res and trim_mirror without the ring and keeps its DC sweep. No start-up transient of this version was run before the CI run, and the review found that a variant switching MX at its gate kicked the trim gate 23 mV down as the window closed, against 3 mV to 10 mV (row X13).
+     - The CI run (every bench at the three corners), and test current_bench-2.8 (a reference that carries no current leaves the sweep short of 32 codes). The start-up crossings are to be run again on this version.
+   * - X12
+     - The aid does not stop short everywhere. With the window held open, its equilibrium at code 0 and 125 °C lies 3.6 mV (ff) to 7.1 mV (ss) above the final gate voltage at every MOS corner, both supplies and both resistor corners, with IS 3 % to 6 % high, and in a transient from EN the gate is 2.7 mV above its final voltage when the window closes at ss, wcs, 125 °C, 3.6 V, code 0. MX's W/L alone would put the equilibrium above final at every code below 24. It sits below only because MX's 4 µm channel carries more current for its W/L than the units' 44 µm stacks (1.47 times at -40 °C, 1.08 times at 125 °C). Found by the review of the aid, with DC sweeps and transients of bias_res and trim_mirror and a PMOS diode in place of the ring.
+     - Breaks the promise that the aid stops short of the final voltage (finding 26) at 125 °C and low codes. The start-up limit is not at risk, because an overshoot of a few millivolts recovers faster than a shortfall.
+     - Not mended in this issue. Widening MX to about 29.5/4 µm would move every equilibrium about 9 mV down and lengthen the cold starts by about 0.1 µs, and needs the corners and crossings run again. Listed as a miss.
+     - Row startup_aid_short at the three corners, where the gate stays below its final voltage, and the start-up crossing at ss, wcs, 125 °C, 3.6 V (at ce02e4d, with MX switched at its drain: -0.4 mV at code 0, so the window closed just short there, against the review's +2.7 mV from bias_res and trim_mirror alone).
+   * - X13
+     - Closing the window kicks the trim gate down by 3 mV to 10 mV within 5 ns to 30 ns (CP rises by 74 mV and FD by 32 mV at a 0.1 ns step), from MXS's channel and overlap charge, MX's channel, MGP and MGN, and the boost turning off a nanosecond or two before MX. Where the gap is otherwise near zero this kick sets about 1 µs of tail. Found by the same review.
+     - Costs up to about 1 µs against the 2 µs target. No limit is broken.
+     - Not mended in this issue: a smaller MXS (1/0.5 µm), MX switched off no later than the boost, and dummy switches on CP and FD are the candidates, and each must be simulated, because a first variant with MX switched at its gate did worse. Listed as a miss.
+     - None judges the kick apart from the settle times, because the bench's gate figure is read as the window closes.
+   * - X14
+     - The 200 ns restart asked for is a full reset in this cell. Within about 10 ns of EN falling, D is at 0.08 V and the trim gate at 0.22 V, so row startup_restart repeats a start from the disabled state. Partial resets come from EN low pulses of a few nanoseconds. The review ran them: after 3 ns no window opens and the gate is within 0.66 mV of final 3 µs later, and after 5 ns a 0.32 µs window opens and the gate is within 0.47 mV.
+     - None for the rows. The partial case has no row.
+     - The row is kept at 200 ns as the issue sets it, and the document says what it tests. A restart after 3 ns to 5 ns has no bench yet, listed as a miss.
+     - Row startup_restart at the three corners.
+   * - X15
+     - A measure that fails in ngspice keeps the vector of the same name, so the restart segment could report the first segment's window and gate if its window never opened or closed, and the post script took any number for them. A cell without MRD would then have passed startup_restart wherever an unaided start is under 5 µs.
+     - A false pass of startup_restart (finding 27's rule).
+     - The start's deck removes each measured vector before it measures again, so a failed measure voids the run, and the post script fails a window that did not close 0.3 µs to 2.0 µs after EN.
+     - Tests startup_post-2.12 (0.29, 2.01 and a negative window fail, 0.31 and 1.99 pass) and 2.13.
+   * - X16
+     - Power-on with EN tied to VDD. The review ramped VDD in 1 µs, 10 µs and 100 µs at tt and code 16: the window opens near VDD = 1 V, and the gate is within 1.9 mV of final 2 µs after a 1 µs ramp and within 0.3 mV after 3 µs. The 1 µs ramp needed gear integration in ngspice to pass the window's close.
+     - None found.
+     - None needed. No bench runs a supply ramp, listed as a miss.
+     - None.

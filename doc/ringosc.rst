@@ -61,6 +61,42 @@ the drop across R1 and not to VGS. At tt the two switches drop 4.0 mV and
 the formula (row bias_current below). A switch in the replica's source would
 have added its drop to VGS and to the copies' gate voltage.
 
+The cell also holds the start-up aid (section Start-up). For a window of
+0.63 µs to 1.04 µs after EN rises, MBP and MBN add four times the copies to
+IOUT while the extra diode MX shares the current. With the boost the gate runs
+about five times faster toward a voltage near its final one, and the window's
+length is not critical.
+
+=========  ==============  ===============================================
+device     kind, W/L (µm)  function
+=========  ==============  ===============================================
+RD, CD     rppd 0.5/2400,  the window's delay, about 1.2 MΩ and 1.0 pF
+           cap_cmim 25.8²
+MRD        NMOS 1/0.5      discharges CD with EN low, so that a short EN
+                           low period arms a full window
+MD1P/N     inverter 1/2,   DB, the delayed EN inverted
+           0.5/2
+MNAP/N     NAND 1/0.5      PB, low during the window (EN high, CD low)
+MONP/N     inverter        BON, high during the window
+MGP, MGN   PMOS 1/0.5      connect the boost gates to CP and FD
+MUGP/N     PMOS 1/0.5      hold the boost gates at VDD outside the window
+MBP        PMOS 2/0.679    four times MCP
+MBN        PMOS 4 × 2/4    four times MFO
+MXS        NMOS 4/0.5      connects MX's gate to IOUT during the window
+MXP        NMOS 1/0.5      holds MX's gate at VSS outside the window
+MX         NMOS 8 × 3.25/4 the extra diode, W/L 6.5, drain on IOUT
+=========  ==============  ===============================================
+
+The window switches gates only: the boost devices' and MX's. A first version
+with series switches between the boost devices and VDD left the node between
+them floating outside the window, and the operating point did not converge at
+tt (design review, row X10). A second one switched MX at its drain, which left
+MX's drain held only by leakage, and the DC sweep of IS over the codes then
+stopped part way at tt and -40 °C and at three cold crossings. The sweep had
+been marginal all along, because it solves the ring at its metastable point,
+so the benches now take IS at each code from a one-step transient that holds
+the ring's nodes (row X17).
+
 ==========  =========  ===================================================
 port        direction  description
 ==========  =========  ===================================================
@@ -432,6 +468,249 @@ benches/crossings_ringosc.sh ran the bias and trim DC benches at the crossings
 at bca8928, before the units became stacks of two and R1 was scaled, and was
 not run again. Its table is in the history of this document.
 
+Start-up
+--------
+
+With EN low every mirror gate sits at its off rail. When EN rises, the copies
+of IN and IP must charge the trim mirror's gate (ISUM, 2860 µm² of units and
+base) to its operating voltage, 0.6 V to 0.85 V over the corners and codes,
+and IS, the references and the ring follow that gate. The gate's last
+millivolts settle slowly, with the gate capacitance over the input side's
+transconductance, about 0.5 µs, and the frequency moves by about 1.2 % for
+each millivolt of the gate at tt (f goes as IS^g, and the units run at a
+gm/ID of about 10 /V). So the start-up is set by how close to its final
+voltage the gate is brought early, and by that tail.
+
+The start-up aid in bias_res (section Bias cell) opens a window when EN
+rises, 0.815 µs at tt and 0.63 µs to 1.04 µs over the corners. During it MBP
+and MBN add four times the copies, and MX shares the current, so the gate
+runs toward an equilibrium near its final voltage with about a fifth of the
+time constant. MX's W/L (6.5) is under four times the input side's at code 0
+(7.6 against 1.90), which alone would put that equilibrium above the final
+voltage. Its 4 µm channel, though, carries more current for its W/L than the
+units' 44 µm stacks, 1.47 times at -40 °C, 1.29 times at 27 °C and 1.08 times
+at 125 °C (DC sweeps with the window held open, from the review of the aid,
+design review row X12), and that puts the equilibrium below the final voltage
+except at 125 °C and low codes, where it sits up to 7 mV above it. The window's length matters
+little once it is several times that, and nothing ends early at a corner where
+the boost's charge is small. What is left after the window is the difference
+of the two equilibria, which grows toward code 31 (the input side then has 136
+units instead of 167) and toward the cold corners, plus a kick of 3 mV to 10 mV
+down as the window closes (row X13).
+
+Two benches run the whole oscillator. benches/startup_ends.sp starts it at
+codes 0 and 31, whose trim gates settle to the lowest and highest voltages,
+and benches/startup.sp at the code nearest 10.0 MHz (from the DC sweep of IS
+and the measured ends, with f as IS^g between them). They were one deck
+first, which ran for over an hour on a loaded machine, so they are split and
+signoff runs them side by side. Each code is first measured from its own
+operating point, as the trim bench measures it. Each start then begins from
+the operating point with EN low, with the ring's nodes where a ring stopped by
+EN leaves them, and EN rises at 0.1 µs. The run at the code nearest 10.0 MHz
+drops EN again after its first segment, for 200 ns, and measures a second
+start. In this cell 200 ns is a full reset: MRD discharges the window's delay
+and MPD the trim gate within about 10 ns, so the row repeats a start from the
+disabled state (row X14). The rising crossings of OUT are interpolated, and
+the time step is at most a two-thousandth of the final period.
+
+The post script (benches/startup_post.tcl, in the mode of each bench) takes
+the final period as the mean of the periods in the last third of each segment
+(at least 20), and the settle time as the end of the last period more than 1 %
+from it. It fails a segment that lasts less than three times its settle time,
+one with fewer than 20 periods after the last period outside 1 %, one whose
+final frequency differs by more than 0.5 % from the code's steady frequency
+(finding 27), and one whose window did not close 0.3 µs to 2.0 µs after EN
+rose. A segment lasts 13 µs, and at codes 0 and 31 it is run again at 3.3
+times the settle time that a first run estimates where that is longer. Rows
+startup_aid_short and startup_aid_short_ends hold the trim gate where each
+window closes below its final voltage.
+
+Figures
+~~~~~~~
+
+The figures below are of the second version of the aid, with MX switched at
+its drain. Its signoff sim runs of the start-up deck at 3c1592f (then one deck
+for all four starts) were stopped by their 60-minute limit after the starts at
+codes 0 and 31, so the table holds those starts, with the settle times taken
+by the post script's rule from their logs. The crossings are runs of
+benches/crossings_startup.sh at ce02e4d, also of that version. The cell as
+drawn now switches MX at its gate (row X17), and its rows are judged by the CI
+run; it was not run on its own before that.
+
+===========  ======  ============  ===========  ============  ===========
+corner       code    settle µs     gate mV      window µs     run
+===========  ======  ============  ===========  ============  ===========
+tt           0       2.84          -17.5        0.815         signoff sim
+tt           31      3.29          -38.3        0.815         signoff sim
+slow_cold    0       3.42          -26.7        0.948         signoff sim
+slow_cold    31      3.91          -45.3        0.948         signoff sim
+fast_hot     0       2.50          -7.4         0.698         signoff sim
+fast_hot     31      3.08          -32.3        0.698         signoff sim
+===========  ======  ============  ===========  ============  ===========
+
+At the crossings (MOS, resistors, capacitors, temperature and supply) the
+starts at codes 0 and 31 gave:
+
+=======================  ===========  ==========  ===========  ==========
+crossing                 settle 0 µs  gate 0 mV   settle 31 µs gate 31 mV
+=======================  ===========  ==========  ===========  ==========
+ff, wcs, wcs, 125, 3.6   2.64         -3.4        3.39         -24.8
+ss, wcs, bcs, -40, 3.0   3.62         -43.6       4.00         -61.7
+ss, wcs, wcs, 125, 3.6   2.58         -0.4        3.38         -22.5
+ss, bcs, bcs, -40, 3.0   3.18         -55.0       3.60         -74.0
+ss, bcs, bcs, 125, 3.0   3.12         -15.5       3.72         -41.1
+ff, wcs, wcs, -40, 3.0   3.24         -27.2       3.72         -45.0
+ff, wcs, wcs, 125, 3.0   2.96         -3.8        3.74         -24.2
+sf, wcs, wcs, -40, 3.0   3.32         -26.3       3.81         -44.7
+fs, wcs, wcs, -40, 3.0   3.32         -27.0       3.81         -45.3
+fs, wcs, wcs, 125, 3.0   3.02         -2.7        3.80         -23.5
+fs, bcs, bcs, -40, 3.0   3.08         -46.8
+fs, bcs, bcs, 125, 3.0   3.05         -13.6       3.64         -38.4
+=======================  ===========  ==========  ===========  ==========
+
+Every start settled within 4.0 µs, against the 5 µs limit, and every window
+closed with the gate below its final voltage, by 0.4 mV at the least (ss, wcs,
+125 °C, 3.6 V, code 0, the point where the review found the equilibrium
+highest). The crossings with sf and bcs passives were not run, and fs, bcs,
+-40 °C lacks code 31, because the runs were stopped to make room for the CI
+run after row X17 was found. The restart at the code nearest 10.0 MHz was not
+run outside CI. Three of these crossings (ff, wcs, -40 °C; sf, wcs, -40 °C;
+fs, bcs, -40 °C) are the ones whose DC sweep stopped part way (row X17), so the
+trim bench could not have run there with that version; their starts do not
+use the sweep beyond code 0.
+
+Trials of the aid
+~~~~~~~~~~~~~~~~~
+
+Four schemes were tried on the whole oscillator before one was drawn, each in
+a bias cell of its own in decks that run 8 µs from EN rising at 50 ns
+(benches/study_startup_aid.sh, whose decks are those of these runs; the
+trials ran before the script was committed, on the schematics of 7e362c9).
+The settle times are the post script's rule without its three-times check,
+because an 8 µs run only proves settle times up to 2.65 µs. The pairings are
+finding 26's, where the boost's charge is largest (ff, wcs, 125 °C, 3.6 V,
+code 0) and least (ss, wcs resistors, bcs capacitors, -40 °C, 3.0 V, code 31).
+The gate figure is the trim gate where the window closes, against its final
+voltage.
+
+===========================================  ===================  ==========  ==========
+trial                                        point                settle µs   gate mV
+===========================================  ===================  ==========  ==========
+none, the cell as drawn                      tt, code 16          4.52
+none                                         slow_cold, code 16   5.40
+none                                         fast_hot, code 16    4.04
+fixed pulse, 8 × MCP, RD 1400 µm             tt, code 16          3.63        -206.7
+fixed pulse, 8 × MCP, RD 1900 µm             tt, code 16          3.10        -41.0
+fixed pulse, 8 × MCP, RD 2400 µm             tt, code 16          2.25        +50.9
+fixed pulse, 8 × MCP, RD 1400 µm             most charge          2.66        +3.3
+fixed pulse, 8 × MCP, RD 1650 µm             most charge          2.23        +60.2
+fixed pulse, 8 × MCP, RD 1400 µm             least charge         4.91        -460.1
+fixed pulse, 8 × MCP, RD 1900 µm             least charge         4.50        -255.6
+sensed, 8 × MCP until four units outrun      tt, code 16          3.59        +112.6
+a 0.5/28 µm copy of the fold
+sensed, the same                             most charge          3.68        +138.9
+sensed, the same                             least charge         4.16        +90.9
+sensed, 16 × MCP                             most charge          3.56        +196.9
+diode, 4 × the copies, MX 31.9/4 µm          tt, code 16          3.21        -47.1
+diode, the same                              most charge          2.92        -26.3
+diode, the same                              least charge         4.05        -77.4
+diode, MX 63.8/8 µm                          least charge         4.63        -98.0
+diode, MX 26/4 µm                            tt, code 16          3.02        -32.3
+diode, MX 26/4 µm                            tt, code 0           2.82        -22.3
+diode, MX 26/4 µm                            tt, code 31          3.28        -43.1
+diode, MX 26/4 µm                            most charge          2.32        -8.0
+diode, MX 26/4 µm                            least charge         4.00        -69.0
+===========================================  ===================  ==========  ==========
+
+Without an aid the cell missed the 5 µs limit at slow_cold. A fixed pulse
+delivers a charge that goes as its delay capacitor times the replicas' swing,
+while the gate needs its capacitance times its final voltage, and the two
+spread in opposite directions over the corners. The longest pulse that stops
+short at the most-charge pairing (RD 1400 µm, 3.3 mV over already) leaves the
+gate 460 mV short at the least-charge pairing, 4.91 µs, and a pulse long
+enough to help at tt overshoots by 60 mV to 100 mV where the charge is
+largest. Ending the boost when four trim-sized units outran a copy of the
+fold's current ended it 90 mV to 200 mV late, because that comparator node
+slews at tens of nanoamperes. The extra diode's gap is a matter of density, not
+of timing, so it varies far less. MX
+was shortened from 31.9 µm to 26 µm wide so that the gap at the most-charge
+pairing is 8 mV, the closest that keeps it below the final voltage there. A
+longer MX (8 µm) matched worse. The drawn cell is this last trial with the
+boost switched at the gates (row X10), which moves its figures by a few
+percent.
+
+Hand check
+~~~~~~~~~~
+
+The trim gate holds 2860 µm² of units and base plus MX's 104 µm². With the
+saturated gate capacitance, two thirds of Cox (4.65 fF/µm²), that is 9.19 pF,
+and at tt and code 16 the gate ends at 0.744 V, so it takes 6.84 pC. The
+copies deliver 1.97 µA there (the sizing study at 905f879), which gives 3.5 µs
+without an aid, against 4.52 µs from the first trial. The charge below
+threshold is less than the formula counts, and the frequency needs the last
+millivolt, so the figures agree as well as such a count can. The exploratory
+deck put the gate alone at 3.8 µs at ss and -40 °C with 1.458 µA, and the
+whole oscillator without an aid took 5.40 µs at slow_cold, about 1.4 times as
+long, with the references and the ring following the gate.
+
+With the aid the current is five times larger, so the gate covers the same
+charge in 0.69 µs, inside the window. The tail then has the time constant of
+the gate capacitance over the input side's transconductance, 9.19 pF over
+10.2 /V × 1.97 µA, which is 0.46 µs, and 1 % of frequency is about 0.85 mV of
+gate. From the gap of 17.5 mV that the bench printed at tt and code 0 (table
+above) the tail needs 0.46 µs × ln(17.5 / 0.85) = 1.39 µs after the window's
+0.815 µs, 2.21 µs in all, against 2.84 µs from the bench. A factor of 2 in the charge,
+the current or the time constant would show as a much larger difference.
+
+The 2 µs target of the architecture is not reached. After the window the gate
+still has 8 mV to 70 mV to go, and at about 0.5 µs for each factor of e that
+takes 1.2 µs to 2.2 µs beyond the window's 0.8 µs to 1.0 µs. Closing the gap
+to a few millivolts at every corner and code would need MX to follow the code
+(a bank switched with the input side's units) and to match the units' long
+channels, which costs more gate on the node that is being charged.
+
+Disabled state
+--------------
+
+With EN low every mirror gate sits at its off rail, no starving device
+conducts and MHOLD holds RING low. RING is the node that drives out_stage, and
+the output stage's first gate is a NAND with EN, so the four floating ring
+nodes (N1 to N4) drive nothing that can conduct. OUT is the output of a NOR
+with the inverted EN, and OUT_CORE follows it through the level shift.
+
+benches/disabled.sp checks both halves of that. A first run places a rising
+edge of OUT after the ring has run 0.6 µs at code 16, and a second run drops EN
+a quarter period after that edge, while OUT is high. The post script
+(benches/disabled_post.tcl) fails the run if OUT was not high when EN fell,
+gives the time until OUT and OUT_CORE last fall through mid-supply in periods,
+and fails it if either rises above a tenth of its supply two periods or more
+after the drop. Then EN is held low from the operating point at codes 0 and
+31, with the ring's nodes at the levels that RING low gives them and then with
+each of N1 to N4 at mid-supply in turn (finding 19). The current from VDD and
+VDDC together is averaged from 50 ns to 200 ns, while the floating nodes move
+by leakage alone, and the largest of the ten points is the figure. A point
+that is missing, repeated or not a number fails the run.
+
+The figures below are from signoff sim runs of the disabled bench at 3c1592f,
+one for each corner.
+
+====================  =====  ======  ===========  ===========  ===========
+row                   unit   limit   tt           slow_cold    fast_hot
+====================  =====  ======  ===========  ===========  ===========
+disabled_current      nA     ≤ 100   0.007589     9.647e-05    3.932
+disabled_outputs      1      ≤ 2     0.02337      0.02555      0.02554
+====================  =====  ======  ===========  ===========  ===========
+
+OUT falls within 1.2 ns of EN and OUT_CORE within 3.1 ns, under three
+hundredths of a period. The current with EN low is junction and subthreshold
+leakage of the kit's models, from 0.1 pA at slow_cold to 3.9 nA at fast_hot,
+and a floating node at mid-supply moves it by 6 % at most, because no gate
+that can conduct hangs on those nodes. The start-up aid
+draws about 0.1 nA of that at fast_hot, the leakage of MBP and MBN into IOUT
+(its window's capacitor is held at VSS by MRD and its boost devices' gates at
+VDD). These leakage figures were not compared with
+a hand calculation.
+
 Simulation cost
 ---------------
 
@@ -467,6 +746,5 @@ read IS from the PMOS reference's drain current
 its devices, so these must find the currents another way before they run on
 the layout (design review, row R4). The disabled figures were not compared
 with a hand calculation, because they are leakage currents of the kit's
-models. The output stage's duty cycle, the disabled state of the whole
-oscillator and its start-up have no bench yet. The frequency was not checked
+models. The output stage's duty cycle has no bench yet. The frequency was not checked
 against an FFT of the same record.

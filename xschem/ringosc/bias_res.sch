@@ -394,10 +394,22 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 860 270 0 0 {name=l113 lab=IOUT}
-C {devices/lab_pin.sym} 860 330 0 0 {name=l114 lab=XD}
-C {devices/lab_pin.sym} 820 300 0 0 {name=l115 lab=BON}
-C {devices/lab_pin.sym} 860 300 0 0 {name=l116 lab=VSS}
+C {devices/lab_pin.sym} 860 270 0 0 {name=l300 lab=XG}
+C {devices/lab_pin.sym} 860 330 0 0 {name=l301 lab=IOUT}
+C {devices/lab_pin.sym} 820 300 0 0 {name=l302 lab=BON}
+C {devices/lab_pin.sym} 860 300 0 0 {name=l303 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 300 0 0 {name=MXP
+l=0.5u
+w=1.0u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1000 270 0 0 {name=l304 lab=XG}
+C {devices/lab_pin.sym} 1000 330 0 0 {name=l305 lab=VSS}
+C {devices/lab_pin.sym} 960 300 0 0 {name=l306 lab=PB}
+C {devices/lab_pin.sym} 1000 300 0 0 {name=l307 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 500 0 0 {name=MX
 l=4.0u
 w=26.0u
@@ -406,14 +418,14 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 860 470 0 0 {name=l117 lab=XD}
-C {devices/lab_pin.sym} 860 530 0 0 {name=l118 lab=VSS}
-C {devices/lab_pin.sym} 820 500 0 0 {name=l119 lab=IOUT}
-C {devices/lab_pin.sym} 860 500 0 0 {name=l120 lab=VSS}
+C {devices/lab_pin.sym} 860 470 0 0 {name=l308 lab=IOUT}
+C {devices/lab_pin.sym} 860 530 0 0 {name=l309 lab=VSS}
+C {devices/lab_pin.sym} 820 500 0 0 {name=l310 lab=XG}
+C {devices/lab_pin.sym} 860 500 0 0 {name=l311 lab=VSS}
 T {Start-up aid: for about 0.9 us after EN rises, MBP and MBN add four times the
 copies of IP and IN to IOUT while MX, whose short channel carries about four
 times the trim input's current at the same gate voltage, shares it. The gate
 then runs about five times faster toward a voltage near its final one, so the
 window's length is not critical.
-The window switches the boost devices' gates, not their drains, so that no
-node is left floating.} -420 800 0 0 0.3 0.3 {}
+The window switches the boost devices' gates and MX's gate, never a series
+path, so that no node is left to leakage.} -420 800 0 0 0.3 0.3 {}
