@@ -735,6 +735,23 @@ rows, corners, temperatures and codes are the plan's, and the planted faults
 each run their row at every point. It is listed here and in the design review
 (rows 9 and 20).
 
+The start-up and disabled benches add to that. A transient of the whole
+oscillator costs about 29 s a microsecond on one idle thread (the timed
+trim_ends deck above, 75 s for a code of about 2.6 µs). The startup bench runs
+three steady points of about 3 µs and two segments of 13 µs, about 35 µs or
+1,000 s, and the startup_ends bench two steady points and two segments, about
+32 µs or 930 s, more where a first segment at code 31 is too short for its
+three-times rule (at slow_cold, where code 31 settles in about 3.9 µs). The
+disabled bench took 96 s to 133 s per corner on a loaded machine (the signoff
+sim runs at 3c1592f). Each sweep of IS is now 32 one-step transients, a few
+seconds. At the three corners that is about 6,000 s more, so the oscillator's
+runs come to about 26,500 s, or 3.7 hours on two cores, against the 60 minutes
+that CI must end in. These are estimates from the cost per microsecond, not a
+timing of the new benches on an idle thread, which was not made. The CI run's
+own durations are in its log. When the start-up benches were one deck, a
+signoff sim run of it on a machine running sixteen simulations did not finish
+in its 60 minutes, so the two decks now allow 120.
+
 What was not run
 ----------------
 
@@ -746,5 +763,10 @@ read IS from the PMOS reference's drain current
 its devices, so these must find the currents another way before they run on
 the layout (design review, row R4). The disabled figures were not compared
 with a hand calculation, because they are leakage currents of the kit's
-models. The output stage's duty cycle has no bench yet. The frequency was not checked
+models. The output stage's duty cycle has no bench yet. The start-up aid as drawn
+(MX switched at its gate) had no transient run before the CI run, and the
+start-up crossings are of its second version, without the crossings of sf
+against bcs passives and without the restart. No bench drops EN for only a
+few nanoseconds or ramps VDD with EN tied high (design review, rows X14 and
+X16). The frequency was not checked
 against an FFT of the same record.

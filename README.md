@@ -13,7 +13,7 @@ make test
 
 `bash .ci/run` installs what it uses, builds every layout and netlist from source (the oscillator's netlists with `make schematics`), runs the tests, checks that the sizing script still writes the committed parameter file, and runs `signoff` on each configuration. `make test` writes the oscillator's netlists and runs the tcltest suite (`tclsh tests/all.tcl`).
 
-The ring's sizes come from the sizing script (`make sizing`, described in *Sizing of the ring oscillator*), which writes potarc/sizing/params.spice and params.tcl from the specification, the kit's device facts and the committed tables of the sizing study. `make study` reruns the study (about an hour on eight cores, outside CI). `bash benches/crossings_trim.sh 4` runs the trim and current benches of the whole oscillator at the crossings of passives against transistors, four at a time, outside CI (*Ring oscillator*, section Crossings), and `bash benches/crossings_startup.sh 4` does the same for the start-up bench (section Start-up).
+The ring's sizes come from the sizing script (`make sizing`, described in *Sizing of the ring oscillator*), which writes potarc/sizing/params.spice and params.tcl from the specification, the kit's device facts and the committed tables of the sizing study. `make study` reruns the study (about an hour on eight cores, outside CI). `bash benches/crossings_trim.sh 4` runs the trim and current benches of the whole oscillator at the crossings of passives against transistors, four at a time, outside CI (*Ring oscillator*, section Crossings), and `bash benches/crossings_startup.sh 4` does the same for the start-up bench at codes 0 and 31 (section Start-up), where `bash benches/study_startup_aid.sh 4` also reruns the trials of the start-up aid.
 
 A test of a known product bug is listed in tests/misses.txt with its reason. It runs in every run and is printed as a miss, with what it returned against what was expected, without failing the suite. A listed test that starts to pass fails the suite until its line is dropped.
 
