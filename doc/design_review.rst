@@ -411,6 +411,11 @@ These cases were found while starved_ring, out_stage and the top cell were drawn
      - The trim rows at tt and -40 °C would have had no value in CI.
      - MX's drain now sits on IOUT, and the window switches its gate: MXS connects it to IOUT during the window and MXP holds it at VSS outside. That alone did not mend the sweep, which then stopped at ff, bcs, -40 °C at 3.3 V and 3.6 V, ss, wcs, -40 °C, 3.6 V and sf, bcs, -40 °C, 3.0 V, and neither did gmin, rshunt, KLU or more iterations. The sweep solves the ring at its metastable point, where five inverters sit at their trip points, and any change to the circuit moved the points where it failed. The trim, trim_ends, current and start-up benches therefore take IS at each code from the operating point of a one-step transient, which holds the ring's nodes as every measured point does, and that reached all 32 codes at the five points above and at tt, -40 °C, 3.3 V (probes of the netlist, outside the repository). The trim_dc bench sweeps bias_res and trim_mirror without the ring and keeps its DC sweep. No start-up transient of this version was run before the CI run, and the review found that a variant switching MX at its gate kicked the trim gate 23 mV down as the window closed, against 3 mV to 10 mV (row X13).
      - The CI run (every bench at the three corners), and test current_bench-2.8 (a reference that carries no current leaves the sweep short of 32 codes). The start-up crossings are to be run again on this version.
+   * - X18
+     - In the CI run at e94ea88 signoff failed row disabled_gates on the schematic, because a gate 1.0 µV from its rail at fast_hot (0.0010003 mV) read to it as a figure without its unit's prefix. The bias cell's disabled current at slow_cold (6.1e-05 nA) is of the same kind. Both values are right: the aid's devices moved the gate that sits nearest its rail.
+     - CI failed on a row whose figure is met.
+     - The bias_off bench lists both figures as printed in their units (as_printed), as the disabled bench does. signoff sim of bias_off at the three corners then met both rows. A whole CI run after the change was not made in this issue.
+     - Rows disabled_gates and disabled_bias_current.
    * - X12
      - The aid does not stop short everywhere. With the window held open, its equilibrium at code 0 and 125 °C lies 3.6 mV (ff) to 7.1 mV (ss) above the final gate voltage at every MOS corner, both supplies and both resistor corners, with IS 3 % to 6 % high, and in a transient from EN the gate is 2.7 mV above its final voltage when the window closes at ss, wcs, 125 °C, 3.6 V, code 0. MX's W/L alone would put the equilibrium above final at every code below 24. It sits below only because MX's 4 µm channel carries more current for its W/L than the units' 44 µm stacks (1.47 times at -40 °C, 1.08 times at 125 °C). Found by the review of the aid, with DC sweeps and transients of bias_res and trim_mirror and a PMOS diode in place of the ring.
      - Breaks the promise that the aid stops short of the final voltage (finding 26) at 125 °C and low codes. The start-up limit is not at risk, because an overshoot of a few millivolts recovers faster than a shortfall.

@@ -579,6 +579,25 @@ fs, bcs, -40 °C) are the ones whose DC sweep stopped part way (row X17), so the
 trim bench could not have run there with that version; their starts do not
 use the sweep beyond code 0.
 
+The cell as drawn, in the CI run at e94ea88 (a clean clone, on eight cores),
+gave these rows at the three corners:
+
+=======================  =====  ======  ======  ==========  ==========
+row                      unit   limit   tt      slow_cold   fast_hot
+=======================  =====  ======  ======  ==========  ==========
+startup                  µs     ≤ 5     3.047   3.867       2.649
+startup_restart          µs     ≤ 5     2.94    3.727       2.456
+startup_ends             µs     ≤ 5     3.298   3.811       3.037
+startup_aid_short        mV     ≥ 0     36.89   49.05       24.23
+startup_aid_short_ends   mV     ≥ 0     27.8    33.18       22.5
+=======================  =====  ======  ======  ==========  ==========
+
+The code nearest 10.0 MHz was 16 at tt, 29 at slow_cold and 4 at fast_hot, and
+every final frequency agreed with its steady point within 0.0023 %. With MX
+switched at its gate the window closes 22 mV to 52 mV short, more than the
+second version's 7 mV to 45 mV at the same corners and codes, while the starts
+at codes 0 and 31 stay within 0.1 µs of that version's.
+
 Trials of the aid
 ~~~~~~~~~~~~~~~~~
 
