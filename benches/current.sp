@@ -7,25 +7,14 @@ Ven en_level 0 1
 .include $ROOT/benches/ringosc_ring_low.inc
 
 .csparam vdd_bench = {vdd}
+.csparam vdd_corner = {vdd}
+.csparam scale = {sz_ref_scale}
 .csparam g = {sz_g_max}
 
 .control
 set num_threads=1
 
-* IS against code, from the PMOS reference's drain current, each code at the
-* operating point of a one-step transient, which holds the ring's nodes
-setplot const
-let is_a = vector(32) * 0
-let count = 0
-while count < 32
-  set code_s = "$&count"
-  alter vcode dc = $code_s
-  save @n.xosc.xring.xmrp.nsg13_hv_pmos[ids]
-  tran 1n 1n
-  let is_a[count] = abs(@n.xosc.xring.xmrp.nsg13_hv_pmos[ids][0])
-  destroy all
-  let count = count + 1
-end
+.include $ROOT/benches/is_codes.inc
 let f_est = 0
 let code = 16
 let next = 0
@@ -37,7 +26,7 @@ let tries = 0
 let runs = 0
 * a code whose reference carried no current is not counted, so that the post
 * script fails the sweep
-let count = count * (vecmin(is_a) gt 0)
+let count = count * (vecmin(is_ua) gt 0)
 echo "current supply $&vdd_bench codes $&count"
 
 set freq_node = out
@@ -57,7 +46,7 @@ destroy all
 let j = 0
 let best = 1e9
 while j < 32
-  let f_j = f_est * (is_a[j] / is_a[16]) ^ g
+  let f_j = f_est * (is_ua[j] / is_ua[16]) ^ g
   if abs(f_j - 10e6) < best
     let best = abs(f_j - 10e6)
     let code = j
@@ -65,9 +54,9 @@ while j < 32
   let j = j + 1
 end
 if code > 16
-  let f_est = f_est * (is_a[code] / is_a[16]) ^ g
+  let f_est = f_est * (is_ua[code] / is_ua[16]) ^ g
 else
-  let f_est = f_est * is_a[code] / is_a[16]
+  let f_est = f_est * is_ua[code] / is_ua[16]
 end
 
 * Walk from there until two adjacent codes bracket 10.0 MHz, or an end of
@@ -120,9 +109,9 @@ while runs < 8
   else
     * downwards f falls less than IS^g with g above 1, so IS alone estimates it
     if next > code
-      let f_est = freq_mhz * 1e6 * (is_a[next] / is_a[code]) ^ g
+      let f_est = freq_mhz * 1e6 * (is_ua[next] / is_ua[code]) ^ g
     else
-      let f_est = freq_mhz * 1e6 * is_a[next] / is_a[code]
+      let f_est = freq_mhz * 1e6 * is_ua[next] / is_ua[code]
     end
     let code = next
   end

@@ -72,7 +72,6 @@ while seg <= restart
 
   * the settle time that the post script will judge, estimated: the end of
   * the last period more than 1 % from the mean of the last third's
-  let n_per = n_rise - 2
   let per = rises_us[1,n_rise-2] - rises_us[0,n_rise-3]
   let per_at = rises_us[0,n_rise-3]
   let tail = per_at ge ((seg_b * 1e6) - seg_us / 3)
