@@ -22,30 +22,10 @@ sf:wcs:wcs:-40:3.0 sf:wcs:wcs:125:3.0 sf:bcs:bcs:-40:3.0 sf:bcs:bcs:125:3.0
 fs:wcs:wcs:-40:3.0 fs:wcs:wcs:125:3.0 fs:bcs:bcs:-40:3.0 fs:bcs:bcs:125:3.0"
 # points given on the command line replace the list
 if [ $# -gt 0 ]; then points="$*"; fi
-models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
 for point in $points; do
     IFS=: read -r mos res cap temp vdd <<< "$point"
     run=$out/${mos}_r${res}_c${cap}_${temp}_$vdd
-    mkdir -p $run
-    # the kit has diode corners for ss and ff only
-    dio=tt
-    case $mos in ss|ff) dio=$mos ;; esac
-    {
-        echo "* startup at $mos, $res resistors, $cap capacitors, $temp C, $vdd V"
-        echo ".lib $models/cornerMOSlv.lib mos_$mos"
-        echo ".lib $models/cornerMOShv.lib mos_$mos"
-        echo ".lib $models/cornerRES.lib res_$res"
-        echo ".lib $models/cornerCAP.lib cap_$cap"
-        echo ".lib $models/cornerHBT.lib hbt_typ"
-        echo ".lib $models/cornerDIO.lib dio_$dio"
-        echo ".temp $temp"
-        echo ".param vdd=$vdd"
-        echo ".include $PWD/potarc/sizing/params.spice"
-        echo ".include $PWD/build/xschem/ringosc.spice"
-        sed -e '1d' benches/startup_ends.sp
-    } > $run/run.sp
-    cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" $run/
-    echo "set num_threads=1" >> $run/.spiceinit
+    bash benches/deck.sh startup_ends $mos $res $cap $temp $vdd $run
     echo $run
 done > $out/runs.list
 

@@ -16,30 +16,12 @@ points="trim:ss:bcs:-40:3.0 trim:ss:bcs:125:3.0 trim:ff:wcs:-40:3.0 trim:ff:wcs:
 trim:sf:wcs:-40:3.0 trim:sf:wcs:125:3.0 trim:sf:bcs:-40:3.0 trim:sf:bcs:125:3.0
 trim:fs:wcs:-40:3.0 trim:fs:wcs:125:3.0 trim:fs:bcs:-40:3.0 trim:fs:bcs:125:3.0
 current:ff:wcs:125:3.3"
-models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
 for point in $points; do
     IFS=: read -r bench mos pass temp vdd <<< "$point"
     run=$out/${bench}_${mos}_${pass}_${temp}_$vdd
-    mkdir -p $run
-    # the kit has diode corners for ss and ff only
-    dio=tt
-    case $mos in ss|ff) dio=$mos ;; esac
-    {
-        echo "* $bench at $mos, $pass passives, $temp C, $vdd V"
-        echo ".lib $models/cornerMOSlv.lib mos_$mos"
-        echo ".lib $models/cornerMOShv.lib mos_$mos"
-        echo ".lib $models/cornerRES.lib res_$pass"
-        echo ".lib $models/cornerCAP.lib cap_$pass"
-        echo ".lib $models/cornerHBT.lib hbt_typ"
-        echo ".lib $models/cornerDIO.lib dio_$dio"
-        echo ".temp $temp"
-        echo ".param vdd=$vdd"
-        echo ".include $PWD/potarc/sizing/params.spice"
-        echo ".include $PWD/build/xschem/ringosc.spice"
-        sed -e '1d' benches/$bench.sp
-    } > $run/run.sp
-    cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" $run/
-    echo "set num_threads=1" >> $run/.spiceinit
+    bash benches/deck.sh $bench $mos $pass $pass $temp $vdd $run
+    # the step pairs at every crossing, not only at 3.0 V and -40 C
+    sed -i 's/^let own = .*/let own = 1/' $run/run.sp
     echo $run
 done > $out/runs.list
 

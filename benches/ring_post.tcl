@@ -1,13 +1,16 @@
 #!/usr/bin/env tclsh
 # Figures of the trim, trim_ends and current benches from the points their decks print
-#   tclsh benches/ring_post.tcl trim|ends|current ?LOG?
+#   tclsh benches/ring_post.tcl trim|ends|current|convergence ?LOG?
 # LOG defaults to $SIGNOFF_DIR/run.log; the corner's supply is SIGNOFF_VDD
+# and its temperature SIGNOFF_TEMP
 
 namespace eval ring_post {
     # two successive 10-period windows must agree this closely
     variable window_limit 5e-4
     variable target_mhz 10.0
     variable point_keys {f_mhz fa_mhz fb_mhz step_ps period_ps}
+    # the coarsest step a frequency may be read at, as a fraction of its period
+    variable step_div_least 250
 }
 
 proc ring_post::number {text what} {
@@ -52,8 +55,9 @@ proc ring_post::points {lines extra} {
     return $points
 }
 
-# A point must be settled and measured at a fine enough step
-proc ring_post::check {name point} {
+# A point must be settled and measured at a fine enough step, the deck's
+# step_div of its period
+proc ring_post::check {name point div} {
     variable window_limit
     lassign $name code supply
     set where "code $code at $supply V"
@@ -65,13 +69,14 @@ proc ring_post::check {name point} {
     if {$agree > $window_limit} {
         error "$where: the two 10-period windows differ by [format %.3f [expr {100 * $agree}]] %, more than [expr {100 * $window_limit}] %, so the oscillator had not settled"
     }
-    if {[dict get $point step_ps] > [dict get $point period_ps] / 2000.0 * (1 + 1e-6)} {
-        error "$where: time step [dict get $point step_ps] ps is longer than a two-thousandth of the [dict get $point period_ps] ps period"
+    if {[dict get $point step_ps] > [dict get $point period_ps] / double($div) * (1 + 1e-6)} {
+        error "$where: time step [dict get $point step_ps] ps is longer than 1/$div of the [dict get $point period_ps] ps period"
     }
     return $agree
 }
 
-proc ring_post::supply {lines} {
+# The supply line, with the number of codes that the sweep of IS holds
+proc ring_post::supply {lines codes} {
     set found {}
     foreach words $lines {
         if {[lindex $words 0] eq "supply"} {lappend found $words}
@@ -79,22 +84,42 @@ proc ring_post::supply {lines} {
     if {[llength $found] != 1} {error "the log holds [llength $found] supply lines, not one"}
     lassign [lindex $found 0] - vdd - count
     set vdd [number $vdd "supply"]
-    if {$count ne "32"} {error "the DC sweep holds $count codes, not 32"}
+    if {$count ne $codes} {error "the sweep of IS holds $count codes, not $codes"}
     if {[info exists ::env(SIGNOFF_VDD)] && abs([number $::env(SIGNOFF_VDD) SIGNOFF_VDD] - $vdd) > 1e-6} {
         error "the deck ran at $vdd V, the corner is at $::env(SIGNOFF_VDD) V"
     }
     return $vdd
 }
 
-# IS over the 32 codes, and the lower codes of the two largest steps
-proc ring_post::sweep {lines} {
+# The one value a keyed line gives, which must be there once
+proc ring_post::value {lines key} {
+    set found {}
+    foreach words $lines {
+        if {[lindex $words 0] eq $key} {lappend found [lrange $words 1 end]}
+    }
+    if {[llength $found] != 1} {error "the log holds [llength $found] $key lines, not one"}
+    return [lindex $found 0]
+}
+
+# The deck's step as a fraction of the period, no coarser than the rule
+proc ring_post::step_div {lines {least ""} {key step_div}} {
+    variable step_div_least
+    if {$least eq ""} {set least $step_div_least}
+    set div [value $lines $key]
+    if {![string is integer -strict $div]} {error "$key '$div' is not a whole number"}
+    if {$div < $least} {error "the deck reads at 1/$div of the period, coarser than 1/$least"}
+    return $div
+}
+
+# IS at the swept codes, in code order: all 32, or the ends alone
+proc ring_post::sweep {lines {codes 32}} {
     set found {}
     foreach words $lines {
         if {[lindex $words 0] eq "is_ua"} {lappend found [lrange $words 1 end]}
     }
     if {[llength $found] != 1} {error "the log holds [llength $found] current sweeps, not one"}
     set is [lindex $found 0]
-    if {[llength $is] != 32} {error "the current sweep holds [llength $is] codes, not 32"}
+    if {[llength $is] != $codes} {error "the current sweep holds [llength $is] codes, not $codes"}
     foreach value $is {
         if {[number $value "current sweep"] <= 0} {error "the current sweep holds $value uA"}
     }
@@ -130,50 +155,77 @@ proc ring_post::pairs_agree {is printed} {
     return 1
 }
 
+# The run's temperature and whether it is the corner's own, where the deck
+# reads the step pairs; the temperature must be the one signoff set
+proc ring_post::own {lines} {
+    set words [value $lines temp]
+    lassign $words temp key own
+    if {[llength $words] != 3 || $key ne "own"} {error "temp line 'temp [join $words]' is not 'temp T own 0|1'"}
+    number $temp "temperature"
+    if {$own ni {0 1}} {error "own '$own' is neither 0 nor 1"}
+    if {[info exists ::env(SIGNOFF_TEMP)] && abs([number $::env(SIGNOFF_TEMP) SIGNOFF_TEMP] - $temp) > 1e-6} {
+        error "the deck ran at $temp C, signoff set $::env(SIGNOFF_TEMP) C"
+    }
+    return $own
+}
+
+# Codes 0 and 31, and at the corner's own temperature the pairs of the two
+# largest current steps of the full sweep
 proc ring_post::trim {text} {
     set lines [lines $text trim]
-    set vdd [supply $lines]
-    set is [sweep $lines]
+    set own [own $lines]
+    set codes [expr {$own ? 32 : 2}]
+    set vdd [supply $lines $codes]
+    set div [step_div $lines]
+    set is [sweep $lines $codes]
     set printed {}
     foreach words $lines {
         if {[lindex $words 0] eq "pair"} {lappend printed [lindex $words 1]}
     }
-    if {![pairs_agree $is $printed]} {
-        error "the deck chose the pairs at codes [join $printed {, }], the current sweep gives [join [largest_steps $is] {, }]"
+    set pairs {}
+    if {$own} {
+        if {![pairs_agree $is $printed]} {
+            error "the deck chose the pairs at codes [join $printed {, }], the current sweep gives [join [largest_steps $is] {, }]"
+        }
+        set pairs [lsort -integer $printed]
+    } elseif {[llength $printed]} {
+        error "the deck chose pairs away from the corner's own temperature"
     }
-    set pairs [lsort -integer $printed]
     set points [points $lines {}]
 
     # every expected point once, and nothing else
     set corner [format %.2f $vdd]
     set expected [lsort -unique -integer [list 0 31 {*}$pairs {*}[lmap c $pairs {expr {$c + 1}}]]]
-    set f [measured $points [lmap code $expected {list $code $corner}]]
+    set f [measured $points [lmap code $expected {list $code $corner}] $div]
     set at_corner [lmap code $expected {dict get $f $code}]
-    set steps [lmap c $pairs {expr {100.0 * (double([dict get $f [expr {$c + 1}]]) / [dict get $f $c] - 1)}}]
     set out {}
     lappend out "fmin_mhz = [format %.6g [tcl::mathfunc::min {*}$at_corner]]"
     lappend out "fmax_mhz = [format %.6g [tcl::mathfunc::max {*}$at_corner]]"
-    lappend out "step_max_pct = [format %.6g [tcl::mathfunc::max {*}$steps]]"
-    lappend out "window_max_pct = [format %.4f [expr {100 * [window $points]}]]"
+    if {$own} {
+        set steps [lmap c $pairs {expr {100.0 * (double([dict get $f [expr {$c + 1}]]) / [dict get $f $c] - 1)}}]
+        lappend out "step_max_pct = [format %.6g [tcl::mathfunc::max {*}$steps]]"
+    }
+    lappend out "window_max_pct = [format %.4f [expr {100 * [window $points $div]}]]"
     return [join $out \n]
 }
 
 # Codes 0 and 31 at the bench's own supply, which is an end of the range
 proc ring_post::ends {text} {
     set lines [lines $text ends]
-    set vdd [supply $lines]
-    sweep $lines
+    set vdd [supply $lines 2]
+    set div [step_div $lines]
+    sweep $lines 2
     set points [points $lines {}]
-    set f [measured $points [lmap code {0 31} {list $code [format %.2f $vdd]}]]
+    set f [measured $points [lmap code {0 31} {list $code [format %.2f $vdd]}] $div]
     set out {}
     lappend out "fmin_mhz = [format %.6g [dict get $f 0]]"
     lappend out "fmax_mhz = [format %.6g [dict get $f 31]]"
-    lappend out "window_max_pct = [format %.4f [expr {100 * [window $points]}]]"
+    lappend out "window_max_pct = [format %.4f [expr {100 * [window $points $div]}]]"
     return [join $out \n]
 }
 
 # The frequencies of exactly the expected points, by code, each checked
-proc ring_post::measured {points names} {
+proc ring_post::measured {points names div} {
     foreach name $names {
         if {![dict exists $points $name]} {error "no point at code [lindex $name 0], [lindex $name 1] V"}
     }
@@ -182,17 +234,17 @@ proc ring_post::measured {points names} {
     }
     set f {}
     dict for {name point} $points {
-        check $name $point
+        check $name $point $div
         dict set f [lindex $name 0] [dict get $point f_mhz]
     }
     return $f
 }
 
 # the widest disagreement of the two windows over the points
-proc ring_post::window {points} {
+proc ring_post::window {points div} {
     set widest 0.0
     dict for {name point} $points {
-        set widest [expr {max($widest, [check $name $point])}]
+        set widest [expr {max($widest, [check $name $point $div])}]
     }
     return $widest
 }
@@ -203,13 +255,15 @@ proc ring_post::window {points} {
 proc ring_post::current {text} {
     variable target_mhz
     set lines [lines $text current]
-    set vdd [supply $lines]
+    set vdd [supply $lines 32]
+    set div [step_div $lines]
+    sweep $lines
     set points [points $lines idd_ua]
     if {![dict size $points]} {error "the log holds no measured point"}
     set f {}
     dict for {name point} $points {
         if {[lindex $name 1] ne [format %.2f $vdd]} {error "a point at [lindex $name 1] V, the bench runs at $vdd V"}
-        check $name $point
+        check $name $point $div
         dict set f [lindex $name 0] [dict get $point f_mhz]
     }
     set pick ""
@@ -237,10 +291,28 @@ proc ring_post::current {text} {
         "f_cal_mhz = [format %.6g [dict get $point f_mhz]]"] \n]
 }
 
+# Code 0 read at the benches' step against the same code at a finer step,
+# in %; the fine read must be at least four times finer
+proc ring_post::convergence {text} {
+    set lines [lines $text conv]
+    set fine_lines [lines $text conv_fine]
+    set vdd [supply $lines 1]
+    sweep $lines 1
+    set div [step_div $lines]
+    set fine_div [step_div $fine_lines [expr {4 * $div}]]
+    set name [list 0 [format %.2f $vdd]]
+    set f [dict get [measured [points $lines {}] [list $name] $div] 0]
+    set fine [dict get [measured [points $fine_lines {}] [list $name] $fine_div] 0]
+    return [join [list \
+        "f_step_mhz = [format %.6g $f]" \
+        "f_fine_mhz = [format %.6g $fine]" \
+        "step_conv_pct = [format %.4g [expr {100.0 * (double($f) / $fine - 1)}]]"] \n]
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     lassign $argv bench log
-    if {$bench ni {trim ends current}} {
-        puts stderr "ring_post: the bench must be trim, ends or current"
+    if {$bench ni {trim ends current convergence}} {
+        puts stderr "ring_post: the bench must be trim, ends, current or convergence"
         exit 2
     }
     if {$log eq ""} {

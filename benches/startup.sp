@@ -8,14 +8,14 @@ set label = startup
 
 * EN high: IS over the codes, then codes 0 and 31 each from its own
 * operating point, as the trim bench measures them
+setplot const
+let is_want = vector(32) * 0 + 1
 .include $ROOT/benches/trim_sweep.inc
 let want[0] = 1
-.include $ROOT/benches/trim_points.inc
-let f_code0 = f_est
-let want = 0 * want
 let want[31] = 1
 .include $ROOT/benches/trim_points.inc
-let f_code31 = f_est
+let f_code0 = f_mhz_at[0] * 1e6
+let f_code31 = f_mhz_at[31] * 1e6
 
 * The code nearest 10.0 MHz, with f as IS^g between the measured ends; the
 * lower code on a tie. It is measured the same way unless it is an end.
@@ -32,26 +32,21 @@ while j < 32
   let j = j + 1
 end
 echo "startup pick $&pick"
-let f_pick = f_code0 * (is_ua[pick] / is_ua[0]) ^ g_ends
 if pick > 0
   if pick < 31
     let want = 0 * want
     let want[pick] = 1
-    let f_est = f_code0
     .include $ROOT/benches/trim_points.inc
-    let f_pick = f_est
   end
 end
 
+echo "startup step_div_start $&step_div_start"
+
 * The start at the code nearest 10.0 MHz from the disabled state, and again
-* after 200 ns of EN low. A segment lasts 13 us, which holds settle times up
-* to 4.3 us to the three-times rule of the post script.
-let seg_us = 13
+* after 200 ns of EN low
 let en_us = 0.1
-let est_us = 0
-let runs = 1
 let start_code = pick
-let start_f = f_pick
+let start_f = f_mhz_at[pick] * 1e6
 let restart = 1
 .include $ROOT/benches/startup_run.inc
 .endc

@@ -26,6 +26,8 @@ namespace eval startup_post {
     # the aid's window closes this long after EN rises, in us
     variable window_band {0.3 2.0}
     variable start_keys {code supply after en_us end_us step_ps pulse_us gate_mv rises}
+    # the coarsest step a start may be read at, as a fraction of the final period
+    variable start_div_least 250
 }
 
 # The settle time of one segment, in us from EN rising, with the final period
@@ -123,7 +125,7 @@ proc startup_post::starts {lines vdd} {
 
 # One start judged: settled, measured at a fine enough step, and at the
 # frequency that the code has from its own operating point
-proc startup_post::judge {start point} {
+proc startup_post::judge {start point div} {
     variable agree_limit
     variable window_band
     set where "code [dict get $start code] after [dict get $start after]"
@@ -136,8 +138,8 @@ proc startup_post::judge {start point} {
         error "$where: $result"
     }
     set final_ps [expr {1e6 * [dict get $result final_us]}]
-    if {[dict get $start step_ps] > $final_ps / 2000.0 * (1 + 1e-6)} {
-        error "$where: time step [dict get $start step_ps] ps is longer than a two-thousandth of the [format %.1f $final_ps] ps period"
+    if {[dict get $start step_ps] > $final_ps / double($div) * (1 + 1e-6)} {
+        error "$where: time step [dict get $start step_ps] ps is longer than 1/$div of the [format %.1f $final_ps] ps period"
     }
     set f_final [expr {1.0 / [dict get $result final_us]}]
     set f_steady [dict get $point f_mhz]
@@ -154,8 +156,12 @@ proc startup_post::judge {start point} {
 # codes 0 and 31 from the disabled state (bench startup_ends). Every start
 # and steady point the mode expects must be there, and nothing else.
 proc startup_post::figures {mode text} {
+    variable start_div_least
     set lines [ring_post::lines $text startup]
-    set vdd [ring_post::supply $lines]
+    if {$mode ni {pick ends}} {error "the mode must be pick or ends, not '$mode'"}
+    set vdd [ring_post::supply $lines [expr {$mode eq "ends" ? 2 : 32}]]
+    set div [ring_post::step_div $lines]
+    set start_div [ring_post::step_div $lines $start_div_least step_div_start]
     set picks {}
     foreach words $lines {
         if {[lindex $words 0] eq "pick"} {lappend picks [lindex $words 1]}
@@ -186,13 +192,13 @@ proc startup_post::figures {mode text} {
         if {$name ni $expected} {error "a start at code [lindex $name 0] after [lindex $name 1] that the bench does not expect"}
     }
     set points [ring_post::points $lines {}]
-    ring_post::measured $points [lmap code $codes {list $code [format %.2f $vdd]}]
+    ring_post::measured $points [lmap code $codes {list $code [format %.2f $vdd]}] $div
 
     set settle [dict create]
     set agree 0.0
     foreach name $expected {
         set code [lindex $name 0]
-        set result [judge [dict get $starts $name] [dict get $points [list $code [format %.2f $vdd]]]]
+        set result [judge [dict get $starts $name] [dict get $points [list $code [format %.2f $vdd]]] $start_div]
         dict set settle $name [dict get $result settle_us]
         if {abs([dict get $result agree]) > abs($agree)} {set agree [dict get $result agree]}
     }

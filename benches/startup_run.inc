@@ -1,9 +1,12 @@
 * One start of the startup bench: included in its .control block. Needs
-* start_code, start_f (Hz, the code's steady frequency), seg_us, en_us and
-* restart (1 for a second segment after 200 ns of EN low) in the constants
-* plot, and the csparam vdd_corner. Prints a start line for each segment
-* unless est_us, the largest settle time that it estimates, asks for a
-* longer segment on a first run (runs = 0).
+* start_code, start_f (Hz, the code's steady frequency), en_us and restart
+* (1 for a second segment after 200 ns of EN low) in the constants plot, and
+* the csparam vdd_corner. Prints a start line for each segment.
+
+* Every segment lasts 15 us, three times the 5 us limit, so that any start
+* the row passes also passes the post script's three-times rule
+setplot const
+let seg_us = 15
 set code_v = "$&start_code"
 alter vcode dc = $code_v
 set start_v = "$&en_us"
@@ -14,7 +17,7 @@ if restart = 1
 end
 set drop_v = "$&drop_us"
 alter vdrop dc = $drop_v
-let tstep = 1 / (2000 * 1.01 * start_f)
+let tstep = 1 / (step_div_start * 1.01 * start_f)
 let tstop = (en_us + seg_us + restart * (0.2 + seg_us)) * 1e-6
 set tstep_s = "$&tstep"
 set tstop_s = "$&tstop"
@@ -25,7 +28,6 @@ delete all
 save v(out) v(xosc.isum) v(xosc.xbias.pb)
 tran $tstep_s $tstop_s 0 $tstep_s
 
-let est_us = 0
 let seg = 0
 while seg <= restart
   * the segment from EN rising to EN falling or the end of the run
@@ -70,26 +72,14 @@ while seg <= restart
   let gate_mv = (gate_pulse - gate_end) * 1e3
   let pulse_us = (pulse_t - seg_a) * 1e6
 
-  * the settle time that the post script will judge, estimated: the end of
-  * the last period more than 1 % from the mean of the last third's
-  let per = rises_us[1,n_rise-2] - rises_us[0,n_rise-3]
-  let per_at = rises_us[0,n_rise-3]
-  let tail = per_at ge ((seg_b * 1e6) - seg_us / 3)
-  let final_us = mean(per * tail) / mean(tail)
-  let outside = abs(per / final_us - 1) gt 0.01
-  let est_seg = vecmax((per_at + per) * outside) - seg_a * 1e6
-  let est_us = max(est_us, est_seg)
-
   if seg = 1
     set after = restart
   else
     set after = disabled
   end
-  if runs > 0 or 3.3 * est_us <= seg_us
-    let seg_a_us = seg_a * 1e6
-    let seg_b_us = seg_b * 1e6
-    echo "startup start code $&start_code supply $&vdd_corner after $after en_us $&seg_a_us end_us $&seg_b_us step_ps $&step_ps pulse_us $&pulse_us gate_mv $&gate_mv rises $&rises_us"
-  end
+  let seg_a_us = seg_a * 1e6
+  let seg_b_us = seg_b * 1e6
+  echo "startup start code $&start_code supply $&vdd_corner after $after en_us $&seg_a_us end_us $&seg_b_us step_ps $&step_ps pulse_us $&pulse_us gate_mv $&gate_mv rises $&rises_us"
   let seg = seg + 1
 end
 destroy all

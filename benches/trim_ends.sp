@@ -15,6 +15,9 @@ Ven en_level 0 1
 .control
 set num_threads=1
 set label = ends
+setplot const
+let is_want = vector(32) * 0
+let is_want[31] = 1
 .include $ROOT/benches/trim_sweep.inc
 let want[0] = 1
 let want[31] = 1

@@ -133,12 +133,12 @@ test freq_meas-2.1 "the windows of the stepped source read the hand values 0.3 a
 } -result {ok ok ok ok}
 
 test freq_meas-2.2 "0.3 us after the step the point is refused as not settled" -body {
-    ring_post::check {0 3.30} [stepped_point 1.3e-6]
+    ring_post::check {0 3.30} [stepped_point 1.3e-6] 250
 } -returnCodes error -match glob -result "code 0 at 3.30 V: the two 10-period windows differ by *, so the oscillator had not settled"
 
 test freq_meas-2.3 "6 us after the step the point is taken and reads 10 MHz within 0.05 %" -body {
     set point [stepped_point 7e-6]
-    set agree [ring_post::check {0 3.30} $point]
+    set agree [ring_post::check {0 3.30} $point 250]
     list [expr {$agree <= 5e-4}] [expr {abs([error_pct [dict get $point f_mhz] 10.0]) <= 0.05}]
 } -result {1 1}
 

@@ -1,4 +1,4 @@
-# The trim, trim_ends and current benches and their post-processing on a stub oscillator of known frequency
+# The trim, trim_ends, current and convergence benches and their post-processing on a stub oscillator of known frequency
 
 source [file join [file dirname [info script]] helpers.tcl]
 
@@ -22,9 +22,10 @@ set settings {
 }
 
 # Run a bench on a stub under the header that signoff writes and the
-# post script on its log. Returns a dict of the log, the post script's
-# output and its exit status.
-proc run_bench {bench {changes {}} {vdd 3.3} {stub ""}} {
+# post script on its log, with the corner's supply and temperature in its
+# environment as signoff sets them. Returns a dict of the log, the post
+# script's output and its exit status.
+proc run_bench {bench {changes {}} {vdd 3.3} {temp 27} {stub ""}} {
     if {$stub eq ""} {set stub [file join $::cases ringosc.spice]}
     if {[auto_execok ngspice] eq ""} {error "ngspice is not on the PATH"}
     if {![info exists ::env(PDK_ROOT)]} {error "PDK_ROOT is not set"}
@@ -33,12 +34,12 @@ proc run_bench {bench {changes {}} {vdd 3.3} {stub ""}} {
     if {![file exists $spiceinit]} {error "the kit's .spiceinit is missing: $spiceinit"}
     set models [file join $ngspice models]
 
-    set deck [list "* $bench on the stub oscillator at tt, 27 C, $vdd V" \
+    set deck [list "* $bench on the stub oscillator at tt, $temp C, $vdd V" \
         ".lib [file join $models cornerMOSlv.lib] mos_tt" \
         ".lib [file join $models cornerMOShv.lib] mos_tt" \
         ".lib [file join $models cornerRES.lib] res_typ" \
         ".lib [file join $models cornerCAP.lib] cap_typ" \
-        ".temp 27" ".param vdd=$vdd" \
+        ".temp $temp" ".param vdd=$vdd" \
         ".include [file join $::top potarc sizing params.spice]"]
     dict for {name value} [dict merge $::settings $changes] {
         lappend deck ".param $name=$value"
@@ -67,7 +68,7 @@ proc run_bench {bench {changes {}} {vdd 3.3} {stub ""}} {
         string map $paths $line
     }]
 
-    set mode [dict get {trim trim trim_ends ends current current} $bench]
+    set mode [dict get {trim trim trim_ends ends current current convergence convergence} $bench]
     set here [pwd]
     try {
         set channel [open [file join $dir run.sp] w]
@@ -85,7 +86,7 @@ proc run_bench {bench {changes {}} {vdd 3.3} {stub ""}} {
         puts $channel $log
         close $channel
         set failed [catch {
-            exec env -u SIGNOFF_VDD tclsh [file join $::benches ring_post.tcl] $mode run.log 2>@1
+            exec env SIGNOFF_VDD=$vdd SIGNOFF_TEMP=$temp tclsh [file join $::benches ring_post.tcl] $mode run.log 2>@1
         } output]
     } finally {
         cd $here
@@ -94,12 +95,11 @@ proc run_bench {bench {changes {}} {vdd 3.3} {stub ""}} {
     dict create log "$log\nngspice status $status" post $output failed $failed
 }
 
-# The trim runs take tens of seconds each, so every run is made once and
-# shared by the tests that read it
-proc trim_run {{changes {}} {vdd 3.3} {bench trim}} {
-    set key [list $bench $changes $vdd]
+# Several tests read the same run, so every run is made once and shared
+proc trim_run {{changes {}} {vdd 3.3} {temp 27} {bench trim}} {
+    set key [list $bench $changes $vdd $temp]
     if {![info exists ::trim_runs($key)]} {
-        set ::trim_runs($key) [run_bench $bench $changes $vdd]
+        set ::trim_runs($key) [run_bench $bench $changes $vdd $temp]
     }
     return $::trim_runs($key)
 }
@@ -171,7 +171,7 @@ proc figure_names {outcome} {
     lmap {-> name} [regexp -all -line -inline {^(\w+) = } [dict get $outcome post]] {set name}
 }
 
-# IS in uA of the 32 codes as a deck printed it
+# IS in uA of the swept codes as a deck printed it
 proc printed_is {outcome {bench trim}} {
     if {![regexp -line "^\"?$bench is_ua (\[^\"\]*)\"?\$" [dict get $outcome log] -> values]} {
         error "the $bench deck printed no current sweep"
@@ -179,13 +179,25 @@ proc printed_is {outcome {bench trim}} {
     return $values
 }
 
-# IS in uA of the stub at every code, by hand
-proc hand_is {} {
-    set hand {}
-    for {set code 0} {$code < 32} {incr code} {
-        lappend hand [expr {[dict get $::settings stub_i0] * [hand_ratio $code] * [dict get $::sizes sz_ref_scale] * 1e6}]
+# IS in uA of the stub at the given codes, every code unless given, by hand
+proc hand_is {{codes {}}} {
+    if {![llength $codes]} {for {set code 0} {$code < 32} {incr code} {lappend codes $code}}
+    lmap code $codes {
+        expr {[dict get $::settings stub_i0] * [hand_ratio $code] * [dict get $::sizes sz_ref_scale] * 1e6}
     }
-    return $hand
+}
+
+# the codes a deck read, in the order of its points
+proc read_order {outcome bench} {
+    lmap {-> code} [regexp -all -line -inline "^\"?$bench point code (\\d+) " [dict get $outcome log]] {set code}
+}
+
+# the step_ps of a code's point as the deck printed it
+proc printed_step {outcome bench code} {
+    if {![regexp -line "^\"?$bench point code $code supply .* step_ps (\\S+) " [dict get $outcome log] -> step]} {
+        error "the $bench deck printed no point at code $code"
+    }
+    return $step
 }
 
 # The lower codes of the two largest steps of the printed sweep. Equal
@@ -260,15 +272,16 @@ test trim_bench-1.4 "the post script prints the range, the step and the window a
     list [dict get $outcome failed] [figure_names $outcome]
 } -result {0 {fmin_mhz fmax_mhz step_max_pct window_max_pct}}
 
+# The 3.0 V corners are at -40 C, their own temperature
 test trim_bench-1.5 "at a 3.0 V corner exactly its own codes at 3.0 V, and nothing at 3.6 V" -body {
-    set outcome [trim_run {} 3.0]
+    set outcome [trim_run {} 3.0 -40]
     set expected [trim_points [largest_pairs $outcome] 3.00]
     set points [measured $outcome trim]
     expr {$points eq $expected ? "ok" : "measured {$points}, expected {$expected}"}
 } -result ok
 
 test trim_bench-1.6 "at a 3.0 V corner the range and the step are the hand values at 3.0 V" -body {
-    set outcome [trim_run {} 3.0]
+    set outcome [trim_run {} 3.0 -40]
     set pairs [largest_pairs $outcome]
     list [figure_names $outcome] \
         [within [concat [figures $outcome fmin_mhz] [figures $outcome fmax_mhz] [figures $outcome step_max_pct]] \
@@ -310,35 +323,54 @@ test trim_bench-1.10 "an output that never toggles gives no figure and fails" -b
 test trim_bench-1.11 "a stub without the reference PMOS gives no figure and fails" -setup {
     set stub [stub_without_reference]
 } -body {
-    set outcome [run_bench trim {} 3.3 $stub]
+    set outcome [run_bench trim {} 3.3 27 $stub]
     list [dict get $outcome failed] [regexp -all -line {^\w+ = \S} [dict get $outcome post]]
 } -cleanup {
     file delete $stub
 } -result {1 0}
 
+# The deck reads the step pairs where the corner's supply meets its own
+# temperature: 3.0 V with -40 C, 3.3 V with 27 C and 3.6 V with 125 C
+test trim_bench-1.12 "the deck names its temperature and whether it is the corner's own" -body {
+    lmap {vdd temp} {3.3 27 3.0 -40 3.6 125 3.3 -40 3.0 27 3.6 27} {
+        regexp -all -line -inline {^"?trim temp .*$} [dict get [trim_run {} $vdd $temp] log]
+    }
+} -result {{{trim temp 27 own 1}} {{trim temp -40 own 1}} {{trim temp 125 own 1}}\
+    {{trim temp -40 own 0}} {{trim temp 27 own 0}} {{trim temp 27 own 0}}}
+
+test trim_bench-1.13 "at 3.3 V and -40 C only codes 0 and 31 are read, from IS at those codes, with no pair and no step" -body {
+    set outcome [trim_run {} 3.3 -40]
+    set log [dict get $outcome log]
+    list [measured $outcome trim] [regexp -all -line -inline {^"?trim supply .*$} $log] \
+        [within [printed_is $outcome] [hand_is {0 31}] 1e-3] [regexp -all -line {^"?trim pair } $log] \
+        [dict get $outcome failed] [figure_names $outcome] \
+        [within [concat [figures $outcome fmin_mhz] [figures $outcome fmax_mhz]] [list [hand_f 0 3.3] [hand_f 31 3.3]] 5e-4]
+} -result {{{0 3.30} {31 3.30}} {{trim supply 3.3 codes 2}} ok 0 0 {fmin_mhz fmax_mhz window_max_pct} ok}
+
 # 2. current
 
 # A stub whose 10.0 MHz falls between a code and the next, a fraction of
-# the way up from the lower one
-proc bracketing {code fraction} {
-    set g [dict get $::settings stub_g]
-    set low [expr {[hand_ratio $code] ** $g}]
-    set high [expr {[hand_ratio [expr {$code + 1}]] ** $g}]
-    list stub_f0 [expr {10e6 / ($low + $fraction * ($high - $low))}]
+# the way up from the lower one, with other settings as given
+proc bracketing {code fraction {changes {}}} {
+    set g [dict get [dict merge $::settings $changes] stub_g]
+    set low [expr {[hand_ratio $code $changes] ** $g}]
+    set high [expr {[hand_ratio [expr {$code + 1}] $changes] ** $g}]
+    dict merge $changes [list stub_f0 [expr {10e6 / ($low + $fraction * ($high - $low))}]]
 }
 
-# The deck's first code comes from IS raised to the sizing study's g,
-# which is above the stub's. High in the range it lands below 10.0 MHz and
-# low in the range above it, so the walk is tried from both sides.
-foreach {number code fraction pick side} {
-    1 28 0.45 28 below
-    2 28 0.55 29 below
-    3 4 0.45 4 above
-    4 4 0.55 5 above
+# The deck estimates every code from code 0's frequency and IS raised to
+# the sizing study's g of 1.167. Against the stub's g of 1.1 every estimate
+# is high, so the walk starts at or below 10.0 MHz. A stub with g = 1.25
+# makes every estimate low, so the walk starts at or above it.
+foreach {number code fraction pick side stub} {
+    1 28 0.45 28 below {}
+    2 28 0.55 29 below {}
+    3 4 0.45 4 above {stub_g 1.25}
+    4 4 0.55 5 above {stub_g 1.25}
 } {
     set nearer [expr {$pick == $code ? "lower" : "upper"}]
     test current_bench-2.$number "10.0 MHz between codes $code and [expr {$code + 1}], nearer the $nearer, reached from $side" -body {
-        set changes [bracketing $code $fraction]
+        set changes [bracketing $code $fraction $stub]
         set outcome [run_bench current $changes]
         set first [lindex [regexp -line -inline {^"?current point code (\d+) supply \S+ f_mhz (\S+)} [dict get $outcome log]] 2]
         list [figures $outcome code_cal] [within [concat [figures $outcome f_cal_mhz] [figures $outcome idd_ua]] \
@@ -368,7 +400,7 @@ test current_bench-2.7 "an output that never toggles gives no figure and fails" 
 test current_bench-2.8 "a stub without the reference PMOS gives no figure and fails" -setup {
     set stub [stub_without_reference]
 } -body {
-    set outcome [run_bench current {} 3.3 $stub]
+    set outcome [run_bench current {} 3.3 27 $stub]
     list [dict get $outcome failed] [regexp -all -line {^\w+ = \S} [dict get $outcome post]]
 } -cleanup {
     file delete $stub
@@ -381,22 +413,22 @@ test current_bench-2.8 "a stub without the reference PMOS gives no figure and fa
 # factor is 1.003, giving 8.00213 MHz and 12.5718 MHz.
 foreach {number vdd} {1 3.0 2 3.6} {
     test trim_ends-3.$number.1 "at $vdd V exactly codes 0 and 31 at $vdd V are measured" -body {
-        measured [trim_run {} $vdd trim_ends] ends
+        measured [trim_run {} $vdd 27 trim_ends] ends
     } -result [list "0 [format %.2f $vdd]" "31 [format %.2f $vdd]"]
 
     test trim_ends-3.$number.2 "at $vdd V the post script's range is the hand f(0) and f(31)" -body {
-        set outcome [trim_run {} $vdd trim_ends]
+        set outcome [trim_run {} $vdd 27 trim_ends]
         list [dict get $outcome failed] [figure_names $outcome] \
             [within [concat [figures $outcome fmin_mhz] [figures $outcome fmax_mhz]] \
                 [list [hand_f 0 $vdd] [hand_f 31 $vdd]] 5e-4]
     } -result {0 {fmin_mhz fmax_mhz window_max_pct} ok}
 
-    test trim_ends-3.$number.3 "at $vdd V the deck prints its supply, 32 codes and the hand IS" -body {
-        set outcome [trim_run {} $vdd trim_ends]
+    test trim_ends-3.$number.3 "at $vdd V the deck prints its supply, 2 codes and the hand IS of codes 0 and 31" -body {
+        set outcome [trim_run {} $vdd 27 trim_ends]
         list [regexp -all -line -inline {^"?ends supply \S+ codes \S+"?$} [dict get $outcome log]] \
-            [within [printed_is $outcome ends] [hand_is] 1e-3] \
+            [within [printed_is $outcome ends] [hand_is {0 31}] 1e-3] \
             [regexp -all -line {^"?trim } [dict get $outcome log]]
-    } -result [list [list "ends supply [expr {$vdd == 3.0 ? 3 : $vdd}] codes 32"] ok 0]
+    } -result [list [list "ends supply [expr {$vdd == 3.0 ? 3 : $vdd}] codes 2"] ok 0]
 }
 
 # a hand check of the comment's numbers
@@ -405,8 +437,45 @@ test trim_ends-3.3 "the hand values of the ends are those in the comment" -body 
 } -result {7.95426 12.4966 8.00213 12.5718}
 
 test trim_ends-3.4 "an output that never toggles gives no figure and fails" -body {
-    set outcome [trim_run {stub_f0 0} 3.0 trim_ends]
+    set outcome [trim_run {stub_f0 0} 3.0 27 trim_ends]
     list [dict get $outcome failed] [regexp -all -line {^\w+ = \S} [dict get $outcome post]]
 } -result {1 0}
+
+# 4. time step convergence
+
+test convergence-4.1 "on the stub, code 0 at the benches' step is within 0.01 % of its fine read and of the hand value" -body {
+    set outcome [run_bench convergence]
+    list [dict get $outcome failed] [figure_names $outcome] \
+        [expr {abs([figures $outcome step_conv_pct]) <= 0.01}] \
+        [within [concat [figures $outcome f_step_mhz] [figures $outcome f_fine_mhz]] [list [hand_f 0 3.3] [hand_f 0 3.3]] 5e-4]
+} -result {0 {f_step_mhz f_fine_mhz step_conv_pct} 1 ok}
+
+test convergence-4.2 "an output that never toggles gives no figure and fails" -body {
+    set outcome [run_bench convergence {stub_f0 0}]
+    list [dict get $outcome failed] [regexp -all -line {^\w+ = \S} [dict get $outcome post]]
+} -result {1 0}
+
+# 5. a code read alike whatever was read before it
+
+# Code 31's step follows from code 0's short run and the IS of the two
+# codes alone. The trim deck reads it after code 30 where the pairs are at
+# codes 0 and 30, and after code 2 where steps raised at codes 1 and 2 put
+# the pairs at codes 0 and 1. Two pairs always leave a code above 1 before
+# it. The trim_ends deck reads it after code 0.
+test code_read-5.1 "code 31 reads at the same step after code 30, 2 or 0, at 3.3 V and 27 C" -body {
+    set low_pairs {stub_code_a 1 stub_dev_a 0.5 stub_code_b 2 stub_dev_b 1.2}
+    set runs [list trim [trim_run] trim [trim_run $low_pairs] ends [trim_run {} 3.3 27 trim_ends]]
+    set before {}
+    set steps {}
+    foreach {bench outcome} $runs {
+        set order [read_order $outcome $bench]
+        lappend before [lindex $order [lsearch -exact $order 31]-1]
+        lappend steps [printed_step $outcome $bench 31]
+    }
+    # six printed digits: one unit of the last apart at most
+    set unit [expr {10 ** (floor(log10([lindex $steps 0])) - 5)}]
+    set spread [expr {[tcl::mathfunc::max {*}$steps] - [tcl::mathfunc::min {*}$steps]}]
+    list $before [expr {$spread <= $unit * (1 + 1e-9) ? "equal" : "steps {$steps} differ by $spread ps"}]
+} -result {{30 2 0} equal}
 
 cleanupTests

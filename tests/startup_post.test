@@ -31,48 +31,61 @@ proc flat {en d0 p count {i -1} {pct 0}} {
     lmap r $rises {format %.9f $r}
 }
 
-proc start_line {code after en end rises {step 49} {supply 3.3} {pulse 0.4} {gate -12.5}} {
+proc start_line {code after en end rises {step 396} {supply 3.3} {pulse 0.4} {gate -12.5}} {
     format "startup start code %d supply %s after %s en_us %s end_us %s step_ps %s pulse_us %s gate_mv %s rises %s" \
         $code $supply $after $en $end $step $pulse $gate [join $rises]
 }
 
-proc point_line {code f {supply 3.3}} {
+# a point whose step is a little under 1/div of its period, as the deck sets it
+proc point_line {code f {supply 3.3} {div 250}} {
     format "startup point code %d supply %s f_mhz %.6g fa_mhz %.6g fb_mhz %.6g step_ps %.6g period_ps %.6g" \
-        $code $supply $f $f $f [expr {1e6 / $f / 2020}] [expr {1e6 / $f}]
+        $code $supply $f $f $f [expr {1e6 / $f / (1.01 * $div)}] [expr {1e6 / $f}]
 }
 
-# Whole logs: the supply line, then for each start a segment of 12 us of
-# periods of 0.1 us after a crossing 0.3 us after EN, 10 MHz steady at every
-# code unless given. The pick log holds the code nearest 10.0 MHz and its
-# two starts (with its point unless it is an end), the ends log codes 0 and
-# 31.
-proc log_of {starts codes o} {
-    set lines [list "startup supply 3.3 codes 32"]
+# IS of the 32 codes at 3.3 V, from the trim bench's case
+set sweep {6.23955 6.32372 6.40892 6.49516 6.58247 6.67086 6.76036 6.85098 6.94275 7.03569 7.12981
+    7.22515 7.32173 7.41957 7.51869 7.61913 7.7209 7.82404 7.92856 8.03451 8.14191 8.25078 8.36116
+    8.47309 8.58658 8.70168 8.81842 8.93684 9.05697 9.17884 9.30251 9.428}
+
+# Whole logs: the supply line with the codes of the sweep, the steps as
+# fractions of the period, then for each start a segment of 15 us of
+# periods of 0.1 us after a crossing 0.3 us after EN, 10 MHz steady at
+# every code unless given. The pick log holds IS at every code, the code
+# nearest 10.0 MHz and its two starts (with its point unless it is an end),
+# the restart 0.2 us after the first segment ends. The ends log holds IS at
+# codes 0 and 31 and their starts. A start's step is 396 ps unless given, a
+# little under 1/250 of the period.
+proc log_of {starts codes sweep o} {
+    set lines [list "startup supply 3.3 codes [llength $sweep]" "startup step_div [dict get $o div]" \
+        "\"startup is_ua [join $sweep]\""]
+    foreach {code f} $codes {lappend lines [point_line $code $f 3.3 [dict get $o div]]}
     if {[dict exists $o pick]} {lappend lines "startup pick [dict get $o pick]"}
-    foreach {code f} $codes {lappend lines [point_line $code $f]}
+    lappend lines "startup step_div_start [dict get $o div_start]"
     foreach {code after en key} $starts {
         set rises [dict get $o $key]
-        if {$rises eq ""} {set rises [flat $en 0.3 0.1 110]}
+        if {$rises eq ""} {set rises [flat $en 0.3 0.1 145]}
         set gate -12.5
         set pulse 0.4
         if {[dict exists $o gate $key]} {set gate [dict get $o gate $key]}
         if {[dict exists $o pulse $key]} {set pulse [dict get $o pulse $key]}
-        lappend lines [start_line $code $after $en [format %.1f [expr {$en + 12}]] $rises 49 3.3 $pulse $gate]
+        lappend lines [start_line $code $after $en [format %.1f [expr {$en + 15}]] $rises [dict get $o step] 3.3 $pulse $gate]
     }
     return "[join $lines \n]\n"
 }
 
 proc pick_log {args} {
-    set o [dict merge {pick 16 f0 10.0 f31 10.0 fpick 10.0 settlepick {} restart {} gate {} pulse {}} $args]
+    set o [dict merge {pick 16 f0 10.0 f31 10.0 fpick 10.0 settlepick {} restart {} gate {} pulse {}
+                       div 250 div_start 250 step 396} $args]
     set pick [dict get $o pick]
     set codes [list 0 [dict get $o f0] 31 [dict get $o f31]]
     if {$pick ni {0 31}} {lappend codes $pick [dict get $o fpick]}
-    log_of [list $pick disabled 0.1 settlepick $pick restart 12.3 restart] $codes $o
+    log_of [list $pick disabled 0.1 settlepick $pick restart 15.3 restart] $codes $::sweep $o
 }
 
 proc ends_log {args} {
-    set o [dict merge {f0 10.0 f31 10.0 settle0 {} settle31 {} gate {} pulse {}} $args]
-    log_of {0 disabled 0.1 settle0 31 disabled 0.1 settle31} [list 0 [dict get $o f0] 31 [dict get $o f31]] $o
+    set o [dict merge {f0 10.0 f31 10.0 settle0 {} settle31 {} gate {} pulse {} div 250 div_start 250 step 396} $args]
+    log_of {0 disabled 0.1 settle0 31 disabled 0.1 settle31} [list 0 [dict get $o f0] 31 [dict get $o f31]] \
+        [list [lindex $::sweep 0] [lindex $::sweep end]] $o
 }
 
 # Replace pieces of a log, each found exactly once
@@ -167,25 +180,26 @@ test startup_post-1.6 "crossings out of order, outside the segment or too few fa
 # k is outside while 0.2 * 0.9^k > 0.01, up to k = 28 (0.01047; k = 29
 # gives 0.00942), so its settle time is 0.05 + 29 * 0.1 + 0.2 * (1 -
 # 0.047101) = 2.95 + 0.190580 = 3.14058 us. The final frequency that agrees
-# least is code 0's: its last third (periods 77 to 114, from 8.1 us) runs
-# long by 0.3 * 0.9^77 * (1 - 0.9^38) / (0.1 * 38) = 2.32e-5 on average,
-# so it reads 0.0023 % below 10 MHz. The aid's figures are the log's.
+# least is code 0's: its last third (periods 97 to 144, from 10.1 us) runs
+# long by 0.3 * 0.9^97 * (1 - 0.9^48) / (0.1 * 48) = 2.26e-6 on average,
+# so it reads 0.00023 % below 10 MHz; code 31's 1.51e-6 prints alike. The
+# aid's figures are the log's.
 test startup_post-2.1 "the ends figures are those worked by hand, the worse end in both orders" -body {
-    set slow [geometric 0.1 0.05 0.1 0.3 0.9 115]
-    set fast [geometric 0.1 0.05 0.1 0.2 0.9 115]
+    set slow [geometric 0.1 0.05 0.1 0.3 0.9 145]
+    set fast [geometric 0.1 0.05 0.1 0.2 0.9 145]
     set a [startup_post::figures ends [ends_log settle0 $slow settle31 $fast]]
     set b [startup_post::figures ends [ends_log settle0 $fast settle31 $slow]]
     list [split $a \n] [figure $b settle_ends_us] [figure $b settle_0_us] [figure $b settle_31_us]
 } -result {{{settle_ends_us = 3.641} {settle_0_us = 3.641} {settle_31_us = 3.141} {pulse_0_us = 0.4}\
     {pulse_gate_0_mv = -12.5} {pulse_31_us = 0.4} {pulse_gate_31_mv = -12.5} {gate_short_mv = 12.5}\
-    {final_agree_pct = -0.0023}} 3.641 3.141 3.641}
+    {final_agree_pct = -0.0002}} 3.641 3.141 3.641}
 
 test startup_post-2.2 "the pick figures are those of its two starts" -body {
-    set slow [geometric 0.1 0.05 0.1 0.3 0.9 115]
-    set late [geometric 12.3 0.05 0.1 0.2 0.9 115]
+    set slow [geometric 0.1 0.05 0.1 0.3 0.9 145]
+    set late [geometric 15.3 0.05 0.1 0.2 0.9 145]
     split [startup_post::figures pick [pick_log settlepick $slow restart $late]] \n
 } -result {{settle_us = 3.641} {settle_restart_us = 3.141} {code_start = 16} {pulse_us = 0.4} {pulse_gate_mv = -12.5}\
-    {pulse_restart_us = 0.4} {pulse_gate_restart_mv = -12.5} {gate_short_mv = 12.5} {final_agree_pct = -0.0023}}
+    {pulse_restart_us = 0.4} {pulse_gate_restart_mv = -12.5} {gate_short_mv = 12.5} {final_agree_pct = -0.0002}}
 
 # 10 MHz steady: 10 / 10.051 - 1 = -0.507 %, 10 / 9.949 - 1 = +0.513 %,
 # 10 / 10.049 - 1 = -0.488 % and 10 / 9.951 - 1 = +0.492 %
@@ -200,12 +214,13 @@ test startup_post-2.3 "a final frequency just past 0.5 % of the steady one fails
     }
 } -result {{-0.507 %} {+0.513 %} -0.4876 +0.4924}
 
-test startup_post-2.4 "a time step just over a two-thousandth of the final period fails" -body {
+# 100000 ps / 250 = 400 ps
+test startup_post-2.4 "a time step just over 1/D3 of the final period fails" -body {
     set text [ends_log]
     set line [line_of $text {start code 31 }]
-    list [outcome ends [edit $text $line [string map {"step_ps 49 " "step_ps 50.01 "} $line]]] \
-        [figure [outcome ends [edit $text $line [string map {"step_ps 49 " "step_ps 49.99 "} $line]]] settle_ends_us]
-} -result {{code 31 after disabled: time step 50.01 ps is longer than a two-thousandth of the 100000.0 ps period} 0.3}
+    list [outcome ends [edit $text $line [string map {"step_ps 396 " "step_ps 400.01 "} $line]]] \
+        [figure [outcome ends [edit $text $line [string map {"step_ps 396 " "step_ps 399.99 "} $line]]] settle_ends_us]
+} -result {{code 31 after disabled: time step 400.01 ps is longer than 1/250 of the 100000.0 ps period} 0.3}
 
 test startup_post-2.5 "every expected start, left out in turn, fails" -body {
     set ends [ends_log]
@@ -243,10 +258,10 @@ test startup_post-2.9 "a missing, repeated or garbled pick fails, and a pick in 
     set text [pick_log]
     list [outcome pick [without $text pick]] [outcome pick [edit $text "startup pick 16" "startup pick 16\nstartup pick 16"]] \
         [outcome pick [edit $text "startup pick 16" "startup pick 16.5"]] [outcome pick [edit $text "startup pick 16" "startup pick 32"]] \
-        [outcome ends [edit [ends_log] "codes 32\n" "codes 32\nstartup pick 16\n"]] [outcome both [ends_log]]
+        [outcome ends [edit [ends_log] "codes 2\n" "codes 2\nstartup pick 16\n"]]
 } -result {{the log names 0 codes nearest 10.0 MHz, not one} {the log names 2 codes nearest 10.0 MHz, not one}\
     {the code nearest 10.0 MHz, '16.5', is not a code} {the code nearest 10.0 MHz, '32', is not a code}\
-    {the log of codes 0 and 31 names a code nearest 10.0 MHz} {the mode must be pick or ends, not 'both'}}
+    {the log of codes 0 and 31 names a code nearest 10.0 MHz}}
 
 test startup_post-2.10 "garbled start lines fail" -body {
     set text [ends_log]
@@ -258,15 +273,15 @@ test startup_post-2.10 "garbled start lines fail" -body {
         "after disabled" "after sleeping"
         "supply 3.3 " "supply 3.6 "
         "code 31 " "code 31.5 "
-        "step_ps 49 " "step_ps x "
+        "step_ps 396 " "step_ps x "
     } {
         if {[string first $from $line] < 0} {error "no '$from' in the line"}
         outcome ends [edit $text $line [string map [list $from $to] $line]]
     }
 } -result {{crossing: 'nan' is not a number}\
-    {start line 'start code 31 supply 3.3 after disabled en_us 0.1 end_us 12.1 step_ps 49 pulse_us 0.4 gate_mv -12.5 0.400000000 0.500000000 0.600000000 ...' does not end in its list of rises}\
-    {start line 'start code 31 supply 3.3 after disabled end_us 0.1 en_us 12.1 step_ps 49 pulse_us 0.4 gate_mv -12.5 rises 0.400000000 0.500000000 ...': 'end_us' where en_us is expected}\
-    {start line 'start code 31 supply 3.3 after sleeping en_us 0.1 end_us 12.1 step_ps 49 pulse_us 0.4 gate_mv -12.5 rises 0.400000000 0.500000000 ...': after 'sleeping' is neither disabled nor restart}\
+    {start line 'start code 31 supply 3.3 after disabled en_us 0.1 end_us 15.1 step_ps 396 pulse_us 0.4 gate_mv -12.5 0.400000000 0.500000000 0.600000000 ...' does not end in its list of rises}\
+    {start line 'start code 31 supply 3.3 after disabled end_us 0.1 en_us 15.1 step_ps 396 pulse_us 0.4 gate_mv -12.5 rises 0.400000000 0.500000000 ...': 'end_us' where en_us is expected}\
+    {start line 'start code 31 supply 3.3 after sleeping en_us 0.1 end_us 15.1 step_ps 396 pulse_us 0.4 gate_mv -12.5 rises 0.400000000 0.500000000 ...': after 'sleeping' is neither disabled nor restart}\
     {a start at 3.6 V, the bench runs at 3.3 V}\
     {a start at code 31.5: not a code}\
     {start step_ps: 'x' is not a number}}
@@ -292,6 +307,69 @@ test startup_post-2.13 "the start whose gate ends nearest its final voltage sets
         [figure [outcome ends [ends_log gate {settle0 -40 settle31 2.5}]] gate_short_mv] \
         [figure [outcome ends [ends_log gate {settle0 2.5 settle31 -40}]] gate_short_mv]
 } -result {3.25 3.25 -2.5 -2.5}
+
+# The mode is read before the log, whichever log it is given
+test startup_post-2.14 "a mode other than pick or ends fails as such, on either log" -body {
+    list [outcome both [ends_log]] [outcome both [pick_log]]
+} -result {{the mode must be pick or ends, not 'both'} {the mode must be pick or ends, not 'both'}}
+
+# Against 10 MHz steady, 10 / 10.02 - 1 = -0.1996 % and 10 / 9.99 - 1 =
+# +0.1001 %. In the pick log both starts share one point, and final periods
+# of 0.1002 and 0.0999 us read 9.98004 and 10.01001 MHz, so -0.1996 % and
+# +0.1001 %.
+test startup_post-2.15 "the final frequency that agrees least sets final_agree_pct, in both orders" -body {
+    set long [flat 0.1 0.3 0.1002 145]
+    set short [flat 0.1 0.3 0.0999 145]
+    set long_restart [flat 15.3 0.3 0.1002 145]
+    set short_restart [flat 15.3 0.3 0.0999 145]
+    list [figure [outcome ends [ends_log f0 10.02 f31 9.99]] final_agree_pct] \
+        [figure [outcome ends [ends_log f0 9.99 f31 10.02]] final_agree_pct] \
+        [figure [outcome pick [pick_log settlepick $long restart $short_restart]] final_agree_pct] \
+        [figure [outcome pick [pick_log settlepick $short restart $long_restart]] final_agree_pct]
+} -result {-0.1996 -0.1996 -0.1996 -0.1996}
+
+# Periods of 0.2 us from 0.3 us after EN until the settle time, then of
+# 0.1 us to the end of a 15 us segment
+proc slow_start {en settle} {
+    set rises {}
+    for {set t 0.3} {$t < $settle - 1e-9} {set t [expr {$t + 0.2}]} {lappend rises [expr {$en + $t}]}
+    for {set t $settle} {$t <= 14.95} {set t [expr {$t + 0.1}]} {lappend rises [expr {$en + $t}]}
+    lmap r $rises {format %.9f $r}
+}
+
+# A start that settles at 4.9 us has a 15 us segment, 3.06 times that, and
+# 100 periods of 0.1 us after it. At 5.1 us three times is 15.3 us, longer
+# than the segment.
+test startup_post-2.16 "a start that settles at 4.9 us in its 15 us segment passes, one at 5.1 us fails" -body {
+    set early [outcome pick [pick_log settlepick [slow_start 0.1 4.9]]]
+    list [figure $early settle_us] [figure $early final_agree_pct] [outcome pick [pick_log settlepick [slow_start 0.1 5.1]]]
+} -result {4.9 +0.0000 {code 16 after disabled: the segment lasts 15.000 us, less than three times the settle time of 5.100 us}}
+
+test startup_post-2.17 "a missing, repeated or garbled step_div_start, or one of 249, fails" -body {
+    set text [pick_log]
+    set line "startup step_div_start 250"
+    list [outcome pick [edit $text "$line\n" ""]] [outcome pick [edit $text $line "$line\n$line"]] \
+        [outcome pick [edit $text $line "startup step_div_start 25O"]] \
+        [outcome pick [edit $text $line "startup step_div_start 249"]] \
+        [figure [outcome pick [edit $text $line "startup step_div_start 251"]] code_start] \
+        [outcome ends [edit [ends_log] "startup step_div 250\n" ""]] \
+        [outcome ends [edit [ends_log] "startup step_div 250\n" "startup step_div 249\n"]]
+} -result {{the log holds 0 step_div_start lines, not one} {the log holds 2 step_div_start lines, not one}\
+    {step_div_start '25O' is not a whole number} {the deck reads at 1/249 of the period, coarser than 1/250} 16\
+    {the log holds 0 step_div lines, not one} {the deck reads at 1/249 of the period, coarser than 1/250}}
+
+# A start is judged against its own step_div_start, never the points'
+# step_div: at 1/500 the limit is 100000 ps / 500 = 200 ps, and a start at
+# 396 ps passes where the points are read at 1/500
+test startup_post-2.18 "a start step just over 1/D3 fails, whatever the points' step_div" -body {
+    list [outcome ends [ends_log div_start 500]] [figure [outcome ends [ends_log div_start 500 step 200]] settle_ends_us] \
+        [outcome ends [ends_log div_start 500 step 200.01]] [figure [outcome ends [ends_log div 500]] settle_ends_us]
+} -result {{code 0 after disabled: time step 396 ps is longer than 1/500 of the 100000.0 ps period} 0.3\
+    {code 0 after disabled: time step 200.01 ps is longer than 1/500 of the 100000.0 ps period} 0.3}
+
+test startup_post-2.19 "the pick log must hold IS at 32 codes and the ends log at 2" -body {
+    list [outcome pick [edit [pick_log] "codes 32" "codes 2"]] [outcome ends [edit [ends_log] "codes 2" "codes 32"]]
+} -result {{the sweep of IS holds 2 codes, not 32} {the sweep of IS holds 32 codes, not 2}}
 
 # Exit status and output of startup_post.tcl run as a program
 proc run_post {args} {
@@ -319,7 +397,7 @@ test startup_post-3.1 "run as a program: a good log exits 0, a missing or garble
 } -cleanup {
     removeDirectory startup_post_logs
 } -result {0 {1 {startup_post: none.log cannot be read}} {1 {startup_post: no start at code 0 after disabled}}\
-    {1 {startup_post: the log names 0 codes nearest 10.0 MHz, not one}} {2 {startup_post: the mode must be pick or ends}}}
+    {1 {startup_post: the sweep of IS holds 2 codes, not 32}} {2 {startup_post: the mode must be pick or ends}}}
 
 array set env $saved_vdd
 cleanupTests

@@ -13,7 +13,7 @@ make test
 
 `bash .ci/run` installs what it uses, builds every layout and netlist from source (the oscillator's netlists with `make schematics`), runs the tests, checks that the sizing script still writes the committed parameter file, and runs `signoff` on each configuration. `make test` writes the oscillator's netlists and runs the tcltest suite (`tclsh tests/all.tcl`).
 
-The ring's sizes come from the sizing script (`make sizing`, described in *Sizing of the ring oscillator*), which writes potarc/sizing/params.spice and params.tcl from the specification, the kit's device facts and the committed tables of the sizing study. `make study` reruns the study (about an hour on eight cores, outside CI). `bash benches/crossings_trim.sh 4` runs the trim and current benches of the whole oscillator at the crossings of passives against transistors, four at a time, outside CI (*Ring oscillator*, section Crossings), and `bash benches/crossings_startup.sh 4` does the same for the start-up bench at codes 0 and 31 (section Start-up), where `bash benches/study_startup_aid.sh 4` also reruns the trials of the start-up aid.
+The ring's sizes come from the sizing script (`make sizing`, described in *Sizing of the ring oscillator*), which writes potarc/sizing/params.spice and params.tcl from the specification, the kit's device facts and the committed tables of the sizing study. `make study` reruns the study (about an hour on eight cores, outside CI). `bash benches/crossings_trim.sh 4` runs the trim and current benches of the whole oscillator at the crossings of passives against transistors, four at a time, outside CI (*Ring oscillator*, section Crossings), and `bash benches/crossings_startup.sh 4` does the same for the start-up bench at codes 0 and 31 (section Start-up), where `bash benches/study_startup_aid.sh 4` also reruns the trials of the start-up aid. `bash benches/study_time_step.sh 4` reruns the comparison of time steps from which the benches take theirs (section Time step).
 
 A test of a known product bug is listed in tests/misses.txt with its reason. It runs in every run and is printed as a miss, with what it returned against what was expected, without failing the suite. A listed test that starts to pass fails the suite until its line is dropped.
 
@@ -37,7 +37,7 @@ rsync -rl --exclude pending ../shared/lock/ .
 | layout/ | scripts that draw sample instances of every primitive into build/mag and build/gds, add the resistor marks to the GDS (gds_marks.py) and render the pictures of the primitives document (pictures.py) |
 | xschem/primitives/ | hand-written SPICE schematics of the samples, which LVS compares against |
 | xschem/ringosc/ | the oscillator's schematics and symbols in xschem, with an xschemrc that loads the sizing script's parameters |
-| benches/ | ngspice decks for the bench rows, the frequency measurement that every bench includes (freq_meas.inc), the sizing study's generator (study_sizing.tcl) and the scripts of runs made outside CI (crossings and simulation cost) |
+| benches/ | ngspice decks for the bench rows, the frequency measurement that every bench includes (freq_meas.inc), the time step that every transient takes (time_step.inc), the sizing study's generator (study_sizing.tcl) and the scripts of runs made outside CI (crossings, time step and simulation cost), which write their decks with deck.sh |
 | signoff/ | one configuration per design, the locked limits and signoff/pending |
 | tests/ | the tcltest suite, its list of known misses (misses.txt), the inputs of its own tests (cases/) and the planted faults that signoff applies to a copy (faults/) |
 | doc/ | design notes, the design review table and the sample pictures (pictures/, written by `make pictures`) |
