@@ -27,12 +27,14 @@ let vthc = vddc_corner / 2
 set vthc_s = "$&vthc"
 echo "disabled supply $&vdd_corner vddc $&vddc_corner"
 
-* 1. EN dropped while OUT is high. A first run places a rising edge of OUT
-* after the ring has run 0.6 us, and the second drops EN a quarter period
-* after it; OUT and OUT_CORE are then followed for 1 us.
+* 1. EN dropped while OUT is high. A first run at a coarse step places a
+* rising edge of OUT after the ring has run 0.6 us, and the second, at the
+* benches' step, drops EN a quarter period after it; OUT and OUT_CORE are
+* then followed for 1 us.
+.include $ROOT/benches/time_step.inc
 alter vcode dc = 16
 save v(out) v(core)
-tran 0.1n 1.2u 0 0.1n
+tran 1n 1.2u 0 1n
 meas tran edge_a when v(out)=$vth_s rise=1 td=0.6u
 meas tran edge_b when v(out)=$vth_s rise=2 td=0.6u
 * vectors of the constants plot outlive the runs
@@ -43,10 +45,12 @@ let drop_us = t_drop * 1e6
 set drop_s = "$&drop_us"
 alter vdrop dc = $drop_s
 destroy all
+let tstep = period / (step_div * 1.01)
 let tstop = t_drop + 1e-6
+set tstep_s = "$&tstep"
 set tstop_s = "$&tstop"
 set t_drop_s = "$&t_drop"
-tran 0.1n $tstop_s 0 0.1n
+tran $tstep_s $tstop_s 0 $tstep_s
 meas tran out_at_drop find v(out) at=$t_drop_s
 meas tran core_at_drop find v(core) at=$t_drop_s
 * the last crossings below mid-supply after the drop, and the highest
