@@ -25,7 +25,7 @@ if [ $# -gt 0 ]; then points="$*"; fi
 for point in $points; do
     IFS=: read -r mos res cap temp vdd <<< "$point"
     run=$out/${mos}_r${res}_c${cap}_${temp}_$vdd
-    bash benches/deck.sh startup_ends $mos $res $cap $temp $vdd $run
+    bash benches/deck.sh benches/startup_ends.sp $mos $res $cap $temp $vdd $run
     echo $run
 done > $out/runs.list
 

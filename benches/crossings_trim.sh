@@ -19,7 +19,7 @@ current:ff:wcs:125:3.3"
 for point in $points; do
     IFS=: read -r bench mos pass temp vdd <<< "$point"
     run=$out/${bench}_${mos}_${pass}_${temp}_$vdd
-    bash benches/deck.sh $bench $mos $pass $pass $temp $vdd $run
+    bash benches/deck.sh benches/$bench.sp $mos $pass $pass $temp $vdd $run
     # the step pairs at every crossing, not only at 3.0 V and -40 C
     sed -i 's/^let own = .*/let own = 1/' $run/run.sp
     echo $run

@@ -47,33 +47,17 @@ diode_26_code31 diode 31 tt typ typ 27 3.3 SXW=26,SXL=4,SXNG=8
 diode_26_most diode 0 ff wcs wcs 125 3.6 SXW=26,SXL=4,SXNG=8
 diode_26_least diode 31 ss wcs bcs -40 3.0 SXW=26,SXL=4,SXNG=8
 "
-models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
 echo "$trials" | while read -r name scheme code mos res cap temp vdd settings; do
     [ -n "$name" ] || continue
     run=$out/$name
     mkdir -p $run
-    dio=tt
-    case $mos in ss|ff) dio=$mos ;; esac
     edits="-e s/CODE/$code/"
     if [ "$settings" != - ]; then
         for pair in ${settings//,/ }; do edits="$edits -e s/${pair%%=*}/${pair#*=}/g"; done
     fi
-    {
-        echo "* $name: $scheme at code $code, $mos, $res resistors, $cap capacitors, $temp C, $vdd V"
-        echo ".lib $models/cornerMOSlv.lib mos_$mos"
-        echo ".lib $models/cornerMOShv.lib mos_$mos"
-        echo ".lib $models/cornerRES.lib res_$res"
-        echo ".lib $models/cornerCAP.lib cap_$cap"
-        echo ".lib $models/cornerHBT.lib hbt_typ"
-        echo ".lib $models/cornerDIO.lib dio_$dio"
-        echo ".temp $temp"
-        echo ".param vdd=$vdd"
-        echo ".include $PWD/potarc/sizing/params.spice"
-        echo ".include $PWD/build/xschem/ringosc.spice"
-        sed $edits -e '1d' benches/study_startup_aid/$scheme.sp.in
-    } > $run/run.sp
-    cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" $run/
-    echo "set num_threads=1" >> $run/.spiceinit
+    # the trial's deck, its title naming the scheme and the code
+    { echo "$name: $scheme at code $code"; sed $edits -e '1d' benches/study_startup_aid/$scheme.sp.in; } > $run/trial.sp
+    bash benches/deck.sh $run/trial.sp $mos $res $cap $temp $vdd $run
     echo "$run $vdd"
 done > $out/runs.list
 

@@ -28,7 +28,7 @@ for div in 2000 1000 500 250 125; do
     variant start_$div step_div_start $div
     for bench in startup startup_ends; do
         run=$out/${bench}_slow_cold_$div
-        bash benches/deck.sh $bench ss wcs wcs -40 3.0 $run
+        bash benches/deck.sh benches/$bench.sp ss wcs wcs -40 3.0 $run
         echo "$run $PWD/$out/root_start_$div"
     done
 done > $out/runs.list
@@ -37,7 +37,7 @@ for corner in $corners; do
     for div in 2000 1000 500 250; do
         variant ends_$div step_div $div
         run=$out/ends_${name}_$div
-        bash benches/deck.sh trim_ends $mos $pass $pass $temp $vdd $run
+        bash benches/deck.sh benches/trim_ends.sp $mos $pass $pass $temp $vdd $run
         echo "$run $PWD/$out/root_ends_$div"
     done
 done >> $out/runs.list
