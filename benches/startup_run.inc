@@ -26,7 +26,9 @@ set vth_s = "$&vth"
 destroy all
 delete all
 save v(out) v(xosc.isum) v(xosc.xbias.pb)
+option reltol=$reltol_start
 tran $tstep_s $tstop_s 0 $tstep_s
+option reltol=$reltol_read
 
 let seg = 0
 while seg <= restart
