@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every case found against the plan of the ring oscillator, with its fix (or the reason there is none) and the bench or test that covers it. Rows 1 to 18 are findings 1 to 18 of *Design review of the architecture*, row 19 comes from a second review of the plan, filed as an issue, and rows 20 to 27 are findings 20 to 27. The figures in rows 1 to 18 were worked out from the kit's model files without simulation, unless a row says they were simulated.
+This table holds every case found against the plan of the ring oscillator, with its fix (or the reason there is none) and the bench or test that covers it. Rows 1 to 18 are findings 1 to 18 of *Design review of the architecture*, row 19 comes from a second review of the plan, filed as an issue, and rows 20 to 33 are findings 20 to 33. The figures in rows 1 to 18 were worked out from the kit's model files without simulation, unless a row says they were simulated.
 
 The primitives (inv_starved, mirror_cc, pair_id, res_array, cap_array, ring_ptap and ring_ntap) are covered by the primitives configuration. Its sample cells are judged by DRC, LVS and extraction. Its own bench rows require the mirror ratio to be within 2 %, the starved inverter's slewing current within 10 % of its starving current, each resistor array within 1 % of its expected value and two matched halves within 0.5 % of each other, and each capacitor array within 5 % of its expected capacitance.
 
@@ -58,7 +58,7 @@ The primitives (inv_starved, mirror_cc, pair_id, res_array, cap_array, ring_ptap
      - CI would not finish in 60 minutes on two cores. About 730 transients of 10 µs or more would leave under 10 s for each.
      - Blocks the CI time limit.
      - Each bench steps the code inside one transient, calcheck is one stepped transient, the supply current comes from the calibration run, and the FFT cross-check runs once per bench. One extracted transient is timed before the bench list is settled, and the short forms are cut by codes and temperatures, never by dropping a row.
-     - The run time that CI prints at the end of every run. The CI run at b5c42b8 took 68 minutes on eight cores, and the oscillator's ngspice runs alone about 20,460 s, which is about 2.8 hours on two cores, over the 60 minutes (row 20). The timed extracted transient comes with the oscillator layout (not built yet).
+     - The run time that CI prints at the end of every run and of each step. The two-core CI run at 78dd9ef took 61.1 minutes, with 7,002 s of oscillator runs (rows 28 to 33, *Ring oscillator*, section Simulation cost), and the start-ups then moved to reltol 1e-3 (estimated at 55 minutes, not timed). The timed extracted transient comes with the oscillator layout (not built yet).
    * - 10
      - The relaxation oscillator's comparator delay is too large to leave uncompensated. At a few µA it takes about 8 ns at fast and cold and 13 ns at slow and hot. That is a tenth of the 100 ns period, and it moves the frequency by 5 % across corners, which uses up the trim window.
      - Blocks the relaxation oscillator's trim_range rows.
@@ -113,8 +113,8 @@ The primitives (inv_starved, mirror_cc, pair_id, res_array, cap_array, ring_ptap
    * - 20
      - CI cannot run the planned transients with the stacked trim array in the netlist. Every PSP device of the trim array is evaluated at every time point, and a 1 µs transient at 50 ps steps took 1.8 s for a bare five-stage ring and 108 s with 600 biased devices added. Eleven codes of 3 µs on each of 40 seeds would take about 40 hours on one core at the step that the measurement needs.
      - Blocks the CI time limit.
-     - IS is swept over all 32 codes in one DC run, transients run only at codes 0 and 31 and at the two adjacent pairs with the largest current steps, and the Monte Carlo step row is judged from the DC sweep on each seed, scaled by g. The trim units are stacks of two instead of six, which takes the whole oscillator from 160 to 116 devices. The case is not closed: the oscillator's ngspice runs now take about 20,460 s, 2.8 hours on two cores, over the 60-minute limit (*Ring oscillator*, section Simulation cost).
-     - The timing of the oscillator's configuration in the CI run at b5c42b8 and of one whole-oscillator transient (*Ring oscillator*, section Simulation cost). Listed as a miss in that section.
+     - IS is swept over all 32 codes in one DC run, transients run only at codes 0 and 31 and at the two adjacent pairs with the largest current steps, and the Monte Carlo step row is judged from the DC sweep on each seed, scaled by g. The trim units are stacks of two instead of six, which takes the whole oscillator from 160 to 116 devices. The runs took about 31,300 s of one thread at 1354e00, and 7,002 s after rows 28 to 33 (*Ring oscillator*, section Simulation cost).
+     - The two-core CI run at 78dd9ef (*Ring oscillator*, section Simulation cost), which took 61.1 minutes.
    * - 21
      - The starving current was budgeted with a swing of 3.6 V, while VSW = 2·VDD - VTRIP,N - VTRIP,P is about 4.8 V. At the planned 50 fF a node, IS and the total would have been higher than budgeted, about 38 µA to 39 µA at ff, 125 °C and wcs capacitance at 3.3 V.
      - Margin on supply_current.
@@ -150,6 +150,36 @@ The primitives (inv_starved, mirror_cc, pair_id, res_array, cap_array, ring_ptap
      - trim_range_low, trim_range_high and trim_step can pass with a point never judged.
      - benches/ring_post.tcl recomputes from the printed IS sweep which points the bench must have measured (codes 0 and 31 and the two pairs, or codes 0 and 31 for trim_ends, or a bracketing pair for the current), and fails on a point that is missing, repeated, unexpected or not a number. The temperatures and supplies are signoff's runs, and a run that gives no value fails its row.
      - Tests ring_post (each expected point left out in turn, a repeated and an unexpected point, garbled numbers) and ringosc_trim_bench (the decks on a stub oscillator of known frequency). For the start-up bench, benches/startup_post.tcl fails a segment shorter than three times its settle time, one with fewer than 20 periods in its last third, and one whose final frequency is more than 0.5 % from the code's steady frequency, and it expects the four starts and three steady points by name. Tests startup_post-1.1 to 1.6 (a geometric approach with its settle time worked by hand, from above and below, a period just past 1 % either way, 2.994 and 3.021 times the settle time, 19 and 20 periods), 2.1 to 2.11 (the worst end in both orders, 0.5 % on both sides, every start and point left out in turn, repeated and garbled lines) and 3.1. For the disabled bench, tests disabled_post-1.2 (the worst in both orders) and 1.4 to 1.6.
+   * - 28
+     - CI cannot land on a two-core machine. At a two-thousandth of the period the oscillator's runs summed to about 31,300 s of one thread in the clean-clone run at 1354e00 (109 minutes on eight cores), about 4.3 hours on two, against the 120 minutes after which a change does not land and the 60 minutes of the plan.
+     - Blocks every landing on a two-core machine, and every bench still to come.
+     - The largest step is a two-hundred-fiftieth of the period at a reltol of 1e-4, both from benches/time_step.inc, chosen by the study of *Ring oscillator*, section Time step (every frequency within 0.016 % of a two-thousandth). Row step_convergence of our own reads code 0 at a thousandth at every corner and fails past ±0.05 %. A run reads only the codes that its rows judge (rows 29 and 33).
+     - Row step_convergence at the three corners, tests ring_post-11.1 to 11.9 and convergence-4.1, and the two-core CI time in *Ring oscillator*, section Simulation cost.
+   * - 29
+     - A code's step followed from the code read before it, so the same code could be read on two grids, and a reading moves with its grid.
+     - A near-tie of the calibration could flip between the search and the sweep.
+     - Every code's estimate is f_ref, read once from a short run at code 0, times (IS/IS(0))^g with the sizing study's largest g, and its step follows from that alone (benches/code_read.inc). The current bench's walk uses the same estimate.
+     - Test code_read-5.1 (code 31 reads with the same step after code 30, after code 2 and after code 0), and the benches that read codes, which share the include.
+   * - 30
+     - A 13 µs start-up segment cannot judge a settle time between 4.33 µs and 5 µs, because the post script fails a segment shorter than three times its settle time, and the reruns that lengthened it cost a whole start.
+     - A false fail of startup, startup_ends and startup_restart.
+     - Every segment lasts 15 µs and nothing is run again (benches/startup_run.inc). The three-times rule, the 20 periods and the 0.5 % agreement stay.
+     - Test startup_post-2.16 (a start that settles at 4.9 µs in a 15 µs segment passes, one at 5.1 µs fails), and the start-up rows at the three corners.
+   * - 31
+     - The cost table left out benches and set-up that CI runs, among them the convergence row, the disabled bench at 0.1 ns steps and the DC benches.
+     - The 60-minute budget.
+     - The disabled bench places its edge at a 1 ns step and drops EN at the benches' step, and every bench's CPU time is taken from a clean two-core run.
+     - *Ring oscillator*, section Simulation cost, with the CPU seconds of each bench from the two-core run.
+   * - 32
+     - The budget covered one of the two oscillators.
+     - The 60-minute budget.
+     - None in this issue beyond the measured ring. The relaxation oscillator's first transient is timed before its bench list is settled, against its 15 minutes.
+     - The relaxation oscillator's schematic issue (not built yet).
+   * - 33
+     - The trim bench carried the step pairs and the 32-code sweep at every run, and a range fault reran them at its nine points.
+     - The trim step and fault lines of the budget.
+     - The trim deck reads the pairs, and IS over all codes, only at the corner's own temperature, which it takes from its supply because the corners pair 3.0 V with -40 °C, 3.3 V with 27 °C and 3.6 V with 125 °C. Elsewhere it reads codes 0 and 31, each from its measured IS. It prints its temperature, and the post script fails one that differs from signoff's. signoff runs the own temperature twice (row X6), and a range fault runs the trim deck at the rows' nine points, so six trim runs and three runs of each range fault carry the pairs, because no deck can tell those runs apart.
+     - Tests ring_post-9.1 to 9.6, trim_bench-1.12 and 1.13, and the three faults caught in the two-core CI run.
 
 Review of the first primitives
 ------------------------------
@@ -379,7 +409,7 @@ These cases were found while starved_ring, out_stage and the top cell were drawn
    * - X6
      - signoff runs the trim deck at each corner's own temperature twice, once for trim_step, which has no ``at``, and once among the temperatures of the range rows. The two runs are the same deck.
      - Costs about a quarter of the trim bench's time in CI.
-     - None in the project, because the rows are locked and the deck cannot tell the two runs apart. Counted in the simulation cost.
+     - None in the project, because the rows are locked and the deck cannot tell the two runs apart. Since row 33 the runs at the other temperatures read codes 0 and 31 only, so what remains is the second run at each corner's own temperature with its sweep and pairs, about 100 s to 145 s of one thread a corner in the two-core CI run at 78dd9ef.
      - *Ring oscillator*, section Simulation cost.
    * - X7
      - With RING alone forced low, the transient's operating point did not converge at ff, -40 °C and 3.0 V (gmin and source stepping failed, at codes 0 and 31). The trim_ends runs there and the crossing run at ff, wcs, -40 °C and 3.0 V gave no value, and the CI run at 342ea74 failed on rows trim_range_low_ends and trim_range_high_ends.

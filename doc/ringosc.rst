@@ -323,9 +323,7 @@ Frequency and current
 
 Frequency is measured at OUT by benches/freq_meas.inc: the first rising crossing
 of VDD/2 after the window opens and the twentieth after it, interpolated between
-time points, with the two halves of the window reported as well. The time step
-is held to a two-thousandth of the expected period, and a run whose step came
-out longer than a two-thousandth of the measured period runs again. Every code
+time points, with the two halves of the window reported as well. Every code
 starts from its own operating point, because the TRIM sources are altered and a
 new transient begins. For that operating point RING is forced low, so the
 ring starts at once, and N1 to N4 are forced to the levels that RING low gives
@@ -335,28 +333,45 @@ converge at ff, -40 °C and 3.0 V (design review, row X7). The window
 opens after four periods or 0.4 µs, whichever is later, because the bias nodes
 of the ring settle in about 0.1 µs (design review, row X1).
 
+The largest time step is a two-hundred-fiftieth of the period that the code's
+own estimate gives, and every frequency is read at a reltol of 1e-4. Both come
+from benches/time_step.inc (section Time step). A bench first reads IS at the codes
+it needs from the operating point of a one-step transient, then runs code 0 for
+12 periods at a fiftieth of its estimated period to get f_ref. A code's
+estimate is f_ref times (IS/IS(0))^g with the sizing study's largest g (1.167),
+which lies a little above the true frequency for every code above 0, so the
+step does not depend on which code was read before (design review, row 29). A
+run whose step still came out longer than a two-hundred-fiftieth of the
+measured period runs again at its own step (benches/code_read.inc).
+
 Three benches use it, and benches/ring_post.tcl, which signoff runs after each,
 turns their logs into figures:
 
-* benches/trim.sp sweeps IS over all 32 codes in one DC run (the PMOS
-  reference's drain current times four), takes the two adjacent pairs with the
-  largest current steps, and measures codes 0 and 31 and both codes of each
-  pair at its own supply. It prints fmin_mhz, fmax_mhz and step_max_pct.
+* benches/trim.sp measures codes 0 and 31 at every run. At the corner's own
+  temperature it also reads IS over all 32 codes (the PMOS reference's drain
+  current times four), takes the two adjacent pairs with the largest current
+  steps and measures both codes of each pair, and only there it prints
+  step_max_pct beside fmin_mhz and fmax_mhz. The corners pair 3.0 V with
+  -40 °C, 3.3 V with 27 °C and 3.6 V with 125 °C, so the deck knows its own
+  temperature from its supply, and it prints the temperature it ran at, which
+  the post script holds against signoff's (design review, row 33).
 * benches/trim_ends.sp measures codes 0 and 31 at its own supply, which our
   rows trim_range_low_ends and trim_range_high_ends set to 3.0 V and 3.6 V at
-  -40, 27 and 125 °C inside every corner (design review, row 23).
-* benches/current.sp calibrates at 3.3 V inside every corner. It places code 16
-  with a short run, walks from the code that IS^g predicts until two adjacent
-  codes bracket 10.0 MHz, and prints idd_ua, the average current from VDD and
-  VDDC together over the 20 periods of the nearer code, with 50 fF on OUT and
-  OUT_CORE.
+  -40, 27 and 125 °C inside every corner (design review, row 23). It reads IS
+  at those two codes only.
+* benches/current.sp calibrates at 3.3 V inside every corner. It reads IS over
+  all 32 codes, walks from the code whose estimate lies nearest 10.0 MHz until
+  two adjacent codes bracket 10.0 MHz, and prints idd_ua, the average current
+  from VDD and VDDC together over the 20 periods of the nearer code, with 50 fF
+  on OUT and OUT_CORE.
 
 The post-processing works out from the printed sweep which points a bench must
 have measured, and fails a log with an expected point missing, repeated or not
 a number, an unexpected point, two 10-period windows more than 0.05 % apart,
-or a time step longer than a two-thousandth of the period (design review, rows
-25 and 27). The sweep and the first estimate are shared by trim and trim_ends
-(benches/trim_sweep.inc and trim_points.inc).
+a time step longer than the printed fraction of the period, or a fraction
+coarser than a two-hundred-fiftieth (design review, rows 25 and 27). The sweep,
+the first run and the reading of a code are shared by every frequency bench
+(benches/trim_sweep.inc, code_read.inc and trim_points.inc).
 
 Figures from the CI run at b5c42b8:
 
@@ -375,6 +390,184 @@ The two ends of the trim window hold at every point: the highest f(0) is
 9.522 MHz (fast_hot, -40 °C) and the lowest f(31) 10.37 MHz (slow_cold, -40 °C, 3.0 V). The largest frequency step is
 1.570 % (fast_hot), and the two 10-period windows agreed within 0.0028 % at every
 point. The supply current at 10 MHz is 29.47 µA (slow_cold) to 32.69 µA (fast_hot), against 40 µA.
+
+Time step
+---------
+
+A frequency reading costs time in proportion to the steps a period, so the step
+was chosen by benches/study_time_step.sh, which reruns codes 0 and 31 of the
+trim_ends deck at each corner's own temperature and supply, and both start-up
+decks at slow_cold, with the largest step at fractions of the period from a
+two-thousandth down to a two-hundred-fiftieth (a hundred-and-twenty-fifth for
+the starts). The table gives each reading against the run at a two-thousandth,
+from the study at 3fb11f3, where the transients run at a reltol of 1e-4:
+
+===========  ========  ==========  ==========  ==========  ==========
+corner       code      T/1000 %    T/500 %     T/250 %     T/2000 MHz
+===========  ========  ==========  ==========  ==========  ==========
+tt           0         -0.0030     +0.0054     -0.0051     7.89222
+tt           31        +0.0008     +0.0048     -0.0016     12.5776
+slow_cold    0         +0.0029     -0.0049     -0.0157     6.55580
+slow_cold    31        -0.0087     -0.0039     -0.0135     10.3665
+fast_hot     0         -0.0005     +0.0080     +0.0013     9.44207
+fast_hot     31        +0.0007     +0.0039     -0.0026     15.1919
+===========  ========  ==========  ==========  ==========  ==========
+
+Every frequency at a two-hundred-fiftieth lies within 0.016 % of a
+two-thousandth, inside the 0.02 % that the step was chosen against, and a run
+of two codes cost 55 s to 69 s of one thread against 248 s to 299 s (on a
+machine running eight simulations). So every frequency bench reads at a
+two-hundred-fiftieth, and row step_convergence reads code 0 again at a
+thousandth at every corner (benches/convergence.sp), failing past ±0.05 %.
+
+The first study ran at ngspice's default reltol of 1e-3 and found the
+readings noisy at that level. At slow_cold code 0 read -0.058 % at a
+two-hundred-fiftieth, -0.041 % at a five-hundredth and -0.024 % at a
+thousandth against a two-thousandth, while two further runs at a
+four-thousandth and an eight-thousandth read 6.55764 MHz and 6.55753 MHz,
+0.028 % below the two-thousandth. The step the error control chooses on the
+ring's edges, not the largest step, set that scatter, and at a reltol of 1e-4
+it falls to the table's figures for about a third more time a run (69 s
+against 50 s for the slow_cold run at a two-hundred-fiftieth). The
+finer tolerance sits in benches/time_step.inc beside the step, and every
+frequency reading runs with it. At 1e-4 the slow_cold
+reading at a two-thousandth is 6.5558 MHz, 0.026 % below the
+eight-thousandth at 1e-3, so the two tolerances still disagree by about that
+much. That is half the convergence row's limit, and the step and trim rows
+compare readings made at one tolerance.
+
+The start-up decks at slow_cold gave:
+
+========================  ============  ============  ============  ============
+start                     T/2000 µs     T/1000        T/500         T/250
+========================  ============  ============  ============  ============
+code 29, from disabled    3.7676        +1.01 periods +1.01 periods +1.02 periods
+code 29, restart          3.7273        -1.01 periods 0.00 periods  +0.01 periods
+code 0                    3.4232        0.00 periods  0.00 periods  +0.01 periods
+code 31                   3.8118        0.00 periods  0.00 periods  +0.01 periods
+final frequency, worst    reference     -0.0085 %     -0.0066 %     -0.0175 %
+CPU of the two decks      3,103 s       1,702 s       972 s         667 s
+========================  ============  ============  ============  ============
+
+The settle time is the end of the last period more than 1 % from the final
+one, so it moves by whole periods. At code 29 from the disabled state the
+period that ends 3.97 µs after the start lies 0.998 % from the final period at
+a two-thousandth and 1.003 % at a two-hundred-fiftieth, and at the default
+reltol the two-thousandth read 1.001 %. No step coarser than the reference
+keeps that start within one period, and a thousandth moves it as far as a
+two-hundred-fiftieth, because the period sits on the band's edge to 0.005 %.
+Every other start stays within 0.02 periods, and every final frequency within
+0.02 % of a two-thousandth, so the start-up decks read at a
+two-hundred-fiftieth as well. A hundred-and-twenty-fifth saved only 6 % more
+and moved the final frequency by up to 0.05 %. Since 3e16568 the starts
+themselves run at the default reltol of 1e-3 (section Simulation cost), where
+the first study gave the same settle times but for the same band-edge
+period, within 0.04 periods, and final frequencies within 0.033 %.
+
+The sizing study keeps its own two-thousandth and default tolerance, because
+its committed tables were made at them and its margins are whole percents.
+
+Figures before and after
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The CI output of the run at 1354e00 was not kept, so the figures before the
+change are from ``signoff run signoff/ringosc.toml --only spec`` on a clone of
+1354e00, at a two-thousandth of the period and the default reltol. That run
+shared the machine with the time-step study, and three trim runs (slow_cold
+and fast_hot at their own temperature, fast_hot at 125 °C) passed signoff's
+30 minutes. Their decks were run again unchanged and the post script of
+1354e00 read their logs. The figures after are from the two-core CI run at
+78dd9ef. Each is the worst at its corner over the row's points
+(benches/compare_runs.py).
+
+========================  ==========  ============  ============  =========
+row                       corner      before        after         change %
+========================  ==========  ============  ============  =========
+trim_range_low            tt          7.89899       7.89896       +0.000
+trim_range_low            slow_cold   6.6797        6.67985       +0.002
+trim_range_low            fast_hot    9.52222       9.518         -0.044
+trim_range_high           tt          12.4839       12.4805       -0.027
+trim_range_high           slow_cold   10.3688       10.3651       -0.036
+trim_range_high           fast_hot    15.1245       15.1221       -0.016
+trim_step                 tt          1.53859       1.54119       +0.169
+trim_step                 slow_cold   1.5106        1.51115       +0.036
+trim_step                 fast_hot    1.56992       1.57008       +0.010
+supply_current            tt          30.7149       30.7187       +0.012
+supply_current            slow_cold   29.4694       29.4701       +0.002
+supply_current            fast_hot    32.6825       32.6947       +0.037
+startup                   tt          3.047         3.048         +0.033
+startup                   slow_cold   3.867         3.869         +0.052
+startup                   fast_hot    2.649         2.651         +0.076
+trim_ratio                tt          0.3336        0.3336        +0.000
+trim_ratio                slow_cold   -0.433813     -0.433813     +0.000
+trim_ratio                fast_hot    0.576927      0.576927      +0.000
+trim_chain_ratio          tt          11.8866       11.8866       +0.000
+trim_chain_ratio          slow_cold   8.17497       8.17497       +0.000
+trim_chain_ratio          fast_hot    13.7559       13.7559       +0.000
+trim_monotonic            tt          1.33738       1.33738       +0.000
+trim_monotonic            slow_cold   1.33812       1.33812       +0.000
+trim_monotonic            fast_hot    1.33299       1.33299       +0.000
+trim_current_step         tt          1.57976       1.57976       +0.000
+trim_current_step         slow_cold   1.58112       1.58112       +0.000
+trim_current_step         fast_hot    1.57504       1.57504       +0.000
+trim_step_mismatch        tt          1.83579       1.83579       +0.000
+trim_step_mismatch        slow_cold   1.88832       1.88832       +0.000
+trim_step_mismatch        fast_hot    1.79037       1.79037       +0.000
+bias_current              tt          -0.130454     -0.130454     +0.000
+bias_current              slow_cold   -0.128366     -0.128366     +0.000
+bias_current              fast_hot    -0.149085     -0.149085     +0.000
+disabled_bias_current     tt          0.00581372    0.00581372    +0.000
+disabled_bias_current     slow_cold   6.06689e-05   6.06689e-05   +0.000
+disabled_bias_current     fast_hot    2.50727       2.50727       +0.000
+disabled_gates            tt          3.84747e-06   3.84747e-06   +0.000
+disabled_gates            slow_cold   1.74589e-08   1.74589e-08   +0.000
+disabled_gates            fast_hot    0.0010003     0.0010003     +0.000
+trim_range_low_ends       tt          7.91911       7.91452       -0.058
+trim_range_low_ends       slow_cold   6.6797        6.67985       +0.002
+trim_range_low_ends       fast_hot    9.52222       9.518         -0.044
+trim_range_high_ends      tt          12.4057       12.402        -0.030
+trim_range_high_ends      slow_cold   10.3688       10.3651       -0.036
+trim_range_high_ends      fast_hot    15.0174       15.0147       -0.018
+startup_ends              tt          3.298         3.299         +0.030
+startup_ends              slow_cold   3.811         3.813         +0.052
+startup_ends              fast_hot    3.037         3.038         +0.033
+startup_restart           tt          2.94          3.043         +3.503
+startup_restart           slow_cold   3.727         3.728         +0.027
+startup_restart           fast_hot    2.456         2.557         +4.112
+startup_aid_short         tt          36.89         37.16         +0.732
+startup_aid_short         slow_cold   49.05         49.23         +0.367
+startup_aid_short         fast_hot    24.23         24.43         +0.825
+startup_aid_short_ends    tt          27.8          28.09         +1.043
+startup_aid_short_ends    slow_cold   33.18         33.5          +0.964
+startup_aid_short_ends    fast_hot    22.5          22.64         +0.622
+step_convergence          tt          -             -0.002027
+step_convergence          slow_cold   -             -0.01861
+step_convergence          fast_hot    -             0.0018
+disabled_current          tt          0.007588      0.007588      +0.000
+disabled_current          slow_cold   9.663e-05     9.663e-05     +0.000
+disabled_current          fast_hot    3.93          3.93          +0.000
+disabled_outputs          tt          0.02337       0.02332       -0.214
+disabled_outputs          slow_cold   0.02555       0.02556       +0.039
+disabled_outputs          fast_hot    0.02555       0.02547       -0.313
+========================  ==========  ============  ============  =========
+
+The DC rows do not move, because their benches have no transient. The worst
+frequencies move by at most 0.058 % (trim_range_low_ends at tt, 7.91911 MHz to
+7.91452 MHz at -40 °C and 3.6 V), and single points below a worst by up to
+0.068 % (the same corner at -40 °C and 3.0 V), always downward. That is more
+than the 0.02 % the step was chosen against, and it comes from the tolerance,
+not the step. At the same step of a two-thousandth the study read code 0 at
+slow_cold 0.056 % lower at a reltol of 1e-4 than at 1e-3 (6.5558 MHz against
+6.55948 MHz), and at 1e-3 the readings scattered by about 0.03 % from step to
+step. At 1e-4 the convergence row reads -0.019 % at slow_cold, -0.002 % at tt
+and +0.002 % at fast_hot. trim_step moves by 0.0026 points at
+tt (1.5386 % to 1.5412 %), the difference of two readings within those
+tolerances. The start-up and restart settle times move by 1 ns to 2 ns, except
+startup_restart at tt (2.940 µs to 3.043 µs) and at fast_hot (2.456 µs to
+2.557 µs). Each moves by one period of about 100 ns, because a period lies on
+the edge of the 1 % band and the settle time is the end of the last period
+outside it, as in the study at slow_cold. The trim gate where the window closes
+moves by 0.1 mV to 0.3 mV, and disabled_outputs by under 0.1 ns of its 2.5 ns.
 
 The chain ratio
 ---------------
@@ -511,7 +704,8 @@ drops EN again after its first segment, for 200 ns, and measures a second
 start. In this cell 200 ns is a full reset: MRD discharges the window's delay
 and MPD the trim gate within about 10 ns, so the row repeats a start from the
 disabled state (row X14). The rising crossings of OUT are interpolated, and
-the time step is at most a two-thousandth of the final period.
+the time step is at most a two-hundred-fiftieth of the code's steady period
+(section Time step).
 
 The post script (benches/startup_post.tcl, in the mode of each bench) takes
 the final period as the mean of the periods in the last third of each segment
@@ -520,8 +714,9 @@ from it. It fails a segment that lasts less than three times its settle time,
 one with fewer than 20 periods after the last period outside 1 %, one whose
 final frequency differs by more than 0.5 % from the code's steady frequency
 (finding 27), and one whose window did not close 0.3 µs to 2.0 µs after EN
-rose. A segment lasts 13 µs, and at codes 0 and 31 it is run again at 3.3
-times the settle time that a first run estimates where that is longer. Rows
+rose. Every segment lasts 15 µs, three times the 5 µs limit, so any start that
+the row passes also passes the three-times rule, and nothing is run again
+(design review, row 30). Rows
 startup_aid_short and startup_aid_short_ends hold the trim gate where each
 window closes below its final voltage.
 
@@ -697,9 +892,10 @@ the output stage's first gate is a NAND with EN, so the four floating ring
 nodes (N1 to N4) drive nothing that can conduct. OUT is the output of a NOR
 with the inverted EN, and OUT_CORE follows it through the level shift.
 
-benches/disabled.sp checks both halves of that. A first run places a rising
-edge of OUT after the ring has run 0.6 µs at code 16, and a second run drops EN
-a quarter period after that edge, while OUT is high. The post script
+benches/disabled.sp checks both halves of that. A first run at a 1 ns step
+places a rising edge of OUT after the ring has run 0.6 µs at code 16, and a
+second run at the benches' step drops EN a quarter period after that edge,
+while OUT is high. The post script
 (benches/disabled_post.tcl) fails the run if OUT was not high when EN fell,
 gives the time until OUT and OUT_CORE last fall through mid-supply in periods,
 and fails it if either rises above a tenth of its supply two periods or more
@@ -733,43 +929,84 @@ a hand calculation.
 Simulation cost
 ---------------
 
-A transient of the whole oscillator at the measurement's step costs about
-2,000 time points a period for 26 periods, and every one of the 116 devices is
-evaluated about three times a point. The trim_ends deck at tt, 27 °C and 3.0 V
-(the DC sweep, the short first run and codes 0 and 31) took 155 s on one
-thread with the machine otherwise idle (a timing run of the deck of the CI run
-at b5c42b8), so a code costs about 75 s. The trim units were made stacks of
-two (from six) for this, which took the trim mirror from 94 devices to 50.
+At a two-thousandth of the period the oscillator's runs took about 31,300 s
+of one thread in a clean-clone CI run at 1354e00 (109 minutes on eight cores,
+about 4.3 hours on two). The time step of section Time step, the codes read
+only where a row judges them, the 15 µs start-up segments without reruns and
+the disabled bench's coarser first run took that to 7,002 s.
 
-The CI run at b5c42b8 took 68 minutes (4087 s) on eight cores, with two
-crossing runs sharing the machine. The oscillator's ngspice runs took 20,460 s
-between them (the sum of each run's own duration, so somewhat more than their
-processor time on a loaded machine): 7,100 s for the trim bench's 12 runs
-(signoff runs each corner's own temperature twice, design review row X6),
-4,460 s for the trim_ends bench's 18, 780 s for the current bench's 3, and
-4,260 s and 3,570 s for the two range faults, 9 trim runs each. The DC benches
-took under 300 s together. On two cores that is about 2.8 hours, over the 60
-minutes that CI must end in. This is a miss that this issue does not mend: the
-rows, corners, temperatures and codes are the plan's, and the planted faults
-each run their row at every point. It is listed here and in the design review
-(rows 9 and 20).
+A clean clone of 78dd9ef ran ``.ci/run`` with an empty HOME under
+``taskset -c 0,1`` (nproc 2) on an otherwise idle machine in 3,669 s, 61.1
+minutes: the builds and tests took 80 s, the primitives' sign-off 202 s and
+the oscillator's 3,387 s. Each bench's seconds below are the sum of its runs'
+durations, from each run's deck to the last change of its log
+(benches/run_cost.py), which with two runs on two cores is near their
+processor time.
 
-The start-up and disabled benches add to that. A transient of the whole
-oscillator costs about 29 s a microsecond on one idle thread (the timed
-trim_ends deck above, 75 s for a code of about 2.6 µs). The startup bench runs
-three steady points of about 3 µs and two segments of 13 µs, about 35 µs or
-1,000 s, and the startup_ends bench two steady points and two segments, about
-32 µs or 930 s, more where a first segment at code 31 is too short for its
-three-times rule (at slow_cold, where code 31 settles in about 3.9 µs). The
-disabled bench took 96 s to 133 s per corner on a loaded machine (the signoff
-sim runs at 3c1592f). Each sweep of IS is now 32 one-step transients, a few
-seconds. At the three corners that is about 6,000 s more, so the oscillator's
-runs come to about 26,500 s, or 3.7 hours on two cores, against the 60 minutes
-that CI must end in. These are estimates from the cost per microsecond, not a
-timing of the new benches on an idle thread, which was not made. The CI run's
-own durations are in its log. When the start-up benches were one deck, a
-signoff sim run of it on a machine running sixteen simulations did not finish
-in its 60 minutes, so the two decks now allow 120.
+=============================================  ====  ======
+bench                                          runs  s
+=============================================  ====  ======
+startup                                        3     1,212
+trim                                           12    1,088
+trim_ends                                      18    1,046
+startup_ends                                   3     947
+fault trim_input_halved_range (trim)           9     839
+fault trim_msb_removed (trim)                  9     763
+trim_dc (40 mismatch samples at each corner)   123   481
+convergence                                    3     299
+current                                        3     217
+disabled                                       3     87
+fault trim_input_halved_ratio (trim_dc)        3     17
+bias_ir and bias_off                           6     6
+all                                            195   7,002
+=============================================  ====  ======
+
+The trim runs at each corner's own temperature, which carry the 32-code sweep
+and the step pairs, took 97 s to 145 s, and the others 45 s to 73 s. signoff
+runs the own temperature twice (design review, row X6), which costs about
+380 s of the trim bench's 1,088 s.
+
+Two-core CI at 61.1 minutes is over the 30 minutes that this repair aimed at,
+and a minute over the 60 of the plan. The start-up benches hold it there, with
+2,159 s of the 7,002, followed by the two range faults with 1,602 s. The first
+cut was made at 3e16568: the starts run at ngspice's default reltol of 1e-3
+while every frequency reading keeps 1e-4. At slow_cold that took the
+startup_ends deck from 327 s in the CI run to 229 s on an idle thread, with
+the settle times unchanged to 1 ns, the final frequency within 0.035 % of the
+steady point and the trim gate at the window's end 1.9 mV further below its
+final voltage (31.6 mV against 33.5 mV). With about 30 % off the start-up
+runs the two-core time is estimated at about 55 minutes. That is an estimate,
+not a timed run. The two-core time is not a row of signoff/pending, because
+the locked list admits no new row there but a 'tool:' one. The next cut is the pair of range faults. Each reads the step pairs
+at its three own-temperature points, which no row of the fault needs, because
+the deck cannot tell a fault's run from the trim bench's (design review, row
+33), and those six runs took 843 s.
+
+The architecture's budget prices a microsecond of the whole oscillator at
+4 s of one thread. The runs above cost 2 to 2.5 times that, about 9 s to 11 s
+a microsecond with each run's set-up (the start of ngspice, the models, the
+IS sweep and the first run) counted in, and at a reltol of 1e-4. Against the
+budget's lines:
+
+=========================================  ===========  =========  ===========
+line of the budget                         µs           s at 4 s   measured s
+=========================================  ===========  =========  ===========
+trim range and step, 12 runs               47 and 62    436        1,088
+own range rows, 18 points                  94           376        1,046
+short first runs                           85           340        in each run
+current                                    23           92         217
+start-up, both benches                     225          900        2,159
+disabled                                   90           360        87
+convergence                                31           124        299
+the two range faults                       94           376        1,602
+DC benches                                 none         300        504
+=========================================  ===========  =========  ===========
+
+Measured now are the trim, range, current, start-up, disabled and convergence
+lines and the faults. The drift, line, calibration, exhaustive check,
+Monte Carlo, aging and jitter lines are still estimates, and at the measured
+price they would cost about twice the budget. The extracted netlist's own
+cost is not known until the layout exists.
 
 What was not run
 ----------------
