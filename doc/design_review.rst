@@ -58,7 +58,7 @@ The primitives (inv_starved, mirror_cc, pair_id, res_array, cap_array, ring_ptap
      - CI would not finish in 60 minutes on two cores. About 730 transients of 10 µs or more would leave under 10 s for each.
      - Blocks the CI time limit.
      - Each bench steps the code inside one transient, calcheck is one stepped transient, the supply current comes from the calibration run, and the FFT cross-check runs once per bench. One extracted transient is timed before the bench list is settled, and the short forms are cut by codes and temperatures, never by dropping a row.
-     - The run time that CI prints at the end of every run and of each step. The two-core CI run at 78dd9ef took 61.1 minutes, with 7,002 s of oscillator runs (rows 28 to 33, *Ring oscillator*, section Simulation cost), and the start-ups then moved to reltol 1e-3 (estimated at 55 minutes, not timed). The timed extracted transient comes with the oscillator layout (not built yet).
+     - The run time that CI prints at the end of every run and of each step. The two-core CI run at 78dd9ef took 61.1 minutes, with 7,002 s of oscillator runs (rows 28 to 33, *Ring oscillator*, section Simulation cost), and the start-ups then moved to reltol 1e-3 (estimated at 57 minutes, not timed). The timed extracted transient comes with the oscillator layout (not built yet).
    * - 10
      - The relaxation oscillator's comparator delay is too large to leave uncompensated. At a few µA it takes about 8 ns at fast and cold and 13 ns at slow and hot. That is a tenth of the 100 ns period, and it moves the frequency by 5 % across corners, which uses up the trim window.
      - Blocks the relaxation oscillator's trim_range rows.

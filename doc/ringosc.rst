@@ -970,12 +970,15 @@ Two-core CI at 61.1 minutes is over the 30 minutes that this repair aimed at,
 and a minute over the 60 of the plan. The start-up benches hold it there, with
 2,159 s of the 7,002, followed by the two range faults with 1,602 s. The first
 cut was made at 3e16568: the starts run at ngspice's default reltol of 1e-3
-while every frequency reading keeps 1e-4. At slow_cold that took the
-startup_ends deck from 327 s in the CI run to 229 s on an idle thread, with
-the settle times unchanged to 1 ns, the final frequency within 0.035 % of the
-steady point and the trim gate at the window's end 1.9 mV further below its
-final voltage (31.6 mV against 33.5 mV). With about 30 % off the start-up
-runs the two-core time is estimated at about 55 minutes. That is an estimate,
+while every frequency reading keeps 1e-4. In the study at slow_cold, whose
+runs shared one loaded machine, the tolerance took the startup deck from 379 s
+to 302 s and the startup_ends deck from 288 s to 221 s at a
+two-hundred-fiftieth, about 22 % less. A rerun of the startup_ends deck at
+slow_cold with the change gave the same settle times to 1 ns, the final
+frequency within 0.035 % of the steady point, and the trim gate at the
+window's end 1.9 mV further below its final voltage (31.6 mV against 33.5 mV).
+With 22 % off the start-up runs the two-core time is estimated at about
+57 minutes. That is an estimate,
 not a timed run. The two-core time is not a row of signoff/pending, because
 the locked list admits no new row there but a 'tool:' one. The next cut is the pair of range faults. Each reads the step pairs
 at its three own-temperature points, which no row of the fault needs, because
