@@ -4,7 +4,7 @@
 * step_div_fine (doc/ringosc.rst, section Time step). With the default
 * reltol of 1e-3 a frequency moved by up to 0.06 % from one step to another,
 * so the frequency readings run at 1e-4. The starts, read against a 1 % band,
-* keep 1e-3, which costs a third less.
+* keep 1e-3, which costs about a fifth less.
 set reltol_read = 1e-4
 set reltol_start = 1e-3
 option reltol=$reltol_read
