@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Start-up at codes 0 and 31 (the startup_ends bench) at the crossings of
+# The startup bench, with its starts at codes 0 and 31, at the crossings of
 # passives against transistors and at the start-up aid's own pairings,
 # outside CI: crossings_startup.sh [JOBS] [POINT ...], into $CROSSINGS_OUT
 # (build/crossings_startup unless set)
@@ -15,7 +15,8 @@ make -s schematics
 # mos:res:cap:temp:vdd. The pairings of finding 26 come first, then the
 # aid's own extremes: the window's equilibrium is highest against the final
 # gate voltage at ss, 125 C and 3.6 V, and lowest at ss, bcs, -40 C and 3.0 V
-# (also a crossing below). The bench runs codes 0 and 31 at every point.
+# (also a crossing below). The bench starts codes 0 and 31 and the code
+# nearest 10.0 MHz at every point.
 points="ff:wcs:wcs:125:3.6 ss:wcs:bcs:-40:3.0 ss:wcs:wcs:125:3.6
 ss:bcs:bcs:-40:3.0 ss:bcs:bcs:125:3.0 ff:wcs:wcs:-40:3.0 ff:wcs:wcs:125:3.0
 sf:wcs:wcs:-40:3.0 sf:wcs:wcs:125:3.0 sf:bcs:bcs:-40:3.0 sf:bcs:bcs:125:3.0
@@ -25,7 +26,7 @@ if [ $# -gt 0 ]; then points="$*"; fi
 for point in $points; do
     IFS=: read -r mos res cap temp vdd <<< "$point"
     run=$out/${mos}_r${res}_c${cap}_${temp}_$vdd
-    bash benches/deck.sh benches/startup_ends.sp $mos $res $cap $temp $vdd $run
+    bash benches/deck.sh benches/startup.sp $mos $res $cap $temp $vdd $run
     echo $run
 done > $out/runs.list
 
@@ -34,7 +35,7 @@ ROOT=$PWD PDK=ihp-sg13g2 OMP_NUM_THREADS=1 xargs -P "$jobs" -I{} sh -c 'cd {} &&
 
 status=0
 while read -r run; do
-    if figures=$(tclsh benches/startup_post.tcl ends "$run/run.log"); then
+    if figures=$(tclsh benches/startup_post.tcl pick "$run/run.log"); then
         echo "$(basename "$run"): $(echo "$figures" | paste -sd ' ')"
     else
         echo "$(basename "$run"): $figures"

@@ -1,4 +1,4 @@
-Start-up from enable: the settle time from EN rising at the code nearest 10.0 MHz, and again after EN has been low for 200 ns
+Start-up from enable: the settle time at the code nearest 10.0 MHz, from the disabled state and again after 200 ns of EN low, and at codes 0 and 31 from the disabled state
 
 .include $ROOT/benches/startup_drive.inc
 
@@ -49,5 +49,17 @@ let start_code = pick
 let start_f = f_mhz_at[pick] * 1e6
 let restart = 1
 .include $ROOT/benches/startup_run.inc
+
+* codes 0 and 31 from the disabled state
+* Where the pick is an end, its first segment is already that end's start,
+* so it is not run again and the post script reads the pick's in its place.
+let restart = 0
+foreach code_s 0 31
+  let start_code = $code_s
+  if start_code ne pick
+    let start_f = f_mhz_at[start_code] * 1e6
+    .include $ROOT/benches/startup_run.inc
+  end
+end
 .endc
 .end

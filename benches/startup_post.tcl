@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Figures of the startup bench from the starts and points its deck prints
-#   tclsh benches/startup_post.tcl pick|ends ?LOG?
+#   tclsh benches/startup_post.tcl pick ?LOG?
 # LOG defaults to $SIGNOFF_DIR/run.log; the corner's supply is SIGNOFF_VDD.
 #
 # A start line gives the time EN rose, the end of the segment that follows
@@ -151,38 +151,32 @@ proc startup_post::judge {start point div} {
     return $result
 }
 
-# The figures of a mode's starts. pick: the code nearest 10.0 MHz from the
-# disabled state and again after 200 ns of EN low (bench startup); ends:
-# codes 0 and 31 from the disabled state (bench startup_ends). Every start
-# and steady point the mode expects must be there, and nothing else.
+# The figures of the bench's starts: the code nearest 10.0 MHz from the
+# disabled state and again after 200 ns of EN low, then codes 0 and 31 from
+# the disabled state. Where the pick is an end, the deck does not run that
+# end again, and the pick's own start stands for it.
 proc startup_post::figures {mode text} {
     variable start_div_least
+    if {$mode ne "pick"} {error "the mode must be pick, not '$mode'"}
     set lines [ring_post::lines $text startup]
-    if {$mode ni {pick ends}} {error "the mode must be pick or ends, not '$mode'"}
-    set vdd [ring_post::supply $lines [expr {$mode eq "ends" ? 2 : 32}]]
+    set vdd [ring_post::supply $lines 32]
     set div [ring_post::step_div $lines]
     set start_div [ring_post::step_div $lines $start_div_least step_div_start]
     set picks {}
     foreach words $lines {
         if {[lindex $words 0] eq "pick"} {lappend picks [lindex $words 1]}
     }
-    switch -- $mode {
-        pick {
-            if {[llength $picks] != 1} {error "the log names [llength $picks] codes nearest 10.0 MHz, not one"}
-            set pick [lindex $picks 0]
-            if {![string is integer -strict $pick] || $pick < 0 || $pick > 31} {
-                error "the code nearest 10.0 MHz, '$pick', is not a code"
-            }
-            set expected [list [list $pick disabled] [list $pick restart]]
-            set codes [lsort -unique -integer [list 0 31 $pick]]
-        }
-        ends {
-            if {[llength $picks]} {error "the log of codes 0 and 31 names a code nearest 10.0 MHz"}
-            set expected {{0 disabled} {31 disabled}}
-            set codes {0 31}
-        }
-        default {error "the mode must be pick or ends, not '$mode'"}
+    if {[llength $picks] != 1} {error "the log names [llength $picks] codes nearest 10.0 MHz, not one"}
+    set pick [lindex $picks 0]
+    if {![string is integer -strict $pick] || $pick < 0 || $pick > 31} {
+        error "the code nearest 10.0 MHz, '$pick', is not a code"
     }
+    set ends {{0 disabled} {31 disabled}}
+    set expected [list [list $pick disabled] [list $pick restart]]
+    foreach name $ends {
+        if {$name ni $expected} {lappend expected $name}
+    }
+    set codes [lsort -unique -integer [list 0 31 $pick]]
 
     set starts [starts $lines $vdd]
     foreach name $expected {
@@ -202,18 +196,15 @@ proc startup_post::figures {mode text} {
         dict set settle $name [dict get $result settle_us]
         if {abs([dict get $result agree]) > abs($agree)} {set agree [dict get $result agree]}
     }
+
     set out {}
-    if {$mode eq "pick"} {
-        lappend out "settle_us = [format %.4g [dict get $settle [list $pick disabled]]]"
-        lappend out "settle_restart_us = [format %.4g [dict get $settle [list $pick restart]]]"
-        lappend out "code_start = $pick"
-        set shown [list [list $pick disabled] "" [list $pick restart] _restart]
-    } else {
-        lappend out "settle_ends_us = [format %.4g [tcl::mathfunc::max [dict get $settle {0 disabled}] [dict get $settle {31 disabled}]]]"
-        lappend out "settle_0_us = [format %.4g [dict get $settle {0 disabled}]]"
-        lappend out "settle_31_us = [format %.4g [dict get $settle {31 disabled}]]"
-        set shown {{0 disabled} _0 {31 disabled} _31}
-    }
+    lappend out "settle_us = [format %.4g [dict get $settle [list $pick disabled]]]"
+    lappend out "settle_restart_us = [format %.4g [dict get $settle [list $pick restart]]]"
+    lappend out "code_start = $pick"
+    lappend out "settle_ends_us = [format %.4g [tcl::mathfunc::max {*}[lmap name $ends {dict get $settle $name}]]]"
+    lappend out "settle_0_us = [format %.4g [dict get $settle {0 disabled}]]"
+    lappend out "settle_31_us = [format %.4g [dict get $settle {31 disabled}]]"
+    set shown [list [list $pick disabled] "" [list $pick restart] _restart {0 disabled} _0 {31 disabled} _31]
     foreach {name suffix} $shown {
         set start [dict get $starts $name]
         lappend out "pulse${suffix}_us = [format %.4g [dict get $start pulse_us]]"
@@ -221,8 +212,10 @@ proc startup_post::figures {mode text} {
     }
 
     # the trim gate where a window closes, least short of its final voltage
-    set short [tcl::mathfunc::min {*}[lmap name $expected {expr {-[dict get $starts $name gate_mv]}}]]
-    lappend out "gate_short_mv = [format %.4g $short]"
+    foreach {figure names} [list gate_short_mv [list [list $pick disabled] [list $pick restart]] gate_short_ends_mv $ends] {
+        set short [tcl::mathfunc::min {*}[lmap name $names {expr {-[dict get $starts $name gate_mv]}}]]
+        lappend out "$figure = [format %.4g $short]"
+    }
 
     # the largest disagreement, shown as zero below the print's resolution
     if {abs($agree) < 5e-7} {set agree 0.0}
@@ -232,8 +225,8 @@ proc startup_post::figures {mode text} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     lassign $argv mode log
-    if {$mode ni {pick ends}} {
-        puts stderr "startup_post: the mode must be pick or ends"
+    if {$mode ne "pick"} {
+        puts stderr "startup_post: the mode must be pick"
         exit 2
     }
     if {$log eq ""} {

@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # Time step against accuracy, outside CI: study_time_step.sh [JOBS]
 # Codes 0 and 31 of the trim_ends bench at each corner's own temperature and
-# supply, and the start-up benches at slow_cold, with the largest step at
+# supply, and the startup bench at slow_cold, with the largest step at
 # several fractions of the period; each variant is a copy of benches/ with
 # one divider of time_step.inc changed. Prints each run's figures and CPU time.
 set -euo pipefail
@@ -26,11 +26,9 @@ variant() {
 # the long start-up runs first
 for div in 2000 1000 500 250 125; do
     variant start_$div step_div_start $div
-    for bench in startup startup_ends; do
-        run=$out/${bench}_slow_cold_$div
-        bash benches/deck.sh benches/$bench.sp ss wcs wcs -40 3.0 $run
-        echo "$run $PWD/$out/root_start_$div"
-    done
+    run=$out/startup_slow_cold_$div
+    bash benches/deck.sh benches/startup.sp ss wcs wcs -40 3.0 $run
+    echo "$run $PWD/$out/root_start_$div"
 done > $out/runs.list
 for corner in $corners; do
     IFS=: read -r name mos pass temp vdd <<< "$corner"
