@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
-# Figures of the trim, trim_ends and current benches from the points their decks print
-#   tclsh benches/ring_post.tcl trim|ends|current|convergence ?LOG?
+# Figures of the frequency benches from the points their decks print
+#   tclsh benches/ring_post.tcl trim|ends|current|convergence|drift|line ?LOG?
 # LOG defaults to $SIGNOFF_DIR/run.log; the corner's supply is SIGNOFF_VDD
 # and its temperature SIGNOFF_TEMP
 
@@ -76,7 +76,7 @@ proc ring_post::check {name point div} {
 }
 
 # The supply line, with the number of codes that the sweep of IS holds
-proc ring_post::supply {lines codes} {
+proc ring_post::supply {lines codes {expected ""}} {
     set found {}
     foreach words $lines {
         if {[lindex $words 0] eq "supply"} {lappend found $words}
@@ -85,7 +85,9 @@ proc ring_post::supply {lines codes} {
     lassign [lindex $found 0] - vdd - count
     set vdd [number $vdd "supply"]
     if {$count ne $codes} {error "the sweep of IS holds $count codes, not $codes"}
-    if {[info exists ::env(SIGNOFF_VDD)] && abs([number $::env(SIGNOFF_VDD) SIGNOFF_VDD] - $vdd) > 1e-6} {
+    if {$expected ne ""} {
+        if {abs($expected - $vdd) > 1e-6} {error "the deck ran at $vdd V, not at $expected V"}
+    } elseif {[info exists ::env(SIGNOFF_VDD)] && abs([number $::env(SIGNOFF_VDD) SIGNOFF_VDD] - $vdd) > 1e-6} {
         error "the deck ran at $vdd V, the corner is at $::env(SIGNOFF_VDD) V"
     }
     return $vdd
@@ -251,21 +253,9 @@ proc ring_post::window {points div} {
 
 # The calibrated code is the nearer of two adjacent measured codes that
 # bracket 10.0 MHz, the lower one on a tie; a code at either end stands alone
-# where the whole range lies on one side
-proc ring_post::current {text} {
+# where the whole range lies on one side. f is a dict of MHz by code.
+proc ring_post::nearest {f} {
     variable target_mhz
-    set lines [lines $text current]
-    set vdd [supply $lines 32]
-    set div [step_div $lines]
-    sweep $lines
-    set points [points $lines idd_ua]
-    if {![dict size $points]} {error "the log holds no measured point"}
-    set f {}
-    dict for {name point} $points {
-        if {[lindex $name 1] ne [format %.2f $vdd]} {error "a point at [lindex $name 1] V, the bench runs at $vdd V"}
-        check $name $point $div
-        dict set f [lindex $name 0] [dict get $point f_mhz]
-    }
     set pick ""
     dict for {code fc} $f {
         set next [expr {$code + 1}]
@@ -284,6 +274,40 @@ proc ring_post::current {text} {
             error "no two adjacent measured codes bracket $target_mhz MHz"
         }
     }
+    return $pick
+}
+
+# The code that the deck chose must be the one its points give. The deck
+# weighed the bracketing codes at full precision and the log holds six
+# digits, so where the printed pair ties within that rounding the deck's
+# code stands.
+proc ring_post::deck_pick {lines f pick} {
+    variable target_mhz
+    set chosen [value $lines pick]
+    if {$chosen eq $pick} {return $pick}
+    if {[string is integer -strict $chosen] && abs($chosen - $pick) == 1 && [dict exists $f $chosen]} {
+        set low [expr {min($chosen, $pick)}]
+        set below [expr {$target_mhz - [dict get $f $low]}]
+        set above [expr {[dict get $f [expr {$low + 1}]] - $target_mhz}]
+        if {$below > 0 && $above >= 0 && abs($above - $below) <= 1e-5 * $target_mhz} {return $chosen}
+    }
+    error "the deck chose code $chosen, its points give code $pick"
+}
+
+proc ring_post::current {text} {
+    set lines [lines $text current]
+    set vdd [supply $lines 32]
+    set div [step_div $lines]
+    sweep $lines
+    set points [points $lines idd_ua]
+    if {![dict size $points]} {error "the log holds no measured point"}
+    set f {}
+    dict for {name point} $points {
+        if {[lindex $name 1] ne [format %.2f $vdd]} {error "a point at [lindex $name 1] V, the bench runs at $vdd V"}
+        check $name $point $div
+        dict set f [lindex $name 0] [dict get $point f_mhz]
+    }
+    set pick [deck_pick $lines $f [nearest $f]]
     set point [dict get $points [list $pick [format %.2f $vdd]]]
     return [join [list \
         "idd_ua = [format %.6g [dict get $point idd_ua]]" \
@@ -309,10 +333,180 @@ proc ring_post::convergence {text} {
         "step_conv_pct = [format %.4g [expr {100.0 * (double($f) / $fine - 1)}]]"] \n]
 }
 
+# The corner line of the drift and line decks: the supply and temperature
+# that signoff set, to which the deck returns
+proc ring_post::corner {text bench} {
+    set words [value [lines $text $bench] corner]
+    lassign $words key vdd key2 temp
+    if {[llength $words] != 4 || $key ne "supply" || $key2 ne "temp"} {
+        error "corner line '$bench corner [join $words]' is not '$bench corner supply V temp T'"
+    }
+    number $vdd "corner supply"
+    number $temp "corner temperature"
+    foreach {name value} [list SIGNOFF_VDD $vdd SIGNOFF_TEMP $temp] {
+        if {[info exists ::env($name)] && abs([number $::env($name) $name] - $value) > 1e-6} {
+            error "the deck names $value for the corner, signoff set $name $::env($name)"
+        }
+    }
+    return [list $vdd $temp]
+}
+
+# the temperature that a block of the log ran at
+proc ring_post::temp_line {lines expected} {
+    set temp [number [value $lines temp] "temperature"]
+    if {abs($temp - $expected) > 1e-6} {error "the reading ran at $temp C, not at $expected C"}
+}
+
+# Duty lines by code, each once, with both figures between 0 and 100 %
+proc ring_post::duties {lines} {
+    set duties [dict create]
+    foreach words $lines {
+        if {[lindex $words 0] ne "duty"} continue
+        lassign $words - key code key_out out key_core core
+        if {[llength $words] != 7 || $key ne "code" || $key_out ne "out_pct" || $key_core ne "core_pct"} {
+            error "duty line '[join $words]' is not 'duty code C out_pct D core_pct D'"
+        }
+        number $code "duty code"
+        foreach value [list $out $core] {
+            if {[number $value "duty"] <= 0 || $value >= 100} {error "a duty cycle of $value % at code $code"}
+        }
+        if {[dict exists $duties $code]} {error "two duty lines at code $code"}
+        dict set duties $code [list $out $core]
+    }
+    return $duties
+}
+
+# The walk to the code nearest 10.0 MHz at 27 C and 3.3 V, which the drift
+# and line decks then read at their temperatures and supplies. Gives the
+# pick, its point and, with duty, its duty cycles.
+proc ring_post::calibration {text duty} {
+    set lines [lines $text cal]
+    temp_line $lines 27
+    supply $lines 32 3.3
+    set div [step_div $lines]
+    sweep $lines
+    set points [points $lines {}]
+    if {![dict size $points]} {error "the walk holds no measured point"}
+    set f {}
+    dict for {name point} $points {
+        if {[lindex $name 1] ne "3.30"} {error "a walk point at [lindex $name 1] V, the walk runs at 3.3 V"}
+        check $name $point $div
+        dict set f [lindex $name 0] [dict get $point f_mhz]
+    }
+    set pick [deck_pick $lines $f [nearest $f]]
+    set result [dict create pick $pick f [dict get $f $pick] window [window $points $div]]
+    if {$duty} {
+        set duties [duties $lines]
+        set read [lsort -integer [dict keys $f]]
+        if {[lsort -integer [dict keys $duties]] ne $read} {
+            error "the walk gives duty cycles at codes [join [lsort -integer [dict keys $duties]] {, }], its points are at codes [join $read {, }]"
+        }
+        dict set result duty [dict get $duties $pick]
+    }
+    return $result
+}
+
+# One reading of the fixed code at a temperature and a supply, under its
+# label, from IS at codes 0 and pick
+proc ring_post::fixed {text label temp vdd pick duty} {
+    set lines [lines $text $label]
+    if {![llength $lines]} {error "the log holds no reading at $temp C and $vdd V"}
+    temp_line $lines $temp
+    set codes [expr {$pick == 0 ? 1 : 2}]
+    supply $lines $codes $vdd
+    set div [step_div $lines]
+    sweep $lines $codes
+    set points [points $lines {}]
+    set f [measured $points [list [list $pick [format %.2f $vdd]]] $div]
+    set result [dict create f [dict get $f $pick] window [window $points $div]]
+    if {$duty} {
+        set duties [duties $lines]
+        if {[dict keys $duties] ne [list $pick]} {
+            error "the reading at $temp C gives duty cycles at codes [join [dict keys $duties] {, }], not at code $pick alone"
+        }
+        dict set result duty [dict get $duties $pick]
+    }
+    return $result
+}
+
+# Readings by label; where the walk's own point is the label's, the deck
+# reads it once and the block must be absent
+proc ring_post::readings {text plan shared cal vdd_of temp_of pick duty} {
+    set readings [dict create]
+    foreach label $plan {
+        if {$label eq $shared} {
+            if {[llength [lines $text $label]]} {
+                error "the $label reading is the walk's own, yet the log holds another"
+            }
+            dict set readings $label $cal
+        } else {
+            dict set readings $label [fixed $text $label [dict get $temp_of $label] [dict get $vdd_of $label] $pick $duty]
+        }
+    }
+    return $readings
+}
+
+# Drift: the fixed code at -40, 27 and 125 C at the corner's supply, as
+# changes against 27 C; the largest fall and rise include 27 C itself, so
+# they are never above and never below zero
+proc ring_post::drift {text} {
+    lassign [corner $text drift] vdd temp
+    set cal [calibration $text 1]
+    set pick [dict get $cal pick]
+    set plan {cold room hot}
+    set temps {cold -40 room 27 hot 125}
+    set supplies [dict create cold $vdd room $vdd hot $vdd]
+    set shared [expr {abs($vdd - 3.3) < 1e-6 ? "room" : ""}]
+    set readings [readings $text $plan $shared $cal $supplies $temps $pick 1]
+    set room [dict get $readings room f]
+    set changes [lmap label $plan {expr {100.0 * (double([dict get $readings $label f]) / $room - 1)}}]
+    set out {}
+    lappend out "low_pct = [format %.4g [tcl::mathfunc::min {*}$changes]]"
+    lappend out "high_pct = [format %.4g [tcl::mathfunc::max {*}$changes]]"
+    lappend out "code_fixed = $pick"
+    foreach label $plan {
+        lappend out "f_${label}_mhz = [format %.6g [dict get $readings $label f]]"
+    }
+    foreach label $plan {
+        lappend out "out_pct = [format %.4g [lindex [dict get $readings $label duty] 0]]"
+    }
+    foreach label $plan {
+        lappend out "core_pct = [format %.4g [lindex [dict get $readings $label duty] 1]]"
+    }
+    set widest [tcl::mathfunc::max {*}[lmap label $plan {dict get $readings $label window}] [dict get $cal window]]
+    lappend out "window_max_pct = [format %.4f [expr {100 * $widest}]]"
+    return [join $out \n]
+}
+
+# Line sensitivity: the fixed code at 3.0, 3.3 and 3.6 V at the corner's
+# temperature, the change from 3.0 V to 3.6 V over the 3.3 V frequency and
+# over 0.6 V
+proc ring_post::line {text} {
+    lassign [corner $text line] vdd temp
+    set cal [calibration $text 0]
+    set pick [dict get $cal pick]
+    set plan {low mid high}
+    set supplies {low 3.0 mid 3.3 high 3.6}
+    set temps [dict create low $temp mid $temp high $temp]
+    set shared [expr {abs($temp - 27) < 1e-6 ? "mid" : ""}]
+    set readings [readings $text $plan $shared $cal $supplies $temps $pick 0]
+    set f [lmap label $plan {expr {double([dict get $readings $label f])}}]
+    lassign $f low mid high
+    set out {}
+    lappend out "sens_pct_per_v = [format %.4g [expr {100.0 * ($high - $low) / $mid / (3.6 - 3.0)}]]"
+    lappend out "code_fixed = $pick"
+    foreach label $plan value $f {
+        lappend out "f_${label}_mhz = [format %.6g $value]"
+    }
+    set widest [tcl::mathfunc::max {*}[lmap label $plan {dict get $readings $label window}] [dict get $cal window]]
+    lappend out "window_max_pct = [format %.4f [expr {100 * $widest}]]"
+    return [join $out \n]
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     lassign $argv bench log
-    if {$bench ni {trim ends current convergence}} {
-        puts stderr "ring_post: the bench must be trim, ends, current or convergence"
+    if {$bench ni {trim ends current convergence drift line}} {
+        puts stderr "ring_post: the bench must be trim, ends, current, convergence, drift or line"
         exit 2
     }
     if {$log eq ""} {

@@ -128,8 +128,8 @@ The primitives (inv_starved, mirror_cc, pair_id, res_array, cap_array, ring_ptap
    * - 23
      - Trim coverage at the extremes is judged only at the corner's own supply, so a design with f(0) above 10.0 MHz at 3.0 V passes at fast_hot, which runs at 3.6 V.
      - A false pass on trim_range_low or trim_range_high.
-     - Rows trim_range_low_ends and trim_range_high_ends of our own run benches/trim_ends.sp (codes 0 and 31) at 3.0 V and 3.6 V and at -40, 27 and 125 °C inside each corner.
-     - The two rows on the schematic (the CI run at b5c42b8): the highest f(0) 9.522 MHz (fast_hot, -40 °C, 3.6 V) and the lowest f(31) 10.37 MHz (slow_cold, -40 °C, 3.0 V).
+     - Rows of our own run benches/trim_ends.sp (codes 0 and 31) at -40, 27 and 125 °C at the supply that the locked rows do not read inside each corner: trim_range_low_3v0 and trim_range_high_3v0 at 3.0 V at tt and fast_hot, trim_range_low_3v6 and trim_range_high_3v6 at 3.6 V at tt and slow_cold (until d26956f two rows at both supplies at every corner, row X19).
+     - The rows on the schematic (the CI run at b5c42b8): the highest f(0) 9.522 MHz (fast_hot, -40 °C, 3.6 V) and the lowest f(31) 10.37 MHz (slow_cold, -40 °C, 3.0 V). In the two-core CI run at d26956f the own rows read f(0) up to 9.494 MHz (fast_hot, 3.0 V) and f(31) down to 10.54 MHz (slow_cold, 3.6 V), and the locked rows the same corner supplies as before.
    * - 24
      - A trim array of separate stacked units cannot be simulated in CI. The 62 units, each a stack of six narrow long devices, reach the netlist as 372 devices with 310 inner nodes, and such an array added to the ring did not finish 1 µs of transient in 22 minutes.
      - Blocks the CI time limit for every transient row.
@@ -178,8 +178,8 @@ The primitives (inv_starved, mirror_cc, pair_id, res_array, cap_array, ring_ptap
    * - 33
      - The trim bench carried the step pairs and the 32-code sweep at every run, and a range fault reran them at its nine points.
      - The trim step and fault lines of the budget.
-     - The trim deck reads the pairs, and IS over all codes, only at the corner's own temperature, which it takes from its supply because the corners pair 3.0 V with -40 °C, 3.3 V with 27 °C and 3.6 V with 125 °C. Elsewhere it reads codes 0 and 31, each from its measured IS. It prints its temperature, and the post script fails one that differs from signoff's. signoff runs the own temperature twice (row X6), and a range fault runs the trim deck at the rows' nine points, so six trim runs and three runs of each range fault carry the pairs, because no deck can tell those runs apart.
-     - Tests ring_post-9.1 to 9.6, trim_bench-1.12 and 1.13, and the three faults caught in the two-core CI run.
+     - The trim deck reads the pairs, and IS over all codes, only at the corner's own temperature, which it takes from its supply because the corners pair 3.0 V with -40 °C, 3.3 V with 27 °C and 3.6 V with 125 °C. Elsewhere it reads codes 0 and 31, each from its measured IS. It prints its temperature, and the post script fails one that differs from signoff's. signoff runs the own temperature twice (row X6), so six trim runs carry the pairs, because no deck can tell those runs apart. The range faults name our own rows at the other end of the supply range, whose bench reads codes 0 and 31 only, at six points each (row X20).
+     - Tests ring_post-9.1 to 9.6, trim_bench-1.12 and 1.13, and the three faults caught in the two-core CI run at d26956f.
 
 Review of the first primitives
 ------------------------------

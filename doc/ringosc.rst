@@ -355,10 +355,15 @@ turns their logs into figures:
   -40 °C, 3.3 V with 27 °C and 3.6 V with 125 °C, so the deck knows its own
   temperature from its supply, and it prints the temperature it ran at, which
   the post script holds against signoff's (design review, row 33).
-* benches/trim_ends.sp measures codes 0 and 31 at its own supply, which our
-  rows trim_range_low_ends and trim_range_high_ends set to 3.0 V and 3.6 V at
-  -40, 27 and 125 °C inside every corner (design review, row 23). It reads IS
-  at those two codes only.
+* benches/trim_ends.sp measures codes 0 and 31 at its own supply, at -40, 27
+  and 125 °C inside every corner, for our rows at the ends of the supply range
+  (design review, row 23). Rows trim_range_low_3v0 and trim_range_high_3v0
+  run it at 3.0 V at tt and fast_hot, and rows trim_range_low_3v6 and
+  trim_range_high_3v6 at 3.6 V at tt and slow_cold. slow_cold's own 3.0 V and
+  fast_hot's own 3.6 V are left to the locked range rows, whose trim runs read
+  the same two codes at the same points against the same limits, so twelve
+  runs cover what eighteen did until d26956f. It reads IS at codes 0 and 31
+  only.
 * benches/current.sp calibrates at 3.3 V inside every corner. It reads IS over
   all 32 codes, walks from the code whose estimate lies nearest 10.0 MHz until
   two adjacent codes bracket 10.0 MHz, and prints idd_ua, the average current
@@ -691,23 +696,27 @@ of the two equilibria, which grows toward code 31 (the input side then has 136
 units instead of 167) and toward the cold corners, plus a kick of 3 mV to 10 mV
 down as the window closes (row X13).
 
-Two benches run the whole oscillator. benches/startup_ends.sp starts it at
-codes 0 and 31, whose trim gates settle to the lowest and highest voltages,
-and benches/startup.sp at the code nearest 10.0 MHz (from the DC sweep of IS
-and the measured ends, with f as IS^g between them). They were one deck
-first, which ran for over an hour on a loaded machine, so they are split and
-signoff runs them side by side. Each code is first measured from its own
-operating point, as the trim bench measures it. Each start then begins from
-the operating point with EN low, with the ring's nodes where a ring stopped by
-EN leaves them, and EN rises at 0.1 µs. The run at the code nearest 10.0 MHz
-drops EN again after its first segment, for 200 ns, and measures a second
-start. In this cell 200 ns is a full reset: MRD discharges the window's delay
-and MPD the trim gate within about 10 ns, so the row repeats a start from the
-disabled state (row X14). The rising crossings of OUT are interpolated, and
+One bench, benches/startup.sp, runs the starts of the whole oscillator. It
+first measures codes 0 and 31 and the code nearest 10.0 MHz (from the IS of
+every code and the measured ends, with f as IS^g between them), each from its
+own operating point, as the trim bench measures them. Each start then begins
+from the operating point with EN low, with the ring's nodes where a ring
+stopped by EN leaves them, and EN rises at 0.1 µs. The start at the code
+nearest 10.0 MHz drops EN again after its first segment, for 200 ns, and
+measures a second start. In this cell 200 ns is a full reset: MRD discharges
+the window's delay and MPD the trim gate within about 10 ns, so the row
+repeats a start from the disabled state (row X14). Codes 0 and 31, whose trim
+gates settle to the lowest and highest voltages, then start once each from the
+disabled state. Where the code nearest 10.0 MHz is 0 or 31, its first segment
+is that end's start and is not run again. Until d26956f codes 0 and 31 had a
+bench of their own (startup_ends), which measured both ends again before its
+starts. One bench now serves rows startup, startup_restart, startup_ends and
+the two aid rows.
+The rising crossings of OUT are interpolated, and
 the time step is at most a two-hundred-fiftieth of the code's steady period
 (section Time step).
 
-The post script (benches/startup_post.tcl, in the mode of each bench) takes
+The post script (benches/startup_post.tcl) takes
 the final period as the mean of the periods in the last third of each segment
 (at least 20), and the settle time as the end of the last period more than 1 %
 from it. It fails a segment that lasts less than three times its settle time,
@@ -933,57 +942,74 @@ At a two-thousandth of the period the oscillator's runs took about 31,300 s
 of one thread in a clean-clone CI run at 1354e00 (109 minutes on eight cores,
 about 4.3 hours on two). The time step of section Time step, the codes read
 only where a row judges them, the 15 µs start-up segments without reruns and
-the disabled bench's coarser first run took that to 7,002 s.
+the disabled bench's coarser first run took that to 7,002 s at 78dd9ef, and
+the changes below to 5,635 s at d26956f.
 
-A clean clone of 78dd9ef ran ``.ci/run`` with an empty HOME under
-``taskset -c 0,1`` (nproc 2) on an otherwise idle machine in 3,669 s, 61.1
-minutes: the builds and tests took 80 s, the primitives' sign-off 202 s and
-the oscillator's 3,387 s. Each bench's seconds below are the sum of its runs'
-durations, from each run's deck to the last change of its log
-(benches/run_cost.py), which with two runs on two cores is near their
-processor time.
+A clean clone of d26956f ran ``.ci/run`` with an empty HOME under
+``taskset -c 0,1`` (nproc 2) on an otherwise idle machine in 3,026 s, 50.4
+minutes: the builds and tests took 87 s, the primitives' sign-off 247 s and
+the oscillator's 2,692 s. The same run at 78dd9ef took 3,669 s, 61.1 minutes.
+Each bench's seconds below are the sum of its runs' durations, from each run's
+deck to the last change of its log (benches/run_cost.py), which with two runs
+on two cores is near their processor time.
 
-=============================================  ====  ======
-bench                                          runs  s
-=============================================  ====  ======
-startup                                        3     1,212
-trim                                           12    1,088
-trim_ends                                      18    1,046
-startup_ends                                   3     947
-fault trim_input_halved_range (trim)           9     839
-fault trim_msb_removed (trim)                  9     763
-trim_dc (40 mismatch samples at each corner)   123   481
-convergence                                    3     299
-current                                        3     217
-disabled                                       3     87
-fault trim_input_halved_ratio (trim_dc)        3     17
-bias_ir and bias_off                           6     6
-all                                            195   7,002
-=============================================  ====  ======
+=============================================  ====  ========  ====  ========
+bench                                          runs  s         runs  s
+                                               at 78dd9ef      at d26956f
+=============================================  ====  ========  ====  ========
+startup, with startup_ends until d26956f       6     2,159     3     1,548
+trim                                           12    1,088     12    1,207
+trim_ends                                      18    1,046     12    738
+fault trim_input_halved_range                  9     839       6     510
+fault trim_msb_removed                         9     763       6     533
+trim_dc (40 mismatch samples at each corner)   123   481       123   427
+convergence                                    3     299       3     321
+current                                        3     217       3     238
+disabled                                       3     87        3     89
+fault trim_input_halved_ratio (trim_dc)        3     17        3     20
+bias_ir and bias_off                           6     6         6     4
+all                                            195   7,002     180   5,635
+=============================================  ====  ========  ====  ========
 
-The trim runs at each corner's own temperature, which carry the 32-code sweep
-and the step pairs, took 97 s to 145 s, and the others 45 s to 73 s. signoff
-runs the own temperature twice (design review, row X6), which costs about
-380 s of the trim bench's 1,088 s.
+Four changes made the difference, and none of them moved a figure: every row
+of the CI run at d26956f reads as it did at 3e16568, to the printed digit.
 
-Two-core CI at 61.1 minutes is over the 30 minutes that this repair aimed at,
-and a minute over the 60 of the plan. The start-up benches hold it there, with
-2,159 s of the 7,002, followed by the two range faults with 1,602 s. The first
-cut was made at 3e16568: the starts run at ngspice's default reltol of 1e-3
-while every frequency reading keeps 1e-4. In the study at slow_cold, whose
-runs shared one loaded machine, the tolerance took the startup deck from 379 s
-to 302 s and the startup_ends deck from 288 s to 221 s at a
-two-hundred-fiftieth, about 22 % less. A rerun of the startup_ends deck at
-slow_cold with the change gave the same settle times to 1 ns, the final
-frequency within 0.035 % of the steady point, and the trim gate at the
-window's end 1.9 mV further below its final voltage (31.6 mV against 33.5 mV).
-With 22 % off the start-up runs the two-core time is estimated at about
-57 minutes. That is an estimate,
-not a timed run. The two-core time is not a row of signoff/pending, because
-the locked list admits no new row there but a 'tool:' one. The next cut is the pair of range faults. Each reads the step pairs
-at its three own-temperature points, which no row of the fault needs, because
-the deck cannot tell a fault's run from the trim bench's (design review, row
-33), and those six runs took 843 s.
+* The starts run at ngspice's default reltol of 1e-3 while every frequency
+  reading keeps 1e-4 (3e16568). In the study at slow_cold this took the
+  startup deck from 379 s to 302 s and the startup_ends deck from 288 s to
+  221 s at a two-hundred-fiftieth, about 22 % less. A rerun of the
+  startup_ends deck at slow_cold gave the same settle times to 1 ns, the final
+  frequency within 0.035 % of the steady point, and the trim gate at the
+  window's end 1.9 mV further below its final voltage.
+* One startup bench runs all four starts (section Start-up), so codes 0 and 31
+  are measured once a corner, not twice.
+* The own range rows at the ends of the supply range run only at the supply
+  that the locked rows do not read (section Frequency and current), twelve
+  trim_ends runs instead of eighteen (design review, row X19).
+* The two range faults name those rows, whose bench reads codes 0 and 31
+  only. On the locked rows each ran the trim deck at nine points, three of them
+  with the step pairs, because no deck can tell a fault's run from the trim
+  bench's (design review, rows 33 and X20).
+
+Two-core CI at 50.4 minutes is inside the 60 minutes of the plan and over the
+30 minutes that this repair aimed at. The startup bench holds the most, 1,548
+s for its 180 µs of starts (a 30.3 µs run at the code nearest 10.0 MHz and
+two 15.1 µs runs a corner), then the trim bench with 1,207 s. A coarser step
+does not make the starts cheaper, because there the simulator's own error
+control sets the step (a hundred-and-twenty-fifth saved only 6 %, section
+Time step). The next cut is the trim bench's second run at each corner's own
+temperature with its 32-code sweep and step pairs, about 380 s (design review,
+row X6), which needs signoff to run a point that two rows share once. After
+that, a frequency reading costs about 3.5 Newton iterations a time point at a
+reltol of 1e-4 (71,507 iterations for 20,488 time points, 2,648 of them
+rejected, in the trim_ends deck at tt), and 86 % of the time goes into
+evaluating the 127 PSP devices. Single runs of that deck at 836a875 with
+time_step.inc changed by hand, outside the project's scripts, put a reltol of
+1e-3 with trtol at 1 at 10 % fewer iterations at tt, with codes 0 and 31
+within 0.007 % of the two-thousandth at tt and slow_cold. That is a study
+still to make before any bench changes. The
+two-core time is not a row of signoff/pending, because the locked list admits
+no new row there but a 'tool:' one, and no check fails under it.
 
 The architecture's budget prices a microsecond of the whole oscillator at
 4 s of one thread. The runs above cost 2 to 2.5 times that, about 9 s to 11 s
@@ -994,15 +1020,15 @@ budget's lines:
 =========================================  ===========  =========  ===========
 line of the budget                         µs           s at 4 s   measured s
 =========================================  ===========  =========  ===========
-trim range and step, 12 runs               47 and 62    436        1,088
-own range rows, 18 points                  94           376        1,046
+trim range and step, 12 runs               47 and 62    436        1,207
+own range rows, 12 points since d26956f    94           376        738
 short first runs                           85           340        in each run
-current                                    23           92         217
-start-up, both benches                     225          900        2,159
-disabled                                   90           360        87
-convergence                                31           124        299
-the two range faults                       94           376        1,602
-DC benches                                 none         300        504
+current                                    23           92         238
+start-up                                   225          900        1,548
+disabled                                   90           360        89
+convergence                                31           124        321
+the two range faults, 12 points            94           376        1,043
+DC benches                                 none         300        451
 =========================================  ===========  =========  ===========
 
 Measured now are the trim, range, current, start-up, disabled and convergence

@@ -1,4 +1,4 @@
-# The trim, trim_ends, current and convergence benches and their post-processing on a stub oscillator of known frequency
+# The frequency benches and their post-processing on a stub oscillator of known frequency
 
 source [file join [file dirname [info script]] helpers.tcl]
 
@@ -17,7 +17,7 @@ close $channel
 # stub settings, of which a test changes only what it checks
 set settings {
     stub_base 136 stub_i0 1.9e-6 stub_f0 10e6 stub_g 1.1 stub_line 0.01
-    stub_cdyn 0.6e-12 stub_iddc 1e-6
+    stub_cdyn 0.6e-12 stub_iddc 1e-6 stub_tc 0 stub_duty_out 0 stub_duty_core 0
     stub_dev_a 0 stub_code_a 0 stub_dev_b 0 stub_code_b 0
 }
 
@@ -68,7 +68,7 @@ proc run_bench {bench {changes {}} {vdd 3.3} {temp 27} {stub ""}} {
         string map $paths $line
     }]
 
-    set mode [dict get {trim trim trim_ends ends current current convergence convergence} $bench]
+    set mode [dict get {trim trim trim_ends ends current current convergence convergence drift drift line line} $bench]
     set here [pwd]
     try {
         set channel [open [file join $dir run.sp] w]
@@ -151,11 +151,12 @@ proc hand_ratio {code {changes {}}} {
     return $ratio
 }
 
-# the frequency in MHz at a code and a supply
-proc hand_f {code supply {changes {}}} {
+# the frequency in MHz at a code, a supply and a temperature
+proc hand_f {code supply {changes {}} {temp 27}} {
     set stub [dict merge $::settings $changes]
     expr {[dict get $stub stub_f0] * [hand_ratio $code $changes] ** [dict get $stub stub_g]
-          * (1 + [dict get $stub stub_line] * ($supply - 3.3)) / 1e6}
+          * (1 + [dict get $stub stub_line] * ($supply - 3.3))
+          * (1 + [dict get $stub stub_tc] * ($temp - 27)) / 1e6}
 }
 
 # the supply current in uA: the reference, C V f and the draw from VDDC
@@ -477,5 +478,188 @@ test code_read-5.1 "code 31 reads at the same step after code 30, 2 or 0, at 3.3
     set spread [expr {[tcl::mathfunc::max {*}$steps] - [tcl::mathfunc::min {*}$steps]}]
     list $before [expr {$spread <= $unit * (1 + 1e-9) ? "equal" : "steps {$steps} differ by $spread ps"}]
 } -result {{30 2 0} equal}
+
+# 6. drift over temperature
+
+# Hand values of the drift stub (stub_tc 2e-4, offsets 0.1 at OUT and -0.05
+# at OUT_CORE). At 27 C and 3.3 V code 15 runs at 10 MHz * (151/152)^1.1 =
+# 9.92766 MHz and code 16 at 10.0729 MHz, 0.0723 MHz below against 0.0729
+# above, so the walk keeps code 15. Against 27 C the frequency moves by
+# 2e-4 * -67 = -1.34 % at -40 C and by 2e-4 * 98 = +1.96 % at 125 C at any
+# supply. Code 15 reads 9.79462, 9.92766 and 10.1222 MHz at 3.3 V, 9.76524,
+# 9.89787 and 10.0919 MHz at 3.0 V and 9.82401, 9.95744 and 10.1526 MHz at
+# 3.6 V. OUT is high for acos(-0.1)/pi = 53.188 % of the cycle and OUT_CORE
+# for acos(0.05)/pi = 48.408 %. The reversed stub (stub_tc -3e-4, offsets
+# swapped) moves by +2.01 % at -40 C and -2.94 % at 125 C, so there the
+# fall is at 125 C, and OUT and OUT_CORE trade their duty cycles.
+set drift_stub {stub_tc 2e-4 stub_duty_out 0.1 stub_duty_core -0.05}
+set drift_reversed {stub_tc -3e-4 stub_duty_out -0.05 stub_duty_core 0.1}
+
+# the code nearest 10.0 MHz at 27 C and 3.3 V by the current bench's rule
+proc hand_pick {{changes {}}} {
+    for {set code 0} {$code < 31} {incr code} {
+        set low [hand_f $code 3.3 $changes]
+        set high [hand_f [expr {$code + 1}] 3.3 $changes]
+        if {$low < 10 && $high >= 10} {
+            return [expr {$high - 10 < 10 - $low ? $code + 1 : $code}]
+        }
+    }
+    expr {[hand_f 0 3.3 $changes] >= 10 ? 0 : 31}
+}
+
+# the change in % against 27 C at a temperature
+proc hand_drift {temp changes} {
+    expr {100 * [dict get [dict merge $::settings $changes] stub_tc] * ($temp - 27)}
+}
+
+# the share in % of the cycle that a stub output with offset d is high
+proc hand_duty {offset} {
+    expr {100 * acos(-$offset) / acos(-1)}
+}
+
+# the corner line and the temperature and supply lines of every block
+proc blocks {outcome bench} {
+    lmap {-> line} [regexp -all -line -inline \
+        "^\"?($bench corner \[^\"\]*|\\w+ (?:temp|supply) \[^\"\]*)\"?\$" [dict get $outcome log]] {set line}
+}
+
+# the duty lines of the given labels as "label code"
+proc duty_codes {outcome labels} {
+    lmap {-> label code} [regexp -all -line -inline "^\"?([join $labels |]) duty code (\\d+) " \
+        [dict get $outcome log]] {list $label $code}
+}
+
+# the walk's points, which must hold the pick and the code across 10.0 MHz from it
+proc walk_brackets {outcome pick changes} {
+    set other [expr {[hand_f $pick 3.3 $changes] < 10 ? $pick + 1 : $pick - 1}]
+    set points [measured $outcome cal]
+    expr {"$pick 3.30" in $points && "$other 3.30" in $points ? "ok" : "walk {$points} misses $pick or $other"}
+}
+
+set drift_names [list low_pct high_pct code_fixed f_cold_mhz f_room_mhz f_hot_mhz \
+    out_pct out_pct out_pct core_pct core_pct core_pct window_max_pct]
+
+foreach {number vdd temp printed} {
+    1 3.3 27 {{drift corner supply 3.3 temp 27} {cal temp 27} {cal supply 3.3 codes 32}
+              {cold temp -40} {cold supply 3.3 codes 2} {hot temp 125} {hot supply 3.3 codes 2}}
+    2 3.0 -40 {{drift corner supply 3 temp -40} {cal temp 27} {cal supply 3.3 codes 32}
+               {cold temp -40} {cold supply 3 codes 2} {room temp 27} {room supply 3 codes 2}
+               {hot temp 125} {hot supply 3 codes 2}}
+    3 3.6 125 {{drift corner supply 3.6 temp 125} {cal temp 27} {cal supply 3.3 codes 32}
+               {cold temp -40} {cold supply 3.6 codes 2} {room temp 27} {room supply 3.6 codes 2}
+               {hot temp 125} {hot supply 3.6 codes 2}}
+} {
+    set labels [expr {$vdd == 3.3 ? {cold hot} : {cold room hot}}]
+
+    test drift_bench-6.$number.1 "at $vdd V and $temp C the walk runs at 27 C and 3.3 V, then [join $labels {, }] at $vdd V" -body {
+        blocks [trim_run $drift_stub $vdd $temp drift] drift
+    } -result [list {*}$printed]
+
+    test drift_bench-6.$number.2 "at $vdd V and $temp C only the fixed code is read after the walk, with one duty line a block" -body {
+        set outcome [trim_run $drift_stub $vdd $temp drift]
+        set pick [hand_pick $drift_stub]
+        list [walk_brackets $outcome $pick $drift_stub] \
+            [lmap label $labels {measured $outcome $label}] [duty_codes $outcome $labels]
+    } -result [list ok [lrepeat [llength $labels] [list "[hand_pick $drift_stub] [format %.2f $vdd]"]] \
+        [lmap label $labels {list $label [hand_pick $drift_stub]}]]
+
+    test drift_bench-6.$number.3 "at $vdd V and $temp C the drift, frequencies and duty cycles are the hand values" -body {
+        set outcome [trim_run $drift_stub $vdd $temp drift]
+        set pick [hand_pick $drift_stub]
+        list [dict get $outcome failed] [figure_names $outcome] [figures $outcome code_fixed] \
+            [within [concat [figures $outcome low_pct] [figures $outcome high_pct]] \
+                [list [hand_drift -40 $drift_stub] [hand_drift 125 $drift_stub]] 2e-3] \
+            [within [concat [figures $outcome f_cold_mhz] [figures $outcome f_room_mhz] [figures $outcome f_hot_mhz]] \
+                [lmap t {-40 27 125} {hand_f $pick $vdd $drift_stub $t}] 5e-4] \
+            [within [figures $outcome out_pct] [lrepeat 3 [hand_duty 0.1]] 1e-4] \
+            [within [figures $outcome core_pct] [lrepeat 3 [hand_duty -0.05]] 1e-4]
+    } -result [list 0 $drift_names [hand_pick $drift_stub] ok ok ok ok]
+}
+
+test drift_bench-6.4 "a negative stub_tc puts the fall at 125 C, and duty offsets swapped swap the duty cycles" -body {
+    set outcome [trim_run $drift_reversed 3.0 -40 drift]
+    set pick [hand_pick $drift_reversed]
+    list [dict get $outcome failed] [figures $outcome code_fixed] \
+        [within [concat [figures $outcome low_pct] [figures $outcome high_pct]] \
+            [list [hand_drift 125 $drift_reversed] [hand_drift -40 $drift_reversed]] 2e-3] \
+        [within [concat [figures $outcome f_cold_mhz] [figures $outcome f_room_mhz] [figures $outcome f_hot_mhz]] \
+            [lmap t {-40 27 125} {hand_f $pick 3.0 $drift_reversed $t}] 5e-4] \
+        [within [figures $outcome out_pct] [lrepeat 3 [hand_duty -0.05]] 1e-4] \
+        [within [figures $outcome core_pct] [lrepeat 3 [hand_duty 0.1]] 1e-4]
+} -result [list 0 [hand_pick $drift_reversed] ok ok ok ok]
+
+test drift_bench-6.5 "the hand values of the drift stub are those in the comment" -body {
+    list [lmap code {15 16} {format %.6g [hand_f $code 3.3 $drift_stub]}] [hand_pick $drift_stub] \
+        [lmap vdd {3.3 3.0 3.6} {lmap t {-40 27 125} {format %.6g [hand_f 15 $vdd $drift_stub $t]}}] \
+        [lmap changes [list $drift_stub $drift_reversed] {lmap t {-40 125} {format %.3g [hand_drift $t $changes]}}] \
+        [lmap d {0.1 -0.05} {format %.3f [hand_duty $d]}]
+} -result {{9.92766 10.0729} 15 {{9.79462 9.92766 10.1222} {9.76524 9.89787 10.0919} {9.82401 9.95744 10.1526}}\
+    {{-1.34 1.96} {2.01 -2.94}} {53.188 48.408}}
+
+test drift_bench-6.6 "an output that never toggles gives no figure and fails" -body {
+    set outcome [trim_run {stub_f0 0} 3.3 27 drift]
+    list [dict get $outcome failed] [regexp -all -line {^\w+ = \S} [dict get $outcome post]]
+} -result {1 0}
+
+# 7. line sensitivity
+
+# The drift stub again: its frequency is linear in the supply, so from 3.0
+# to 3.6 V it moves by exactly 100 * stub_line = 1 %/V of the 3.3 V value
+# at any temperature, while stub_tc moves the three readings together.
+# Code 15 reads 9.89787, 9.92766 and 9.95744 MHz at 27 C, 9.76524, 9.79462
+# and 9.82401 MHz at -40 C, and 10.0919, 10.1222 and 10.1526 MHz at 125 C.
+# The log prints six digits, 1e-4 MHz against a change of 0.06 MHz, so the
+# sensitivity is compared within 0.2 %.
+foreach {number vdd temp printed} {
+    1 3.3 27 {{line corner supply 3.3 temp 27} {cal temp 27} {cal supply 3.3 codes 32}
+              {low temp 27} {low supply 3 codes 2} {high temp 27} {high supply 3.6 codes 2}}
+    2 3.0 -40 {{line corner supply 3 temp -40} {cal temp 27} {cal supply 3.3 codes 32}
+               {low temp -40} {low supply 3 codes 2} {mid temp -40} {mid supply 3.3 codes 2}
+               {high temp -40} {high supply 3.6 codes 2}}
+    3 3.6 125 {{line corner supply 3.6 temp 125} {cal temp 27} {cal supply 3.3 codes 32}
+               {low temp 125} {low supply 3 codes 2} {mid temp 125} {mid supply 3.3 codes 2}
+               {high temp 125} {high supply 3.6 codes 2}}
+} {
+    set labels [expr {$temp == 27 ? {low high} : {low mid high}}]
+
+    test line_bench-7.$number.1 "at $vdd V and $temp C the walk runs at 27 C and 3.3 V, then [join $labels {, }] at $temp C" -body {
+        blocks [trim_run $drift_stub $vdd $temp line] line
+    } -result [list {*}$printed]
+
+    test line_bench-7.$number.2 "at $vdd V and $temp C only the fixed code is read after the walk, and no duty cycle" -body {
+        set outcome [trim_run $drift_stub $vdd $temp line]
+        set pick [hand_pick $drift_stub]
+        list [walk_brackets $outcome $pick $drift_stub] \
+            [lmap label $labels {measured $outcome $label}] [duty_codes $outcome {cal low mid high}]
+    } -result [list ok [lmap label $labels {
+        list "[hand_pick $drift_stub] [dict get {low 3.00 mid 3.30 high 3.60} $label]"
+    }] {}]
+
+    test line_bench-7.$number.3 "at $vdd V and $temp C the sensitivity is 100 times stub_line and the frequencies are the hand values" -body {
+        set outcome [trim_run $drift_stub $vdd $temp line]
+        set pick [hand_pick $drift_stub]
+        list [dict get $outcome failed] [figure_names $outcome] [figures $outcome code_fixed] \
+            [within [figures $outcome sens_pct_per_v] [expr {100 * [dict get $settings stub_line]}] 2e-3] \
+            [within [concat [figures $outcome f_low_mhz] [figures $outcome f_mid_mhz] [figures $outcome f_high_mhz]] \
+                [lmap supply {3.0 3.3 3.6} {hand_f $pick $supply $drift_stub $temp}] 5e-4]
+    } -result [list 0 {sens_pct_per_v code_fixed f_low_mhz f_mid_mhz f_high_mhz window_max_pct} \
+        [hand_pick $drift_stub] ok ok]
+}
+
+test line_bench-7.4 "the hand values of the line readings are those in the comment" -body {
+    lmap temp {27 -40 125} {lmap vdd {3.0 3.3 3.6} {format %.6g [hand_f 15 $vdd $drift_stub $temp]}}
+} -result {{9.89787 9.92766 9.95744} {9.76524 9.79462 9.82401} {10.0919 10.1222 10.1526}}
+
+# With stub_g 8 against the deck's g of 1.167 every estimate above code 0
+# is far low. 10.0 MHz falls between codes 2 and 3, yet the walk starts at
+# code 16 (42.6 MHz) and its eight runs end at code 9 (20.3 MHz), so
+# neither a bracket nor an end of the range is reached. Code 0 runs at
+# 7.8 MHz and was never measured.
+test line_bench-7.5 "a walk whose eight runs reach neither a bracket nor an end picks no code and reads no block" -body {
+    set outcome [trim_run [bracketing 2 0.3 {stub_g 8}] 3.3 27 line]
+    list [regexp -all -line -inline {^"?cal pick .*$} [dict get $outcome log]] \
+        [lsearch -all -inline -regexp [blocks $outcome line] {^(low|mid|high) }] \
+        [dict get $outcome failed] [regexp -all -line {^\w+ = \S} [dict get $outcome post]]
+} -result {{{cal pick -1}} {} 1 0}
 
 cleanupTests

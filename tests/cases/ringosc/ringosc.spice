@@ -16,13 +16,14 @@ RRING RING VSS 1meg
 * until the transient starts, so that the operating point finds it at zero.
 * The ratio is kept off zero because pow has no slope there for g below 1.
 Bfreq VSS phase I = {stub_f0} * pow(max(v(ratio), 0.5), {stub_g}) * (1 + {stub_line} * (v(VDD, VSS) - 3.3))
-+ * (time > 0)
++ * (1 + {stub_tc} * (temper - 27)) * (time > 0)
 Cphase phase VSS 1
 Rphase phase VSS 1e12
 
-* square waves that start high and rise at each whole cycle less a quarter
-BOUT OUT VSS V = v(VDD, VSS) / 2 * (1 + tanh(20 * cos(2 * pi * v(phase))))
-BCORE OUT_CORE VSS V = v(VDDC, VSS) / 2 * (1 + tanh(20 * cos(2 * pi * v(phase))))
+* Square waves that start high and rise at each whole cycle less a quarter.
+* An offset d keeps a wave high for acos(-d)/pi of the cycle.
+BOUT OUT VSS V = v(VDD, VSS) / 2 * (1 + tanh(20 * (cos(2 * pi * v(phase)) + {stub_duty_out})))
+BCORE OUT_CORE VSS V = v(VDDC, VSS) / 2 * (1 + tanh(20 * (cos(2 * pi * v(phase)) + {stub_duty_core})))
 
 * supply currents: C V f from VDD and a constant draw from VDDC
 Bidd VDD VSS I = {stub_cdyn} * v(VDD, VSS) * {stub_f0} * pow(max(v(ratio), 0.5), {stub_g})
