@@ -124,7 +124,7 @@ The primitives (inv_starved, mirror_cc, pair_id, res_array, cap_array, ring_ptap
      - Taken from the calibration run, the supply current would be read at 3.0 V at slow_cold and at 3.6 V at fast_hot, while the row asks for 3.3 V. At fast_hot the 3.6 V reading is about 11 % high.
      - A false fail, or a false pass at slow_cold.
      - benches/current.sp calibrates at its own supply, which the row's ``at = {vdd = 3.3}`` sets to 3.3 V at every corner. It sweeps IS over the codes, places code 16 with a short run, walks from the code that IS^g predicts until two adjacent codes bracket 10.0 MHz, and reads the current of the nearer one (the lower on a tie).
-     - Row supply_current (the CI run at b5c42b8), and tests ringosc_trim_bench (the walk from both sides, both orders of nearness, a tie, the ends) and ring_post (the code picked from a log).
+     - Row supply_current (the CI run at b5c42b8), and tests ringosc_trim_bench (the walk from both sides, both orders of nearness, a tie, the ends) and ring_post (the code picked from a log). The walk is shared with the drift and line benches (benches/code_walk.inc), which find their fixed code at 27 °C and 3.3 V inside each corner the same way and read 3.0 V and 3.6 V each at its own supply, never from the corner's: rows drift_low, drift_high and line_sensitivity in runs of their decks at 982dade (*Ring oscillator*, section Drift and line), tests drift_bench-6.1 to 6.6, line_bench-7.1 to 7.5 and ring_post-7.13 to 7.15 (the deck's pick held against its points, within the print's rounding of a tie).
    * - 23
      - Trim coverage at the extremes is judged only at the corner's own supply, so a design with f(0) above 10.0 MHz at 3.0 V passes at fast_hot, which runs at 3.6 V.
      - A false pass on trim_range_low or trim_range_high.
@@ -139,7 +139,7 @@ The primitives (inv_starved, mirror_cc, pair_id, res_array, cap_array, ring_ptap
      - A code stepped inside one transient is read before the trim gate settles (time constant near 0.5 µs), so steps read small and f(31) reads low.
      - False fails of the range rows and a false pass of trim_step.
      - Every code is measured from its own operating point (the TRIM sources are altered and a new transient starts with its own operating point). Every measurement checks itself: its two successive 10-period windows must agree within 0.05 %, or the post-processing (benches/ring_post.tcl) gives no figure. The window opens after four periods or 0.4 µs, whichever is later, because the ring's bias nodes settle in about 0.1 µs after the start (row X1).
-     - Tests freq_meas-2.1 to 2.4 (a source that steps from 9 MHz to 10 MHz and approaches exponentially with a 0.6 µs time constant reads windows 2.3 % apart 0.3 µs after the step and fails, and 0.00016 % apart 6 µs after and passes) and the window cases of ring_post. In the CI run at b5c42b8 the windows agreed within 0.0028 % at every point.
+     - Tests freq_meas-2.1 to 2.4 (a source that steps from 9 MHz to 10 MHz and approaches exponentially with a 0.6 µs time constant reads windows 2.3 % apart 0.3 µs after the step and fails, and 0.00016 % apart 6 µs after and passes) and the window cases of ring_post. In the CI run at b5c42b8 the windows agreed within 0.0028 % at every point. The drift and line benches move the temperature with ``option temp`` and the supply with ``alterparam`` and ``reset``, and read each point from a new transient's own operating point, never after a change inside a run: in their runs at 982dade the windows agreed within 0.0020 % at every reading, and tests sweep_post-7.2 (windows just over 0.05 % apart fail in the walk or any reading) and drift_bench-6.2 and line_bench-7.2 (only the fixed code is read after the walk).
    * - 26
      - The start-up aid is never run where it fails. A fixed boost's charge goes as its delay capacitor times the swing, so it is largest with ff, wcs capacitance, 125 °C and 3.6 V, where it can overshoot, and least with ss, bcs capacitance, -40 °C and 3.0 V at code 31, where it falls short. The CI corners pair the benign ones.
      - startup could be missed at a pairing no bench runs, and the promise that the boost stops short of the final voltage would never be measured.
@@ -149,7 +149,7 @@ The primitives (inv_starved, mirror_cc, pair_id, res_array, cap_array, ring_ptap
      - A worst over several points passes when a point is missing, so a trim range without its -40 °C run, or a step without one of its pairs, would pass.
      - trim_range_low, trim_range_high and trim_step can pass with a point never judged.
      - benches/ring_post.tcl recomputes from the printed IS sweep which points the bench must have measured (codes 0 and 31 and the two pairs, or codes 0 and 31 for trim_ends, or a bracketing pair for the current), and fails on a point that is missing, repeated, unexpected or not a number. The temperatures and supplies are signoff's runs, and a run that gives no value fails its row.
-     - Tests ring_post (each expected point left out in turn, a repeated and an unexpected point, garbled numbers) and ringosc_trim_bench (the decks on a stub oscillator of known frequency). For the start-up bench, benches/startup_post.tcl fails a segment shorter than three times its settle time, one with fewer than 20 periods in its last third, and one whose final frequency is more than 0.5 % from the code's steady frequency, and it expects the four starts and three steady points by name. Tests startup_post-1.1 to 1.6 (a geometric approach with its settle time worked by hand, from above and below, a period just past 1 % either way, 2.994 and 3.021 times the settle time, 19 and 20 periods), 2.1 to 2.11 (the worst end in both orders, 0.5 % on both sides, every start and point left out in turn, repeated and garbled lines) and 3.1. For the disabled bench, tests disabled_post-1.2 (the worst in both orders) and 1.4 to 1.6.
+     - Tests ring_post (each expected point left out in turn, a repeated and an unexpected point, garbled numbers) and ringosc_trim_bench (the decks on a stub oscillator of known frequency). For the start-up bench, benches/startup_post.tcl fails a segment shorter than three times its settle time, one with fewer than 20 periods in its last third, and one whose final frequency is more than 0.5 % from the code's steady frequency, and it expects the four starts and three steady points by name. Tests startup_post-1.1 to 1.6 (a geometric approach with its settle time worked by hand, from above and below, a period just past 1 % either way, 2.994 and 3.021 times the settle time, 19 and 20 periods), 2.1 to 2.11 (the worst end in both orders, 0.5 % on both sides, every start and point left out in turn, repeated and garbled lines) and 3.1. For the disabled bench, tests disabled_post-1.2 (the worst in both orders) and 1.4 to 1.6. For the drift and line benches, the post script expects the walk, its pick and each named reading at its temperature and supply, and the worst includes 27 °C itself: tests sweep_post-1.1 to 1.7 and 2.1 to 2.4 (hand values, the fall and rise at either end in both orders, drift just past ±8 %, line just past ±3 %/V, duty just outside 45 % and 55 %), 3.1 to 3.7 (each reading left out in turn, repeated, at another temperature, supply or code, a shared reading printed twice), 4.1 to 8.2 (corner lines, picks, walks that never bracket, duty lines, garbled numbers, windows, steps, a missing or empty log).
    * - 28
      - CI cannot land on a two-core machine. At a two-thousandth of the period the oscillator's runs summed to about 31,300 s of one thread in the clean-clone run at 1354e00 (109 minutes on eight cores), about 4.3 hours on two, against the 120 minutes after which a change does not land and the 60 minutes of the plan.
      - Blocks every landing on a two-core machine, and every bench still to come.
@@ -163,7 +163,7 @@ The primitives (inv_starved, mirror_cc, pair_id, res_array, cap_array, ring_ptap
    * - 30
      - A 13 µs start-up segment cannot judge a settle time between 4.33 µs and 5 µs, because the post script fails a segment shorter than three times its settle time, and the reruns that lengthened it cost a whole start.
      - A false fail of startup, startup_ends and startup_restart.
-     - Every segment lasts 15 µs and nothing is run again (benches/startup_run.inc). The three-times rule, the 20 periods and the 0.5 % agreement stay.
+     - Every segment lasts 15 µs and nothing is run again (benches/startup_run.inc). The three-times rule, the 20 periods and the 0.5 % agreement stay. Since d26956f one startup bench runs all four starts (row X21).
      - Test startup_post-2.16 (a start that settles at 4.9 µs in a 15 µs segment passes, one at 5.1 µs fails), and the start-up rows at the three corners.
    * - 31
      - The cost table left out benches and set-up that CI runs, among them the convergence row, the disabled bench at 0.1 ns steps and the DC benches.
@@ -409,18 +409,18 @@ These cases were found while starved_ring, out_stage and the top cell were drawn
    * - X6
      - signoff runs the trim deck at each corner's own temperature twice, once for trim_step, which has no ``at``, and once among the temperatures of the range rows. The two runs are the same deck.
      - Costs about a quarter of the trim bench's time in CI.
-     - None in the project, because the rows are locked and the deck cannot tell the two runs apart. Since row 33 the runs at the other temperatures read codes 0 and 31 only, so what remains is the second run at each corner's own temperature with its sweep and pairs, about 100 s to 145 s of one thread a corner in the two-core CI run at 78dd9ef.
+     - None in the project, because the rows are locked and the deck cannot tell the two runs apart. Since row 33 the runs at the other temperatures read codes 0 and 31 only, so what remains is the second run at each corner's own temperature with its sweep and pairs, about 100 s to 145 s of one thread a corner in the two-core CI run at 78dd9ef. It is the next cut named in *Ring oscillator*, section Simulation cost, and needs signoff to run a point that two rows share once.
      - *Ring oscillator*, section Simulation cost.
    * - X7
-     - With RING alone forced low, the transient's operating point did not converge at ff, -40 °C and 3.0 V (gmin and source stepping failed, at codes 0 and 31). The trim_ends runs there and the crossing run at ff, wcs, -40 °C and 3.0 V gave no value, and the CI run at 342ea74 failed on rows trim_range_low_ends and trim_range_high_ends.
+     - With RING alone forced low, the transient's operating point did not converge at ff, -40 °C and 3.0 V (gmin and source stepping failed, at codes 0 and 31). The trim_ends runs there and the crossing run at ff, wcs, -40 °C and 3.0 V gave no value, and the CI run at 342ea74 failed on rows trim_range_low_ends and trim_range_high_ends (since d26956f trim_range_low_3v0 and trim_range_high_3v0 at that point).
      - Both ends rows had no value at that point.
      - The three benches also force N1 to N4 to the levels that RING low gives them (VDD or 0 of the run's supply). The operating point then converges at codes 0 and 31 there, and at tt 27 °C 3.3 V, ss -40 °C 3.6 V and ff 125 °C 3.0 V it moves by 6 µV at most against RING alone.
-     - Rows trim_range_low_ends and trim_range_high_ends at fast_hot, -40 °C, 3.0 V (the CI run at b5c42b8), and the crossing at ff, wcs, -40 °C, 3.0 V.
+     - Rows trim_range_low_ends and trim_range_high_ends at fast_hot, -40 °C, 3.0 V (the CI run at b5c42b8), since d26956f rows trim_range_low_3v0 and trim_range_high_3v0 there, and the crossing at ff, wcs, -40 °C, 3.0 V.
    * - X8
      - The ends mode of the post-processing gives f(0) and f(31) without checking that f(0) is the lower.
      - None in effect.
-     - None, because rows trim_range_low_ends and trim_range_high_ends ask for f(0) of at most 10.0 MHz and f(31) of at least 10.0 MHz, which together hold only with f(0) at or below f(31). A trim that runs the wrong way fails both rows.
-     - Rows trim_range_low_ends and trim_range_high_ends.
+     - None, because the own range rows ask for f(0) of at most 10.0 MHz and f(31) of at least 10.0 MHz at the same points, which together hold only with f(0) at or below f(31). A trim that runs the wrong way fails both rows.
+     - Rows trim_range_low_3v0, trim_range_high_3v0, trim_range_low_3v6 and trim_range_high_3v6 (until d26956f trim_range_low_ends and trim_range_high_ends).
    * - X9
      - The architecture's budget gives the output stage 3.0 µA at tt and 10 MHz. In the sizing study at 905f879 the supply current at tt is about 8.5 µA above the sum of the ring's and the bias branches, and the studies at dbd422a and 479b611 give the same difference. The output stage's own current was not measured apart from the rest, so how much of the difference is its crowbar current on RING's slow edges is not known.
      - The total stays inside the 40 µA limit (row supply_current).
@@ -471,3 +471,33 @@ These cases were found while starved_ring, out_stage and the top cell were drawn
      - None found.
      - None needed. No bench runs a supply ramp, listed as a miss.
      - None.
+   * - X19
+     - The own range rows ran trim_ends at 3.0 V and 3.6 V at every corner, so at slow_cold, whose supply is 3.0 V, and at fast_hot, at 3.6 V, six runs read codes 0 and 31 at the points where the locked range rows' trim runs read them against the same limits.
+     - About 350 s of one thread in every CI run, and a run that no new figure comes from.
+     - Four rows at the supply that the locked rows do not read: trim_range_low_3v0 and trim_range_high_3v0 at tt and fast_hot, trim_range_low_3v6 and trim_range_high_3v6 at tt and slow_cold, each with its reason. Every corner, temperature and supply is still judged against the same limit.
+     - The two-core CI run at d26956f (twelve trim_ends runs, 738 s, every figure as at 3e16568).
+   * - X20
+     - The range faults named the locked range rows, whose bench carries trim_step's 32-code sweep and step pairs at each corner's own temperature, so each fault ran the trim deck at nine points with the pairs at three, about 800 s of one thread each.
+     - About 1,600 s of every CI run for two faults.
+     - The faults name trim_range_high_3v6 and trim_range_low_3v0, coverage rows whose bench reads codes 0 and 31 only, at six points each. With the MSB branch removed f(31) reads 9.41 MHz to 9.51 MHz at slow_cold and 3.6 V, and with the trim input halved f(0) reads 13.4 MHz to 19.6 MHz at 3.0 V, so both are caught with wide margins. The locked rows would fail too, and the patches say so.
+     - The three faults caught in the two-core CI run at d26956f (1,043 s for the two range faults).
+   * - X21
+     - The start-up benches were two decks, so each corner measured codes 0 and 31 from their own operating points twice before its starts.
+     - About 170 s of one thread in every CI run.
+     - One startup bench runs the pick's start and restart and then the starts at codes 0 and 31, skipping an end that is the pick. The post script expects exactly those starts by name and prints every figure both benches printed.
+     - Tests startup_post-2.1, 2.5, 2.7, 2.8 and 2.13 on the merged log (a pick at code 0 and at code 31 among them), and the start-up rows in the two-core CI run at d26956f, equal to those at 3e16568.
+   * - X22
+     - The walk to the code nearest 10.0 MHz took code 0 or 31 whenever its last reading lay on one side of 10.0 MHz, also after its eight runs ended short of that end, so the drift and line decks would read a code that was never measured.
+     - No wrong figure, because the post script also failed the walk, but readings at a code the walk never placed.
+     - The walk keeps a code only where two adjacent readings bracket 10.0 MHz or an end is measured, and otherwise leaves the pick at -1, after which the decks read nothing.
+     - Test line_bench-7.5 (a stub with g = 8 walks from code 16 to 9 and reads no block).
+   * - X23
+     - The post script held the deck's pick against the one its six printed digits give, so a valid walk whose two codes tie within that rounding failed.
+     - A false fail of supply_current, drift or line at a near-tie.
+     - The deck's pick stands where the printed pair ties within 1e-5 of 10.0 MHz, as the trim mode already allows for its pairs.
+     - Test ring_post-7.15.
+   * - X24
+     - Line sensitivity is 2.70 %/V at slow_cold, inside the ±3 %/V limit and above the architecture's 1.5 %/V target, as the sizing study found (2.6 %/V there).
+     - Margin on line_sensitivity (0.30 %/V).
+     - None yet. A cascode on both copies with an ideal bias moved the line figures to -2.67, -1.51 and -3.43 %/V (tt, slow_cold, fast_hot), made the drift two to five times larger and lowered the frequency at a fixed code by about 10 %, so f(31) at slow_cold fell below 10.0 MHz. It narrowed the spread over the corners from 3.65 %/V to 1.92 %/V, so a cascode with the replicas' density and R1 re-centred by the sizing study is the way to the target. The drawn version stays (*Ring oscillator*, section Cascode on the summing mirrors).
+     - Row line_sensitivity at slow_cold, and benches/study_cascode.sh.

@@ -396,6 +396,141 @@ The two ends of the trim window hold at every point: the highest f(0) is
 1.570 % (fast_hot), and the two 10-period windows agreed within 0.0028 % at every
 point. The supply current at 10 MHz is 29.47 µA (slow_cold) to 32.69 µA (fast_hot), against 40 µA.
 
+Drift and line
+--------------
+
+A chip is trimmed once, at room temperature and the nominal supply, and then
+keeps its code. The drift and line benches read the oscillator that way. Each
+first finds the code nearest 10.0 MHz at 27 °C and 3.3 V inside the corner's
+process and passives, with the current bench's walk (benches/code_walk.inc):
+IS over all codes, the code whose estimate lies nearest, and one code at a
+time until two adjacent codes bracket 10.0 MHz, keeping the nearer. The supply
+is moved with ``alterparam vdd`` and ``reset``, so that VDD, VDDC and the
+ring's initial levels all follow it, and the temperature with ``option temp``.
+Every reading is then that fixed code from its own operating point, from IS at
+codes 0 and the fixed code and a short run at code 0, as the trim_ends bench
+reads its ends (benches/fixed_point.inc), so no reading waits on a trim gate
+that is still moving (design review, row 25).
+
+* benches/drift.sp reads the fixed code at -40, 27 and 125 °C at the corner's
+  supply, with VDDC at its low end where VDD is, and prints low_pct and
+  high_pct, the largest fall and rise against 27 °C. The 27 °C point counts as
+  a change of zero, so low_pct is never above zero and high_pct never below.
+* benches/line.sp reads it at 3.0, 3.3 and 3.6 V at the corner's temperature
+  with VDDC at 1.2 V, and prints sens_pct_per_v, (f(3.6 V) - f(3.0 V)) over
+  f(3.3 V) and 0.6 V.
+
+Where a reading's point is the walk's own (27 °C at tt's 3.3 V for drift, and
+3.3 V at tt's 27 °C for line), the deck takes the walk's reading and prints no
+second one, and the post script fails a log that holds both. The two rows
+read the same point at tt, but signoff runs them as two benches, so that
+reading is made once in each. The post script (modes drift and line of
+benches/ring_post.tcl) expects the walk, its pick and every reading by name,
+each at its temperature and supply, and fails one that is missing, repeated,
+garbled, unsettled or read at too coarse a step (design review, row 27).
+
+Figures from runs of the two decks through benches/deck.sh at 982dade:
+
+===========  ====  ==========  ==========  ==========  =========  =========
+corner       code  f -40 °C    f 27 °C     f 125 °C    low_pct    high_pct
+===========  ====  ==========  ==========  ==========  =========  =========
+tt           16    9.97076     10.0256     10.075      -0.547     +0.493
+slow_cold    27    9.76336     9.90393     10.0481     -1.419     +1.456
+fast_hot     4     10.0999     10.0769     10.0357     -0.409     +0.228
+===========  ====  ==========  ==========  ==========  =========  =========
+
+===========  ====  ==========  ==========  ==========  ==============
+corner       code  f 3.0 V     f 3.3 V     f 3.6 V     sens_pct_per_v
+===========  ====  ==========  ==========  ==========  ==============
+tt           16    10.0056     10.0256     10.0423     +0.610
+slow_cold    27    9.76335     9.85253     9.9227      +2.696
+fast_hot     4     10.0933     10.0604     10.0358     -0.953
+===========  ====  ==========  ==========  ==========  ==============
+
+Frequencies are in MHz. The drift stays within ±1.5 % against the ±8 % limit
+and the ±2 % target. The line sensitivity is inside the ±3 %/V limit at every
+corner, but at slow_cold it is 2.70 %/V against the 1.5 %/V target, 0.30 %/V
+from the limit. At slow_cold the drift deck's reading at -40 °C and 3.0 V
+(9.76336 MHz, VDDC at 1.08 V) and the line deck's at the same point (9.76335
+MHz, VDDC at 1.2 V) agree to 1 Hz, so the two decks read alike.
+
+Against the sizing study at 905f879 at the same corners, the line figures
+agree within 0.1 %/V: 0.561 %/V at tt and code 16, and about 2.59 %/V at
+slow_cold and -1.01 %/V at fast_hot between its codes 16 and 30 and 1 and 15.
+The drift agrees within 0.05 % at tt and code 16 (-0.570 % and +0.539 %), but
+at slow_cold the study's -1.65 % and +1.69 %, taken between codes 16 and 30,
+are about 0.23 % larger than the bench's. The study predates the start-up
+aid, whose devices hang on the trim input, and this was not traced further.
+
+Cascode on the summing mirrors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Slow_cold is 1.2 %/V above the target, so we tried a cascode on the summing
+mirrors. Each copy (MCN, MCP) drives its output through a device of its own
+size. The gates come from behavioural sources at twice the replica's gate
+voltage (2 V(CN), and VDD - 2 VSG(M2P)), so each copy sees its replica's VDS.
+That bias is ideal. It shows what a cascode does to the balance before any
+bias circuit is drawn, and it could not be signed off. benches/study_cascode.sh
+writes that netlist and runs the line, drift and current benches at the three
+corners on it. The figures below come from runs of the three decks on the same
+netlist edit, made at 982dade before the script was written:
+
+===========  ===================  ====================  ====================
+corner       line %/V             drift low/high %      current µA
+             as drawn / cascode   as drawn / cascode    as drawn / cascode
+===========  ===================  ====================  ====================
+tt           +0.61 / -2.67        -0.55, +0.49 /        30.72 / 30.44
+                                  -2.50, +2.01
+slow_cold    +2.70 / -1.51        -1.42, +1.46 /        29.47 / 27.30
+                                  -3.05, +2.66
+fast_hot     -0.95 / -3.43        -0.41, +0.23 /        32.69 / 32.36
+                                  -1.89, +1.20
+===========  ===================  ====================  ====================
+
+With the cascode the copies lose the extra current that their larger VDS gave
+them, and the frequency at a fixed code falls by about 10 % (at tt the code
+nearest 10.0 MHz moves from 16 to 24). At slow_cold code 31 then reads only 9.42
+MHz at 27 °C and 3.3 V, so trim_range_high would fail there, and the line and
+drift figures of that corner are of code 31 at 9.15 MHz, not of a calibrated
+code. The line sensitivity moves by -2.5 %/V to -4.2 %/V and fails the limit
+at fast_hot, and the drift grows two to five times. The drawn version
+stays, because it holds every row and the cascode does not.
+
+The trial does show what limits the line figure. The copies' channel-length
+term rises with VDD and is part of the balance between the replicas' supply
+term and the swing's, at every temperature. It is largest at fast_hot, where
+the chain ratio is 13.8 % high, against 8.2 % at slow_cold (design review,
+row R1). As drawn, the line figures spread over 3.65 %/V from fast_hot to
+slow_cold, so no common shift puts all three corners within ±1.5 %/V. With the
+cascode the spread narrows to 1.92 %/V, centred near -2.5 %/V. Neither
+version reaches 1.5 %/V. A cascode with the replicas' density and R1
+re-centred by the sizing study, so that the narrower spread sits around zero,
+could reach about ±1 %/V. That needs a drawn cascode bias, a new sizing study
+and the trim window centred again, and it was not done.
+
+Duty cycle
+----------
+
+The drift bench also reads the duty cycle of OUT and OUT_CORE at each of its
+three readings, each from its own rising and falling crossings of its
+mid-supply over the 20 periods of the frequency's window (benches/duty_meas.inc).
+Rows duty_out and duty_core of our own hold every value within 45 % to 55 %.
+
+===========  ======================  ======================
+corner       OUT % at -40/27/125 °C  OUT_CORE %
+===========  ======================  ======================
+tt           46.29, 46.44, 46.48     46.85, 47.24, 47.64
+slow_cold    46.18, 46.29, 46.31     46.82, 47.38, 47.96
+fast_hot     46.30, 46.49, 46.55     46.81, 47.16, 47.49
+===========  ======================  ======================
+
+OUT is high for about 46.3 % of the period at every corner, 1.2 % inside the
+lower limit, and OUT_CORE about a point more. A separate 3.5 µs transient at
+tt, 27 °C, 3.3 V and code 16 at a 0.1 ns step, with its waveform written out
+and the crossings read from it by linear interpolation, gave a period of
+99.74 ns, 46.32 ns high at OUT (46.44 %) and 47.12 ns at OUT_CORE (47.24 %),
+the bench's figures to the last digit.
+
 Time step
 ---------
 
