@@ -211,9 +211,19 @@ proc ring_post::trim {text} {
     return [join $out \n]
 }
 
+# the temperature a run printed, which must be the one signoff set
+proc ring_post::run_temp {lines} {
+    set temp [number [value $lines temp] "temperature"]
+    if {[info exists ::env(SIGNOFF_TEMP)] && abs([number $::env(SIGNOFF_TEMP) SIGNOFF_TEMP] - $temp) > 1e-6} {
+        error "the deck ran at $temp C, signoff set $::env(SIGNOFF_TEMP) C"
+    }
+    return $temp
+}
+
 # Codes 0 and 31 at the bench's own supply, which is an end of the range
 proc ring_post::ends {text} {
     set lines [lines $text ends]
+    run_temp $lines
     set vdd [supply $lines 2]
     set div [step_div $lines]
     sweep $lines 2

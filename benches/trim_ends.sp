@@ -15,6 +15,7 @@ Ven en_level 0 1
 .control
 set num_threads=1
 set label = ends
+echo "ends temp $temp"
 setplot const
 let is_want = vector(32) * 0
 let is_want[31] = 1

@@ -479,7 +479,7 @@ These cases were found while starved_ring, out_stage and the top cell were drawn
    * - X20
      - The range faults named the locked range rows, whose bench carries trim_step's 32-code sweep and step pairs at each corner's own temperature, so each fault ran the trim deck at nine points with the pairs at three, about 800 s of one thread each.
      - About 1,600 s of every CI run for two faults.
-     - The faults name trim_range_high_3v6 and trim_range_low_3v0, coverage rows whose bench reads codes 0 and 31 only, at six points each. With the MSB branch removed f(31) reads 9.41 MHz to 9.51 MHz at slow_cold and 3.6 V, and with the trim input halved f(0) reads 13.4 MHz to 19.6 MHz at 3.0 V, so both are caught with wide margins. The locked rows would fail too, and the patches say so.
+     - The faults name trim_range_high_3v6 and trim_range_low_3v0, coverage rows whose bench reads codes 0 and 31 only, at six points each. With the trim input halved f(0) reads 13.4 MHz to 19.6 MHz at 3.0 V at tt and fast_hot. With the MSB branch removed f(31) reads 9.41 MHz to 9.51 MHz at slow_cold and 3.6 V, about 5 % below the limit, and 11.2 MHz at tt, so only slow_cold catches it; the locked row at slow_cold's 3.0 V reads about 1.6 % lower still. This departs from the architecture's table of planted faults, which names the locked rows, and no fault now runs the trim deck. That deck keeps its own guards on the stub oscillator: exactly codes 0 and 31 at a temperature other than the corner's (trim_bench-1.13) and the slowest and fastest codes found away from the ends (trim_bench-1.9). The fresh review of this change counted this as a weakening of the fault coverage, and the choice is for the plan's owners: back on the locked rows it costs about 560 s of one thread.
      - The three faults caught in the two-core CI run at d26956f (1,043 s for the two range faults).
    * - X21
      - The start-up benches were two decks, so each corner measured codes 0 and 31 from their own operating points twice before its starts.
@@ -501,3 +501,18 @@ These cases were found while starved_ring, out_stage and the top cell were drawn
      - Margin on line_sensitivity (0.30 %/V).
      - None yet. A cascode on both copies with an ideal bias moved the line figures to -2.67, -1.51 and -3.43 %/V (tt, slow_cold, fast_hot), made the drift two to five times larger and lowered the frequency at a fixed code by about 10 %, so f(31) at slow_cold fell below 10.0 MHz. It narrowed the spread over the corners from 3.65 %/V to 1.92 %/V, so a cascode with the replicas' density and R1 re-centred by the sizing study is the way to the target. The drawn version stays (*Ring oscillator*, section Cascode on the summing mirrors).
      - Row line_sensitivity at slow_cold, and benches/study_cascode.sh.
+   * - X25
+     - duty_core is read with VDDC at its low end only where VDD is at its low end (slow_cold), so OUT_CORE at fast_hot with VDDC at 1.08 V, or at 3.0 V with VDDC at 1.32 V, is never run. VDDC is a supply of its own.
+     - An OUT_CORE duty outside 45 % to 55 % at a VDDC and VDD pairing no bench runs. The smallest margin read is 1.8 points (46.81 %).
+     - None yet. The row follows the issue's pairing. A VDDC of its own at 1.08 V and 1.32 V in the drift deck, or a parameter swept with ``at``, would cover it at the price of more runs.
+     - Row duty_core at the three corners.
+   * - X26
+     - The merged startup deck skips an end's start where the pick is that end, and that branch has not run in ngspice, because the picks were 16, 29 and 4.
+     - A false fail at most: a start run twice fails the post script as repeated.
+     - None yet. The post script's side is covered by hand-made logs.
+     - Test startup_post-2.8.
+   * - X27
+     - Drift is read at -40, 27 and 125 °C only, so a curve that bows between them could peak unseen.
+     - Small against the margin (at most 1.46 % read against the ±8 % limit).
+     - None yet. A reading at 0 °C and 85 °C outside CI, in benches/study_sweeps.sp, would show the bow.
+     - None.

@@ -274,8 +274,10 @@ Rows on the schematic
 ---------------------
 
 The configuration signoff/ringosc.toml lists the five cells with their
-schematics and no layout. Each row is measured at tt, slow_cold and fast_hot
-and judged on the schematic (item ROW/schematic), while the item ROW itself
+schematics and no layout. Each row is measured at tt, slow_cold and fast_hot,
+except the four own range rows at the other end of the supply range, which run
+at two corners each (section Frequency and current), and judged on the
+schematic (item ROW/schematic), while the item ROW itself
 waits in signoff/pending for the layout.
 
 benches/trim_dc.sp sweeps the code from 0 to 31 in one DC run, with the bias
@@ -378,23 +380,30 @@ coarser than a two-hundred-fiftieth (design review, rows 25 and 27). The sweep,
 the first run and the reading of a code are shared by every frequency bench
 (benches/trim_sweep.inc, code_read.inc and trim_points.inc).
 
-Figures from the CI run at b5c42b8:
+Figures from the two-core CI run at d26956f (the own range rows run at two
+corners each, and a dash marks the corner whose own supply the locked row
+reads):
 
 ====================  ====  =====  =====================  =====================  =====================
 row                   unit  limit  tt                     slow_cold              fast_hot
 ====================  ====  =====  =====================  =====================  =====================
-trim_range_low        MHz   ≤ 10   7.899 (125 °C)         6.68 (125 °C)          9.522 (-40 °C)
+trim_range_low        MHz   ≤ 10   7.899 (125 °C)         6.68 (125 °C)          9.518 (-40 °C)
 trim_range_high       MHz   ≥ 10   12.48 (-40 °C)         10.37 (-40 °C)         15.12 (-40 °C)
-trim_range_low_ends   MHz   ≤ 10   7.919 (-40 °C, 3.6 V)  6.68 (125 °C, 3.0 V)   9.522 (-40 °C, 3.6 V)
-trim_range_high_ends  MHz   ≥ 10   12.41 (-40 °C, 3.0 V)  10.37 (-40 °C, 3.0 V)  15.02 (-40 °C, 3.0 V)
-trim_step             %     ≤ 2    1.539                  1.511                  1.57
-supply_current        µA    ≤ 40   30.71                  29.47                  32.69
+trim_range_low_3v0    MHz   ≤ 10   7.914 (125 °C)         -                      9.494 (125 °C)
+trim_range_low_3v6    MHz   ≤ 10   7.915 (-40 °C)         6.673 (27 °C)          -
+trim_range_high_3v0   MHz   ≥ 10   12.40 (-40 °C)         -                      15.01 (-40 °C)
+trim_range_high_3v6   MHz   ≥ 10   12.54 (-40 °C)         10.54 (-40 °C)         -
+trim_step             %     ≤ 2    1.541                  1.511                  1.570
+supply_current        µA    ≤ 40   30.72                  29.47                  32.69
 ====================  ====  =====  =====================  =====================  =====================
 
 The two ends of the trim window hold at every point: the highest f(0) is
-9.522 MHz (fast_hot, -40 °C) and the lowest f(31) 10.37 MHz (slow_cold, -40 °C, 3.0 V). The largest frequency step is
-1.570 % (fast_hot), and the two 10-period windows agreed within 0.0028 % at every
-point. The supply current at 10 MHz is 29.47 µA (slow_cold) to 32.69 µA (fast_hot), against 40 µA.
+9.518 MHz (fast_hot, -40 °C, 3.6 V) and the lowest f(31) 10.37 MHz
+(slow_cold, -40 °C, 3.0 V). The largest frequency step is 1.570 % (fast_hot).
+The supply current at 10 MHz is 29.47 µA (slow_cold) to 32.69 µA (fast_hot),
+against 40 µA. The CI run at b5c42b8, before the time step of section Time
+step, read the locked rows within 0.04 % in frequency and 0.002 points in
+step.
 
 Drift and line
 --------------
@@ -452,7 +461,12 @@ and the ±2 % target. The line sensitivity is inside the ±3 %/V limit at every
 corner, but at slow_cold it is 2.70 %/V against the 1.5 %/V target, 0.30 %/V
 from the limit. At slow_cold the drift deck's reading at -40 °C and 3.0 V
 (9.76336 MHz, VDDC at 1.08 V) and the line deck's at the same point (9.76335
-MHz, VDDC at 1.2 V) agree to 1 Hz, so the two decks read alike.
+MHz, VDDC at 1.2 V) agree to 1 Hz. That point is the header's own
+temperature. The temperature set inside a deck was checked against signoff's
+own: benches/study_sweeps.sp at ss, wcs, -40 °C and 3.0 V, with ``option
+temp`` at 27 °C and 125 °C, read codes 0 and 31 at 6.6244, 10.5192, 6.67985
+and 10.6803 MHz, the trim bench's runs at slow_cold 27 °C and 125 °C (the
+two-core CI run at d26956f) to every printed digit.
 
 Against the sizing study at 905f879 at the same corners, the line figures
 agree within 0.1 %/V: 0.561 %/V at tt and code 16, and about 2.59 %/V at
@@ -1183,7 +1197,7 @@ read IS from the PMOS reference's drain current
 its devices, so these must find the currents another way before they run on
 the layout (design review, row R4). The disabled figures were not compared
 with a hand calculation, because they are leakage currents of the kit's
-models. The output stage's duty cycle has no bench yet. The start-up aid as drawn
+models. The start-up aid as drawn
 (MX switched at its gate) had no transient run before the CI run, and the
 start-up crossings are of its second version, without the crossings of sf
 against bcs passives and without the restart. No bench drops EN for only a
