@@ -476,6 +476,66 @@ at slow_cold the study's -1.65 % and +1.69 %, taken between codes 16 and 30,
 are about 0.23 % larger than the bench's. The study predates the start-up
 aid, whose devices hang on the trim input, and this was not traced further.
 
+Full form outside CI
+~~~~~~~~~~~~~~~~~~~~
+
+benches/study_sweeps.sh reads codes 0, 16 and 31, each at -40, 27 and 125 °C
+at the point's supply and at 3.0, 3.3 and 3.6 V at its temperature (VDDC at
+1.2 V), at the three corners and at the sizing study's crossings of passives
+against transistors at -40 °C and 125 °C and 3.0 V. The run at 982dade gave
+(drift at the point's supply, line at its temperature, a dash where the point
+has no such temperature):
+
+=================  ====  ======  =========  =========  ===============  ===============
+models             code  supply  low %      high %     line -40 °C      line 125 °C
+=================  ====  ======  =========  =========  ===============  ===============
+tt, typ, typ       0     3.3 V   -0.290     +0.090     +0.709 (27 °C)   -              
+tt, typ, typ       16    3.3 V   -0.547     +0.493     +0.610 (27 °C)   -              
+tt, typ, typ       31    3.3 V   -0.770     +0.843     +0.625 (27 °C)   -              
+ss, wcs, wcs       0     3.0 V   -1.051     +0.837     +2.682           -              
+ss, wcs, wcs       16    3.0 V   -1.280     +1.218     +2.650           -              
+ss, wcs, wcs       31    3.0 V   -1.465     +1.531     +2.729           -              
+ff, bcs, bcs       0     3.6 V   -0.506     +0.293     -                -0.910         
+ff, bcs, bcs       16    3.6 V   -0.101     +0.031     -                -1.096         
+ff, bcs, bcs       31    3.6 V   -0.207     +0.251     -                -1.181         
+ss, bcs, bcs       0     3.0 V   -1.048     +0.846     +1.887           -0.598         
+ss, bcs, bcs       16    3.0 V   -1.264     +1.223     +1.905           -0.497         
+ss, bcs, bcs       31    3.0 V   -1.435     +1.495     +2.051           -0.160         
+ff, wcs, wcs       0     3.0 V   -0.332     +0.076     +2.209           -0.430         
+ff, wcs, wcs       16    3.0 V   -0.593     +0.488     +2.041           -0.644         
+ff, wcs, wcs       31    3.0 V   -0.830     +0.837     +1.923           -0.753         
+sf, wcs, wcs       0     3.0 V   -0.606     +0.346     +2.158           -0.507         
+sf, wcs, wcs       16    3.0 V   -0.855     +0.749     +2.024           -0.636         
+sf, wcs, wcs       31    3.0 V   -1.070     +1.088     +1.973           -0.625         
+sf, bcs, bcs       0     3.0 V   -0.668     +0.417     +1.374           -0.969         
+sf, bcs, bcs       16    3.0 V   -0.909     +0.817     +1.260           -1.049         
+sf, bcs, bcs       31    3.0 V   -1.116     +1.140     +1.248           -0.980         
+fs, wcs, wcs       0     3.0 V   -0.784     +0.584     +2.666           -0.206         
+fs, wcs, wcs       16    3.0 V   -1.032     +0.992     +2.554           -0.310         
+fs, wcs, wcs       31    3.0 V   -1.247     +1.338     +2.529           -0.279         
+fs, bcs, bcs       0     3.0 V   -0.831     +0.642     +1.878           -0.643         
+fs, bcs, bcs       16    3.0 V   -1.069     +1.058     +1.798           -0.707         
+fs, bcs, bcs       31    3.0 V   -1.279     +1.395     +1.821           -0.613         
+=================  ====  ======  =========  =========  ===============  ===============
+
+Every figure is inside its limit. The largest drift is -1.465 % and +1.531 %
+(ss, wcs, code 31), and the line sensitivity spans -1.181 %/V (ff, bcs,
+125 °C, code 31) to +2.729 %/V (ss, wcs, -40 °C, code 31). It is above the
+1.5 %/V target at -40 °C at every point but sf with bcs passives, and below
+it at 125 °C everywhere. A crossing's drift comes out the same from its
+-40 °C and its 125 °C deck, because both read the three temperatures at
+3.0 V.
+
+Against the sizing study at 905f879, which has the three corners at the same
+codes, the line figures agree within 0.15 %/V (ss, code 31: +2.729 against
++2.584 %/V). The drift agrees within 0.06 % at code 16, but at codes 0 and 31
+the two differ by up to 0.37 %, and the study's drift grows faster with the
+distance from code 16 than the bench's (ff, code 31: -0.545 % and +0.616 %
+there, -0.207 % and +0.251 % here). The study predates the start-up aid and
+reads the ring without the aid's devices on the trim input, and the cause was
+not traced further. The study's table has no drift or line at the crossings,
+so those have nothing to compare with.
+
 Cascode on the summing mirrors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1191,8 +1251,8 @@ What was not run
 
 No layout, extraction or LVS exists for these cells yet. The bias_ir and
 trim_dc benches read IN and IP from the rppd instances of the schematic
-(``@n.xbias.xr1n.nr1[ibody]``), and the trim, trim_ends and current benches
-read IS from the PMOS reference's drain current
+(``@n.xbias.xr1n.nr1[ibody]``), and the trim, trim_ends, current, drift,
+line and startup benches read IS from the PMOS reference's drain current
 (``@n.xosc.xring.xmrp.nsg13_hv_pmos[ids]``). An extracted netlist renumbers
 its devices, so these must find the currents another way before they run on
 the layout (design review, row R4). The disabled figures were not compared
@@ -1203,4 +1263,8 @@ start-up crossings are of its second version, without the crossings of sf
 against bcs passives and without the restart. No bench drops EN for only a
 few nanoseconds or ramps VDD with EN tied high (design review, rows X14 and
 X16). The frequency was not checked
-against an FFT of the same record.
+against an FFT of the same record. The cascode on the summing mirrors was
+tried only with an ideal bias and without a new sizing study. OUT_CORE's duty
+cycle was not read with VDDC apart from VDD's pairing (design review, row
+X25), drift only at -40, 27 and 125 °C (row X27), and the merged startup deck
+has not run with its pick at code 0 or 31 (row X26).
