@@ -456,7 +456,8 @@ slow_cold    27    9.76335     9.85253     9.9227      +2.696
 fast_hot     4     10.0933     10.0604     10.0358     -0.953
 ===========  ====  ==========  ==========  ==========  ==============
 
-Frequencies are in MHz. The drift stays within ±1.5 % against the ±8 % limit
+Frequencies are in MHz, and the two-core CI run at df3a0df read the same
+figures to the printed digit. The drift stays within ±1.5 % against the ±8 % limit
 and the ±2 % target. The line sensitivity is inside the ±3 %/V limit at every
 corner, but at slow_cold it is 2.70 %/V against the 1.5 %/V target, 0.30 %/V
 from the limit. At slow_cold the drift deck's reading at -40 °C and 3.0 V
@@ -598,7 +599,8 @@ slow_cold    46.18, 46.29, 46.31     46.82, 47.38, 47.96
 fast_hot     46.30, 46.49, 46.55     46.81, 47.16, 47.49
 ===========  ======================  ======================
 
-OUT is high for about 46.3 % of the period at every corner, 1.2 % inside the
+These are from the same runs as the drift table, and the CI run at df3a0df
+read them alike. OUT is high for about 46.3 % of the period at every corner, 1.2 % inside the
 lower limit, and OUT_CORE about a point more. A separate 3.5 µs transient at
 tt, 27 °C, 3.3 V and code 16 at a 0.1 ns step, with its waveform written out
 and the crossings read from it by linear interpolation, gave a period of
@@ -1200,8 +1202,19 @@ of the CI run at d26956f reads as it did at 3e16568, to the printed digit.
   with the step pairs, because no deck can tell a fault's run from the trim
   bench's (design review, rows 33 and X20).
 
-Two-core CI at 50.4 minutes is inside the 60 minutes of the plan and over the
-30 minutes that this repair aimed at. The startup bench holds the most, 1,548
+The drift and line benches came next. A clean clone of df3a0df, with them,
+ran ``.ci/run`` the same way in 3,553 s, 59.2 minutes: builds and tests 102 s,
+the primitives 203 s and the oscillator 3,248 s, whose runs took 6,762 s.
+Drift took 523 s and line 548 s in three runs each, and every other bench
+within 10 % of its time at d26956f (startup 1,699 s, trim 1,213 s, trim_ends
+725 s, the two range faults 982 s). Each of the two benches finds its code
+with a walk of its own at 27 °C and 3.3 V, because drift and line are locked
+figures of two benches and signoff runs them apart, so a corner walks the same
+point twice, and at tt the current bench walks it a third time.
+
+Two-core CI at 59.2 minutes is just inside the 60 minutes of the plan and well
+over the 30 minutes that the cost repair aimed at, so no further bench fits
+before a cut. At d26956f, before drift and line, it took 50.4 minutes. The startup bench holds the most, 1,548
 s for its 180 µs of starts (a 30.3 µs run at the code nearest 10.0 MHz and
 two 15.1 µs runs a corner), then the trim bench with 1,207 s. A coarser step
 does not make the starts cheaper, because there the simulator's own error
@@ -1236,12 +1249,14 @@ current                                    23           92         238
 start-up                                   225          900        1,548
 disabled                                   90           360        89
 convergence                                31           124        321
+drift and line, one calibration a corner   55           220        1,071
 the two range faults, 12 points            94           376        1,043
 DC benches                                 none         300        451
 =========================================  ===========  =========  ===========
 
-Measured now are the trim, range, current, start-up, disabled and convergence
-lines and the faults. The drift, line, calibration, exhaustive check,
+The measured column is from d26956f, but drift and line from df3a0df.
+Measured now are the trim, range, current, start-up, disabled, convergence,
+drift and line lines and the faults. The calibration, exhaustive check,
 Monte Carlo, aging and jitter lines are still estimates, and at the measured
 price they would cost about twice the budget. The extracted netlist's own
 cost is not known until the layout exists.
