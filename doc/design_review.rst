@@ -154,7 +154,7 @@ The primitives (inv_starved, mirror_cc, pair_id, res_array, cap_array, ring_ptap
      - CI cannot land on a two-core machine. At a two-thousandth of the period the oscillator's runs summed to about 31,300 s of one thread in the clean-clone run at 1354e00 (109 minutes on eight cores), about 4.3 hours on two, against the 120 minutes after which a change does not land and the 60 minutes of the plan.
      - Blocks every landing on a two-core machine, and every bench still to come.
      - The largest step is a two-hundred-fiftieth of the period at a reltol of 1e-4 (1e-3 for the starts since 3e16568), both from benches/time_step.inc, chosen by the study of *Ring oscillator*, section Time step (every frequency within 0.016 % of a two-thousandth). Row step_convergence of our own reads code 0 at a thousandth at every corner and fails past ±0.05 %. A run reads only the codes that its rows judge (rows 29 and 33).
-     - Row step_convergence at the three corners, tests ring_post-11.1 to 11.9 and convergence-4.1, and the two-core CI time in *Ring oscillator*, section Simulation cost.
+     - Row step_convergence at the three corners, tests ring_post-11.1 to 11.9 and convergence-4.1, and the two-core CI time in *Ring oscillator*, section Simulation cost: 61.1 minutes at 78dd9ef, 50.4 at d26956f (rows X19 to X21), and 59.2 at df3a0df with the drift and line benches, against the 60 of the plan and the 30 that the cost repair aimed at.
    * - 29
      - A code's step followed from the code read before it, so the same code could be read on two grids, and a reading moves with its grid.
      - A near-tie of the calibration could flip between the search and the sweep.
