@@ -129,7 +129,7 @@ The primitives (inv_starved, mirror_cc, pair_id, res_array, cap_array, ring_ptap
      - Trim coverage at the extremes is judged only at the corner's own supply, so a design with f(0) above 10.0 MHz at 3.0 V passes at fast_hot, which runs at 3.6 V.
      - A false pass on trim_range_low or trim_range_high.
      - Rows of our own run benches/trim_ends.sp (codes 0 and 31) at -40, 27 and 125 °C at the supply that the locked rows do not read inside each corner: trim_range_low_3v0 and trim_range_high_3v0 at 3.0 V at tt and fast_hot, trim_range_low_3v6 and trim_range_high_3v6 at 3.6 V at tt and slow_cold (until d26956f two rows at both supplies at every corner, row X19).
-     - The rows on the schematic (the CI run at b5c42b8): the highest f(0) 9.522 MHz (fast_hot, -40 °C, 3.6 V) and the lowest f(31) 10.37 MHz (slow_cold, -40 °C, 3.0 V). In the two-core CI run at d26956f the own rows read f(0) up to 9.494 MHz (fast_hot, 3.0 V) and f(31) down to 10.54 MHz (slow_cold, 3.6 V), and the locked rows the same corner supplies as before.
+     - The rows on the schematic (the CI run at b5c42b8): the highest f(0) 9.522 MHz (fast_hot, -40 °C, 3.6 V) and the lowest f(31) 10.37 MHz (slow_cold, -40 °C, 3.0 V). In the two-core CI run at d26956f the own rows read f(0) up to 9.494 MHz (fast_hot, 3.0 V) and f(31) down to 10.54 MHz (slow_cold, 3.6 V), and the locked rows the same corner supplies as before. The line bench likewise reads its fixed code at 3.0, 3.3 and 3.6 V inside every corner, not at the corner's supply alone (row line_sensitivity in the two-core CI run at df3a0df, and the full form at the crossings in *Ring oscillator*, section Drift and line).
    * - 24
      - A trim array of separate stacked units cannot be simulated in CI. The 62 units, each a stack of six narrow long devices, reach the netlist as 372 devices with 310 inner nodes, and such an array added to the ring did not finish 1 µs of transient in 22 minutes.
      - Blocks the CI time limit for every transient row.
