@@ -37,14 +37,14 @@ end
 
 while runs < 8
   .include $ROOT/benches/code_read.inc
+  set walk_extra = ""
   if walk_idd = 1
     meas tran idd_avg avg i(vdd) from=$&freq_t1 to=$&freq_t2
     meas tran iddc_avg avg i(vddc) from=$&freq_t1 to=$&freq_t2
     let idd_point = -(idd_avg + iddc_avg) * 1e6
-    echo "$label point code $&code supply $&vdd_corner f_mhz $&freq_mhz fa_mhz $&freq_a_mhz fb_mhz $&freq_b_mhz step_ps $&step_ps period_ps $&period_ps idd_ua $&idd_point"
-  else
-    echo "$label point code $&code supply $&vdd_corner f_mhz $&freq_mhz fa_mhz $&freq_a_mhz fb_mhz $&freq_b_mhz step_ps $&step_ps period_ps $&period_ps"
+    set walk_extra = "idd_ua $&idd_point"
   end
+  echo "$label point code $&code supply $&vdd_corner f_mhz $&freq_mhz fa_mhz $&freq_a_mhz fb_mhz $&freq_b_mhz step_ps $&step_ps period_ps $&period_ps $walk_extra"
   if walk_duty = 1
     .include $ROOT/benches/duty_meas.inc
     echo "$label duty code $&code out_pct $&duty_out_pct core_pct $&duty_core_pct"

@@ -27,19 +27,7 @@ for point in $points; do
     IFS=: read -r mos res cap temp vdd <<< "$point"
     run=$out/${mos}_r${res}_c${cap}_${temp}_$vdd
     bash benches/deck.sh benches/startup.sp $mos $res $cap $temp $vdd $run
-    echo $run
+    echo "$run tclsh benches/startup_post.tcl pick"
 done > $out/runs.list
 
-# ngspice expands $ROOT in an include path from the environment
-ROOT=$PWD PDK=ihp-sg13g2 OMP_NUM_THREADS=1 xargs -P "$jobs" -I{} sh -c 'cd {} && ngspice -b run.sp > run.log 2>&1' < $out/runs.list
-
-status=0
-while read -r run; do
-    if figures=$(tclsh benches/startup_post.tcl pick "$run/run.log"); then
-        echo "$(basename "$run"): $(echo "$figures" | paste -sd ' ')"
-    else
-        echo "$(basename "$run"): $figures"
-        status=1
-    fi
-done < $out/runs.list
-exit $status
+bash benches/run_decks.sh $out/runs.list "$jobs"

@@ -22,20 +22,7 @@ for point in $points; do
     bash benches/deck.sh benches/$bench.sp $mos $pass $pass $temp $vdd $run
     # the step pairs at every crossing, not only at 3.0 V and -40 C
     sed -i 's/^let own = .*/let own = 1/' $run/run.sp
-    echo $run
+    echo "$run tclsh benches/ring_post.tcl $bench"
 done > $out/runs.list
 
-# ngspice expands $ROOT in an include path from the environment
-ROOT=$PWD PDK=ihp-sg13g2 OMP_NUM_THREADS=1 xargs -P "$jobs" -I{} sh -c 'cd {} && ngspice -b run.sp > run.log 2>&1' < $out/runs.list
-
-status=0
-while read -r run; do
-    bench=$(basename "$run" | cut -d_ -f1)
-    if figures=$(tclsh benches/ring_post.tcl "$bench" "$run/run.log"); then
-        echo "$(basename "$run"): $(echo "$figures" | paste -sd ' ')"
-    else
-        echo "$(basename "$run"): $figures"
-        status=1
-    fi
-done < $out/runs.list
-exit $status
+bash benches/run_decks.sh $out/runs.list "$jobs"

@@ -21,22 +21,9 @@ let temp_own = $temp
 set supply_own_s = "$&supply_own"
 echo "drift corner supply $&supply_own temp $&temp_own"
 
-* The code nearest 10.0 MHz at 27 C and 3.3 V, where a chip is trimmed.
-* The supply is changed with alterparam and reset, so that VDD, VDDC and the
-* ring's initial levels all follow it; reset also restores the corner's
-* temperature.
-alterparam vdd = 3.3
-reset
-option temp = 27
-set label = cal
-setplot const
-echo "cal temp $temp"
-let is_want = vector(32) * 0 + 1
-.include $ROOT/benches/trim_sweep.inc
-setplot const
-let walk_idd = 0
+* the code nearest 10.0 MHz at 27 C and 3.3 V
 let walk_duty = 1
-.include $ROOT/benches/code_walk.inc
+.include $ROOT/benches/cal_walk.inc
 
 * the same code at each temperature at the corner's supply; at 3.3 V the
 * 27 C reading is the walk's own

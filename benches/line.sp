@@ -17,24 +17,11 @@ set num_threads=1
 setplot const
 let supply_own = vdd_corner
 let temp_own = $temp
-set temp_own_s = "$&temp_own"
 echo "line corner supply $&supply_own temp $&temp_own"
 
-* The code nearest 10.0 MHz at 27 C and 3.3 V, where a chip is trimmed.
-* The supply is changed with alterparam and reset, so that VDD and the
-* ring's initial levels follow it; reset restores the corner's temperature.
-alterparam vdd = 3.3
-reset
-option temp = 27
-set label = cal
-setplot const
-echo "cal temp $temp"
-let is_want = vector(32) * 0 + 1
-.include $ROOT/benches/trim_sweep.inc
-setplot const
-let walk_idd = 0
+* the code nearest 10.0 MHz at 27 C and 3.3 V
 let walk_duty = 0
-.include $ROOT/benches/code_walk.inc
+.include $ROOT/benches/cal_walk.inc
 
 * the same code at each supply at the corner's temperature; at 27 C the
 * 3.3 V reading is the walk's own

@@ -93,6 +93,18 @@ proc ring_post::supply {lines codes {expected ""}} {
     return $vdd
 }
 
+# The temperature a block of the log ran at: the one expected, or where none
+# is given the one signoff set
+proc ring_post::temp_line {lines {expected ""}} {
+    set temp [number [value $lines temp] "temperature"]
+    if {$expected ne ""} {
+        if {abs($temp - $expected) > 1e-6} {error "the reading ran at $temp C, not at $expected C"}
+    } elseif {[info exists ::env(SIGNOFF_TEMP)] && abs([number $::env(SIGNOFF_TEMP) SIGNOFF_TEMP] - $temp) > 1e-6} {
+        error "the deck ran at $temp C, signoff set $::env(SIGNOFF_TEMP) C"
+    }
+    return $temp
+}
+
 # The one value a keyed line gives, which must be there once
 proc ring_post::value {lines key} {
     set found {}
@@ -211,19 +223,10 @@ proc ring_post::trim {text} {
     return [join $out \n]
 }
 
-# the temperature a run printed, which must be the one signoff set
-proc ring_post::run_temp {lines} {
-    set temp [number [value $lines temp] "temperature"]
-    if {[info exists ::env(SIGNOFF_TEMP)] && abs([number $::env(SIGNOFF_TEMP) SIGNOFF_TEMP] - $temp) > 1e-6} {
-        error "the deck ran at $temp C, signoff set $::env(SIGNOFF_TEMP) C"
-    }
-    return $temp
-}
-
 # Codes 0 and 31 at the bench's own supply, which is an end of the range
 proc ring_post::ends {text} {
     set lines [lines $text ends]
-    run_temp $lines
+    temp_line $lines
     set vdd [supply $lines 2]
     set div [step_div $lines]
     sweep $lines 2
@@ -359,12 +362,6 @@ proc ring_post::corner {text bench} {
         }
     }
     return [list $vdd $temp]
-}
-
-# the temperature that a block of the log ran at
-proc ring_post::temp_line {lines expected} {
-    set temp [number [value $lines temp] "temperature"]
-    if {abs($temp - $expected) > 1e-6} {error "the reading ran at $temp C, not at $expected C"}
 }
 
 # Duty lines by code, each once, with both figures between 0 and 100 %

@@ -34,20 +34,8 @@ for corner in tt:typ:typ:27:3.3 ss:wcs:wcs:-40:3.0 ff:bcs:bcs:125:3.6; do
         if [ $bench = current ]; then supply=3.3; fi
         run=$root/$out/${bench}_$mos
         (cd $out/top && bash $root/benches/deck.sh $root/benches/$bench.sp $mos $res $cap $temp $supply $run)
-        echo "$run $bench $supply $temp"
+        echo "$run env SIGNOFF_VDD=$supply SIGNOFF_TEMP=$temp tclsh benches/ring_post.tcl $bench"
     done
 done > $out/runs.list
 
-# ngspice expands $ROOT in an include path from the environment
-cut -d' ' -f1 $out/runs.list | ROOT=$root PDK=ihp-sg13g2 OMP_NUM_THREADS=1 xargs -P "$jobs" -I{} sh -c 'cd {} && ngspice -b run.sp > run.log 2>&1'
-
-status=0
-while read -r run bench supply temp; do
-    if figures=$(SIGNOFF_VDD=$supply SIGNOFF_TEMP=$temp tclsh benches/ring_post.tcl $bench "$run/run.log"); then
-        echo "$(basename "$run"): $(echo "$figures" | paste -sd ' ')"
-    else
-        echo "$(basename "$run"): $figures"
-        status=1
-    fi
-done < $out/runs.list
-exit $status
+bash benches/run_decks.sh $out/runs.list "$jobs"

@@ -25,7 +25,6 @@ for point in $points; do
     echo $run
 done > $out/runs.list
 
-# ngspice expands $ROOT in an include path from the environment
-ROOT=$PWD PDK=ihp-sg13g2 OMP_NUM_THREADS=1 xargs -P "$jobs" -I{} sh -c 'cd {} && ngspice -b run.sp > run.log 2>&1' < $out/runs.list
+bash benches/run_decks.sh $out/runs.list "$jobs"
 
 tclsh benches/study_sweeps.tcl $(sed 's|$|/run.log|' $out/runs.list)
