@@ -516,3 +516,8 @@ These cases were found while starved_ring, out_stage and the top cell were drawn
      - Small against the margin (at most 1.46 % read against the ±8 % limit).
      - None yet. A reading at 0 °C and 85 °C outside CI, in benches/study_sweeps.sp, would show the bow.
      - None.
+   * - X28
+     - The bias cell's replica and copy mismatch spreads IS beyond the trim window's margin and stretch row mc_spread.
+     - Misses mc_spread; some dies miss the window.
+     - None yet.
+     - None; the Monte Carlo bench is not built.

@@ -397,9 +397,11 @@ trim_step             %     ≤ 2    1.541                  1.511               
 supply_current        µA    ≤ 40   30.72                  29.47                  32.69
 ====================  ====  =====  =====================  =====================  =====================
 
-The two ends of the trim window hold at every point: the highest f(0) is
-9.518 MHz (fast_hot, -40 °C, 3.6 V) and the lowest f(31) 10.37 MHz
-(slow_cold, -40 °C, 3.0 V). The largest frequency step is 1.570 % (fast_hot).
+The two ends of the trim window hold at every point without mismatch: the
+highest f(0) is 9.518 MHz (fast_hot, -40 °C, 3.6 V) and the lowest f(31)
+10.37 MHz (slow_cold, -40 °C, 3.0 V). With device mismatch, some dies at the
+slow, cold, low-supply end miss 10.0 MHz at code 31, and some at the fast end
+miss it at code 0. The largest frequency step is 1.570 % (fast_hot).
 The supply current at 10 MHz is 29.47 µA (slow_cold) to 32.69 µA (fast_hot),
 against 40 µA. The CI run at b5c42b8, before the time step of section Time
 step, read the locked rows within 0.04 % in frequency and 0.002 points in
@@ -839,7 +841,11 @@ formula.
 Mismatch: the sizing script's unit sigma of 1.73 % gives a three-sigma spread
 of 0.32 % at the carry from 15 to 16 on a nominal step of 1.552 %, so 1.87 %
 at worst. The bench's mean plus three sigma of each seed's largest step is
-1.736 % (fast_hot) to 1.805 % (slow_cold).
+1.736 % (fast_hot) to 1.805 % (slow_cold). That bench reads ratios of
+adjacent codes, which cancel the input current, while the mismatch of the bias
+cell's replicas and copies goes through its output current at IOUT into IS,
+so the schematic misses the stretch row mc_spread, whose 40-run bench is not
+built yet.
 
 Crossings
 ---------
